@@ -1,0 +1,50 @@
+tank_gx: conductance on the collector nodes of gyro_tank
+.include $ROOT/benches/tank_bias.inc
+
+* supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* tank with its tank nodes, follower bases and sensing bases held at AC ground
+xdut vdd vss tp tn vbn vbq1 vbq2 gyro_tank
+cholp tp 0 1u
+choln tn 0 1u
+choly xdut.ya 0 1u
+cholb xdut.ba 0 1u
+
+* test current into xa, no DC
+itest 0 xdut.xa dc 0 ac 1
+
+* one rhigh segment at the corner
+vseg seg 0 1
+xseg seg 0 vss rhigh w=0.5u l=20u m=1 b=0
+
+.control
+set num_threads=1
+op
+
+* budget terms from the operating point
+let rseg = -1/i(vseg)
+let gload = @n.xdut.xmpa.nsg13_lv_pmos[gds]
+let gsense = 1/(5*rseg)
+let gbias = 1/(3*rseg)
+let gx_us = 1e6*(gload + gsense + gbias)
+let gload_us = 1e6*gload
+let gsense_us = 1e6*gsense
+let gbias_us = 1e6*gbias
+echo "gload_us = $&gload_us"
+echo "gsense_us = $&gsense_us"
+echo "gbias_us = $&gbias_us"
+echo "gx_us = $&gx_us"
+set gbias_keep = $&gbias_us
+
+* the same node measured in AC at 2.5 GHz; it also holds the sensing pair's
+* output conductance, and the base chain is shorted by the held follower base,
+* so its term is added back
+ac lin 1 2.5g 2.5g
+let yx = 1/v(xdut.xa)
+let gx_ac = real(yx)
+let gx_ac_us = 1e6*gx_ac + $gbias_keep
+echo "gx_ac_us = $&gx_ac_us"
+.endc
+.end

@@ -1,0 +1,32 @@
+# pipgyrosize
+
+pipgyrosize is a compact GHz current-controlled oscillator and on-die temperature and process monitor for the IHP SG13G2 process. Its tank is an active inductor with no spiral, a degenerated gyrator on npn13G2 with sg13_lv CMOS bias at 1.2 V. The frequency follows the bias current, which a 3-bit trim sets.
+
+The first cell is `gyro_tank`, the quasi-differential tank. Its design, operating point and measured results are in doc/gyro_tank.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+
+## Requirements
+
+You need the tools and the process kit of the `chip` machine: xschem, ngspice, Magic, Netgen, KLayout, Tcl with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+
+The project also needs `signoff`, the machine's sign-off command. It runs DRC, LVS and extraction, simulates every bench on the extracted netlists and judges the specification. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+
+## Commands
+
+```
+make          # netlist every cell, draw every layout, run the sign-off
+make test     # run the tests
+```
+
+`make sim` runs the tank benches on the extracted tank at the corners named in doc/gyro_tank.md.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| sizing/gyro_osc.tcl | device sizes, read by xschem and Magic |
+| xschem/ | schematics, symbols and the project's xschemrc |
+| layout/ | Magic Tcl layout scripts |
+| benches/ | ngspice benches |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| tests/ | tests of the project's own scripts |
+| doc/ | datasheets and the design review |
