@@ -3,9 +3,10 @@
 * at 0.15 V and each tank node at 0.25 V at every corner and sample. The ideal
 * amplifiers and sources belong to the bench only.
 
-* tail current mirror
-irefn vdd vbn 180u
-xmbias vbn vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 m=1
+* vbn replica of one tail device, its drain held at the tail voltage
+irefn vdd dtail 180u
+xmbias dtail vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 m=1
+evbn vbn vss vol='min(max(0.5 + 100*(v(dtail) - 0.15), 0), 1.2)'
 
 * vbq1 replica of one sensing unit and its base resistor
 xrbrep vbq1 brep vss rhigh w=0.5u l=20u m=1 b=0

@@ -38,13 +38,15 @@ echo "gbias_us = $&gbias_us"
 echo "gx_us = $&gx_us"
 set gbias_keep = $&gbias_us
 
-* the same node measured in AC at 2.5 GHz; it also holds the sensing pair's
-* output conductance, and the base chain is shorted by the held follower base,
-* so its term is added back
+* the same node in AC, at 100 MHz where the operating-point terms alone
+* should hold, and at 2.5 GHz where the resistors' substrate capacitance adds
+* to them; the base chain is shorted by the held follower base, so its term
+* is added back
+ac lin 1 100meg 100meg
+let gx_100m_us = 1e6*real(1/v(xdut.xa)) + $gbias_keep
+echo "gx_100m_us = $&gx_100m_us"
 ac lin 1 2.5g 2.5g
-let yx = 1/v(xdut.xa)
-let gx_ac = real(yx)
-let gx_ac_us = 1e6*gx_ac + $gbias_keep
-echo "gx_ac_us = $&gx_ac_us"
+let gx_rf_us = 1e6*real(1/v(xdut.xa)) + $gbias_keep
+echo "gx_rf_us = $&gx_rf_us"
 .endc
 .end

@@ -14,7 +14,7 @@ array set gyro {
     cc_side     25.0
     c1_side     9.0
     cx_side     18.0
-    ct_side     8.5
+    ct_side     10.0
 
     rhigh_w     0.5
     rhigh_l     20.0
@@ -31,9 +31,9 @@ array set gyro {
     hold_l      10.0
     hold_ng     2
 
-    sink_w      20.0
+    sink_w      40.0
     sink_l      1.0
-    sink_ng     4
+    sink_ng     8
 
     i_tail      360
     i_follower  180
