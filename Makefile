@@ -45,7 +45,7 @@ sim: netlist layout
 	signoff sim signoff/gyro_osc.toml tank_dc --corner ss_cold --samples 30
 
 test:
-	tclsh tests/layout/all.tcl
+	tclsh tests/all.tcl
 
 clean:
 	rm -rf build

@@ -13,6 +13,10 @@ ikick 0 tp dc 0 pwl(0 0 0.2n 0 0.3n 10u 0.4n 0)
 
 .control
 set num_threads=1
+
+* Gear integration, because the trapezoidal rule stalled with a time step too
+* small where the sensing pair saturates at full swing
+option method=gear
 tran 2p 60n
 
 * amplitude and frequency over the last 10 ns

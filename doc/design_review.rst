@@ -115,3 +115,55 @@ The first review also left one conflict open on purpose. The core relation
 is symmetric in C1 and C3, but the follower's conductance term is not, so the
 sizing tool's swapped-capacitor test may fail for a physical reason. That test
 is not built yet.
+
+Cases of the second reading
+---------------------------
+
+A second reading of the plan raised three cases without simulation. Each was
+checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Result
+     - Status
+   * - 1
+     - Cutting the negative conductance by shunting Rf also shortens the
+       degeneration, so the inductive part grows and f0 rises with the
+       amplitude loop's action instead of following the trim.
+     - Holds. In ``study_shunt`` at tt on the schematic, a shunt across each
+       Rf of 1 kOhm raised the resonance from 2.77 to 3.53 GHz and of 250 Ohm
+       to 4.53 GHz, while the negative conductance first grew (to 3.77 mS)
+       and fell only to 2.14 mS. A shunt between tp and tn left the resonance
+       at 2.77 GHz and reduced the negative conductance by exactly its own
+       conductance.
+     - Not built yet. The amplitude loop comes with the start-up and tuning
+       benches. Its control device must shunt the tank between tp and tn,
+       with its off capacitance counted, and that change of the plan gets
+       its own design review before the loop is designed. The rule stands in
+       the pending row of ``f0``.
+   * - 2
+     - The start-up bench names no trim code, so the slowest code (0) is
+       never judged, and the tuning bench accepts a code that never reaches
+       150 mV.
+     - Holds for the plan as written. No run is possible before the trimmed
+       bias and the start-up bench exist.
+     - Not built yet. The start-up bench must run codes 0, 4 and 7 and print
+       ``vpp_mv`` and ``t150_ns`` for each, and the tuning bench must fail
+       when a code does not reach 150 mV. The rules stand in the pending rows
+       of both benches.
+   * - 3
+     - An oscillation that passes 150 mV and then collapses under a late
+       amplitude loop passes every row, because ``t150_ns`` is a first
+       crossing and ``vpp_mv`` has no window.
+     - Holds for the plan as written. In ``tank_tran`` without any loop the
+       schematic tank at tt grows to about 0.16 V peak-to-peak at the tank
+       within 60 ns and runs at 1.73 GHz against 2.77 GHz small-signal, so the
+       loop will act hard.
+     - Not built yet. The start-up run must last until the loop has settled,
+       and ``vpp_mv`` must also be read as the least cycle amplitude in a
+       final window. The rules stand in the pending rows of ``startup_vpp``
+       and of the start-up bench.

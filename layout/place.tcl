@@ -1,0 +1,149 @@
+# Placement arithmetic for the gyro layouts
+
+namespace eval place {
+    variable grid 0.005
+}
+
+# Snap a length in um to the manufacturing grid
+proc place::snap {value {grid ""}} {
+    if {$grid eq ""} {
+        set grid $place::grid
+    }
+    if {$grid <= 0} {
+        error "grid must be positive, not $grid"
+    }
+    set steps [expr {round(double($value) / $grid)}]
+    set snapped [expr {$steps * $grid}]
+    if {$snapped == 0} {
+        return 0.0
+    }
+    return [format %.4f $snapped]
+}
+
+# Order a matched set common-centroid with a dummy at each end
+proc place::centroid_order {devices {dummy D}} {
+    set count [llength $devices]
+    if {$count == 0} {
+        error "centroid order needs devices, the list is empty"
+    }
+    if {$count % 2} {
+        error "centroid order needs an even device list, got $count: $devices"
+    }
+    return [list $dummy {*}$devices {*}[lreverse $devices] $dummy]
+}
+
+# Centre positions of count slots at a pitch, symmetric about zero
+proc place::slots {count pitch} {
+    if {$count < 1} {
+        error "slots needs at least one slot, got $count"
+    }
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres [place::snap [expr {($i - ($count - 1) / 2.0) * $pitch}]]
+    }
+    return $centres
+}
+
+# Centre positions of boxes in a row from a start edge
+proc place::row {start widths gap} {
+    set centres {}
+    set edge $start
+    foreach width $widths {
+        lappend centres [place::snap [expr {$edge + $width / 2.0}]]
+        set edge [expr {$edge + $width + $gap}]
+    }
+    return $centres
+}
+
+# Mirror a distance from the axis onto side -1 or +1
+proc place::side {side distance} {
+    if {$side != -1 && $side != 1} {
+        error "side must be -1 or 1, not $side"
+    }
+    return [place::snap [expr {$side * $distance}]]
+}
+
+# Order two corners of a box
+proc place::box {x1 y1 x2 y2} {
+    return [list [place::snap [expr {min($x1, $x2)}]] [place::snap [expr {min($y1, $y2)}]] \
+        [place::snap [expr {max($x1, $x2)}]] [place::snap [expr {max($y1, $y2)}]]]
+}
+
+# Grow a box by a margin on every side
+proc place::grow {box margin} {
+    lassign $box x1 y1 x2 y2
+    return [place::box [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+        [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+# Straps joining a chain of series segments end to end
+proc place::chain_straps {count entry} {
+    if {$count < 1} {
+        error "a chain needs at least one segment, got $count"
+    }
+    if {$entry ni {top bottom}} {
+        error "chain entry must be top or bottom, not $entry"
+    }
+    set far [expr {$entry eq "top" ? "bottom" : "top"}]
+    set straps {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lappend straps [list $i [expr {$i + 1}] $far]
+        set far [expr {$far eq "top" ? "bottom" : "top"}]
+    }
+    return $straps
+}
+
+# Side on which a chain of series segments leaves its last segment
+proc place::chain_exit {count entry} {
+    if {$count % 2} {
+        return [expr {$entry eq "top" ? "bottom" : "top"}]
+    }
+    return $entry
+}
+
+# Geometry of a kit MOS generator cell with gate contacts on both ends
+proc place::mos_geometry {w l nf} {
+    if {$nf < 1} {
+        error "a transistor needs at least one finger, got $nf"
+    }
+    set pitch [expr {$l + 0.38}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [place::snap [expr {($k - $nf / 2.0) * $pitch}]]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [place::snap [expr {($i - ($nf - 1) / 2.0) * $pitch}]]
+    }
+    return [dict create \
+        pitch [place::snap $pitch] \
+        strips $strips \
+        gates $gates \
+        strip_end [place::snap [expr {$w / 2.0 - 0.07}]] \
+        gate_y [place::snap [expr {$w / 2.0 + 0.22}]] \
+        gate_half [place::snap [expr {($l - 0.12) / 2.0}]] \
+        half_width [place::snap [expr {$nf * $pitch / 2.0 + 0.51}]] \
+        half_height [place::snap [expr {$w / 2.0 + 0.59}]]]
+}
+
+# Geometry of a kit poly resistor array generator cell
+proc place::res_geometry {w l nx} {
+    if {$nx < 1} {
+        error "a resistor array needs at least one column, got $nx"
+    }
+    set pitch [expr {$w + 0.48}]
+    return [dict create \
+        pitch [place::snap $pitch] \
+        columns [place::slots $nx $pitch] \
+        head_y [place::snap [expr {$l / 2.0 + 0.24}]] \
+        half_width [place::snap [expr {$nx * $pitch / 2.0 + 0.32}]] \
+        half_height [place::snap [expr {$l / 2.0 + 0.99}]]]
+}
+
+# Geometry of a kit MIM capacitor generator cell
+proc place::cap_geometry {side} {
+    return [dict create \
+        half_plate [place::snap [expr {$side / 2.0 + 0.6}]] \
+        half_mim [place::snap [expr {$side / 2.0}]] \
+        half_top [place::snap [expr {$side / 2.0 - 0.2}]]]
+}

@@ -1,0 +1,109 @@
+# Placement arithmetic tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. .. layout place.tcl]
+
+test centroid-1 {a pair gets ABBA with a dummy at each end} -body {
+    place::centroid_order {A B}
+} -result {D A B B A D}
+
+test centroid-2 {the dummy name can be chosen} -body {
+    place::centroid_order {Q1A Q1B} QD
+} -result {QD Q1A Q1B Q1B Q1A QD}
+
+test centroid-3 {four devices mirror about the centre} -body {
+    place::centroid_order {A B C D}
+} -result {D A B C D D C B A D}
+
+test centroid-4 {an odd list is refused} -body {
+    place::centroid_order {A B C}
+} -returnCodes error -match glob -result {*even device list*}
+
+test centroid-5 {an empty list is refused} -body {
+    place::centroid_order {}
+} -returnCodes error -match glob -result {*list is empty*}
+
+test snap-1 {a length snaps to the nearest 5 nm} -body {
+    list [place::snap 1.2341] [place::snap 1.2376] [place::snap -0.0024]
+} -result {1.2350 1.2400 0.0}
+
+test snap-2 {a length snaps to a coarser grid} -body {
+    place::snap 6.33 0.1
+} -result 6.3000
+
+test snap-3 {a zero grid is refused} -body {
+    place::snap 1.0 0
+} -returnCodes error -match glob -result {*grid must be positive*}
+
+test slots-1 {an even row of slots is symmetric} -body {
+    place::slots 4 6.3
+} -result {-9.4500 -3.1500 3.1500 9.4500}
+
+test slots-2 {an odd row of slots has one at zero} -body {
+    place::slots 3 1.0
+} -result {-1.0000 0.0 1.0000}
+
+test row-1 {boxes are laid edge to edge with a gap} -body {
+    place::row 0 {2 4 1} 0.5
+} -result {1.0000 4.5000 7.5000}
+
+test side-1 {a distance mirrors onto either side} -body {
+    list [place::side -1 2.2] [place::side 1 2.2]
+} -result {-2.2000 2.2000}
+
+test side-2 {a side other than -1 or 1 is refused} -body {
+    place::side 0 2.2
+} -returnCodes error -match glob -result {*side must be*}
+
+test box-1 {corners are ordered} -body {
+    place::box 3 -1 -2 4
+} -result {-2.0000 -1.0000 3.0000 4.0000}
+
+test grow-1 {a box grows on every side} -body {
+    place::grow {0 0 1 2} 0.05
+} -result {-0.0500 -0.0500 1.0500 2.0500}
+
+test chain-1 {a chain entered at the bottom alternates from the top} -body {
+    place::chain_straps 4 bottom
+} -result {{0 1 top} {1 2 bottom} {2 3 top}}
+
+test chain-2 {one segment needs no strap} -body {
+    place::chain_straps 1 top
+} -result {}
+
+test chain-3 {an odd chain leaves on the far side} -body {
+    list [place::chain_exit 3 top] [place::chain_exit 12 bottom]
+} -result {bottom bottom}
+
+test chain-4 {a bad entry side is refused} -body {
+    place::chain_straps 3 left
+} -returnCodes error -match glob -result {*top or bottom*}
+
+test mos-1 {a two-finger load has drains outside and the source inside} -body {
+    set shape [place::mos_geometry 10 1 2]
+    list [dict get $shape strips] [dict get $shape gates] [dict get $shape half_width] \
+        [dict get $shape half_height]
+} -result {{-1.3800 0.0 1.3800} {-0.6900 0.6900} 1.8900 5.5900}
+
+test mos-2 {a long hold device keeps its wide pitch} -body {
+    dict get [place::mos_geometry 10 10 2] half_width
+} -result 10.8900
+
+test mos-3 {a transistor with no finger is refused} -body {
+    place::mos_geometry 1 1 0
+} -returnCodes error -match glob -result {*at least one finger*}
+
+test res-1 {a rhigh array of sixteen columns} -body {
+    set shape [place::res_geometry 0.5 20 16]
+    list [dict get $shape pitch] [lindex [dict get $shape columns] 0] \
+        [dict get $shape head_y] [dict get $shape half_width] [dict get $shape half_height]
+} -result {0.9800 -7.3500 10.2400 8.1600 10.9900}
+
+test cap-1 {a MIM plate extends beyond the dielectric} -body {
+    set shape [place::cap_geometry 25.0]
+    list [dict get $shape half_plate] [dict get $shape half_mim] [dict get $shape half_top]
+} -result {13.1000 12.5000 12.3000}
+
+cleanupTests
