@@ -11,8 +11,9 @@ foreach file [lsort [glob -directory $root */*.test]] {
     set status [catch {exec tclsh $file 2>@1} output]
     puts $output
 
-    # Count the file's closing line
-    if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> filePassed fileFailed]} {
+    # Count the file's closing line, or tcltest's own summary
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> filePassed fileFailed]
+            && ![regexp -line {Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)} $output -> filePassed fileFailed]} {
         puts "tests: $name printed no closing count"
         incr failed
         lappend broken $name

@@ -1,0 +1,21 @@
+* Operating point just over 0.10 V
+
+.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2
+
+* collector nodes
+vxa xa vss 1.099
+vxb xb vss 0.95
+
+* tank nodes
+vtp tp vss 0.28
+vtn tn vss 0.26
+
+* tail node
+vtail tail vss 0.15
+
+* sensing bases and load gates
+vba ba vss 0.9
+vbb bb vss 0.9
+vga ga vss 0.5
+vgb gb vss 0.5
+.ends

@@ -1,0 +1,21 @@
+* Operating point with load A least
+
+.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2
+
+* collector nodes
+vxa xa vss 1.02
+vxb xb vss 0.95
+
+* tank nodes
+vtp tp vss 0.3
+vtn tn vss 0.32
+
+* tail node
+vtail tail vss 0.22
+
+* sensing bases and load gates
+vba ba vss 0.9
+vbb bb vss 0.9
+vga ga vss 0.5
+vgb gb vss 0.5
+.ends
