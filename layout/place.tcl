@@ -44,36 +44,10 @@ proc place::slots {count pitch} {
     return $centres
 }
 
-# Centre positions of boxes in a row from a start edge
-proc place::row {start widths gap} {
-    set centres {}
-    set edge $start
-    foreach width $widths {
-        lappend centres [place::snap [expr {$edge + $width / 2.0}]]
-        set edge [expr {$edge + $width + $gap}]
-    }
-    return $centres
-}
-
-# Mirror a distance from the axis onto side -1 or +1
-proc place::side {side distance} {
-    if {$side != -1 && $side != 1} {
-        error "side must be -1 or 1, not $side"
-    }
-    return [place::snap [expr {$side * $distance}]]
-}
-
 # Order two corners of a box
 proc place::box {x1 y1 x2 y2} {
     return [list [place::snap [expr {min($x1, $x2)}]] [place::snap [expr {min($y1, $y2)}]] \
         [place::snap [expr {max($x1, $x2)}]] [place::snap [expr {max($y1, $y2)}]]]
-}
-
-# Grow a box by a margin on every side
-proc place::grow {box margin} {
-    lassign $box x1 y1 x2 y2
-    return [place::box [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-        [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
 }
 
 # Straps joining a chain of series segments end to end

@@ -45,25 +45,9 @@ test slots-2 {an odd row of slots has one at zero} -body {
     place::slots 3 1.0
 } -result {-1.0000 0.0 1.0000}
 
-test row-1 {boxes are laid edge to edge with a gap} -body {
-    place::row 0 {2 4 1} 0.5
-} -result {1.0000 4.5000 7.5000}
-
-test side-1 {a distance mirrors onto either side} -body {
-    list [place::side -1 2.2] [place::side 1 2.2]
-} -result {-2.2000 2.2000}
-
-test side-2 {a side other than -1 or 1 is refused} -body {
-    place::side 0 2.2
-} -returnCodes error -match glob -result {*side must be*}
-
 test box-1 {corners are ordered} -body {
     place::box 3 -1 -2 4
 } -result {-2.0000 -1.0000 3.0000 4.0000}
-
-test grow-1 {a box grows on every side} -body {
-    place::grow {0 0 1 2} 0.05
-} -result {-0.0500 -0.0500 1.0500 2.0500}
 
 test chain-1 {a chain entered at the bottom alternates from the top} -body {
     place::chain_straps 4 bottom

@@ -1,0 +1,38 @@
+# Resistor layers for Magic's GDS
+
+import pya
+
+path = gds
+layout = pya.Layout()
+layout.read(path)
+
+# Name the layers that mark a poly resistor
+def layer(number, datatype):
+    return layout.layer(number, datatype)
+
+gatpoly = layer(5, 0)
+polyres = layer(128, 0)
+salblock = layer(28, 0)
+extblock = layer(111, 0)
+nsd = layer(7, 0)
+
+# Cover each rppd and rhigh head to head, as the kit's own cells do. Closing by
+# 0.15 um merges the covers of neighbouring columns of an array.
+margin = round(0.18 / layout.dbu)
+close = round(0.15 / layout.dbu)
+count = 0
+for cell in layout.each_cell():
+    kind = cell.name.split("_")[0]
+    if kind not in ("rppd", "rhigh"):
+        continue
+    body = pya.Region(cell.shapes(gatpoly)) + pya.Region(cell.shapes(polyres))
+    cover = body.sized(margin) + pya.Region(cell.shapes(salblock))
+    cover = cover.merged().sized(close).sized(-close)
+    cell.shapes(extblock).insert(cover)
+    if kind == "rhigh":
+        cell.shapes(nsd).insert(cover)
+    count += 1
+    print(f"fix_gds: EXTBlock{' and nSD' if kind == 'rhigh' else ''} added to {cell.name}")
+
+layout.write(path)
+print(f"fix_gds: {count} resistor cells mended in {path}")
