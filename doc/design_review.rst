@@ -27,10 +27,12 @@ Findings of the first review
        from ``vbq2``. The load, its servo and the bias and sense resistors
        are budgeted at 0.05 mS on each X, and the servo senses X through
        300 kOhm.
-     - ``tank_gx`` gives the conductance on X at five corners, and
-       ``tank_ac`` on the extracted tank gives the negative conductance at
-       tt, ss_cold and ff_hot (doc/gyro_tank.md). The sizing tool's test with
-       0.2 mS on X is not built yet.
+     - ``tank_gx`` on the schematic gives at most 46.6 uS on X at 2.5 GHz
+       (ff_hot) over five corners, and ``tank_ac`` on the extracted tank
+       keeps a negative conductance at tt, ss_cold and ff_hot, bound by the
+       project's row ``tank_negative_conductance`` (doc/gyro_tank.md). The
+       sizing tool's test with 0.2 mS on X and the ``zin`` bench are not
+       built yet.
    * - 2
      - A high-impedance X has no differential DC control, so 9% sigma in
        collector current pushes a load into triode in about half of 30
@@ -38,9 +40,10 @@ Findings of the first review
      - high
      - One slow servo per side holds each PMOS gate at a fixed fraction of
        its own X, through a resistor divider and a MOS hold capacitor.
-     - ``tank_dc`` over 30 mismatch samples at tt and ss_cold, bound by the
-       project's row ``tank_headroom`` (at least 0.10 V on every load, sink
-       and tail). ``startup_mc`` is not built yet.
+     - ``tank_dc`` over 30 mismatch samples at tt and ss_cold on the
+       extracted tank, bound by the project's row ``tank_headroom`` (at least
+       0.10 V on every load, sink and tail). The least was 0.139 V, on the
+       tail at ss_cold. ``startup_mc`` is not built yet.
    * - 3
      - The AC-coupled bases settle in 23 to 28 ns after power-up, so start-up
        fails before any growth, and a seed given during the ramp dies away.
@@ -109,12 +112,42 @@ Findings of the first review
      - medium
      - One ``tank_ac`` and one 60 ns transient of the extracted tank are
        timed before any run count is fixed.
-     - The two times are in doc/gyro_tank.md.
+     - On one thread, ``tank_ac`` of the extracted tank took 4.7 s and a
+       60 ns transient 149 s, 40 times the plan's figure (doc/gyro_tank.md).
+       The run counts of the start-up and tuning benches are not fixed yet.
 
 The first review also left one conflict open on purpose. The core relation
 is symmetric in C1 and C3, but the follower's conductance term is not, so the
 sizing tool's swapped-capacitor test may fail for a physical reason. That test
 is not built yet.
+
+Findings of the tank's own runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Finding
+     - Status
+   * - T1
+     - The forward bias on the sensing pair's base-collector junction is
+       0.39 V at tt and 0.49 V at ss_cold, above the plan's 0.3 V at ss_cold.
+       X sits low because the load needs its VSD at ff_hot, where X rises.
+     - Open. The junction carries no current of note at that bias, and the
+       tank keeps its margin at ss_cold. A servo that holds X a fixed step
+       below the Q1 base would remove the conflict.
+   * - T2
+     - After extraction the tank resonates at 1.87 GHz at tt and code 4, and
+       its negative conductance falls from 3.58 to 0.58 mS, mostly through
+       wiring capacitance on X, B and Y.
+     - Open. The sizing tool must carry the wiring capacitance. Resizing by
+       hand toward 2.5 GHz made ff_hot lossy first.
+   * - T3
+     - ``tank_gx`` reads the load's gds by its schematic device name, so it
+       cannot run on the extracted netlist.
+     - Open. The conductance on X is given for the schematic only.
 
 Cases of the second reading
 ---------------------------
