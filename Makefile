@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(SIZING)
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
 # Draw each cell in Magic from the sizing file
-build/gds/%.gds: layout/%.tcl layout/place.tcl $(SIZING)
+build/gds/%.gds: layout/%.tcl layout/place.tcl layout/fix_gds.py $(SIZING)
 	@mkdir -p build/gds build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "layout of $* wrote no GDS"; exit 1; }

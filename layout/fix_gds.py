@@ -34,5 +34,9 @@ for cell in layout.each_cell():
     count += 1
     print(f"fix_gds: EXTBlock{' and nSD' if kind == 'rhigh' else ''} added to {cell.name}")
 
+# Refuse a layout with no resistor cell, which means the names have changed
+if count == 0:
+    raise SystemExit(f"fix_gds: no rppd or rhigh cell found in {path}")
+
 layout.write(path)
 print(f"fix_gds: {count} resistor cells mended in {path}")
