@@ -37,6 +37,8 @@ Each half (a and b) holds the devices below. Trim code 4 sets 0.18 mA in each fo
 | MHa | sg13_lv_pmos | 20 / 10 um, ng=2 | hold capacitor on G |
 | MNa | sg13_lv_nmos | 40 / 1 um, ng=8 | sink on T |
 
+No cap_cmim is added on X. C3 is the load's drain, the collectors of the sensing pair and the wiring, which already exceed what the margin allows.
+
 Shared by both halves are the tail (MT1 and MT2, each 40 / 1 um, ng=8) and the tank capacitance (CTA and CTB, each 10 x 10 um, one from tp to tn and one from tn to tp so that the bottom-plate parasitic is split evenly).
 
 ### DC servo
