@@ -4,15 +4,33 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
+# Sizing target: frequency at tt and trim code 4 in GHz, supply budget in mA
+TARGET_GHZ ?= 2.5
+BUDGET_MA ?= 2.5
+NAME ?= gyro_osc
+SIZING_DIR ?= sizing
+
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := gyro_tank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-SIZING := sizing/gyro_osc.tcl
+SIZING := sizing/$(NAME).tcl
+GYRO_SIZING := $(abspath $(SIZING))
+export GYRO_SIZING
 
-.PHONY: all netlist layout signoff test sim clean
+.PHONY: all size sized netlist layout signoff test test-gyrosize sim clean
 
-all: signoff
+all: sized signoff
+
+# Size the tank for the target and the budget
+size:
+	tclsh tools/gyrosize.tcl --target $(TARGET_GHZ) --budget $(BUDGET_MA) --name $(NAME) \
+	    --outdir $(SIZING_DIR) --work build/gyrosize/$(NAME)
+
+# Size the default chip into build/, where sign-off holds it equal to the
+# committed sizing that the netlists and layouts are built from
+sized:
+	$(MAKE) size SIZING_DIR=build/sizing NAME=gyro_osc TARGET_GHZ=2.5 BUDGET_MA=2.5
 
 netlist: $(NETLISTS)
 
@@ -46,6 +64,10 @@ sim: netlist layout
 
 test:
 	tclsh tests/all.tcl
+
+# Run the sizing tool's tests alone
+test-gyrosize:
+	tclsh tests/all.tcl gyrosize
 
 clean:
 	rm -rf build

@@ -15,9 +15,11 @@ cholb xdut.ba 0 1u
 * test current into xa, no DC
 itest 0 xdut.xa dc 0 ac 1
 
-* one rhigh segment at the corner
+* one rhigh segment at the corner, and the chains' segment counts
 vseg seg 0 1
-xseg seg 0 vss rhigh w=0.5u l=20u m=1 b=0
+xseg seg 0 vss rhigh w={rhigh_w*1e-6} l={rhigh_l*1e-6} m=1 b=0
+vsense nsense 0 {rs_segments}
+vbias nbias 0 {ry_segments}
 
 .control
 set num_threads=1
@@ -26,8 +28,8 @@ op
 * budget terms from the operating point
 let rseg = -1/i(vseg)
 let gload = @n.xdut.xmpa.nsg13_lv_pmos[gds]
-let gsense = 1/(5*rseg)
-let gbias = 1/(3*rseg)
+let gsense = 1/(v(nsense)*rseg)
+let gbias = 1/(v(nbias)*rseg)
 let gx_us = 1e6*(gload + gsense + gbias)
 let gload_us = 1e6*gload
 let gsense_us = 1e6*gsense

@@ -18,7 +18,11 @@ if {[tech name] ne "ihp-sg13g2"} {
 # Read the placement arithmetic and the sizing
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout place.tcl]
-source [file join $root sizing gyro_osc.tcl]
+set sizing_file [file join $root sizing gyro_osc.tcl]
+if {[info exists env(GYRO_SIZING)] && $env(GYRO_SIZING) ne ""} {
+    set sizing_file $env(GYRO_SIZING)
+}
+source $sizing_file
 if {$gyro(q_nx) != 1} {
     puts stderr "gyro_tank: only npn13G2 with Nx=1 is drawn, the sizing asks for Nx=$gyro(q_nx)"
     exit 1
@@ -102,7 +106,7 @@ proc ring_tap {x y ring_y to} {
     stack $x $y 1 $to
 }
 
-puts "gyro_tank: sizing from [file join $root sizing gyro_osc.tcl]"
+puts "gyro_tank: sizing from $sizing_file"
 
 # Read the kit's npn13G2 as it is
 gds readonly true
@@ -112,15 +116,15 @@ load gyro_tank -silent
 box 0 0 0 0
 
 # Derive device shapes from the sizing
-set sink [place::mos_geometry [expr {$gyro(sink_w) / $gyro(sink_ng)}] $gyro(sink_l) $gyro(sink_ng)]
-set load [place::mos_geometry [expr {$gyro(load_w) / $gyro(load_ng)}] $gyro(load_l) $gyro(load_ng)]
-set hold [place::mos_geometry [expr {$gyro(hold_w) / $gyro(hold_ng)}] $gyro(hold_l) $gyro(hold_ng)]
+set sink [place::mos_geometry [expr {double($gyro(sink_w)) / $gyro(sink_ng)}] $gyro(sink_l) $gyro(sink_ng)]
+set load [place::mos_geometry [expr {double($gyro(load_w)) / $gyro(load_ng)}] $gyro(load_l) $gyro(load_ng)]
+set hold [place::mos_geometry [expr {double($gyro(hold_w)) / $gyro(hold_ng)}] $gyro(hold_l) $gyro(hold_ng)]
 set chain_count [expr {$gyro(rb_segments) + $gyro(ry_segments) + $gyro(rs_segments) + $gyro(rd_segments)}]
 set bias [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $chain_count]
 set feedback [place::res_geometry $gyro(rf_w) $gyro(rf_l) 1]
-set sink_w [expr {$gyro(sink_w) / $gyro(sink_ng)}]
-set load_w [expr {$gyro(load_w) / $gyro(load_ng)}]
-set hold_w [expr {$gyro(hold_w) / $gyro(hold_ng)}]
+set sink_w [expr {double($gyro(sink_w)) / $gyro(sink_ng)}]
+set load_w [expr {double($gyro(load_w)) / $gyro(load_ng)}]
+set hold_w [expr {double($gyro(hold_w)) / $gyro(hold_ng)}]
 foreach cap {cc c1 cx ct} {
     set plate($cap) [dict get [place::cap_geometry $gyro(${cap}_side)] half_plate]
 }
@@ -138,7 +142,7 @@ set q_slots [place::slots [llength $q_order] $q_pitch]
 # Space guard rings so that a via stack fits between two of them
 set gap 0.62
 
-# Stack the device rows
+# Stack the device rows up to the loads
 set sink_half [dict get $sink half_height]
 set y_sink [expr {$sink_half + 0.5}]
 set y_vbn [expr {$y_sink + $sink_half + 0.6}]
@@ -154,20 +158,15 @@ set y_load [expr {$y_pmos + $load_half}]
 set y_hold [expr {$y_pmos + $hold_half}]
 set y_pmos_top [expr {$y_pmos + 2 * max($load_half, $hold_half)}]
 set y_ga [expr {$y_pmos_top + 0.5}]
-set bias_half [dict get $bias half_height]
-set y_bias [expr {$y_pmos_top + 2.2 + $bias_half}]
-set bias_head [dict get $bias head_y]
-set y_vbq1 [expr {$y_bias + $bias_half + 0.6}]
-set y_vbq2 [expr {$y_bias + $bias_half + 1.25}]
+set y_tail_bar [expr {$y_sink + $sink_half + 0.25}]
 
-# Stack the capacitor rows on the Metal5 plane. The 2.1 um channel between plates
-# holds a TopVia1 landing that keeps 1.64 um of TopMetal1 spacing to both neighbours.
-set channel 2.1
-set row_one [expr {2 * max($plate(c1), $plate(ct))}]
-set y_cx [expr {$row_one + $channel + $plate(cx)}]
-set y_cc [expr {$y_cx + $plate(cx) + $channel + $plate(cc)}]
+# Hang the feedback resistors from the top of the sink row. Their tank ends then sit
+# at one height for every length, below the tail bar and the follower base riser.
+set y_feedback [expr {$y_sink + $sink_half - [dict get $feedback half_height]}]
+set feedback_top [expr {$y_feedback + [dict get $feedback head_y]}]
+set feedback_foot [expr {$y_feedback - [dict get $feedback head_y]}]
 
-# Spread the columns from the axis
+# Spread the device columns from the axis
 set u_load [expr {$gap / 2 + [dict get $load half_width]}]
 set u_hold [expr {$u_load + [dict get $load half_width] + $gap + [dict get $hold half_width]}]
 set sink_half_width [dict get $sink half_width]
@@ -179,12 +178,119 @@ set u_cc [expr {0.3 + $plate(cc)}]
 set u_outer [expr {$u_cc + $plate(cc)}]
 set u_bias [expr {$u_outer + 0.5 - [dict get $bias half_width]}]
 set u_sense [expr {$u_bias - ($chain_count - 1) / 2.0 * [dict get $bias pitch]}]
-set u_cx [expr {min($u_outer - 1.6, $u_sense - 1.5 + 2 * $plate(cx)) - $plate(cx)}]
-set u_ct [expr {1.1 + $plate(ct)}]
-set u_c1 [expr {$u_ct + $plate(ct) + 0.6 + $plate(c1)}]
+set u_base [expr {$u_load + [dict get $load half_width] + $gap / 2}]
 
-puts [format "gyro_tank: device rows at y %.2f %.2f %.2f %.2f um, capacitor rows at y %.2f %.2f um" \
-    $y_sink $y_q $y_load $y_bias $y_cx $y_cc]
+# Slide the bias arrays inward when the sense drop would land on the base riser
+if {abs($u_sense - $u_base) < 0.65} {
+    set shift [expr {$u_sense - $u_base + 0.65}]
+    set u_bias [expr {$u_bias - $shift}]
+    set u_sense [expr {$u_sense - $shift}]
+}
+
+# Put C1 in the first row beside the Ct pair, or, where a wide Ct pair leaves an empty
+# corner beside Cx, in that corner outside the Cc strap
+set channel 2.1
+set u_ct [expr {1.1 + $plate(ct)}]
+set ct_outer [expr {$u_ct + $plate(ct)}]
+set u_strap_riser [expr {max($u_outer + 0.84, $u_feedback + 0.65)}]
+set corner_inner [expr {$u_strap_riser + 0.82 + 0.84}]
+set row_outer [expr {$ct_outer + 0.6 + 2 * $plate(c1)}]
+set corner_outer [expr {max($ct_outer, $corner_inner + 2 * $plate(c1))}]
+set c1_corner [expr {$corner_outer + 0.5 < $row_outer}]
+if {$c1_corner} {
+    set row_one [expr {2 * $plate(ct)}]
+    set u_c1 [expr {$corner_inner + $plate(c1)}]
+    set row_one_outer $ct_outer
+} else {
+    set row_one [expr {2 * max($plate(c1), $plate(ct))}]
+    set u_c1 [expr {$ct_outer + 0.6 + $plate(c1)}]
+    set row_one_outer $row_outer
+}
+set c1_inner [expr {$u_c1 - $plate(c1)}]
+lassign [place::crossing_heights $plate(ct)] y_cross_low y_cross_high
+
+# Move Cx, Cc and the bias arrays as one block. The array bottom stays 4.41 um above
+# the Cx plate, so the sense tap drops into the channel over Cx and the Rb and Ry
+# ends land on Cc and Cx without crossing the loads. The block rises above a tall
+# first row or a tall load.
+set array_lift 4.41
+set cx_top [expr {max($row_one + $channel + 2 * $plate(cx), $y_pmos_top + 2.2 - $array_lift)}]
+set y_cx [expr {$cx_top - $plate(cx)}]
+set y_cc [expr {$cx_top + $channel + $plate(cc)}]
+set bias_half [dict get $bias half_height]
+set bias_head [dict get $bias head_y]
+set y_bias [expr {$cx_top + $array_lift + $bias_half}]
+set y_vbq1 [expr {$y_bias + $bias_half + 0.6}]
+set y_vbq2 [expr {$y_bias + $bias_half + 1.25}]
+
+# Raise a corner C1 to the level of the Cc bottom plate, so that one island above it
+# reaches that plate
+if {$c1_corner} {
+    set y_c1 [expr {$cx_top + $channel + 0.43 - $plate(c1)}]
+    if {$y_c1 - $plate(c1) < $row_one + 0.6} {
+        error "a C1 of $gyro(c1_side) um does not fit in the corner beside Cx"
+    }
+} else {
+    set y_c1 $plate(c1)
+}
+
+# Slide Cx inward until the sense tap lands on its top plate
+set cx_left [expr {min($u_outer - 1.6 - 2 * $plate(cx), $u_sense - 1.62)}]
+set cx_right [expr {$cx_left + 2 * $plate(cx)}]
+set u_cx [expr {$cx_left + $plate(cx)}]
+set u_island [expr {min($u_load, $cx_left - 0.6)}]
+if {$u_island < 1.64} {
+    error "the sense column at $u_sense pulls Cx over the collector island"
+}
+
+# Take the follower base up inside Cx and clear of the follower emitter riser
+set u_follower_riser [expr {min($u_outer - 2.3, $cx_right - 0.6)}]
+if {abs($u_follower_riser - $u_follower) < 0.7} {
+    set u_follower_riser [expr {$u_follower - 0.7}]
+}
+if {$u_follower_riser < $cx_left + 0.6 || $u_follower_riser < $u_base + 1.0} {
+    error "no room for the follower base riser under Cx"
+}
+
+# Join C1 to the tail: a first-row C1 away from the follower emitter, the feedback
+# head and the strap riser, a corner C1 on a riser near its inner edge. A first-row C1
+# too short to reach the tail bar and too narrow to clear the feedback head is pushed
+# out past it.
+if {$c1_corner} {
+    set u_c1_contact [expr {$c1_inner + 0.6}]
+    set c1_contact_y [expr {$y_c1 - $plate(c1) + 0.6}]
+} else {
+    set c1_contact_y [expr {min($y_tail_bar, 2 * $plate(c1) - 0.6)}]
+    set blocked [list [list [expr {$u_follower - 0.65}] [expr {$u_follower + 0.65}]] \
+        [list [expr {$u_strap_riser - 0.65}] [expr {$u_strap_riser + 0.65}]]]
+    if {$c1_contact_y < $feedback_top + 0.65} {
+        lappend blocked [list [expr {$u_follower - 0.65}] [expr {$u_feedback + 0.65}]]
+    }
+    if {[catch {place::clear_spot [expr {$c1_inner + 0.6}] [expr {$c1_inner + 2 * $plate(c1) - 0.6}] $blocked} u_c1_contact]} {
+        set c1_inner [expr {max($u_strap_riser, $u_feedback) + 0.65 - 0.6}]
+        set u_c1 [expr {$c1_inner + $plate(c1)}]
+        set row_one_outer [expr {$u_c1 + $plate(c1)}]
+        set u_c1_contact [place::clear_spot [expr {$c1_inner + 0.6}] [expr {$c1_inner + 2 * $plate(c1) - 0.6}] $blocked]
+        puts "gyro_tank: C1 pushed out to $u_c1 um to reach the tail"
+    }
+}
+
+# Run the Cc strap just outside Cc and Cx. Over a first row that reaches out under it,
+# the strap starts 1.64 um above any C1 tab, on a Metal4 riser clear of the feedback head.
+set u_strap [expr {$u_outer + 0.84}]
+if {$row_one_outer + 0.84 > $u_strap - 0.82} {
+    set u_strap $u_strap_riser
+    set strap_landing [expr {$row_one + 3.66}]
+} else {
+    set strap_landing $feedback_foot
+}
+set strap_inner [expr {$u_strap - 0.82}]
+set strap_outer [expr {$u_strap + 0.82}]
+
+puts [format "gyro_tank: device rows at y %.2f %.2f %.2f %.2f um, capacitor rows at y %.2f %.2f %.2f um" \
+    $y_sink $y_q $y_load $y_bias [expr {$row_one / 2}] $y_cx $y_cc]
+puts [format "gyro_tank: first capacitor row reaches %.2f um, C1 %s, Cc strap at %.2f um, Cx from %.2f um" \
+    $row_one_outer [expr {$c1_corner ? "in the corner" : "in the first row"}] $strap_inner $cx_left]
 
 # Sensing pair and followers
 proc draw_npn_row {} {
@@ -280,7 +386,7 @@ proc draw_npn_row {} {
 
 # Tail, sinks and feedback resistors
 proc draw_nmos_row {} {
-    global gyro sink sink_w y_sink y_vbn u_tail u_sink u_feedback feedback gap
+    global gyro sink sink_w y_sink y_vbn u_tail u_sink u_feedback feedback gap y_feedback
     set params [list w $sink_w l $gyro(sink_l) nf $gyro(sink_ng) guard 1]
     set strips [dict get $sink strips]
     set gates [dict get $sink gates]
@@ -328,15 +434,17 @@ proc draw_nmos_row {} {
 
     # Join the guard rings of the row on Metal1
     set ring_bottom [expr {$y_sink - $half_height}]
-    rect metal1 [expr {-$u_feedback}] [expr {$ring_bottom - 0.15}] $u_feedback [expr {$ring_bottom + 0.08}]
+    set row_edge [expr {$u_tail + $half_width}]
+    rect metal1 [expr {-$row_edge}] [expr {$ring_bottom - 0.15}] $row_edge [expr {$ring_bottom + 0.08}]
     pin vss metal1 0 [expr {$ring_bottom - 0.05}]
 
-    # Place the feedback resistors beyond the followers and tie their rings to the rail
+    # Place the feedback resistors beyond the followers. Fill the gap to the tail ring
+    # from the source tap up, since a short resistor's ring ends just above that tap.
+    set ring_top [expr {$y_sink + $half_height}]
     foreach {name side} {RFA -1 RFB 1} {
-        set x [expr {$side * $u_feedback}]
-        device rppd $name $x $y_sink w $gyro(rf_w) l $gyro(rf_l) bar 0 guard 1
-        set feedback_bottom [expr {$y_sink - [dict get $feedback half_height]}]
-        rect metal1 [expr {$x - 0.3}] [expr {$ring_bottom - 0.15}] [expr {$x + 0.3}] [expr {$feedback_bottom + 0.08}]
+        device rppd $name [expr {$side * $u_feedback}] $y_feedback w $gyro(rf_w) l $gyro(rf_l) bar 0 guard 1
+        mrect $side metal1 [expr {$row_edge - 0.08}] [expr {$source_y - 0.2}] \
+            [expr {$u_feedback - [dict get $feedback half_width] + 0.08}] [expr {$ring_top - 0.2}]
     }
 }
 
@@ -455,14 +563,16 @@ proc bias_terminal {side column end} {
 
 # Wiring of one half of the tank
 proc wire_half {suffix side} {
-    global gyro y_q y_ba y_xa y_xb y_bb y_sink y_ga y_bias bias u_load u_c1 u_ct
-    global y_cc y_cx plate load load_w y_load sink_w u_feedback feedback
-    global q_x u_cx u_outer u_bias gap u_sink q_ring_top
+    global gyro y_q y_ba y_xa y_xb y_bb y_sink y_ga y_bias bias u_load u_hold hold
+    global y_cc y_cx plate load load_w y_load sink_w u_feedback
+    global q_x u_outer u_bias gap u_sink q_ring_top
+    global cx_left cx_right cx_top u_island u_follower_riser u_base row_one c1_inner
+    global c1_corner y_c1
+    global feedback_top feedback_foot strap_inner strap_outer u_strap strap_landing u_ct
     set half_height [dict get $bias half_height]
     set q2 [dict get $q_x Q2$suffix]
     set x_load [expr {$side * $u_load}]
     set cx_bottom [expr {$y_cx - $plate(cx)}]
-    set cx_top [expr {$y_cx + $plate(cx)}]
     set cc_bottom [expr {$y_cc - $plate(cc)}]
 
     # Collector node: pair bus up the inner load drain strip
@@ -475,22 +585,23 @@ proc wire_half {suffix side} {
         set riser_bottom [expr {$y_xb - 0.2}]
     }
     set drain_y [expr {$y_load - $load_w / 4.0}]
-    rect metal4 [expr {$x_drain - 0.2}] $riser_bottom [expr {$x_drain + 0.2}] [expr {$drain_y + 0.2}]
+    set island_y [expr {min(max($drain_y, $cx_bottom + 2.0), $cx_top - 2.0)}]
+    rect metal4 [expr {$x_drain - 0.2}] $riser_bottom [expr {$x_drain + 0.2}] [expr {max($drain_y, $island_y) + 0.2}]
     stack $x_drain $drain_y 3 4
 
-    # Collector node: Cx top plate from an island beside the load
-    set island_y [expr {min(max($drain_y, $cx_bottom + 2.0), $cx_top - 2.0)}]
-    rect metal4 $x_drain [expr {$island_y - 0.2}] $x_load [expr {$island_y + 0.2}]
-    stack $x_load $island_y 4 5
-    topvia $x_load $island_y
-    set cx_x [expr {$side * ($u_cx - $plate(cx) + 1.5)}]
-    rect metal6 [expr {$x_load - 0.82 * $side}] [expr {$island_y - 0.82}] $cx_x [expr {$island_y + 0.82}]
+    # Collector node: Cx top plate from an island between the halves
+    set x_island [expr {$side * $u_island}]
+    rect metal4 $x_drain [expr {$island_y - 0.2}] $x_island [expr {$island_y + 0.2}]
+    stack $x_island $island_y 4 5
+    topvia $x_island $island_y
+    set cx_x [expr {$side * ($cx_left + 1.5)}]
+    rect metal6 [expr {$x_island - 0.82 * $side}] [expr {$island_y - 0.82}] $cx_x [expr {$island_y + 0.82}]
 
     # Collector node: servo sense through an island above the Cx top plate
     lassign [chain_end $side RS entry] sense_x sense_y
     set cut_y [expr {$cx_top + 0.62}]
     set sense_u [expr {$sense_x * $side}]
-    if {$sense_u + 0.82 < $u_cx - $plate(cx) + 1.2 || $sense_u - 0.82 > $u_cx + $plate(cx) - 1.2} {
+    if {$sense_u - 0.82 < $cx_left + 0.8 || $sense_u + 0.82 > $cx_right - 0.8} {
         error "the sense column at $sense_x is not over the Cx top plate"
     }
     stack $sense_x $sense_y 1 3 0.1
@@ -498,25 +609,24 @@ proc wire_half {suffix side} {
     stack $sense_x $cut_y 3 5
     rect metal5 [expr {$sense_x - 0.36}] [expr {$cut_y - 0.36}] [expr {$sense_x + 0.36}] [expr {$cut_y + 0.36}]
     rect via5 [expr {$sense_x - 0.31}] [expr {$cut_y - 0.31}] [expr {$sense_x + 0.31}] [expr {$cut_y + 0.31}]
-    set plate_edge [expr {$side * ($u_cx - $plate(cx) + 0.8 + 1.7)}]
-    mrect $side metal6 [expr {$sense_u - 0.82}] [expr {$cx_top - 0.8}] [expr {max($sense_u + 0.82, $side * $plate_edge)}] [expr {$cut_y + 0.63}]
+    mrect $side metal6 [expr {$sense_u - 0.82}] [expr {$cx_top - 0.8}] [expr {max($sense_u + 0.82, $cx_left + 2.5)}] [expr {$cut_y + 0.63}]
 
     # Follower base: Q2 base and the Ry chain end on the Cx bottom plate
-    set y_x [expr {$side * ($u_outer - 2.3)}]
+    set y_x [expr {$side * $u_follower_riser}]
     rect metal3 $q2 [expr {$y_ba - 0.15}] $y_x [expr {$y_ba + 0.15}]
     stack $y_x $y_ba 3 4
     rect metal4 [expr {$y_x - 0.2}] [expr {$y_ba - 0.2}] [expr {$y_x + 0.2}] [expr {$cx_bottom + 0.8}]
     stack $y_x [expr {$cx_bottom + 0.6}] 4 5
     lassign [chain_end $side RY exit] ry_x ry_y
     set ry_plate [expr {min($ry_y, $cx_top - 0.6)}]
-    set ry_landing [expr {$side * min($ry_x * $side, $u_cx + $plate(cx) - 0.8)}]
+    set ry_landing [expr {$side * min($ry_x * $side, $cx_right - 0.8)}]
     stack $ry_x $ry_y 1 4 0.1
     rect metal4 [expr {$ry_x - 0.2}] [expr {$ry_plate - 0.2}] [expr {$ry_x + 0.2}] [expr {$ry_y + 0.2}]
     rect metal4 $ry_x [expr {$ry_plate - 0.2}] $ry_landing [expr {$ry_plate + 0.2}]
     stack $ry_landing $ry_plate 4 5
 
     # Pair base: bus, C1 top plate and Rb chain end up to the Cc bottom plate
-    set x_base [expr {$side * ($u_load + [dict get $load half_width] + $gap / 2)}]
+    set x_base [expr {$side * $u_base}]
     if {$suffix eq "A"} {
         stack $x_base $y_ba 3 4
         set base_bottom [expr {$y_ba - 0.2}]
@@ -533,27 +643,51 @@ proc wire_half {suffix side} {
     rect metal4 [expr {$rb_x - 0.2}] [expr {$rb_y - 0.2}] [expr {$rb_x + 0.2}] [expr {$rb_plate + 0.2}]
     stack $rb_x $rb_plate 4 5
 
-    # C1 top plate through an island in the channel to the base riser
-    set c1_x [expr {$side * $u_c1}]
-    set strap_top [expr {$cx_bottom + 0.8 - 1.7}]
-    set cut_y [expr {$strap_top - 0.63}]
-    rect metal6 [expr {$c1_x - 0.82}] [expr {$plate(c1) * 2 - 1.0}] [expr {$c1_x + 0.82}] $strap_top
-    rect metal5 [expr {$c1_x - 0.36}] [expr {$cut_y - 0.36}] [expr {$c1_x + 0.36}] [expr {$cut_y + 0.36}]
-    rect via5 [expr {$c1_x - 0.31}] [expr {$cut_y - 0.31}] [expr {$c1_x + 0.31}] [expr {$cut_y + 0.31}]
-    stack $c1_x $cut_y 4 5
-    rect metal4 $c1_x [expr {$cut_y - 0.2}] $x_base [expr {$cut_y + 0.2}]
+    # C1 top plate through an island in the channel above the first row, then along
+    # the channel on Metal5, which no riser crosses, to the base riser. The long run
+    # keeps the 0.6 um that wide plates ask for; only the island comes closer. A corner
+    # C1 reaches the Cc bottom plate from an island just above it instead.
+    set tab_u [expr {$c1_inner + 0.8 + 0.82}]
+    set tab_x [expr {$side * $tab_u}]
+    set c1_top [expr {$y_c1 + $plate(c1)}]
+    if {$c1_corner} {
+        set cut_y [expr {$c1_top + 0.57}]
+        set run_y $cut_y
+        set run_end [expr {$u_outer - 0.5}]
+    } else {
+        set cut_y [expr {$row_one + 0.57}]
+        set run_y [expr {$row_one + 0.96}]
+        set run_end [expr {$u_base - 0.36}]
+        rect metal4 [expr {$x_base - 0.2}] [expr {$run_y - 0.2}] [expr {$x_base + 0.2}] $base_bottom
+        stack $x_base $run_y 4 5
+    }
+    rect metal6 [expr {$tab_x - 0.82}] [expr {$c1_top - 1.0}] [expr {$tab_x + 0.82}] [expr {$cut_y + 0.63}]
+    rect via5 [expr {$tab_x - 0.31}] [expr {$cut_y - 0.31}] [expr {$tab_x + 0.31}] [expr {$cut_y + 0.31}]
+    rect metal5 [expr {$tab_x - 0.36}] [expr {$cut_y - 0.36}] [expr {$tab_x + 0.36}] [expr {$run_y + 0.36}]
+    mrect $side metal5 $run_end [expr {$run_y - 0.36}] [expr {$tab_u + 0.36}] [expr {$run_y + 0.36}]
 
-    # Servo gate: junction of the sense and divider chains down over the array
+    # Servo gate: junction of the sense and divider chains, or the sense chain end
+    # when there is no divider, down to the servo bus
     set sense_columns [dict get $::columns RS]
-    set junction [lindex [place::chain_straps [llength $sense_columns] bottom] [expr {$gyro(rs_segments) - 1}]]
-    lassign [bias_terminal $side [lindex $sense_columns [lindex $junction 0]] [lindex $junction 2]] g_x g_y
+    if {$gyro(rd_segments) > 0} {
+        set junction [lindex [place::chain_straps [llength $sense_columns] bottom] [expr {$gyro(rs_segments) - 1}]]
+        lassign [bias_terminal $side [lindex $sense_columns [lindex $junction 0]] [lindex $junction 2]] g_x g_y
+    } else {
+        lassign [chain_end $side RS exit] g_x g_y
+    }
     stack $g_x $g_y 1 2 0.1
     rect metal2 [expr {$g_x - 0.2}] [expr {$y_ga - 0.15}] [expr {$g_x + 0.2}] $g_y
+    set bus_end [expr {$u_hold + [lindex [dict get $hold gates] end]}]
+    if {$g_x * $side + 0.2 > $bus_end} {
+        mrect $side metal2 $bus_end [expr {$y_ga - 0.15}] [expr {$g_x * $side + 0.2}] [expr {$y_ga + 0.15}]
+    }
 
     # Divider foot to the ring
-    lassign [chain_end $side RS exit] d_x d_y
-    set ring_y [expr {$y_bias + ($d_y > $y_bias ? $half_height : -$half_height)}]
-    rect metal1 [expr {$d_x - 0.23}] [expr {min($d_y, $ring_y) - 0.08}] [expr {$d_x + 0.23}] [expr {max($d_y, $ring_y) + 0.08}]
+    if {$gyro(rd_segments) > 0} {
+        lassign [chain_end $side RS exit] d_x d_y
+        set ring_y [expr {$y_bias + ($d_y > $y_bias ? $half_height : -$half_height)}]
+        rect metal1 [expr {$d_x - 0.23}] [expr {min($d_y, $ring_y) - 0.08}] [expr {$d_x + 0.23}] [expr {max($d_y, $ring_y) + 0.08}]
+    }
 
     # Bias inputs up to the lines above the arrays
     global y_vbq1 y_vbq2
@@ -575,23 +709,22 @@ proc wire_half {suffix side} {
     rect metal4 [expr {$x_sink - 0.2}] [expr {$bus_y - 0.2}] [expr {$x_sink + 0.2}] $sink_drain
     stack $x_sink $sink_drain 3 4
     set f_x [expr {$side * $u_feedback}]
-    set f_head [dict get $feedback head_y]
-    stack $f_x [expr {$y_sink + $f_head}] 2 4
-    rect metal4 $f_x [expr {$y_sink + $f_head - 0.2}] $q2 [expr {$y_sink + $f_head + 0.2}]
+    stack $f_x $feedback_top 2 4
+    rect metal4 $f_x [expr {$feedback_top - 0.2}] $q2 [expr {$feedback_top + 0.2}]
     set ct_x [expr {-$side * ($u_ct - $plate(ct) + 1.0)}]
     rect metal4 $q2 [expr {$bus_y - 0.2}] $ct_x [expr {$bus_y + 0.2}]
     stack $ct_x $bus_y 4 5
     pin $tank metal4 $q2 [expr {($bus_y + $y_q) / 2}]
 
-    # Feedback foot up to the Cc top plate along the outer edge
-    set m_y [expr {$y_sink - $f_head}]
-    stack $f_x $m_y 2 5
-    topvia $f_x $m_y
-    set strap_inner [expr {$u_outer - 0.6 + 0.62}]
-    set strap_outer [expr {$strap_inner + 1.64}]
+    # Feedback foot over to the strap riser, then up to the Cc top plate
+    set strap_x [expr {$side * $u_strap}]
+    stack $f_x $feedback_foot 2 4
+    rect metal4 $f_x [expr {$feedback_foot - 0.2}] $strap_x [expr {$feedback_foot + 0.2}]
+    rect metal4 [expr {$strap_x - 0.2}] [expr {$feedback_foot - 0.2}] [expr {$strap_x + 0.2}] [expr {$strap_landing + 0.2}]
+    stack $strap_x $strap_landing 4 5
+    topvia $strap_x $strap_landing
     set strap_top [expr {$cc_bottom + 2.64}]
-    mrect $side metal6 [expr {$u_feedback - 0.82}] [expr {$m_y - 0.82}] $strap_outer [expr {$m_y + 0.82}]
-    mrect $side metal6 $strap_inner [expr {$m_y - 0.82}] $strap_outer $strap_top
+    mrect $side metal6 $strap_inner [expr {$strap_landing - 0.82}] $strap_outer $strap_top
     mrect $side metal6 [expr {$u_outer - 2.0}] [expr {$cc_bottom + 0.8}] $strap_outer $strap_top
 
     # Join the vss ring of the array to the pair's ring
@@ -609,18 +742,20 @@ proc wire_half {suffix side} {
 
 # Capacitors on the Metal5 plane
 proc draw_capacitors {} {
-    global gyro plate y_cc y_cx u_cc u_cx u_ct u_c1
+    global gyro plate y_cc y_cx u_cc u_cx u_ct u_c1 y_c1 y_cross_low y_cross_high
     foreach {suffix side} {A -1 B 1} {
         device cap_cmim CC$suffix [expr {$side * $u_cc}] $y_cc w $gyro(cc_side) l $gyro(cc_side)
         device cap_cmim CX$suffix [expr {$side * $u_cx}] $y_cx w $gyro(cx_side) l $gyro(cx_side)
-        device cap_cmim C1$suffix [expr {$side * $u_c1}] $plate(c1) w $gyro(c1_side) l $gyro(c1_side)
+        device cap_cmim C1$suffix [expr {$side * $u_c1}] $y_c1 w $gyro(c1_side) l $gyro(c1_side)
         device cap_cmim CT$suffix [expr {$side * $u_ct}] $plate(ct) w $gyro(ct_side) l $gyro(ct_side)
     }
 
-    # Cross the tank capacitors: each top plate lands on a tab of the other's plate
+    # Cross the tank capacitors: each top plate lands on a tab of the other's plate.
+    # Each strap spans its whole top plate, so that on a short plate, where it runs past
+    # the plate's end, the joint leaves no narrow step of TopMetal1.
     set edge [expr {$u_ct - $plate(ct)}]
-    foreach {side strap_y} [list -1 [expr {0.5 * $plate(ct)}] 1 [expr {1.3 * $plate(ct)}]] {
-        set top_x [expr {$side * ($u_ct - $plate(ct) + 1.5)}]
+    foreach {side strap_y} [list -1 $y_cross_low 1 $y_cross_high] {
+        set top_x [expr {$side * ($u_ct + $gyro(ct_side) / 2.0 - 0.2)}]
         set reach [expr {-$side * ($edge - 0.94)}]
         rect metal6 $top_x [expr {$strap_y - 0.82}] $reach [expr {$strap_y + 0.82}]
         set cut_x [expr {$reach + $side * 0.63}]
@@ -632,18 +767,25 @@ proc draw_capacitors {} {
 # Tail: pair emitters, tail drains and C1 bottom plates, kept on Metal3 below the
 # crossed tank capacitors to stay away from their plates
 proc join_tail {} {
-    global y_sink sink_w sink_half y_q u_c1 u_tail
+    global y_sink sink_w y_q u_tail y_tail_bar u_c1_contact c1_contact_y
     set tail_y [expr {$y_sink + $sink_w / 4.0}]
-    set bar_y [expr {$y_sink + $sink_half + 0.25}]
-    rect metal4 -0.2 [expr {$bar_y - 0.2}] 0.2 [expr {$y_q + 0.2}]
+    rect metal4 -0.2 [expr {$y_tail_bar - 0.2}] 0.2 [expr {$y_q + 0.2}]
     rect via3 -0.15 [expr {$y_q - 0.15}] 0.15 [expr {$y_q + 0.15}]
-    stack 0 $bar_y 3 4
-    set reach [expr {max($u_c1, $u_tail) + 0.15}]
-    rect metal3 [expr {-$reach}] [expr {$bar_y - 0.15}] $reach [expr {$bar_y + 0.15}]
+    stack 0 $y_tail_bar 3 4
+    set reach [expr {max($u_c1_contact, $u_tail) + 0.15}]
+    rect metal3 [expr {-$reach}] [expr {$y_tail_bar - 0.15}] $reach [expr {$y_tail_bar + 0.15}]
     foreach side {-1 1} {
-        stack [expr {$side * $u_c1}] $bar_y 3 5
+        set x [expr {$side * $u_c1_contact}]
+        if {$c1_contact_y > $y_tail_bar} {
+            stack $x $y_tail_bar 3 4
+            rect metal4 [expr {$x - 0.2}] $y_tail_bar [expr {$x + 0.2}] $c1_contact_y
+            stack $x $c1_contact_y 4 5
+        } else {
+            rect metal3 [expr {$x - 0.2}] $c1_contact_y [expr {$x + 0.2}] $y_tail_bar
+            stack $x $c1_contact_y 3 5
+        }
         set x [expr {$side * $u_tail}]
-        rect metal3 [expr {$x - 0.15}] $tail_y [expr {$x + 0.15}] $bar_y
+        rect metal3 [expr {$x - 0.15}] $tail_y [expr {$x + 0.15}] $y_tail_bar
     }
 }
 

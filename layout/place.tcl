@@ -121,3 +121,38 @@ proc place::cap_geometry {side} {
         half_mim [place::snap [expr {$side / 2.0}]] \
         half_top [place::snap [expr {$side / 2.0 - 0.2}]]]
 }
+
+# Lowest point of a range that lies in none of the blocked intervals
+proc place::clear_spot {low high blocked} {
+    if {$low > $high} {
+        error "no room: the range $low to $high is empty"
+    }
+    set spot $low
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach interval $blocked {
+            lassign $interval from to
+            if {$spot > $from && $spot < $to} {
+                set spot $to
+                set moved 1
+            }
+        }
+    }
+    if {$spot > $high} {
+        error "no room: every point from $low to $high is blocked by $blocked"
+    }
+    return [place::snap $spot]
+}
+
+# Heights of the two TopMetal1 straps that cross a pair of MIM capacitors. The
+# straps keep 1.64 um of width and 1.64 um of space, and each lands on a Metal5
+# tab of 0.82 um that must stay inside the other plate.
+proc place::crossing_heights {half_plate} {
+    set low [place::snap [expr {max(0.82, 0.5 * $half_plate)}]]
+    set high [place::snap [expr {max($low + 3.28, 1.3 * $half_plate)}]]
+    if {$high + 0.41 > 2 * $half_plate - 0.2} {
+        error "a plate of [expr {2 * $half_plate}] um is too short for two crossing straps"
+    }
+    return [list $low $high]
+}

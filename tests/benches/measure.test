@@ -11,6 +11,8 @@ if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
 set ::env(PDK) ihp-sg13g2
+set ::env(ROOT) $root
+source [file join $root sizing gyro_osc.tcl]
 set kitFolder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 
 namespace eval bench {}
@@ -321,7 +323,7 @@ test dc-over "least of 0.101 V reads over 0.10 V" -body {
 # gx_100m_us - gbias_us - 1e6/R must give back gload_us. At 2.5 GHz the
 # device's capacitances add no real part of note, so the same holds. The
 # segment resistance is the kit's, so gsense and gbias are checked as
-# 1/(5 r) and 1/(3 r) against each other.
+# 1/(rs_segments r) and 1/(ry_segments r) of the sizing against each other.
 
 test gx-load "conductance on xa from the operating point and AC" -body {
     set figures [bench::measure tank_gx tank_gx_load.sp $gxFigures]
@@ -341,7 +343,7 @@ test gx-load "conductance on xa from the operating point and AC" -body {
     dict set figures load_rf_us [expr {[dict get $figures gx_rf_us] - $bias - $resistor}]
 
     # Compare the terms built from the segment
-    dict set figures sense_ratio [expr {5 * $sense / (3 * $bias)}]
+    dict set figures sense_ratio [expr {$::gyro(rs_segments) * $sense / ($::gyro(ry_segments) * $bias)}]
     concat $problems \
         [expectRelative $figures load_100m_us $load 0.01] \
         [expectRelative $figures load_rf_us $load 0.01] \

@@ -4,12 +4,25 @@ package require tcltest
 namespace import ::tcltest::*
 configure -verbose {start pass body error}
 
-# Read the sizing and the bench bias
+# Read the sizing, its bench parameters and the bench bias
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root sizing gyro_osc.tcl]
 set channel [open [file join $root benches tank_bias.inc]]
 set bias [read $channel]
 close $channel
+set channel [open [file join $root sizing gyro_osc.param]]
+set paramText [read $channel]
+close $channel
+
+# Return the value of a .param line, or fail
+proc param {text name} {
+    foreach line [split $text \n] {
+        if {[regexp "^\\.param $name = (\\S+)\$" $line -> value]} {
+            return $value
+        }
+    }
+    error "no .param $name"
+}
 
 # Return the words of the element named name, or fail
 proc element {text name} {
@@ -21,67 +34,63 @@ proc element {text name} {
     error "no element $name in the bench bias"
 }
 
-# Return the value of key=value in an element
-proc value {line key} {
-    foreach word $line {
-        if {[regexp "^$key=(.+)\$" $word -> found]} {
-            return $found
-        }
-    }
-    error "no $key in: $line"
+# Compare two numbers within the files' rounding to six digits
+proc same {a b} {
+    expr {abs($a - $b) <= 1e-5 * max(abs($a), abs($b))}
 }
 
-# Strip the unit suffix from a SPICE number
-proc number {text} {
-    if {![regexp {^([0-9.eE+-]+)(u?)$} $text -> digits unit]} {
-        error "not a number in um or uA: $text"
-    }
-    return [expr {$digits + 0.0}]
-}
+test param-include {the bench bias reads the sizing's bench parameters} -body {
+    regexp {(?n)^\.include \$ROOT/sizing/gyro_osc\.param$} $bias
+} -result 1
 
-test tail_replica {the vbn replica is one tail device} -body {
-    set line [element $bias xmbias]
-    list [number [value $line w]] [number [value $line l]] [value $line ng]
-} -result [list [expr {$gyro(sink_w) + 0.0}] [expr {$gyro(sink_l) + 0.0}] $gyro(sink_ng)]
+test param-currents {the bench parameters carry the sizing's code-4 currents} -body {
+    list [same [param $paramText i_tail] [expr {1e-6 * $gyro(i_tail)}]] \
+        [same [param $paramText i_follower] [expr {1e-6 * $gyro(i_follower)}]] \
+        [same [param $paramText i_tail] [expr {2 * [param $paramText i_follower]}]]
+} -result {1 1 1}
 
-test tail_current {the vbn replica carries half the tail current} -body {
-    number [lindex [element $bias irefn] 3]
-} -result [expr {$gyro(i_tail) / 2.0}]
+test param-sizes {the bench parameters carry the sizing's device sizes} -body {
+    list [same [param $paramText sink_w] $gyro(sink_w)] [same [param $paramText sink_l] $gyro(sink_l)] \
+        [same [param $paramText sink_ng] $gyro(sink_ng)] [same [param $paramText rhigh_w] $gyro(rhigh_w)] \
+        [same [param $paramText rhigh_l] $gyro(rhigh_l)] [same [param $paramText v_tail] $gyro(v_tail)] \
+        [same [param $paramText v_tank] $gyro(v_tank)]
+} -result {1 1 1 1 1 1 1}
 
-test sensing_unit {the vbq1 replica carries one sensing unit's current} -body {
-    number [lindex [element $bias irep1] 3]
-} -result [expr {$gyro(i_tail) / 4.0}]
+test tail-replica {the vbn replica is one tail device at half the tail current} -body {
+    list [lindex [element $bias irefn] 3] [lrange [element $bias xmbias] 6 8]
+} -result {i_tail/2 {w={sink_w*1e-6} l={sink_l*1e-6} ng={sink_ng}}}
 
-test follower_current {the vbq2 replica carries one follower's current} -body {
-    number [lindex [element $bias irep2] 3]
-} -result [expr {$gyro(i_follower) + 0.0}]
+test sensing-unit {the vbq1 replica carries one sensing unit's current} -body {
+    lindex [element $bias irep1] 3
+} -result {i_tail/4}
 
-test base_chain {the vbq2 replica has the follower's base chain} -body {
+test follower-current {the vbq2 replica carries one follower's current} -body {
+    lindex [element $bias irep2] 3
+} -result {i_follower}
+
+test base-chain {the vbq2 replica has the follower's base chain} -body {
     set count 0
     foreach line [split $bias \n] {
         if {[string match xryrep* [lindex $line 0]]} {
             incr count
-            if {[number [value $line l]] != $gyro(rhigh_l) || [number [value $line w]] != $gyro(rhigh_w)} {
-                error "segment differs from the sizing: $line"
-            }
         }
     }
     set count
 } -result $gyro(ry_segments)
 
-test targets {the replicas aim at the sizing's tail and tank voltages} -body {
-    list [regexp "\\($gyro(v_tail) - v\\(erep1\\)\\)" [element $bias eq1]] \
-        [regexp "\\($gyro(v_tank) - v\\(erep2\\)\\)" [element $bias eq2]] \
-        [regexp "v\\(dtail\\) - $gyro(v_tail)\\)" [element $bias evbn]]
+test targets {the replicas aim at the tail and tank voltages} -body {
+    list [regexp {\(v_tail - v\(erep1\)\)} [element $bias eq1]] \
+        [regexp {\(v_tank - v\(erep2\)\)} [element $bias eq2]] \
+        [regexp {v\(dtail\) - v_tail\)} [element $bias evbn]]
 } -result {1 1 1}
 
-test missing_element {a missing element is an error} -body {
+test missing-element {a missing element is an error} -body {
     element $bias xnothing
 } -returnCodes error -result {no element xnothing in the bench bias}
 
-test garbled_number {a number in another unit is an error} -body {
-    number 90m
-} -returnCodes error -result {not a number in um or uA: 90m}
+test missing-param {a missing parameter is an error} -body {
+    param $paramText no_such
+} -returnCodes error -result {no .param no_such}
 
 # Report the totals
 set passed $::tcltest::numTests(Passed)

@@ -90,4 +90,49 @@ test cap-1 {a MIM plate extends beyond the dielectric} -body {
     list [dict get $shape half_plate] [dict get $shape half_mim] [dict get $shape half_top]
 } -result {13.1000 12.5000 12.3000}
 
+test clear-1 {a free range gives its low end} -body {
+    place::clear_spot 1 5 {{6 7}}
+} -result 1.0000
+
+test clear-2 {a blocked low end moves past the block} -body {
+    place::clear_spot 1 5 {{0.5 2}}
+} -result 2.0000
+
+test clear-3 {overlapping blocks in any order are all passed} -body {
+    place::clear_spot 1 9 {{3 4} {0.5 3.2}}
+} -result 4.0000
+
+test clear-4 {the high end itself may be used} -body {
+    place::clear_spot 1 4 {{0 4}}
+} -result 4.0000
+
+test clear-5 {a range blocked to its end is refused} -body {
+    place::clear_spot 1 4 {{0 4.5}}
+} -returnCodes error -match glob -result {*every point*}
+
+test clear-6 {an empty range is refused} -body {
+    place::clear_spot 5 4 {}
+} -returnCodes error -match glob -result {*is empty*}
+
+test cross-1 {the smallest Ct plate keeps the straps one pitch apart} -body {
+    place::crossing_heights 2.6
+} -result {1.3000 4.5800}
+
+test cross-2 {a 10 um Ct plate keeps the hand-drawn heights} -body {
+    place::crossing_heights 5.6
+} -result {2.8000 7.2800}
+
+test cross-3 {the largest Ct plate spreads the straps} -body {
+    place::crossing_heights 20.6
+} -result {10.3000 26.7800}
+
+test cross-4 {the straps stay a full pitch apart when the midpoint rounds} -body {
+    lassign [place::crossing_heights 3.275] low high
+    format %.3f [expr {$high - $low}]
+} -result 3.280
+
+test cross-5 {a plate too short for two straps is refused} -body {
+    place::crossing_heights 2.0
+} -returnCodes error -match glob -result {*too short*}
+
 cleanupTests

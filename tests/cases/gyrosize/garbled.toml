@@ -1,0 +1,4 @@
+# Limits file with a line that is not TOML
+[[corner]]
+name = "tt"
+temp: 27

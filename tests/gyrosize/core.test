@@ -1,0 +1,376 @@
+# Sizing tool: core relation, nodal solve, readers and budgets
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {start pass body error}
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tools]
+package require gyrosize
+set ::gyrosize::quiet 1
+set cases [file join $root tests cases gyrosize]
+set pi [expr {acos(-1)}]
+
+# Compare two numbers within a share
+proc near {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# Core relation
+
+# Worked by hand at 2.5 GHz, C1 100 fF, C3 40 fF, R2 1 kOhm, gm 5 mS:
+# w = 1.5708e10, w^2 C1 C3 R2 = 2.4674e20 * 4e-27 * 1e3 = 9.8696e-4,
+# over gm^2 = 2.5e-5 gives -39.478 Ohm; w (C1 + C3) = 2.1991e-3, over gm^2
+# gives +87.965 Ohm.
+test core-hand {the core relation against the hand calculation} -body {
+    lassign [::gyrosize::tank::core_zin [expr {2 * $pi * 2.5e9}] 100e-15 40e-15 1000.0 5e-3] re im
+    list [near $re -39.478 1e-3] [near $im 87.965 1e-3]
+} -result {1 1}
+
+test core-sign {the core relation's real part is negative} -body {
+    lassign [::gyrosize::tank::core_zin 1e10 50e-15 50e-15 500.0 2e-3] re im
+    expr {$re < 0 && $im > 0}
+} -result 1
+
+test core-swapped {swapped C1 and C3 give an identical core relation} -body {
+    set a [::gyrosize::tank::core_zin 1.3e10 120e-15 35e-15 1100.0 6e-3]
+    set b [::gyrosize::tank::core_zin 1.3e10 35e-15 120e-15 1100.0 6e-3]
+    expr {$a eq $b}
+} -result 1
+
+test core-gm {the core relation refuses a gm that is not positive} -body {
+    ::gyrosize::tank::core_zin 1e10 1e-13 1e-13 1e3 0.0
+} -returnCodes error -result {core relation needs a positive gm, not 0.0}
+
+# Linear algebra and chains
+
+test solve-hand {a complex 2 by 2 system against its hand solution} -body {
+    # (1+j) v1 + 2 v2 = 3+j, v1 - j v2 = 1 - j gives v1 = 1, v2 = 1
+    set v [::gyrosize::cx::solve {{{1.0 1.0} {2.0 0.0}} {{1.0 0.0} {0.0 -1.0}}} {{3.0 1.0} {1.0 -1.0}}]
+    list [near [lindex $v 0 0] 1.0 1e-12] [expr {abs([lindex $v 0 1]) < 1e-12}] \
+        [near [lindex $v 1 0] 1.0 1e-12] [expr {abs([lindex $v 1 1]) < 1e-12}]
+} -result {1 1 1 1}
+
+test solve-singular {a singular system is refused} -body {
+    ::gyrosize::cx::solve {{{1.0 0.0} {2.0 0.0}} {{2.0 0.0} {4.0 0.0}}} {{1.0 0.0} {1.0 0.0}}
+} -returnCodes error -result {singular nodal matrix}
+
+test ladder-one {one segment is 1/R with C/2 at its near end} -body {
+    lassign [::gyrosize::tank::ladder 1 65e3 1e-15 1e10] re im
+    list [near $re [expr {1 / 65e3}] 1e-12] [near $im 5e-6 1e-12]
+} -result {1 1}
+
+test ladder-dc {five segments at a low frequency are 1/(5 R)} -body {
+    lassign [::gyrosize::tank::ladder 5 65e3 1e-15 1.0] re im
+    near $re [expr {1 / (5 * 65e3)}] 1e-9
+} -result 1
+
+test ladder-distributed {a long chain's real part rises with frequency} -body {
+    set low [lindex [::gyrosize::tank::ladder 5 65e3 1e-15 1e6] 0]
+    set high [lindex [::gyrosize::tank::ladder 5 65e3 1e-15 [expr {2 * $pi * 2.5e9}]] 0]
+    expr {$high > 1.5 * $low}
+} -result 1
+
+# Picking the least and the greatest
+
+test least-orders {the least is found in both orders} -body {
+    set key {apply {{item} {lindex $item 1}}}
+    list [::gyrosize::design::least {{a 3} {b 1} {c 2}} $key] \
+        [::gyrosize::design::least {{c 2} {b 1} {a 3}} $key]
+} -result {{b 1} {b 1}}
+
+test greatest-orders {the greatest is found in both orders} -body {
+    set key {apply {{item} {lindex $item 1}}}
+    list [::gyrosize::design::greatest {{a 0.2} {b 0.9} {c 0.5}} $key] \
+        [::gyrosize::design::greatest {{c 0.5} {b 0.9} {a 0.2}} $key]
+} -result {{b 0.9} {b 0.9}}
+
+test spread-orders {the worst reference spread is found in both orders} -body {
+    list [::gyrosize::design::worst_spread {tt 1.0 ff_cold 1.21 ss_hot 0.93}] \
+        [::gyrosize::design::worst_spread {ss_hot 0.93 ff_cold 1.21 tt 1.0}]
+} -result {{ff_cold 1.21} {ff_cold 1.21}}
+
+test margin-orders {the least margin is found in both orders} -body {
+    list [::gyrosize::design::least_margin {tt {0 {margin 0.9} 4 {margin 0.4}} ff_hot {0 {margin 0.7}}}] \
+        [::gyrosize::design::least_margin {ff_hot {0 {margin 0.7}} tt {4 {margin 0.4} 0 {margin 0.9}}}]
+} -result {0.4 0.4}
+
+test dc-corner-orders {the slow corner at the lowest temperature is found in both orders} -body {
+    set hot {name ss_hot process ss temp 125}
+    set cold {name ss_cold process ss temp -40}
+    set typical {name tt process tt temp -40}
+    list [::gyrosize::flow::dc_corner [list $hot $typical $cold]] \
+        [::gyrosize::flow::dc_corner [list $cold $typical $hot]]
+} -result {ss_cold ss_cold}
+
+# Interpolation over the characterised currents
+
+test interpolate-grid {interpolation returns a grid point exactly} -body {
+    set currents {1e-4 1.2e-4 1.44e-4 1.728e-4}
+    set data {{g 1.0 y {2.0 3.0}} {g 2.0 y {4.0 5.0}} {g 3.0 y {6.0 7.0}} {g 4.0 y {8.0 9.0}}}
+    ::gyrosize::design::interpolate $currents $data 1.44e-4
+} -result {g 3.0 y {6.0 7.0}}
+
+test interpolate-quadratic {a quadratic in ln(I) is interpolated exactly} -body {
+    set currents {1e-4 1.2e-4 1.44e-4 1.728e-4}
+    set data {}
+    foreach current $currents {
+        set u [expr {log($current / 1e-4)}]
+        lappend data [expr {2.0 + 3.0 * $u + 5.0 * $u * $u}]
+    }
+    set u [expr {log(1.3e-4 / 1e-4)}]
+    near [::gyrosize::design::interpolate $currents $data 1.3e-4] [expr {2.0 + 3.0 * $u + 5.0 * $u * $u}] 1e-9
+} -result 1
+
+test interpolate-outside {a current outside the grid is refused} -body {
+    ::gyrosize::design::interpolate {1e-4 2e-4 3e-4} {1.0 2.0 3.0} 3.5e-4
+} -returnCodes error -result {current 350.0 uA is outside the characterised range}
+
+test mix-mismatch {blending data of different shapes is refused} -body {
+    ::gyrosize::design::mix {{g 1.0} {h 1.0}} {0.5 0.5}
+} -returnCodes error -result {cannot blend g with h}
+
+# Trim currents and supply
+
+test trim-currents {the trim spans the ratio in seven equal steps} -body {
+    set currents [::gyrosize::design::code_currents 250e-6 2.5]
+    list [near [lindex $currents 0] 100e-6 1e-12] [near [lindex $currents 7] 250e-6 1e-12] \
+        [near [expr {[lindex $currents 4] - [lindex $currents 3]}] [expr {150e-6 / 7}] 1e-9]
+} -result {1 1 1}
+
+# Worked by hand: four branches of 0.25 mA, buffer 0.40 mA, reference and
+# trim 0.20 mA plus 7 x 0.005 mA gives 1.635 mA
+test supply-hand {the code-7 supply against the hand sum} -body {
+    near [::gyrosize::design::supply 0.25e-3 7] 1.635e-3 1e-12
+} -result 1
+
+# cap_cmim from two sides: area 1.5 fF/um2 and perimeter 0.1 fF/um by hand
+test cmim-fit {a square plate's capacitance from two characterised sides} -body {
+    set data [dict create cmim [list 5.0 [expr {1.5e-15 * 25 + 0.1e-15 * 20}] 20.0 [expr {1.5e-15 * 400 + 0.1e-15 * 80}]]]
+    near [::gyrosize::design::cmim $data 10.0] [expr {1.5e-15 * 100 + 0.1e-15 * 40}] 1e-9
+} -result 1
+
+test rppd-line {an rppd between two characterised lengths} -body {
+    set data [dict create rppd [dict create 1.0 {2.0 600.0 2e-16 8.0 2100.0 6e-16}]]
+    set found [::gyrosize::design::rppd $data 1.0 4.0]
+    list [near [dict get $found r] 1100.0 1e-12] [near [dict get $found c] 3.3333e-16 1e-4]
+} -result {1 1}
+
+test rppd-width {an rppd width that was not characterised is refused} -body {
+    ::gyrosize::design::rppd [dict create rppd [dict create 1.0 {2.0 1 1 8.0 2 2}]] 2.0 4.0
+} -returnCodes error -result {rppd width 2.0 um is not characterised}
+
+# Limits file
+
+test limits-corners {the locked limits file gives its nine corners} -body {
+    set corners [::gyrosize::limits::corners [::gyrosize::limits::read_file [file join $root signoff gyro_osc.limits.toml]]]
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    list [llength $corners] [lindex $names 0] [dict get [lindex $corners 1] hbt]
+} -result {9 tt wcs}
+
+test limits-rows {the f0 and supply rows are read} -body {
+    set limits [::gyrosize::limits::read_file [file join $root signoff gyro_osc.limits.toml]]
+    list [dict get [::gyrosize::limits::row $limits f0] min] [dict get [::gyrosize::limits::row $limits f0] max] \
+        [dict get [::gyrosize::limits::row $limits supply_current] max]
+} -result {2.0 3.0 2.5}
+
+test limits-missing {a missing limits file is refused} -body {
+    ::gyrosize::limits::read_file [file join $cases no_such.toml]
+} -returnCodes error -match glob -result {limits file * cannot be read}
+
+test limits-garbled {a garbled line is refused with its number} -body {
+    ::gyrosize::limits::read_file [file join $cases garbled.toml]
+} -returnCodes error -match glob -result {*garbled.toml line 4: cannot read 'temp: 27'}
+
+test limits-twice {a key given twice is refused} -body {
+    ::gyrosize::limits::read_file [file join $cases twice.toml]
+} -returnCodes error -match glob -result {*line 5: key vdd given twice}
+
+test limits-corner-part {an unknown corner part is refused} -body {
+    ::gyrosize::kit::check_corner {name odd process tt vdd 1.2 temp 27 res typ cap high hbt typ}
+} -returnCodes error -result {corner odd: cap high is not one of typ bcs wcs}
+
+test limits-no-row {a missing row is refused} -body {
+    ::gyrosize::limits::row [dict create top {} tables {}] f0
+} -returnCodes error -result {the limits file has no row f0}
+
+# Kit
+
+test kit-nokit {the made-up kit nokit is refused with a clear message} -body {
+    ::gyrosize::kit::check nokit
+} -returnCodes error -result {gyrosize: kit nokit is not known; the only kit known is ihp-sg13g2}
+
+test kit-known {the installed kit is accepted} -body {
+    ::gyrosize::kit::check ihp-sg13g2
+} -result ihp-sg13g2
+
+# Figures of an ngspice run
+
+test figures-plain {plain figure lines parse} -body {
+    ::gyrosize::spice::figures {code 0 log "gm_1 = 3.1E-03\nr_p0 = 1100" messages ""} {gm_1 r_p0}
+} -result {gm_1 0.0031 r_p0 1100.0}
+
+test figures-missing {a run without its figures fails} -body {
+    ::gyrosize::spice::figures {code 0 log "" messages ""} {gm_1}
+} -returnCodes error -result "run failed:\n  missing 1 figures, among them: gm_1"
+
+test figures-garbled {a garbled figure fails} -body {
+    ::gyrosize::spice::figures {code 0 log "gm_1 = 3.1E-03 S" messages ""} {gm_1}
+} -returnCodes error -match glob -result "*unparsed figure line 'gm_1 = 3.1E-03 S'*"
+
+test figures-nan {a figure of nan fails} -body {
+    ::gyrosize::spice::figures {code 0 log "gm_1 = nan" messages ""} {gm_1}
+} -returnCodes error -match glob -result "*unparsed figure line 'gm_1 = nan'*"
+
+test figures-twice {a figure printed twice fails} -body {
+    ::gyrosize::spice::figures {code 0 log "gm_1 = 1\ngm_1 = 2" messages ""} {gm_1}
+} -returnCodes error -match glob -result "*figure gm_1 printed twice*"
+
+test figures-error {an ngspice error fails even with every figure} -body {
+    ::gyrosize::spice::figures {code 0 log "gm_1 = 1" messages "Error: Transient op failed, timestep too small"} {gm_1}
+} -returnCodes error -match glob -result "*ngspice: Error: Transient op failed*"
+
+test figures-exit {a failed exit fails even with every figure} -body {
+    ::gyrosize::spice::figures {code 1 log "gm_1 = 1" messages ""} {gm_1}
+} -returnCodes error -match glob -result "*ngspice exit code 1*"
+
+# Target and budget against the specification
+
+set limits [::gyrosize::limits::read_file [file join $root signoff gyro_osc.limits.toml]]
+
+test request-edges {a target and a budget on the specification's edges are accepted} -body {
+    ::gyrosize::flow::check_request $limits 2.0e9 2.5e-3
+    ::gyrosize::flow::check_request $limits 3.0e9 1.0e-3
+} -result {}
+
+test request-low {a target just below the f0 row is refused} -body {
+    ::gyrosize::flow::check_request $limits 1.99e9 2.5e-3
+} -returnCodes error -match glob -result {gyrosize: refused, target 1.99 GHz is outside the specification's f0 row*}
+
+test request-high {a target just above the f0 row is refused} -body {
+    ::gyrosize::flow::check_request $limits 3.01e9 2.5e-3
+} -returnCodes error -match glob -result {gyrosize: refused, target 3.01 GHz is outside*}
+
+test request-budget {a budget just past the supply row is refused} -body {
+    ::gyrosize::flow::check_request $limits 2.5e9 2.51e-3
+} -returnCodes error -match glob -result {gyrosize: refused, power budget 2.51 mA is outside the specification's supply_current row*}
+
+test request-zero {a budget of zero is refused} -body {
+    ::gyrosize::flow::check_request $limits 2.5e9 0.0
+} -returnCodes error -match glob -result {gyrosize: refused, power budget 0 mA*}
+
+# Budgets on synthetic predictions
+
+set corners {
+    {name tt process tt temp 27}
+    {name ss_cold process ss temp -40}
+    {name ff_hot process ff temp 125}
+}
+set design [dict create side_currents [::gyrosize::design::code_currents 200e-6 2.5]]
+set spreads {tt 1.0 ss_cold 1.1 ff_hot 1.2}
+
+# Return predictions that meet every budget, with one value changed
+proc predictions {{cornerName {}} {code {}} {key {}} {value {}}} {
+    set result [dict create]
+    foreach name {tt ss_cold ff_hot} {
+        foreach c {0 1 2 3 4 5 6 7} {
+            set f0 [expr {(2.0 + $c * 0.15) * 1e9}]
+            dict set result $name $c [dict create f0 $f0 g_net -2e-3 margin 0.5 g_x 30e-6 \
+                growth 5e-9 vsd 0.5 vbc 0.3 vce 0.4]
+        }
+    }
+    dict set result tt 4 f0 2.5e9
+    if {$cornerName ne {}} {
+        dict set result $cornerName $code $key $value
+    }
+    return $result
+}
+
+test budget-pass {predictions inside every budget break none} -body {
+    ::gyrosize::design::broken [predictions] $design $corners $spreads 2.5e9 2.5e-3
+} -result {}
+
+test budget-gx {0.0501 mS on X is refused} -body {
+    ::gyrosize::design::broken [predictions ff_hot 0 g_x 50.1e-6] $design $corners $spreads 2.5e9 2.5e-3
+} -result {{conductance on X at ff_hot, code 0: 0.0501 mS, more than 0.0500 mS}}
+
+test budget-gx-inside {0.0499 mS on X is accepted} -body {
+    ::gyrosize::design::broken [predictions ff_hot 0 g_x 49.9e-6] $design $corners $spreads 2.5e9 2.5e-3
+} -result {}
+
+test budget-margin {a margin of 0.333 at ss_cold and code 4 is refused} -body {
+    ::gyrosize::design::broken [predictions ss_cold 4 margin 0.333] $design $corners $spreads 2.5e9 2.5e-3
+} -result {{start-up margin at ss_cold, code 4: 0.333 of the follower conductance, less than 0.333}}
+
+test budget-margin-inside {a margin of 0.334 at ss_cold and code 4 is accepted} -body {
+    ::gyrosize::design::broken [predictions ss_cold 4 margin 0.334] $design $corners $spreads 2.5e9 2.5e-3
+} -result {}
+
+test budget-saturation-edge {X 0.199 V above the tail at ff_hot is refused} -body {
+    ::gyrosize::design::broken [predictions ff_hot 7 vce 0.199] $design $corners $spreads 2.5e9 2.5e-3
+} -result {{sensing pair out of range at ff_hot, code 7: X 0.199 V above the tail, less than 0.20 V}}
+
+test budget-saturation-inside {X 0.201 V above the tail is accepted} -body {
+    ::gyrosize::design::broken [predictions ff_hot 7 vce 0.201] $design $corners $spreads 2.5e9 2.5e-3
+} -result {}
+
+test budget-startup {a net conductance of zero is no start-up} -body {
+    ::gyrosize::design::broken [predictions tt 0 g_net 0.0] $design $corners $spreads 2.5e9 2.5e-3
+} -result {{no start-up at tt, code 0: net conductance +0.000 mS}}
+
+test budget-growth {growth of 40.1 ns at the slow corner is refused} -body {
+    ::gyrosize::design::broken [predictions ss_cold 0 growth 40.1e-9] $design $corners $spreads 2.5e9 2.5e-3
+} -result {{growth time at ss_cold, code 0: 40.1 ns to 150 mV, more than 40 ns}}
+
+test budget-growth-fast {slow growth at a fast corner is not judged} -body {
+    ::gyrosize::design::broken [predictions ff_hot 0 growth 41e-9] $design $corners $spreads 2.5e9 2.5e-3
+} -result {}
+
+test budget-ratio {a frequency ratio of 1.499 is refused} -body {
+    ::gyrosize::design::broken [predictions tt 7 f0 [expr {1.499 * 2.0e9}]] $design $corners $spreads 2.5e9 2.5e-3
+} -result {{frequency ratio at tt: 1.499 from code 0 to code 7, less than 1.50}}
+
+test budget-ratio-inside {a frequency ratio of 1.501 is accepted} -body {
+    ::gyrosize::design::broken [predictions tt 7 f0 [expr {1.501 * 2.0e9}]] $design $corners $spreads 2.5e9 2.5e-3
+} -result {}
+
+test budget-target {f0 2.1% from the target is refused} -body {
+    ::gyrosize::design::broken [predictions tt 4 f0 2.5525e9] $design $corners $spreads 2.5e9 2.5e-3
+} -result {{target frequency: 2.553 GHz at tt, code 4, against 2.500 GHz}}
+
+# A code-7 side current that, with the buffer and reference, makes the given
+# supply current at tt
+proc top_for {supply} {
+    expr {($supply - [::gyrosize::design::supply 0.0 7]) / 4.0}
+}
+
+test budget-current-251 {a corner-scaled code-7 current of 2.51 mA is refused} -body {
+    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.51e-3 / 1.2}]] 2.5]]
+    ::gyrosize::design::broken [predictions] $scaled $corners {tt 1.0 ss_cold 1.05 ff_hot 1.2} 2.5e9 2.5e-3
+} -result {{code-7 current times the reference spread at ff_hot: 2.510 mA, more than 2.300 mA}}
+
+test budget-current-just {a corner-scaled code-7 current of 2.301 mA is refused} -body {
+    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.301e-3 / 1.2}]] 2.5]]
+    ::gyrosize::design::broken [predictions] $scaled $corners $spreads 2.5e9 2.5e-3
+} -result {{code-7 current times the reference spread at ff_hot: 2.301 mA, more than 2.300 mA}}
+
+test budget-current-inside {a corner-scaled code-7 current of 2.299 mA is accepted} -body {
+    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.299e-3 / 1.2}]] 2.5]]
+    ::gyrosize::design::broken [predictions] $scaled $corners $spreads 2.5e9 2.5e-3
+} -result {}
+
+test budget-current-order {the spread of each corner is used, whatever the order} -body {
+    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.31e-3 / 1.2}]] 2.5]]
+    list [llength [::gyrosize::design::broken [predictions] $scaled $corners {tt 1.0 ss_cold 1.1 ff_hot 1.2} 2.5e9 2.5e-3]] \
+        [llength [::gyrosize::design::broken [predictions] $scaled $corners {ff_hot 1.2 ss_cold 1.1 tt 1.0} 2.5e9 2.5e-3]]
+} -result {1 1}
+
+# Report the totals
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,200 @@
+# Sizing tool against ngspice and the schematic
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {start pass body error}
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tools]
+package require gyrosize
+set ::gyrosize::quiet 1
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set ::env(PDK) ihp-sg13g2
+set ::env(ROOT) $root
+set kit ihp-sg13g2
+set pi [expr {acos(-1)}]
+set work [file join [exec mktemp -d] gyrosize]
+set decks 0
+
+# Compare two numbers within a share
+proc near {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# Read the committed sizing and its predictions at three corners
+set design [::gyrosize::output::read_sizing [file join $root sizing gyro_osc.tcl]]
+set allCorners [::gyrosize::limits::corners [::gyrosize::limits::read_file [file join $root signoff gyro_osc.limits.toml]]]
+set corners {}
+foreach corner $allCorners {
+    if {[dict get $corner name] in {tt ss_cold ff_hot}} {
+        lappend corners $corner
+    }
+}
+set fref 2.5e9
+puts "tool.test: characterising the committed sizing at tt, ss_cold and ff_hot"
+lassign [::gyrosize::flow::characterise_design $kit $corners $design $fref $work 3 test] bias data
+
+# Run one deck of the test's own in its own folder and return its figures
+proc run_deck {name deck names} {
+    set runs [::gyrosize::spice::run $::kit [list [list $name [file join $::work own $name] $deck]] 1]
+    ::gyrosize::spice::figures [dict get $runs $name] $names $name
+}
+
+# Return the collector current and |Y21| of a single npn13G2 with its
+# self-heating, at the base voltage that the bias pass found
+proc y21 {corner vb vc ve} {
+    set header [::gyrosize::kit::header $::kit $corner]
+    set deck "* single npn13G2 at [dict get $corner name]
+$header
+vc c 0 dc $vc
+ve e 0 dc $ve
+vb b 0 dc $vb ac 1
+xq c b e 0 npn13G2 Nx=1
+.control
+set num_threads=1
+op
+let ic = -i(vc)
+echo \"ic = \$&ic\"
+ac lin 1 $::fref $::fref
+let y21 = mag(-i(vc))
+echo \"y21 = \$&y21\"
+.endc
+.end"
+    run_deck y21_[dict get $corner name]_[incr ::decks] $deck {ic y21}
+}
+
+# Terminal gm against a single-device .ac
+
+foreach name {tt ss_cold ff_hot} {
+    test gm-$name "the tool's terminal gm of the follower within 2% of |Y21| at $name" -body {
+        set corner [lsearch -inline -index 1 $corners $name]
+        set current [lindex [dict get $design side_currents] 4]
+        set point [lindex [dict get $data $name points] 4]
+        set follower [lindex [dict get $bias $name followers] 4]
+        set gm [lindex [dict get $point q2 g] 1 0]
+        set figures [y21 $corner [dict get $follower vb2] [dict get $corner vdd] [dict get $design v_tank]]
+        puts [format "  %s: tool gm %.4f mS, .ac |Y21| %.4f mS at %.2f uA" $name [expr {1e3 * $gm}] \
+            [expr {1e3 * [dict get $figures y21]}] [expr {1e6 * [dict get $figures ic]}]]
+        list [near [dict get $figures ic] $current 0.005] [near $gm [dict get $figures y21] 0.02]
+    } -result {1 1}
+}
+
+test gm-sensing {the tool's terminal gm of a sensing unit within 2% of |Y21| at tt} -body {
+    set corner [lsearch -inline -index 1 $corners tt]
+    set current [expr {[lindex [dict get $design side_currents] 4] / [dict get $design q1_units]}]
+    set point [lindex [dict get $data tt points] 4]
+    set op [lindex [dict get $bias tt loads [list [dict get $design load_w] [dict get $design rs_segments] \
+        [dict get $design rd_segments]]] 4]
+    set gm [lindex [dict get $point q1 g] 1 0]
+    set figures [y21 $corner [dict get $op vb1] [dict get $op vc1] [dict get $design v_tail]]
+    puts [format "  tt: tool gm %.4f mS, .ac |Y21| %.4f mS at %.2f uA" [expr {1e3 * $gm}] \
+        [expr {1e3 * [dict get $figures y21]}] [expr {1e6 * [dict get $figures ic]}]]
+    list [near [dict get $figures ic] $current 0.005] [near $gm [dict get $figures y21] 0.02]
+} -result {1 1}
+
+# Failed and garbled ngspice runs
+
+test run-missing {a run that writes no figures fails} -body {
+    run_deck silent "* silent deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end" {gm}
+} -returnCodes error -match glob -result "silent failed:*missing 1 figures, among them: gm*"
+
+test run-garbled {a run that prints a garbled figure fails} -body {
+    run_deck garbled "* garbled deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"gm = 3.1E-03 S\"\n.endc\n.end" {gm}
+} -returnCodes error -match glob -result "*unparsed figure line 'gm = 3.1E-03 S'*"
+
+test run-error {a run whose netlist names an unknown model fails} -body {
+    run_deck broken "* broken deck\nx1 a 0 0 no_such_model\nv1 a 0 1\n.control\nop\necho \"gm = 1\"\n.endc\n.end" {gm}
+} -returnCodes error -match glob -result "broken failed:*"
+
+# Review case: 0.2 mS on each X
+
+test gx-review {0.2 mS on X is reported as no start-up} -body {
+    set predictions [::gyrosize::design::predict $data $design $corners {gx 0.2e-3}]
+    set problems [::gyrosize::design::broken $predictions $design $corners {tt 1.0 ss_cold 1.0 ff_hot 1.0} \
+        [dict get $predictions tt 4 f0] 2.5e-3]
+    puts "  [llength [lsearch -all $problems {no start-up*}]] points without start-up"
+    expr {[lsearch $problems {no start-up*}] >= 0}
+} -result 1
+
+# Swapped C1 and C3 against the whole tool
+
+test swapped-caps {swapped C1 and C3 give an identical tank impedance} -body {
+    set devices [::gyrosize::design::devices_at [dict get $data tt] $design [lindex [dict get $design side_currents] 4]]
+    set omega [expr {2 * $pi * $fref}]
+    set c1 [dict get $devices c1]
+    set c3 40e-15
+    dict set devices c3 $c3
+    set straight [::gyrosize::tank::admittance [::gyrosize::tank::model $design $devices] $omega]
+    dict set devices c1 $c3
+    dict set devices c3 $c1
+    set swapped [::gyrosize::tank::admittance [::gyrosize::tank::model $design $devices] $omega]
+    puts [format "  Y(T) %.4f%+.4fj mS straight, %.4f%+.4fj mS swapped" \
+        [expr {1e3 * [lindex $straight 0]}] [expr {1e3 * [lindex $straight 1]}] \
+        [expr {1e3 * [lindex $swapped 0]}] [expr {1e3 * [lindex $swapped 1]}]]
+    expr {$straight eq $swapped}
+} -result 1
+
+# Re Zin and f0 against a schematic .ac of the tank
+
+test schematic-ac {f0 and Re Zin within 10% of a schematic .ac at tt and code 4} -body {
+    # Netlist the schematic with the committed sizing
+    if {[auto_execok xschem] eq ""} {
+        error "xschem is not on the path"
+    }
+    set folder [file join $work schematic]
+    file mkdir $folder [file join $::env(HOME) .xschem]
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] \
+        --tcl {set top_is_subckt 1; set undo_type memory} \
+        -o $folder -N gyro_tank.spice [file join $root xschem gyro_tank.sch] >& [file join $folder xschem.log]
+    set channel [open [file join $folder gyro_tank.spice]]
+    set cell [read $channel]
+    close $channel
+
+    # Compose the tank_ac bench with the tt models
+    set channel [open [file join $root benches tank_ac.sp]]
+    set bench [read $channel]
+    close $channel
+    set body [join [lrange [split $bench \n] 1 end] \n]
+    set corner [lsearch -inline -index 1 $corners tt]
+    set deck "* tank_ac on the schematic at tt\n[::gyrosize::kit::header $::kit $corner]\n.param vdd=1.2\n$cell\n"
+    append deck [string map [list {$ROOT} $root] $body]
+    set figures [run_deck schematic_ac $deck {fres_ghz gres_ms}]
+
+    # The bench's differential impedance is twice the half tank's
+    set f0 [dict get [::gyrosize::design::predict_point [dict get $data tt] $design \
+        [lindex [dict get $design side_currents] 4]] f0]
+    set rezin [dict get [::gyrosize::design::predict_point [dict get $data tt] $design \
+        [lindex [dict get $design side_currents] 4]] rezin]
+    set benchRezin [expr {1e3 / [dict get $figures gres_ms]}]
+    puts [format "  tool: %.3f GHz, Re Zin %.1f Ohm differential; schematic .ac: %.3f GHz, %.1f Ohm" \
+        [expr {$f0 / 1e9}] [expr {2 * $rezin}] [dict get $figures fres_ghz] $benchRezin]
+    list [near [expr {$f0 / 1e9}] [dict get $figures fres_ghz] 0.10] [near [expr {2 * $rezin}] $benchRezin 0.10]
+} -result {1 1}
+
+# Command line
+
+test cli-nokit {the command refuses the made-up kit nokit} -body {
+    set status [catch {exec tclsh [file join $root tools gyrosize.tcl] --kit nokit --work $work/cli 2>@1} output]
+    list $status [string trim [string map {"child process exited abnormally" ""} $output]]
+} -result {1 {gyrosize: kit nokit is not known; the only kit known is ihp-sg13g2}}
+
+test cli-help {the command prints its options for --help} -body {
+    set output [exec tclsh [file join $root tools gyrosize.tcl] --help]
+    list [string match "*--target*" [string map {" -target" " --target"} $output]] [string match "*power budget*" $output]
+} -result {1 1}
+
+test cli-target {the command refuses a target past the f0 row before any run} -body {
+    set status [catch {exec tclsh [file join $root tools gyrosize.tcl] --target 3.01 --work $work/cli 2>@1} output]
+    list $status [string match "*refused, target 3.01 GHz*" $output] [file exists $work/cli]
+} -result {1 1 0}
+
+file delete -force [file dirname $work]
+
+# Report the totals
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

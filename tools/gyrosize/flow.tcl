@@ -1,0 +1,566 @@
+# Sizing flow: passes, load choice and search
+
+namespace eval ::gyrosize::flow {
+    variable pi [expr {acos(-1)}]
+}
+
+# Run the bias pass at every corner and return its figures by corner
+# Each load is a run of its own, so that a load that cannot carry the largest
+# current spoils only its own points.
+proc ::gyrosize::flow::bias_pass {kit corners design loads currents workdir workers pass} {
+    set jobs {}
+    set expected [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set runs [list followers [list $loads {followers reference}]]
+        foreach load $loads {
+            lappend runs load[lsearch $loads $load] [list [list $load] {loads}]
+        }
+        foreach {part setting} $runs {
+            lassign $setting runLoads parts
+            lassign [::gyrosize::devices::bias_deck $kit $corner $design $runLoads $currents \
+                [dict get $design ref_current] $parts] deck names
+            lappend jobs [list $name/$part [file join $workdir $pass bias $name $part] $deck]
+            dict set expected $name/$part $names
+        }
+    }
+    set runs [::gyrosize::spice::run $kit $jobs $workers]
+
+    set result [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set figures [dict create]
+        foreach job $jobs {
+            lassign $job key folder
+            if {[string match $name/* $key]} {
+                set part [lindex [split $key /] 1]
+                dict set figures $part [::gyrosize::spice::figures [dict get $runs $key] \
+                    [dict get $expected $key] "bias pass at $name ($folder)"]
+            }
+        }
+        set common [dict get $figures followers]
+        set data [dict create name $name vdd [dict get $corner vdd] temp [dict get $corner temp] \
+            currents $currents vbe_ref [dict get $common vbe_ref] r_ref [dict get $common r_ref]]
+        foreach load $loads {
+            set found [dict get $figures load[lsearch $loads $load]]
+            set points {}
+            foreach current $currents {
+                set tag l0_[lsearch $currents $current]
+                lappend points [dict create vx [dict get $found vx_$tag] vg [dict get $found vg_$tag] \
+                    vb1 [dict get $found vb1_$tag] vc1 [dict get $found vc1_$tag] dt1 [dict get $found dt1_$tag] \
+                    gl [dict get $found gl_$tag]]
+            }
+            dict set data loads $load $points
+        }
+        set points {}
+        foreach current $currents {
+            set k [lsearch $currents $current]
+            lappend points [dict create vb2 [dict get $common vb2_$k] vc2 [dict get $corner vdd] \
+                dt2 [dict get $common dt2_$k] vgn [dict get $common vgn_$k] vdn [dict get $design v_tank]]
+        }
+        dict set data followers $points
+        dict set result $name $data
+    }
+    return $result
+}
+
+# Return the slow corner at the lowest temperature, where the DC budgets hold
+proc ::gyrosize::flow::dc_corner {corners} {
+    set slow {}
+    foreach corner $corners {
+        if {[dict get $corner process] eq "ss"} {
+            lappend slow $corner
+        }
+    }
+    if {![llength $slow]} {
+        error "gyrosize: the limits file has no slow corner for the DC budgets"
+    }
+    dict get [::gyrosize::design::least $slow {apply {{corner} {dict get $corner temp}}}] name
+}
+
+# Return a load's figures at a code-7 current: the least X over every
+# corner, and the load's greatest output conductance at codes 0 and 7 over
+# every corner at the smallest trim ratio
+proc ::gyrosize::flow::load_figures {bias load top corners} {
+    set lowest inf
+    foreach corner $corners {
+        set data [dict get $bias [dict get $corner name]]
+        set op [::gyrosize::design::interpolate [dict get $data currents] [dict get $data loads $load] $top]
+        set lowest [expr {min($lowest, [dict get $op vx])}]
+    }
+    set most 0.0
+    set ratio [lindex [dict get $::gyrosize::design::choices ratio] 0]
+    foreach corner $corners {
+        set data [dict get $bias [dict get $corner name]]
+        foreach current [list [expr {$top / $ratio}] $top] {
+            set op [::gyrosize::design::interpolate [dict get $data currents] [dict get $data loads $load] $current]
+            set most [expr {max($most, [dict get $op gl])}]
+        }
+    }
+    list $lowest $most
+}
+
+# Return each code-7 current to try, largest first, with the loads that keep X
+# above the sensing pair's range at every corner and whose own output
+# conductance leaves room on X for the chains
+proc ::gyrosize::flow::dc_candidates {bias loads top corners} {
+    set budgets $::gyrosize::design::budgets
+    set tops [list $top]
+    set lowest [expr {[lindex $::gyrosize::design::grid 0] * [lindex [dict get $::gyrosize::design::choices ratio] end]}]
+    foreach current [lreverse $::gyrosize::design::grid] {
+        if {$current < $top * 0.999 && $current >= $lowest} {
+            lappend tops $current
+        }
+    }
+    set result {}
+    foreach current $tops {
+        set fitting {}
+        foreach load $loads {
+            lassign [load_figures $bias $load $current $corners] lowest most
+            if {$most <= [dict get $budgets load_share] * [dict get $budgets gx_max]
+                    && $lowest >= [dict get $::gyrosize::design::template v_tail] + [dict get $budgets vce_min]} {
+                lappend fitting $load
+            }
+        }
+        if {[llength $fitting]} {
+            lappend result $current $fitting
+        }
+    }
+    if {![llength $result]} {
+        error "gyrosize: refused, no load keeps X in the sensing pair's range with room on X for the chains"
+    }
+    return $result
+}
+
+# Return the least margin of the reference candidate with a load at a
+# code-7 current, or -Inf where it cannot reach the target
+proc ::gyrosize::flow::reference_score {characterised design corners top target} {
+    set choices $::gyrosize::design::choices
+    set reference [dict merge $design [dict get $choices reference]]
+    dict set reference side_currents [::gyrosize::design::code_currents $top [dict get $reference trim_ratio]]
+    set tuned [tune $characterised $reference $target]
+    if {$tuned eq {}} {
+        return -Inf
+    }
+    screen $characterised $tuned $corners
+}
+
+# Return the points of the small-signal pass from the bias pass of one corner
+proc ::gyrosize::flow::signal_points {data design load} {
+    set points {}
+    foreach current [dict get $data currents] loadOp [dict get $data loads $load] \
+            follower [dict get $data followers] {
+        set k [llength $points]
+        lappend points [dict create index $k \
+            q1 [dict create volts [list [dict get $loadOp vb1] [dict get $loadOp vc1] [dict get $design v_tail]] \
+                dtemp [dict get $loadOp dt1]] \
+            q2 [dict create volts [list [dict get $follower vb2] [dict get $follower vc2] [dict get $design v_tank]] \
+                dtemp [dict get $follower dt2]] \
+            load [dict create width [lindex $load 0] volts [list [dict get $loadOp vx] [dict get $loadOp vg]]] \
+            sink [dict create volts [list [dict get $follower vdn] [dict get $follower vgn]]]]
+    }
+    return $points
+}
+
+# Run the small-signal pass and return the characterised data by corner
+proc ::gyrosize::flow::signal_pass {kit corners design bias load passives fref workdir workers pass} {
+    variable pi
+    set omega [expr {2 * $pi * $fref}]
+    set jobs {}
+    set expected [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set points [signal_points [dict get $bias $name] $design $load]
+        lassign [::gyrosize::devices::signal_deck $kit $corner $design $points $passives $fref] deck names
+        lappend jobs [list $name [file join $workdir $pass signal $name] $deck]
+        dict set expected $name $names
+    }
+    set runs [::gyrosize::spice::run $kit $jobs $workers]
+
+    set result [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set figures [::gyrosize::spice::figures [dict get $runs $name] [dict get $expected $name] \
+            "small-signal pass at $name ([dict get $runs $name folder])"]
+        set biasData [dict get $bias $name]
+        set data [dict create name $name pass $pass vdd [dict get $corner vdd] temp [dict get $corner temp] \
+            omega $omega currents [dict get $biasData currents] \
+            vbe_ref [dict get $biasData vbe_ref] r_ref [dict get $biasData r_ref]]
+
+        # Devices at each current, each checked against the current it was biased at
+        set points {}
+        foreach current [dict get $biasData currents] loadOp [dict get $biasData loads $load] {
+            set k [llength $points]
+            set q1 [::gyrosize::devices::npn_data $figures q1_$k $omega]
+            set q2 [::gyrosize::devices::npn_data $figures q2_$k $omega]
+            set unit [expr {$current / [dict get $design q1_units]}]
+            foreach {role device wanted} [list q1 $q1 $unit q2 $q2 $current] {
+                if {abs([dict get $device ic] - $wanted) > 0.01 * $wanted} {
+                    error [format "gyrosize: at %s the %s copy carries %.2f uA, not the %.2f uA of the bias pass" \
+                        $name $role [expr {1e6 * [dict get $device ic]}] [expr {1e6 * $wanted}]]
+                }
+            }
+            lappend points [dict create q1 $q1 q2 $q2 \
+                load [::gyrosize::devices::mos_data $figures load_$k $omega] \
+                sink [::gyrosize::devices::mos_data $figures sink_$k $omega] \
+                op [dict create vx [dict get $loadOp vx] vb1 [dict get $loadOp vb1] vg [dict get $loadOp vg]]]
+        }
+        dict set data points $points
+
+        # Passives
+        set rppdPoints [dict create]
+        set index 0
+        foreach passive $passives {
+            lassign $passive kind width length
+            set c [dict get $figures c_p$index]
+            switch -- $kind {
+                rppd {
+                    set r [dict get $figures r_p$index]
+                    dict set data rf_exact $width $length [dict create r $r c $c]
+                    dict lappend rppdPoints $width [list $length $r $c]
+                }
+                rhigh {
+                    dict set data segment [dict create r [dict get $figures r_p$index] c $c]
+                }
+                cmim {
+                    dict set data cmim_exact $width $c
+                    dict lappend data cmim_points [list $width $c]
+                }
+            }
+            incr index
+        }
+
+        # Straight lines through the first two lengths and sides
+        dict for {width found} $rppdPoints {
+            lassign [lindex $found 0] l1 r1 c1
+            lassign [lindex $found 1] l2 r2 c2
+            if {[llength $found] >= 2} {
+                dict set data rppd $width [list $l1 $r1 $c1 $l2 $r2 $c2]
+            }
+        }
+        set found [dict get $data cmim_points]
+        dict set data cmim [concat [lindex $found 0] [lindex $found 1]]
+        dict set result $name $data
+    }
+    return $result
+}
+
+# Return the rppd, rhigh and cap_cmim devices that a pass characterises
+proc ::gyrosize::flow::passives {design widths lengths sides} {
+    set list {}
+    foreach width $widths {
+        foreach length $lengths {
+            lappend list [list rppd $width $length]
+        }
+    }
+    lappend list [list rhigh [dict get $design rhigh_w] [dict get $design rhigh_l]]
+    foreach side $sides {
+        lappend list [list cmim $side $side]
+    }
+    return $list
+}
+
+# Return f0 at tt and code 4
+proc ::gyrosize::flow::nominal_f0 {characterised design} {
+    set data [dict get $characterised tt]
+    set current [lindex [dict get $design side_currents] 4]
+    set devices [::gyrosize::design::devices_at $data $design $current]
+    set model [::gyrosize::tank::model $design $devices]
+    dict get [::gyrosize::tank::resonance $model] f0
+}
+
+# Set the tank capacitors' side so that f0 at tt and code 4 meets the target
+# 1/f0^2 is close to a straight line in the tank capacitance, so a secant on
+# that line, kept inside the bracket, converges in a few steps.
+proc ::gyrosize::flow::tune {characterised design target} {
+    set choices $::gyrosize::design::choices
+    set data [dict get $characterised tt]
+    set low [dict get $choices ct_low]
+    set high [dict get $choices ct_high]
+    dict set design ct_side $low
+    if {[catch {nominal_f0 $characterised $design} fLow] || $fLow < $target} {
+        return {}
+    }
+    dict set design ct_side $high
+    if {[catch {nominal_f0 $characterised $design} fHigh] || $fHigh > $target} {
+        return {}
+    }
+    set want [expr {1.0 / ($target * $target)}]
+    for {set k 0} {$k < 30} {incr k} {
+        # Secant on 1/f0^2 against capacitance between the bracket's ends
+        set cLow [::gyrosize::design::cmim $data $low]
+        set cHigh [::gyrosize::design::cmim $data $high]
+        set yLow [expr {1.0 / ($fLow * $fLow)}]
+        set yHigh [expr {1.0 / ($fHigh * $fHigh)}]
+        set side [expr {0.5 * ($low + $high)}]
+        if {$yHigh > $yLow} {
+            set c [expr {$cLow + ($want - $yLow) * ($cHigh - $cLow) / ($yHigh - $yLow)}]
+            if {$c > $cLow && $c < $cHigh} {
+                set side [side_of $data $c]
+            }
+        }
+        if {$side <= $low || $side >= $high} {
+            set side [expr {0.5 * ($low + $high)}]
+        }
+        dict set design ct_side $side
+        if {[catch {nominal_f0 $characterised $design} f]} {
+            return {}
+        }
+        if {abs($f - $target) < 1e-4 * $target || ($high - $low) < 0.002} {
+            break
+        }
+        if {$f > $target} {
+            set low $side
+            set fLow $f
+        } else {
+            set high $side
+            set fHigh $f
+        }
+    }
+
+    # Keep the side on a 10 nm grid
+    dict set design ct_side [expr {round($side * 100) / 100.0}]
+    return $design
+}
+
+# Return the side of a square cap_cmim of capacitance c
+proc ::gyrosize::flow::side_of {data c} {
+    lassign [dict get $data cmim] s1 c1 s2 c2
+    set perimeter [expr {($c1 / ($s1 * $s1) - $c2 / ($s2 * $s2)) / (4.0 / $s1 - 4.0 / $s2)}]
+    set area [expr {($c1 - 4.0 * $s1 * $perimeter) / ($s1 * $s1)}]
+    expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter * $perimeter + 4.0 * $area * $c)) / (2.0 * $area)}
+}
+
+# Return a candidate's least margin at tt and code 4 and at every corner at code 0
+proc ::gyrosize::flow::screen {characterised design corners} {
+    set currents [dict get $design side_currents]
+    set point [::gyrosize::design::predict_point [dict get $characterised tt] $design [lindex $currents 4]]
+    set least [dict get $point margin]
+    foreach corner $corners {
+        set data [dict get $characterised [dict get $corner name]]
+        set point [::gyrosize::design::predict_point $data $design [lindex $currents 0]]
+        set least [expr {min($least, [dict get $point margin])}]
+    }
+    return $least
+}
+
+# Search the candidates for the design with the greatest least margin that
+# breaks no budget, at the smallest trim ratio that allows one
+proc ::gyrosize::flow::search {characterised design corners spreads target budget top} {
+    set choices $::gyrosize::design::choices
+    set closest {}
+    set closestProblems {}
+    foreach ratio [dict get $choices ratio] {
+        dict set design trim_ratio $ratio
+        dict set design side_currents [::gyrosize::design::code_currents $top $ratio]
+        ::gyrosize::design::progress [format "search: trim ratio %.2f, code-4 side current %.1f uA" \
+            $ratio [expr {1e6 * [lindex [dict get $design side_currents] 4]}]]
+
+        # Tune each candidate to the target and keep those with the most margin
+        # at tt and code 4 and at every corner at code 0
+        set tuned {}
+        foreach width [dict get $choices rf_w] {
+            foreach length [dict get $choices rf_l] {
+                foreach side [dict get $choices c1_side] {
+                    set candidate [dict merge $design [dict create rf_w $width rf_l $length c1_side $side]]
+                    set candidate [tune $characterised $candidate $target]
+                    if {$candidate eq {}} {
+                        continue
+                    }
+                    lappend tuned [list [screen $characterised $candidate $corners] $candidate]
+                }
+            }
+        }
+        if {![llength $tuned]} {
+            ::gyrosize::design::progress "search: no candidate reaches the target at this ratio"
+            continue
+        }
+        set tuned [lsort -real -decreasing -index 0 $tuned]
+        set screened [lrange $tuned 0 [expr {[dict get $choices screened] - 1}]]
+
+        # Predict the screened candidates at every corner and code
+        set feasible {}
+        foreach item $screened {
+            set candidate [lindex $item 1]
+            set predictions [::gyrosize::design::predict $characterised $candidate $corners]
+            set problems [::gyrosize::design::broken $predictions $candidate $corners $spreads $target $budget]
+            set score [::gyrosize::design::least_margin $predictions]
+            if {![llength $problems]} {
+                lappend feasible [list $score $candidate $predictions]
+            } elseif {$closest eq {} || [llength $problems] < [llength $closestProblems]} {
+                set closest $candidate
+                set closestProblems $problems
+            }
+        }
+        if {[llength $feasible]} {
+            set best [::gyrosize::design::greatest $feasible {apply {{item} {lindex $item 0}}}]
+            ::gyrosize::design::progress [format "search: chose Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um, least margin %.3f" \
+                [dict get [lindex $best 1] rf_w] [dict get [lindex $best 1] rf_l] \
+                [dict get [lindex $best 1] c1_side] [dict get [lindex $best 1] ct_side] [lindex $best 0]]
+            return [lindex $best 1]
+        }
+    }
+    set shown [lrange $closestProblems 0 7]
+    if {$closest eq {}} {
+        error "gyrosize: no candidate reaches [format %.3f [expr {$target / 1e9}]] GHz at tt and code 4"
+    }
+    error "gyrosize: refused, no sizing meets every budget; the closest breaks:\n  [join $shown "\n  "]"
+}
+
+# Size a tank for a target frequency and a power budget
+proc ::gyrosize::flow::size {options} {
+    set design $::gyrosize::design::template
+    set choices $::gyrosize::design::choices
+    set kit [::gyrosize::kit::check [dict get $options kit]]
+    set workdir [dict get $options work]
+    set workers [dict get $options jobs]
+
+    # Read the specification and hold the target and the budget to it
+    set limits [::gyrosize::limits::read_file [dict get $options limits]]
+    set corners [::gyrosize::limits::corners $limits]
+    foreach corner $corners {
+        ::gyrosize::kit::check_corner $corner
+    }
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    if {"tt" ni $names} {
+        error "gyrosize: the limits file has no corner tt"
+    }
+    set target [expr {[dict get $options target] * 1e9}]
+    set budget [expr {[dict get $options budget] * 1e-3}]
+    check_request $limits $target $budget
+    ::gyrosize::design::progress [format "target %.3f GHz, budget %.3f mA, kit %s, %d corners" \
+        [expr {$target / 1e9}] [expr {$budget * 1e3}] $kit [llength $corners]]
+
+    # Bias every device at every characterised current
+    set loads {}
+    foreach width [dict get $choices load_w] {
+        foreach chain [dict get $choices chains] {
+            lappend loads [list $width {*}$chain]
+        }
+    }
+    set grid $::gyrosize::design::grid
+    ::gyrosize::design::progress "bias pass: [llength $grid] currents, [llength $loads] loads, [llength $corners] corners"
+    set bias [bias_pass $kit $corners $design $loads $grid $workdir $workers search]
+
+    # Set the code-7 current from the budget and the reference's spread
+    set spreads [::gyrosize::design::spreads [dict get $options reference] $bias $corners]
+    lassign [::gyrosize::design::worst_spread $spreads] spreadCorner spread
+    set held [expr {[dict get $::gyrosize::design::budgets current_share] * $budget}]
+    set top [expr {floor(1e6 * ($held / $spread - [::gyrosize::design::supply 0.0 7]) / 4.0) / 1e6}]
+    ::gyrosize::design::progress [format "reference %s: spread up to %.3f, code-7 side current at most %.1f uA" \
+        [dict get $options reference] $spread [expr {$top * 1e6}]]
+    set lowest [expr {$top / [lindex [dict get $choices ratio] end]}]
+    if {$lowest < [lindex $grid 0]} {
+        error [format "gyrosize: refused, the budget of %.3f mA leaves %.1f uA a side at code 7, too little to size" \
+            [expr {$budget * 1e3}] [expr {$top * 1e6}]]
+    }
+    if {$top > [lindex $grid end]} {
+        set top [lindex $grid end]
+    }
+
+    # Try the largest code-7 currents first and, at each, the loads in the
+    # order of their margin with a reference candidate
+    set fref $target
+    set failures {}
+    set chosen {}
+    set tries 0
+    set signals [dict create]
+    foreach {current fitting} [dc_candidates $bias $loads $top $corners] {
+        set scored {}
+        foreach load $fitting {
+            lassign $load width sense divider
+            set trial [dict merge $design [dict create load_w $width rs_segments $sense rd_segments $divider]]
+            if {![dict exists $signals $load]} {
+                ::gyrosize::design::progress [format "small-signal pass: load %.0f um, chains of %d and %d segments" \
+                    $width $sense $divider]
+                set passiveList [passives $trial [dict get $choices rf_w] {2.0 8.0} {5.0 20.0}]
+                dict set signals $load [signal_pass $kit $corners $trial $bias $load $passiveList $fref \
+                    $workdir $workers search]
+            }
+            set score [reference_score [dict get $signals $load] $trial $corners $current $target]
+            lappend scored [list $score $load $trial]
+        }
+        foreach item [lsort -real -decreasing -index 0 $scored] {
+            lassign $item score load trial
+            if {$tries >= [dict get $choices tries] || $score == -Inf} {
+                break
+            }
+            incr tries
+            ::gyrosize::design::progress [format "search: load %.0f um, chains of %d and %d, code-7 side current %.1f uA, reference margin %.3f" \
+                {*}$load [expr {1e6 * $current}] $score]
+            if {[catch {search [dict get $signals $load] $trial $corners $spreads $target $budget $current} found]} {
+                if {![string match "gyrosize: *" $found]} {
+                    return -code error -errorinfo $::errorInfo $found
+                }
+                foreach line [lrange [split $found \n] 0 3] {
+                    ::gyrosize::design::progress "search: [string trim [string map {"gyrosize: " ""} $line]]"
+                }
+                lappend failures $found
+                continue
+            }
+            set chosen $found
+            break
+        }
+        if {$chosen ne {} || $tries >= [dict get $choices tries]} {
+            break
+        }
+    }
+    if {$chosen eq {}} {
+        if {![llength $failures]} {
+            error "gyrosize: refused, no load and current reach the target"
+        }
+        error [lindex $failures 0]
+    }
+
+    # Characterise the chosen design at its own currents and sizes
+    ::gyrosize::design::progress "final pass: the chosen sizes at their own currents"
+    lassign [characterise_design $kit $corners $chosen $fref $workdir $workers final] finalBias final
+    set finalSpreads [::gyrosize::design::spreads [dict get $options reference] $finalBias $corners]
+
+    # Predict and hold every budget on the final data
+    ::gyrosize::design::progress "predictions: [llength $corners] corners, 8 codes"
+    set predictions [::gyrosize::design::predict $final $chosen $corners]
+    set problems [::gyrosize::design::broken $predictions $chosen $corners $finalSpreads $target $budget]
+    if {[llength $problems]} {
+        error "gyrosize: refused, the chosen sizing breaks:\n  [join $problems "\n  "]"
+    }
+    dict create design $chosen predictions $predictions spreads $finalSpreads corners $corners \
+        target $target budget $budget characterised $final
+}
+
+# Characterise a design at its own currents and sizes; return bias and data
+proc ::gyrosize::flow::characterise_design {kit corners design fref workdir workers pass} {
+    set load [list [dict get $design load_w] [dict get $design rs_segments] [dict get $design rd_segments]]
+    set currents [dict get $design side_currents]
+    set bias [bias_pass $kit $corners $design [list $load] $currents $workdir $workers $pass]
+    set sides {5.0 20.0}
+    foreach cap {c1 ct cc cx c3} {
+        if {[dict get $design ${cap}_side] > 0} {
+            lappend sides [dict get $design ${cap}_side]
+        }
+    }
+    set lengths [lsort -unique -real [list 2.0 8.0 [dict get $design rf_l]]]
+    set passiveList [passives $design [list [dict get $design rf_w]] $lengths [lsort -unique -real $sides]]
+    set data [signal_pass $kit $corners $design $bias $load $passiveList $fref $workdir $workers $pass]
+    list $bias $data
+}
+
+# Refuse a target or a budget outside the specification
+proc ::gyrosize::flow::check_request {limits target budget} {
+    set row [::gyrosize::limits::row $limits f0]
+    set low [expr {[dict get $row min] * 1e9}]
+    set high [expr {[dict get $row max] * 1e9}]
+    if {![string is double -strict $target] || $target < $low * (1 - 1e-12) || $target > $high * (1 + 1e-12)} {
+        error [format "gyrosize: refused, target %.6g GHz is outside the specification's f0 row, %.3g to %.3g GHz" \
+            [expr {$target / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}]]
+    }
+    set row [::gyrosize::limits::row $limits supply_current]
+    set most [expr {[dict get $row max] * 1e-3}]
+    if {![string is double -strict $budget] || $budget <= 0 || $budget > $most * (1 + 1e-12)} {
+        error [format "gyrosize: refused, power budget %.6g mA is outside the specification's supply_current row, at most %.3g mA" \
+            [expr {$budget * 1e3}] [expr {$most * 1e3}]]
+    }
+}

@@ -1,0 +1,463 @@
+# Sizing: characterisation, predictions, budgets and search
+
+namespace eval ::gyrosize::design {
+    variable pi [expr {acos(-1)}]
+    variable boltzmann 1.380649e-23
+
+    # Parts that the tool does not choose
+    variable template {
+        q_nx 1 q1_units 2
+        cc_side 25.0 cx_side 18.0 c3_side 0
+        rhigh_w 0.5 rhigh_l 20.0
+        rb_segments 1 ry_segments 3 rs_segments 5 rd_segments 12
+        load_l 1.5 load_ng 2
+        hold_w 20.0 hold_l 10.0 hold_ng 2
+        sink_w 40.0 sink_l 1.0 sink_ng 8
+        v_tail 0.15 v_tank 0.25
+        buffer_cin 0.0
+        ref_w 1.0 ref_l 8.0 ref_current 20e-6
+    }
+
+    # Candidates of the parts that it chooses
+    variable choices {
+        load_w {20.0 30.0 40.0 60.0}
+        chains {{5 12}}
+        reference {rf_w 1.0 rf_l 4.0 c1_side 9.0 trim_ratio 2.5}
+        tries 4
+        rf_w {1.0 2.0}
+        rf_l {2.0 3.0 4.0 5.0 6.0 8.0}
+        c1_side {5.0 7.0 9.0 11.0 14.0}
+        ct_low 4.0
+        ct_high 40.0
+        ratio {2.0 2.25 2.5 2.75 3.0 3.25 3.5}
+        screened 6
+    }
+
+    # Characterised side currents: 30 uA to about 460 uA in steps of 1.2
+    variable grid {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend grid [expr {30e-6 * 1.2 ** $k}]
+    }
+
+    # Currents of the branches that are not drawn yet, in A: buffer followers,
+    # and reference, trim mirrors and servos (0.20 mA at code 0 to 0.24 at code 7)
+    variable overhead {buffer 0.40e-3 reference 0.20e-3 reference_step 0.005e-3}
+
+    # Budgets
+    variable budgets {
+        gx_max 0.05e-3
+        margin_min 0.3333333333
+        margin_corners {tt ss_cold ff_hot}
+        nominal_code 4
+        growth_max 40e-9
+        growth_amplitude 0.150
+        ratio_min 1.5
+        current_share 0.92
+        vce_min 0.20
+        vsd_min 0.30
+        vbc_max 0.50
+        load_share 0.8
+        target_share 0.02
+    }
+
+    # Reference currents and the way they follow a corner
+    variable references {flat vbe_r delta_vbe}
+    variable codes {0 1 2 3 4 5 6 7}
+}
+
+# Print a progress line
+proc ::gyrosize::design::progress {text} {
+    if {[info exists ::gyrosize::quiet] && $::gyrosize::quiet} {
+        return
+    }
+    puts "gyrosize: $text"
+    flush stdout
+}
+
+# Return the item whose key is least, the first one on a tie
+proc ::gyrosize::design::least {items key} {
+    set best {}
+    set bestValue {}
+    foreach item $items {
+        set value [{*}$key $item]
+        if {$bestValue eq {} || $value < $bestValue} {
+            set best $item
+            set bestValue $value
+        }
+    }
+    return $best
+}
+
+# Return the item whose key is greatest, the first one on a tie
+proc ::gyrosize::design::greatest {items key} {
+    set best {}
+    set bestValue {}
+    foreach item $items {
+        set value [{*}$key $item]
+        if {$bestValue eq {} || $value > $bestValue} {
+            set best $item
+            set bestValue $value
+        }
+    }
+    return $best
+}
+
+# Blend same-shaped values with weights; words that are not numbers must agree
+proc ::gyrosize::design::mix {values weights} {
+    set first [lindex $values 0]
+    if {[string is double -strict $first]} {
+        set sum 0.0
+        foreach value $values weight $weights {
+            set sum [expr {$sum + $weight * $value}]
+        }
+        return $sum
+    }
+    if {[llength $first] == 1} {
+        foreach value $values {
+            if {$value ne $first} {
+                error "cannot blend $first with $value"
+            }
+        }
+        return $first
+    }
+    set result {}
+    for {set i 0} {$i < [llength $first]} {incr i} {
+        set column {}
+        foreach value $values {
+            lappend column [lindex $value $i]
+        }
+        lappend result [mix $column $weights]
+    }
+    return $result
+}
+
+# Interpolate grid data at a current: three points, quadratic in ln(I)
+proc ::gyrosize::design::interpolate {currents data current} {
+    set count [llength $currents]
+    set low [lindex $currents 0]
+    set high [lindex $currents end]
+    if {$current < $low * 0.999999 || $current > $high * 1.000001} {
+        error "current [format %.1f [expr {$current * 1e6}]] uA is outside the characterised range"
+    }
+    if {$count < 3} {
+        error "interpolation needs three characterised currents"
+    }
+    set u [expr {log($current)}]
+    set nearest 0
+    for {set k 1} {$k < $count} {incr k} {
+        if {abs(log([lindex $currents $k]) - $u) < abs(log([lindex $currents $nearest]) - $u)} {
+            set nearest $k
+        }
+    }
+    set start [expr {min(max($nearest - 1, 0), $count - 3)}]
+    set points [list $start [expr {$start + 1}] [expr {$start + 2}]]
+    set weights {}
+    foreach i $points {
+        set weight 1.0
+        set ui [expr {log([lindex $currents $i])}]
+        foreach j $points {
+            if {$j != $i} {
+                set uj [expr {log([lindex $currents $j])}]
+                set weight [expr {$weight * ($u - $uj) / ($ui - $uj)}]
+            }
+        }
+        lappend weights $weight
+    }
+    set values {}
+    foreach i $points {
+        lappend values [lindex $data $i]
+    }
+    mix $values $weights
+}
+
+# Return the side current of each trim code
+proc ::gyrosize::design::code_currents {top ratio} {
+    variable codes
+    set base [expr {$top / $ratio}]
+    set step [expr {($top - $base) / 7.0}]
+    set currents {}
+    foreach code $codes {
+        lappend currents [expr {$base + $code * $step}]
+    }
+    return $currents
+}
+
+# Return the supply current of a trim code at the typical corner
+proc ::gyrosize::design::supply {side code} {
+    variable overhead
+    expr {4.0 * $side + [dict get $overhead buffer] + [dict get $overhead reference]
+        + $code * [dict get $overhead reference_step]}
+}
+
+# Return the spread of a reference current at each corner, against tt
+proc ::gyrosize::design::spreads {reference bias corners} {
+    variable references
+    if {$reference ni $references} {
+        error "gyrosize: reference $reference is not one of [join $references {, }]"
+    }
+    set typical [dict get $bias tt]
+    set result [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set data [dict get $bias $name]
+        set resistance [expr {[dict get $typical r_ref] / [dict get $data r_ref]}]
+        switch -- $reference {
+            flat { set spread $resistance }
+            vbe_r { set spread [expr {$resistance * [dict get $data vbe_ref] / [dict get $typical vbe_ref]}] }
+            delta_vbe {
+                set spread [expr {$resistance * ([dict get $corner temp] + 273.15)
+                    / ([dict get $typical temp] + 273.15)}]
+            }
+        }
+        dict set result $name $spread
+    }
+    return $result
+}
+
+# Return the corner with the greatest spread and that spread
+proc ::gyrosize::design::worst_spread {spreads} {
+    set pairs {}
+    dict for {name value} $spreads {
+        lappend pairs [list $name $value]
+    }
+    if {![llength $pairs]} {
+        error "gyrosize: no reference spread to judge"
+    }
+    greatest $pairs {apply {{pair} {lindex $pair 1}}}
+}
+
+# Return the capacitance of a square cap_cmim plate from the two characterised sides
+proc ::gyrosize::design::cmim {data side} {
+    if {$side <= 0} {
+        return 0.0
+    }
+    if {[dict exists $data cmim_exact $side]} {
+        return [dict get $data cmim_exact $side]
+    }
+    lassign [dict get $data cmim] s1 c1 s2 c2
+    # C = area * s^2 + perimeter * 4 s
+    set perimeter [expr {($c1 / ($s1 * $s1) - $c2 / ($s2 * $s2)) / (4.0 / $s1 - 4.0 / $s2)}]
+    set area [expr {($c1 - 4.0 * $s1 * $perimeter) / ($s1 * $s1)}]
+    expr {$area * $side * $side + 4.0 * $side * $perimeter}
+}
+
+# Return the resistance and end capacitance of an rppd from the two characterised lengths
+proc ::gyrosize::design::rppd {data width length} {
+    if {[dict exists $data rf_exact $width $length]} {
+        return [dict get $data rf_exact $width $length]
+    }
+    if {![dict exists $data rppd $width]} {
+        error "rppd width $width um is not characterised"
+    }
+    lassign [dict get $data rppd $width] l1 r1 c1 l2 r2 c2
+    set share [expr {($length - $l1) / ($l2 - $l1)}]
+    dict create r [expr {$r1 + $share * ($r2 - $r1)}] c [expr {$c1 + $share * ($c2 - $c1)}]
+}
+
+# Return the devices of the half tank at one corner and side current
+proc ::gyrosize::design::devices_at {data design current} {
+    variable cache
+    set key [list [dict get $data name] [dict get $data pass] $current]
+    if {![info exists cache($key)]} {
+        set cache($key) [interpolate [dict get $data currents] [dict get $data points] $current]
+    }
+    set point $cache($key)
+    set result [dict create omega_ref [dict get $data omega]]
+    foreach role {q1 q2 load sink} {
+        dict set result $role [dict get $point $role]
+    }
+    dict set result op [dict get $point op]
+    dict set result rf [rppd $data [dict get $design rf_w] [dict get $design rf_l]]
+    foreach cap {cc c1 cx ct c3} {
+        dict set result $cap [cmim $data [dict get $design ${cap}_side]]
+    }
+    dict set result segment [dict get $data segment]
+    return $result
+}
+
+# Return the hand check of the core relation at a corner
+proc ::gyrosize::design::hand_check {devices design omega} {
+    # C1 is the MIM and the sensing pair's base-emitter capacitance, in series with Cc
+    set units [dict get $design q1_units]
+    set omegaRef [dict get $devices omega_ref]
+    set q1 [dict get $devices q1]
+    set cbe [expr {-$units * [lindex [dict get $q1 y] 0 2 1] / $omegaRef}]
+    set c1 [expr {[dict get $devices c1] + $cbe}]
+    set c1 [expr {$c1 * [dict get $devices cc] / ($c1 + [dict get $devices cc])}]
+
+    # C3 is every capacitance on X to AC ground
+    set load [dict get $devices load]
+    set c3 [expr {([lindex [dict get $load y] 1] + $units * [lindex [dict get $q1 y] 1 1 1]) / $omegaRef
+        + [dict get $devices c3]}]
+
+    # gm is the geometric mean of the sensing pair and the follower
+    set gm1 [expr {$units * [lindex [dict get $q1 g] 1 0]}]
+    set gm2 [lindex [dict get [dict get $devices q2] g] 1 0]
+    set gm [expr {sqrt($gm1 * $gm2)}]
+    set zin [::gyrosize::tank::core_zin $omega $c1 $c3 [dict get $devices rf r] $gm]
+    dict create c1 $c1 c3 $c3 gm $gm re [lindex $zin 0] im [lindex $zin 1]
+}
+
+# Predict one corner and code
+proc ::gyrosize::design::predict_point {data design current {extra {}}} {
+    variable pi
+    variable boltzmann
+    variable budgets
+    set devices [devices_at $data $design $current]
+    set model [::gyrosize::tank::model $design $devices $extra]
+    set result [dict create current $current]
+    set op [dict get $devices op]
+    dict set result vsd [expr {[dict get $data vdd] - [dict get $op vx]}]
+    dict set result vbc [expr {[dict get $op vb1] - [dict get $op vx]}]
+    dict set result vce [expr {[dict get $op vx] - [dict get $design v_tail]}]
+    dict set result gm1 [expr {[dict get $design q1_units] * [lindex [dict get $devices q1 g] 1 0]}]
+    dict set result gm2 [lindex [dict get $devices q2 g] 1 0]
+
+    # The follower's conductance at T with its base held
+    set follower [lindex [dict get $devices q2 g] 2 2]
+    dict set result g_follower $follower
+
+    if {[catch {::gyrosize::tank::resonance $model} found]} {
+        dict set result f0 0.0
+        dict set result g_net inf
+        dict set result margin -inf
+        dict set result g_x inf
+        dict set result growth inf
+        dict set result rezin inf
+        dict set result problem $found
+        return $result
+    }
+    set f0 [dict get $found f0]
+    set omega [expr {2 * $pi * $f0}]
+    set gnet [dict get $found g]
+    set slope [dict get $found slope]
+    dict set result f0 $f0
+    dict set result g_net $gnet
+    dict set result rezin [expr {1.0 / $gnet}]
+    dict set result margin [expr {-$gnet / $follower}]
+    set gx [::gyrosize::tank::x_conductance $model $omega]
+    if {[dict exists $extra gx]} {
+        set gx [expr {$gx + [dict get $extra gx]}]
+    }
+    dict set result g_x $gx
+
+    # Growth from the tank's kT/C to the amplitude budget
+    set sigma [expr {-$gnet / $slope}]
+    set kelvin [expr {[dict get $data temp] + 273.15}]
+    set seed [expr {sqrt($boltzmann * $kelvin / ($slope / 4.0))}]
+    if {$sigma > 0} {
+        dict set result growth [expr {log([dict get $budgets growth_amplitude] / $seed) / $sigma}]
+    } else {
+        dict set result growth inf
+    }
+
+    # Hand check of the core relation at the same frequency; a tank that
+    # starts must agree with it in sign
+    set hand [hand_check $devices $design $omega]
+    dict set result hand $hand
+    if {$gnet < 0 && [dict get $hand re] >= 0} {
+        error "gyrosize: the nodal solve gives a negative real part and the core relation does not"
+    }
+    return $result
+}
+
+# Predict every corner and code of a design
+proc ::gyrosize::design::predict {characterised design corners {extra {}}} {
+    variable codes
+    set result [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set data [dict get $characterised $name]
+        foreach code $codes current [dict get $design side_currents] {
+            dict set result $name $code [predict_point $data $design $current $extra]
+        }
+    }
+    return $result
+}
+
+# Return every budget that a prediction breaks, each naming its budget
+proc ::gyrosize::design::broken {predictions design corners spreads target budget} {
+    variable budgets
+    variable codes
+    set problems {}
+    set cornerNames {}
+    foreach corner $corners {
+        lappend cornerNames [dict get $corner name]
+    }
+    foreach name [dict get $budgets margin_corners] {
+        if {$name ni $cornerNames} {
+            lappend problems "start-up margin: corner $name is not in the limits file"
+        }
+    }
+
+    # Target frequency at tt and code 4
+    set f0 [dict get $predictions tt 4 f0]
+    if {abs($f0 - $target) > [dict get $budgets target_share] * $target} {
+        lappend problems [format "target frequency: %.3f GHz at tt, code 4, against %.3f GHz" \
+            [expr {$f0 / 1e9}] [expr {$target / 1e9}]]
+    }
+
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach code $codes {
+            set point [dict get $predictions $name $code]
+            set where "at $name, code $code"
+            if {[dict exists $point problem]} {
+                lappend problems "no start-up $where: [dict get $point problem]"
+                continue
+            }
+            if {[dict get $point g_net] >= 0} {
+                lappend problems [format "no start-up %s: net conductance %+.3f mS" $where \
+                    [expr {1e3 * [dict get $point g_net]}]]
+            } elseif {$name in [dict get $budgets margin_corners] && $code == [dict get $budgets nominal_code]
+                    && [dict get $point margin] < [dict get $budgets margin_min]} {
+                lappend problems [format "start-up margin %s: %.3f of the follower conductance, less than %.3f" \
+                    $where [dict get $point margin] [dict get $budgets margin_min]]
+            }
+            if {[dict get $point vce] < [dict get $budgets vce_min]} {
+                lappend problems [format "sensing pair out of range %s: X %.3f V above the tail, less than %.2f V" \
+                    $where [dict get $point vce] [dict get $budgets vce_min]]
+            }
+            if {[dict get $point g_x] > [dict get $budgets gx_max]} {
+                lappend problems [format "conductance on X %s: %.4f mS, more than %.4f mS" $where \
+                    [expr {1e3 * [dict get $point g_x]}] [expr {1e3 * [dict get $budgets gx_max]}]]
+            }
+            if {[dict get $corner process] eq "ss" && [dict get $point growth] > [dict get $budgets growth_max]} {
+                lappend problems [format "growth time %s: %.1f ns to %.0f mV, more than %.0f ns" $where \
+                    [expr {1e9 * [dict get $point growth]}] [expr {1e3 * [dict get $budgets growth_amplitude]}] \
+                    [expr {1e9 * [dict get $budgets growth_max]}]]
+            }
+        }
+
+        # Frequency ratio of the trim
+        set low [dict get $predictions $name 0 f0]
+        set high [dict get $predictions $name 7 f0]
+        if {$low > 0 && $high > 0} {
+            set ratio [expr {$high / $low}]
+            if {$ratio < [dict get $budgets ratio_min]} {
+                lappend problems [format "frequency ratio at %s: %.3f from code 0 to code 7, less than %.2f" \
+                    $name $ratio [dict get $budgets ratio_min]]
+            }
+        }
+
+        # Code-7 supply current with the reference's spread
+        set current [expr {[supply [lindex [dict get $design side_currents] 7] 7] * [dict get $spreads $name]}]
+        set held [expr {[dict get $budgets current_share] * $budget}]
+        if {$current > $held * (1 + 1e-9)} {
+            lappend problems [format "code-7 current times the reference spread at %s: %.3f mA, more than %.3f mA" \
+                $name [expr {1e3 * $current}] [expr {1e3 * $held}]]
+        }
+    }
+    return $problems
+}
+
+# Return the least margin of a design over every corner and code
+proc ::gyrosize::design::least_margin {predictions} {
+    set least inf
+    dict for {name codes} $predictions {
+        dict for {code point} $codes {
+            set least [expr {min($least, [dict get $point margin])}]
+        }
+    }
+    return $least
+}

@@ -1,0 +1,255 @@
+# Half-tank model: core relation and nodal solve
+
+namespace eval ::gyrosize::tank {
+    # Nodes of the differential half circuit; the tail, the load gate and the
+    # supplies are AC ground
+    variable nodes {T M B X Y}
+    variable pi [expr {acos(-1)}]
+}
+
+# Return the core relation Zin = (-w^2 C1 C3 R2 + jw (C1 + C3)) / gm^2
+proc ::gyrosize::tank::core_zin {omega c1 c3 r2 gm} {
+    if {$gm <= 0.0} {
+        error "core relation needs a positive gm, not $gm"
+    }
+    set scale [expr {1.0 / ($gm * $gm)}]
+    set product [expr {$c1 * $c3}]
+    set sum [expr {$c1 + $c3}]
+    list [expr {-$omega * $omega * $product * $r2 * $scale}] [expr {$omega * $sum * $scale}]
+}
+
+# Return an n by n matrix of zeros
+proc ::gyrosize::tank::zeros {n} {
+    lrepeat $n [lrepeat $n 0.0]
+}
+
+# Add value at row i, column j, skipping ground (-1)
+proc ::gyrosize::tank::stamp {matrixName i j value} {
+    upvar 1 $matrixName matrix
+    if {$i < 0 || $j < 0} {
+        return
+    }
+    lset matrix $i $j [expr {[lindex $matrix $i $j] + $value}]
+}
+
+# Stamp a two-terminal admittance between nodes a and b
+proc ::gyrosize::tank::branch {matrixName a b value} {
+    upvar 1 $matrixName matrix
+    stamp matrix $a $a $value
+    stamp matrix $b $b $value
+    stamp matrix $a $b [expr {-$value}]
+    stamp matrix $b $a [expr {-$value}]
+}
+
+# Return a node's index
+proc ::gyrosize::tank::index {name} {
+    variable nodes
+    set i [lsearch -exact $nodes $name]
+    if {$i < 0} {
+        error "no tank node $name"
+    }
+    return $i
+}
+
+# Return the input admittance of an rhigh chain whose far end is AC ground
+proc ::gyrosize::tank::ladder {count r c omega} {
+    # Each segment is the kit's pi: r in series, c/2 at each end
+    set half [list 0.0 [expr {$omega * $c / 2.0}]]
+    set y [list [expr {1.0 / $r}] 0.0]
+    set y [::gyrosize::cx::add $y $half]
+    for {set k 1} {$k < $count} {incr k} {
+        set node [::gyrosize::cx::add $y $half]
+        set series [::gyrosize::cx::inv [::gyrosize::cx::add [list $r 0.0] [::gyrosize::cx::inv $node]]]
+        set y [::gyrosize::cx::add $series $half]
+    }
+    return $y
+}
+# Build the half-tank model of a design from its device data at one corner and code
+# The model holds real matrices g, d, b and c, so that
+# Y(w) = g + s^2 d + j (s b + w c) with s = w / w_ref, and the chains by node.
+proc ::gyrosize::tank::model {design devices {extra {}}} {
+    set n 5
+    set g [zeros $n]
+    set d [zeros $n]
+    set b [zeros $n]
+    set c [zeros $n]
+    set omegaRef [dict get $devices omega_ref]
+    set T [index T]
+    set M [index M]
+    set B [index B]
+    set X [index X]
+    set Y [index Y]
+
+    # Feedback resistor Rf from T to M
+    set rf [dict get $devices rf]
+    branch g $T $M [expr {1.0 / [dict get $rf r]}]
+    stamp c $T $T [dict get $rf c]
+    stamp c $M $M [dict get $rf c]
+
+    # Capacitors Cc, C1, Cx, the tank capacitors and an optional C3
+    branch c $M $B [dict get $devices cc]
+    stamp c $B $B [dict get $devices c1]
+    branch c $X $Y [dict get $devices cx]
+    stamp c $T $T [expr {4.0 * [dict get $devices ct]}]
+    stamp c $X $X [dict get $devices c3]
+    stamp c $T $T [dict get $design buffer_cin]
+
+    # Transistors: two sensing units and the follower
+    set units [dict get $design q1_units]
+    foreach {name nodes scale} [list q1 [list $B $X -1] $units q2 [list $Y -1 $T] 1] {
+        set device [dict get $devices $name]
+        set omegaDevice [dict get $device omega]
+        foreach i {0 1 2} {
+            foreach j {0 1 2} {
+                set gij [lindex [dict get $device g] $i $j]
+                lassign [lindex [dict get $device y] $i $j] re im
+                set row [lindex $nodes $i]
+                set col [lindex $nodes $j]
+                stamp g $row $col [expr {$scale * $gij}]
+                stamp d $row $col [expr {$scale * ($re - $gij) * ($omegaRef / $omegaDevice) ** 2}]
+                stamp b $row $col [expr {$scale * $im * $omegaRef / $omegaDevice}]
+            }
+        }
+    }
+
+    # One-port MOS drains: the load on X and the sink on T
+    foreach {name node} [list load $X sink $T] {
+        set device [dict get $devices $name]
+        set omegaDevice [dict get $device omega]
+        lassign [dict get $device y] re im
+        set excess($name) [expr {($re - [dict get $device g]) * ($omegaRef / $omegaDevice) ** 2}]
+        stamp g $node $node [dict get $device g]
+        stamp d $node $node $excess($name)
+        stamp b $node $node [expr {$im * $omegaRef / $omegaDevice}]
+    }
+
+    # Extra conductance on X, for the review's cases
+    if {[dict exists $extra gx]} {
+        stamp g $X $X [dict get $extra gx]
+    }
+
+    # Resistor chains by node: Rb on B, the sense chain on X, the bias chain on Y
+    set segment [dict get $devices segment]
+    set chains [list \
+        [list $B [dict get $design rb_segments]] \
+        [list $X [dict get $design rs_segments]] \
+        [list $Y [dict get $design ry_segments]]]
+
+    dict create g $g d $d b $b c $c omega_ref $omegaRef chains $chains \
+        segment_r [dict get $segment r] segment_c [dict get $segment c] \
+        load_g [dict get $devices load g] load_d $excess(load)
+}
+
+# Return the complex nodal matrix at omega
+proc ::gyrosize::tank::matrix {model omega} {
+    set s [expr {$omega / [dict get $model omega_ref]}]
+    set s2 [expr {$s * $s}]
+    set y {}
+    foreach gRow [dict get $model g] dRow [dict get $model d] \
+            bRow [dict get $model b] cRow [dict get $model c] {
+        set row {}
+        foreach gv $gRow dv $dRow bv $bRow cv $cRow {
+            lappend row [list [expr {$gv + $s2 * $dv}] [expr {$s * $bv + $omega * $cv}]]
+        }
+        lappend y $row
+    }
+    foreach chain [dict get $model chains] {
+        lassign $chain node count
+        if {$count > 0} {
+            set yin [ladder $count [dict get $model segment_r] [dict get $model segment_c] $omega]
+            lset y $node $node [::gyrosize::cx::add [lindex $y $node $node] $yin]
+        }
+    }
+    return $y
+}
+
+# Return the admittance of the half tank at T
+proc ::gyrosize::tank::admittance {model omega} {
+    set rhs [lrepeat 5 {0.0 0.0}]
+    lset rhs [index T] {1.0 0.0}
+    set v [::gyrosize::cx::solve [matrix $model $omega] $rhs]
+    ::gyrosize::cx::inv [lindex $v [index T]]
+}
+
+# Return the budgeted conductance on X: the load, the servo's sense chain and
+# the follower's bias chain seen through Cx
+proc ::gyrosize::tank::x_conductance {model omega} {
+    set X [index X]
+    set Y [index Y]
+    set total [dict get $model load_g]
+    set s [expr {$omega / [dict get $model omega_ref]}]
+    set total [expr {$total + $s * $s * [dict get $model load_d]}]
+    foreach chain [dict get $model chains] {
+        lassign $chain node count
+        if {($node == $X || $node == $Y) && $count > 0} {
+            set total [expr {$total + [lindex [ladder $count [dict get $model segment_r] \
+                [dict get $model segment_c] $omega] 0]}]
+        }
+    }
+    return $total
+}
+
+# Find the small-signal resonance: the first rise of Im Y(T) through zero above fmin
+proc ::gyrosize::tank::resonance {model {fmin 0.5e9} {fmax 20e9}} {
+    variable pi
+    set step 1.15
+    set f $fmin
+    set previous [lindex [admittance $model [expr {2 * $pi * $f}]] 1]
+    set found 0
+    while {$f < $fmax} {
+        set next [expr {$f * $step}]
+        set value [lindex [admittance $model [expr {2 * $pi * $next}]] 1]
+        if {$previous < 0.0 && $value >= 0.0} {
+            set found 1
+            break
+        }
+        set f $next
+        set previous $value
+    }
+    if {!$found} {
+        error "no resonance between [format %.2f [expr {$fmin / 1e9}]] and [format %.1f [expr {$fmax / 1e9}]] GHz"
+    }
+
+    # Refine the bracket by regula falsi, halving a stale end's value
+    set low $f
+    set high $next
+    set valueLow $previous
+    set valueHigh $value
+    set side 0
+    for {set k 0} {$k < 60 && ($high - $low) > 1e-7 * $low} {incr k} {
+        set middle [expr {($low * $valueHigh - $high * $valueLow) / ($valueHigh - $valueLow)}]
+        if {$middle <= $low || $middle >= $high} {
+            set middle [expr {0.5 * ($low + $high)}]
+        }
+        set value [lindex [admittance $model [expr {2 * $pi * $middle}]] 1]
+        if {$value < 0.0} {
+            set low $middle
+            set valueLow $value
+            if {$side == -1} {
+                set valueHigh [expr {$valueHigh / 2}]
+            }
+            set side -1
+        } else {
+            set high $middle
+            set valueHigh $value
+            if {$side == 1} {
+                set valueLow [expr {$valueLow / 2}]
+            }
+            set side 1
+        }
+        if {$value == 0.0} {
+            set low $middle
+            set high $middle
+        }
+    }
+    set f0 [expr {0.5 * ($low + $high)}]
+    set omega [expr {2 * $pi * $f0}]
+    set y [admittance $model $omega]
+
+    # Slope of the susceptance for the growth rate
+    set delta [expr {1e-3 * $omega}]
+    set above [lindex [admittance $model [expr {$omega + $delta}]] 1]
+    set below [lindex [admittance $model [expr {$omega - $delta}]] 1]
+    set slope [expr {($above - $below) / (2 * $delta)}]
+    dict create f0 $f0 g [lindex $y 0] slope $slope
+}
