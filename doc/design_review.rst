@@ -27,12 +27,16 @@ Findings of the first review
        from ``vbq2``. The load, its servo and the bias and sense resistors
        are budgeted at 0.05 mS on each X, and the servo senses X through
        300 kOhm.
-     - ``tank_gx`` on the schematic gives at most 46.6 uS on X at 2.5 GHz
-       (ff_hot) over five corners, and ``tank_ac`` on the extracted tank
-       keeps a negative conductance at tt, ss_cold and ff_hot, bound by the
-       project's row ``tank_negative_conductance`` (doc/gyro_tank.md). The
-       sizing tool's test with 0.2 mS on X and the ``zin`` bench are not
-       built yet.
+     - The sizing tool holds the load and the sense and bias chains to
+       0.05 mS at f0 at every corner and code and predicts at most 42.6 uS
+       (ff_hot, code 7) for the committed sizing. Its test with 0.2 mS added
+       on X reports no start-up (two corner and code points of the three
+       corners it runs). ``tank_gx`` on the schematic gives 51.6 uS at
+       2.5 GHz at ff_hot, which includes the sensing pair's own collector
+       conductance (doc/gyro_tank.md). ``tank_ac`` on the extracted tank keeps
+       a negative conductance at all nine corners, bound at tt, ss_cold and
+       ff_hot by the project's row ``tank_negative_conductance``. The ``zin``
+       bench is not built yet.
    * - 2
      - A high-impedance X has no differential DC control, so 9% sigma in
        collector current pushes a load into triode in about half of 30
@@ -52,7 +56,8 @@ Findings of the first review
        base. The start-up bench drives a repeatable noise current for the
        whole run and counts t150 from the ramp.
      - Not built yet: the precharge switches, the start-up bench and the
-       sizing tool's settling test come with later cells.
+       sizing tool's settling budget and test come with later cells. The
+       sizing tool does not judge bias settling yet (doc/gyrosize.md).
    * - 4
      - Without amplitude control the tank grows to about 0.9 V peak-to-peak
        and runs 54% below its small-signal frequency.
@@ -66,7 +71,11 @@ Findings of the first review
      - high
      - The sizing tool takes gm and r_pi at the terminals from two operating
        points 1 mV apart and solves the whole half circuit.
-     - Not built yet: the sizing tool and its tests.
+     - The sizing tool's terminal gm, from two operating points 1 mV apart
+       with the bias pass's self-heating held as a fixed temperature rise,
+       lies within 0.3% of a single-device .ac magnitude of Y21 at f0 at tt, ss_cold and
+       ff_hot, and its f0 and Re Zin within 2.1% and 0.6% of the schematic's
+       ``tank_ac`` at tt and code 4 (tests of the tool, doc/gyrosize.md).
    * - 6
      - ``zin_match`` compares a small difference of large terms, so a 5%
        error in one term or a 15% frequency offset moves the ratio past its
@@ -75,19 +84,30 @@ Findings of the first review
      - The bench and the tool are read at the tool's f0 for each corner, and
        the tool sizes for a net negative conductance of at least a third of
        the follower conductance.
-     - Not built yet: the ``zin`` bench and the sizing tool.
+     - The sizing tool holds a margin of a third of the follower's
+       conductance at tt, ss_cold and ff_hot at code 4 (1.47, 1.57 and 1.17
+       for the committed sizing). The ``zin`` bench is not built yet.
    * - 7
      - At the fast corners the code-7 supply current exceeds 2.5 mA, because
        every branch follows the reference resistor.
      - high
      - The reference is chosen first, and the tool holds the code-7 total
        times the reference spread to 2.3 mA.
-     - Not built yet: the supply bench and the sizing tool.
+     - The sizing tool takes the spread of the chosen reference at each
+       corner from its own rppd and diode runs and holds the code-7 supply
+       times that spread to 0.92 of the budget, 2.3 mA of 2.5 mA, with tests
+       at 2.301 and 2.51 mA that must be refused. The committed sizing, with
+       a VBE/R reference, predicts at most 2.075 mA (ff_cold). The supply
+       bench and the reference are not built yet.
    * - 8
      - A current ratio of 1.6 gives only 1.2 in frequency.
      - medium
      - The tool sizes for a frequency ratio of 1.5 at the worst corner.
-     - Not built yet: the tuning bench and the sizing tool.
+     - The sizing tool holds the ratio of f0 from code 0 to code 7 to at
+       least 1.5 at every corner and writes the exponent of f0 in the
+       terminal gm per corner. The committed sizing needs a current ratio of
+       2.5 and predicts at least 1.574 (ss_cold), with exponents of 0.64 to
+       0.74. The tuning bench is not built yet.
    * - 9
      - A short of Rf drawn only in the schematic never reaches the extracted
        netlist, so ``short_feedback`` would not be caught.
@@ -118,8 +138,10 @@ Findings of the first review
 
 The first review also left one conflict open on purpose. The core relation
 is symmetric in C1 and C3, but the follower's conductance term is not, so the
-sizing tool's swapped-capacitor test may fail for a physical reason. That test
-is not built yet.
+sizing tool's swapped-capacitor test may fail for a physical reason. It does:
+swapping the capacitance added on B and on X at tt and 2.5 GHz moves Y(T)
+from -2.50+7.18j to +0.69+5.55j mS, and the test stays in as a listed miss
+in tests/misses.
 
 Findings of the tank's own runs
 -------------------------------
@@ -132,18 +154,27 @@ Findings of the tank's own runs
      - Finding
      - Status
    * - T1
-     - The forward bias on the sensing pair's base-collector junction is
-       0.39 V at tt and 0.49 V at ss_cold, above the plan's 0.3 V at ss_cold.
-       X sits low because the load needs its VSD at ff_hot, where X rises.
-     - Open. The junction carries no current of note at that bias, and the
-       tank keeps its margin at ss_cold. A servo that holds X a fixed step
-       below the Q1 base would remove the conflict.
+     - The forward bias on the sensing pair's base-collector junction passes
+       the plan's budget, now 0.5 V at -40 C, the slow corner and code 7.
+       The servo holds the load's gate at a fixed fraction of X, so X falls
+       as the current rises while the pair's base rises in the cold.
+     - Open. The sizing tool's sizing gives 0.357 V at tt and 0.463 V at
+       ss_cold at code 4 on the extracted tank, and predicts 0.583 V at
+       ss_cold and code 7. A sizing that held 0.5 V there (0.483 V) kept
+       every other budget on the schematic and lost its start-up after
+       extraction (+0.099, +0.018 and +0.300 mS at tt, ss_cold and ff_hot).
+       The tool reports the figure and does not hold it, and its test of the
+       budget is a listed miss. A servo that holds X a fixed step below the
+       Q1 base would remove the conflict.
    * - T2
      - After extraction the tank resonates at 1.87 GHz at tt and code 4, and
        its negative conductance falls from 3.58 to 0.58 mS, mostly through
        wiring capacitance on X, B and Y.
-     - Open. The sizing tool must carry the wiring capacitance. Resizing by
-       hand toward 2.5 GHz made ff_hot lossy first.
+     - Open. The tank is now built from the sizing tool, which does not see
+       the wiring. Its sizing resonates at 2.55 GHz on the schematic and
+       1.74 GHz after extraction at tt and code 4, and keeps -0.79, -1.06
+       and -0.25 mS at tt, ss_cold and ff_hot after extraction, against
+       -0.58, -0.79 and -0.17 mS for the hand sizing.
    * - T3
      - ``tank_gx`` reads the load's gds by its schematic device name, so it
        cannot run on the extracted netlist.

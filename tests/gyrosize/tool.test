@@ -118,6 +118,15 @@ test gx-review {0.2 mS on X is reported as no start-up} -body {
     expr {[lsearch $problems {no start-up*}] >= 0}
 } -result 1
 
+# Operating-point budgets at the slow corner, -40 C and code 7
+
+test dc-budgets {the committed sizing keeps the operating-point budgets at ss_cold and code 7} -body {
+    set point [::gyrosize::design::predict_point [dict get $data ss_cold] $design [lindex [dict get $design side_currents] 7]]
+    puts [format "  ss_cold, code 7: %.3f V across the load, %.3f V forward on the sensing pair" \
+        [dict get $point vsd] [dict get $point vbc]]
+    list [expr {[dict get $point vsd] >= 0.30}] [expr {[dict get $point vbc] <= 0.50}]
+} -result {1 1}
+
 # Swapped C1 and C3 against the whole tool
 
 test swapped-caps {swapped C1 and C3 give an identical tank impedance} -body {
@@ -136,41 +145,106 @@ test swapped-caps {swapped C1 and C3 give an identical tank impedance} -body {
     expr {$straight eq $swapped}
 } -result 1
 
-# Re Zin and f0 against a schematic .ac of the tank
+# Second simulations of the schematic at tt and code 4
 
-test schematic-ac {f0 and Re Zin within 10% of a schematic .ac at tt and code 4} -body {
-    # Netlist the schematic with the committed sizing
-    if {[auto_execok xschem] eq ""} {
-        error "xschem is not on the path"
+# Return the schematic netlist of the tank with the committed sizing
+proc schematic {} {
+    set folder [file join $::work schematic]
+    set path [file join $folder gyro_tank.spice]
+    if {![file exists $path]} {
+        if {[auto_execok xschem] eq ""} {
+            error "xschem is not on the path"
+        }
+        file mkdir $folder [file join $::env(HOME) .xschem]
+        exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] \
+            --tcl {set top_is_subckt 1; set undo_type memory} \
+            -o $folder -N gyro_tank.spice [file join $::root xschem gyro_tank.sch] >& [file join $folder xschem.log]
     }
-    set folder [file join $work schematic]
-    file mkdir $folder [file join $::env(HOME) .xschem]
-    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] \
-        --tcl {set top_is_subckt 1; set undo_type memory} \
-        -o $folder -N gyro_tank.spice [file join $root xschem gyro_tank.sch] >& [file join $folder xschem.log]
-    set channel [open [file join $folder gyro_tank.spice]]
+    set channel [open $path]
     set cell [read $channel]
     close $channel
+    if {![regexp {(?n)^\.subckt gyro_tank } $cell]} {
+        error "the schematic netlist has no gyro_tank"
+    }
+    return $cell
+}
 
-    # Compose the tank_ac bench with the tt models
-    set channel [open [file join $root benches tank_ac.sp]]
-    set bench [read $channel]
+# Run a bench deck, or a body of the test's own, on the schematic at tt
+proc schematic_run {name body names} {
+    set corner [lsearch -inline -index 1 $::corners tt]
+    set deck "* $name on the schematic at tt\n[::gyrosize::kit::header $::kit $corner]\n.param vdd=1.2\n[schematic]\n"
+    append deck [string map [list {$ROOT} $::root] $body]
+    run_deck $name $deck $names
+}
+
+# Return a bench's deck without its title line
+proc bench_body {name} {
+    set channel [open [file join $::root benches $name.sp]]
+    set text [read $channel]
     close $channel
-    set body [join [lrange [split $bench \n] 1 end] \n]
-    set corner [lsearch -inline -index 1 $corners tt]
-    set deck "* tank_ac on the schematic at tt\n[::gyrosize::kit::header $::kit $corner]\n.param vdd=1.2\n$cell\n"
-    append deck [string map [list {$ROOT} $root] $body]
-    set figures [run_deck schematic_ac $deck {fres_ghz gres_ms}]
+    join [lrange [split $text \n] 1 end] \n
+}
 
+set nominal [::gyrosize::design::predict_point [dict get $data tt] $design [lindex [dict get $design side_currents] 4]]
+
+test schematic-ac {f0 and Re Zin within 10% of a schematic .ac at tt and code 4} -body {
     # The bench's differential impedance is twice the half tank's
-    set f0 [dict get [::gyrosize::design::predict_point [dict get $data tt] $design \
-        [lindex [dict get $design side_currents] 4]] f0]
-    set rezin [dict get [::gyrosize::design::predict_point [dict get $data tt] $design \
-        [lindex [dict get $design side_currents] 4]] rezin]
+    set figures [schematic_run schematic_ac [bench_body tank_ac] {fres_ghz gres_ms}]
+    set f0 [dict get $nominal f0]
+    set rezin [dict get $nominal rezin]
     set benchRezin [expr {1e3 / [dict get $figures gres_ms]}]
     puts [format "  tool: %.3f GHz, Re Zin %.1f Ohm differential; schematic .ac: %.3f GHz, %.1f Ohm" \
         [expr {$f0 / 1e9}] [expr {2 * $rezin}] [dict get $figures fres_ghz] $benchRezin]
     list [near [expr {$f0 / 1e9}] [dict get $figures fres_ghz] 0.10] [near [expr {2 * $rezin}] $benchRezin 0.10]
+} -result {1 1}
+
+test schematic-gx {the conductance on X at a low frequency within 5% of tank_gx's operating-point sum} -body {
+    set figures [schematic_run schematic_gx [bench_body tank_gx] {gload_us gsense_us gbias_us gx_us}]
+    set devices [::gyrosize::design::devices_at [dict get $data tt] $design [lindex [dict get $design side_currents] 4]]
+    set model [::gyrosize::tank::model $design $devices]
+    set gx [expr {1e6 * [::gyrosize::tank::x_conductance $model [expr {2 * $pi * 1e3}]]}]
+    puts [format "  tool: %.2f uS at 1 kHz; tank_gx: %.2f uS (load %.2f, sense %.2f, bias %.2f)" $gx \
+        [dict get $figures gx_us] [dict get $figures gload_us] [dict get $figures gsense_us] [dict get $figures gbias_us]]
+    near $gx [dict get $figures gx_us] 0.05
+} -result 1
+
+test schematic-x {X and the forward bias on the sensing pair within 20 mV of tank_dc} -body {
+    set figures [schematic_run schematic_dc [bench_body tank_dc] {vx_a_v vbc_a_v}]
+    set vx [expr {1.2 - [dict get $nominal vsd]}]
+    puts [format "  tool: X %.3f V, forward %.3f V; tank_dc: X %.3f V, forward %.3f V" $vx [dict get $nominal vbc] \
+        [dict get $figures vx_a_v] [dict get $figures vbc_a_v]]
+    list [expr {abs($vx - [dict get $figures vx_a_v]) < 0.02}] \
+        [expr {abs([dict get $nominal vbc] - [dict get $figures vbc_a_v]) < 0.02}]
+} -result {1 1}
+
+# The tank's envelope grows as exp(sigma t) with sigma = -G / (dB/dw) of the
+# half tank. A transient from a small kick reads the growth between the peak
+# differential amplitudes of two windows, while the tank is still far below
+# any compression.
+test schematic-growth {the growth rate within 25% of a schematic transient} -body {
+    set body [string map [list {ikick 0 tp dc 0 pwl(0 0 0.2n 0 0.3n 10u 0.4n 0)} \
+        {ikick 0 tp dc 0 pwl(0 0 0.2n 0 0.3n 100n 0.4n 0)}] [bench_body tank_tran]]
+    set start [string first ".control" $body]
+    set body "[string range $body 0 [expr {$start - 1}]].control
+set num_threads=1
+option method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
+tran 1p 2.6n 0 1p
+let vdiff = v(tp) - v(tn)
+meas tran early pp vdiff from=1n to=1.6n
+meas tran late pp vdiff from=2n to=2.6n
+let sigma = ln(late / early) / 1n
+echo \"sigma = \$&sigma\"
+let late_mv = late * 1e3
+echo \"late_mv = \$&late_mv\"
+.endc
+.end"
+    set figures [schematic_run schematic_growth $body {sigma late_mv}]
+    set devices [::gyrosize::design::devices_at [dict get $data tt] $design [lindex [dict get $design side_currents] 4]]
+    set found [::gyrosize::tank::resonance [::gyrosize::tank::model $design $devices]]
+    set sigma [expr {-[dict get $found g] / [dict get $found slope]}]
+    puts [format "  tool: sigma %.3g /s; transient: %.3g /s, %.2f mV peak-to-peak at 2.6 ns" \
+        $sigma [dict get $figures sigma] [dict get $figures late_mv]]
+    list [near $sigma [dict get $figures sigma] 0.25] [expr {[dict get $figures late_mv] < 20}]
 } -result {1 1}
 
 # Command line

@@ -2,7 +2,7 @@
 
 pipgyrosize is a compact GHz current-controlled oscillator and on-die temperature and process monitor for the IHP SG13G2 process. Its tank is an active inductor with no spiral, a degenerated gyrator on npn13G2 with sg13_lv CMOS bias at 1.2 V. The frequency follows the bias current, which a 3-bit trim sets.
 
-The first cell is `gyro_tank`, the quasi-differential tank. Its design, operating point and measured results are in doc/gyro_tank.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+The first cell is `gyro_tank`, the quasi-differential tank. Its sizes come from the sizing tool `gyrosize`, which turns a target frequency and a power budget into a sizing file (doc/gyrosize.md). The tank's design, operating point and measured results are in doc/gyro_tank.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Requirements
 
@@ -13,9 +13,11 @@ The project also needs `signoff`, the machine's sign-off command. It runs DRC, L
 ## Commands
 
 ```
-make          # netlist every cell, draw every layout, run the sign-off
+make          # size the default chip, netlist every cell, draw every layout, run the sign-off
 make test     # run the tests
 ```
+
+`make size` writes sizing/gyro_osc.tcl and sizing/gyro_osc.param for the default target (2.5 GHz, 2.5 mA), and `make size TARGET_GHZ=2.0 NAME=other` sizes another chip. `make` sizes into build/sizing/, and sign-off holds that sizing equal to the committed one. A test that fails for a known reason is listed in tests/misses and reported without failing the run.
 
 `make sim` runs the tank benches on the extracted tank at the corners named in doc/gyro_tank.md.
 
@@ -23,7 +25,9 @@ make test     # run the tests
 
 | Path | Contents |
 |---|---|
-| sizing/gyro_osc.tcl | device sizes, read by xschem and Magic |
+| tools/ | the sizing tool `gyrosize` |
+| sizing/gyro_osc.tcl | device sizes, written by the sizing tool and read by xschem and Magic |
+| sizing/gyro_osc.param | sizes, currents and the tool's predictions, read by the benches |
 | xschem/ | schematics, symbols and the project's xschemrc |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches |
