@@ -77,4 +77,7 @@ set point [dict get $result predictions tt 4]
 set hand [dict get $point hand]
 ::gyrosize::design::progress [format "tt, code 4: f0 %.3f GHz, Re Zin %.1f Ohm, margin %.2f, core relation %.1f Ohm" \
     [expr {[dict get $point f0] / 1e9}] [dict get $point rezin] [dict get $point margin] [dict get $hand re]]
+lassign [::gyrosize::design::dc_report [dict get $result predictions] [dict get $result corners]] cold vsd vbc kept
+::gyrosize::design::progress [format "%s, code 7: %.3f V across the load, %.3f V forward on the sensing pair, %s" \
+    $cold $vsd $vbc [expr {$kept ? "inside the operating-point budget" : "outside the operating-point budget, which the tool reports and does not hold"}]]
 ::gyrosize::design::progress [format "done in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -103,6 +103,16 @@ test dc-corner-orders {the slow corner at the lowest temperature is found in bot
         [::gyrosize::flow::dc_corner [list $cold $typical $hot]]
 } -result {ss_cold ss_cold}
 
+test dc-report-edges {the operating-point budget is kept just inside and broken just outside} -body {
+    set corners {{name tt process tt temp 27} {name ss_cold process ss temp -40}}
+    set inside [dict create tt {7 {vsd 0.2 vbc 0.6}} ss_cold {7 {vsd 0.301 vbc 0.499}}]
+    set outside [dict create tt {7 {vsd 0.5 vbc 0.2}} ss_cold {7 {vsd 0.5 vbc 0.501}}]
+    set headroom [dict create tt {7 {vsd 0.5 vbc 0.2}} ss_cold {7 {vsd 0.299 vbc 0.3}}]
+    list [lindex [::gyrosize::design::dc_report $inside $corners] 3] \
+        [lindex [::gyrosize::design::dc_report $outside $corners] 3] \
+        [lindex [::gyrosize::design::dc_report $headroom $corners] 3]
+} -result {1 0 0}
+
 # Interpolation over the characterised currents
 
 test interpolate-grid {interpolation returns a grid point exactly} -body {

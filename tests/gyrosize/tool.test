@@ -121,11 +121,11 @@ test gx-review {0.2 mS on X is reported as no start-up} -body {
 # Operating-point budgets at the slow corner, -40 C and code 7
 
 test dc-budgets {the committed sizing keeps the operating-point budgets at ss_cold and code 7} -body {
-    set point [::gyrosize::design::predict_point [dict get $data ss_cold] $design [lindex [dict get $design side_currents] 7]]
-    puts [format "  ss_cold, code 7: %.3f V across the load, %.3f V forward on the sensing pair" \
-        [dict get $point vsd] [dict get $point vbc]]
-    list [expr {[dict get $point vsd] >= 0.30}] [expr {[dict get $point vbc] <= 0.50}]
-} -result {1 1}
+    set predictions [::gyrosize::design::predict $data $design $corners]
+    lassign [::gyrosize::design::dc_report $predictions $corners] cold vsd vbc kept
+    puts [format "  %s, code 7: %.3f V across the load, %.3f V forward on the sensing pair" $cold $vsd $vbc]
+    list $cold $kept
+} -result {ss_cold 1}
 
 # Swapped C1 and C3 against the whole tool
 

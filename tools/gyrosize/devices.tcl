@@ -169,7 +169,7 @@ proc ::gyrosize::devices::npn_copies {tag volts dtemp designDict} {
 }
 
 # Return the deck lines and figures of one MOS drain's copies
-proc ::gyrosize::devices::mos_copies {tag model drain gate source body volts sizes} {
+proc ::gyrosize::devices::mos_copies {tag model source body volts sizes} {
     variable step
     set half [expr {$step / 2}]
     lassign $volts vd vg
@@ -214,7 +214,7 @@ proc ::gyrosize::devices::signal_deck {kit corner designDict points passives fre
         set sinkSizes "w=$design(sink_w)u l=$design(sink_l)u ng=$design(sink_ng)"
         foreach {role model source body sizes} [list load sg13_lv_pmos vdd vdd $loadSizes \
                 sink sg13_lv_nmos 0 0 $sinkSizes] {
-            lassign [mos_copies ${role}_$k $model d g $source $body [dict get $point $role volts] $sizes] \
+            lassign [mos_copies ${role}_$k $model $source $body [dict get $point $role volts] $sizes] \
                 deviceLines deviceDc deviceAc deviceNames
             lappend lines "* $role at point $k" {*}$deviceLines
             lappend dc {*}$deviceDc

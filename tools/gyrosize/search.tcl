@@ -451,6 +451,17 @@ proc ::gyrosize::design::broken {predictions design corners spreads target budge
     return $problems
 }
 
+# Return the operating point at the slow cold corner and code 7, where the
+# architecture sets its budgets, and whether it keeps them
+proc ::gyrosize::design::dc_report {predictions corners} {
+    variable budgets
+    set cold [::gyrosize::flow::dc_corner $corners]
+    set point [dict get $predictions $cold 7]
+    set kept [expr {[dict get $point vsd] >= [dict get $budgets vsd_min]
+        && [dict get $point vbc] <= [dict get $budgets vbc_max]}]
+    list $cold [dict get $point vsd] [dict get $point vbc] $kept
+}
+
 # Return the least margin of a design over every corner and code
 proc ::gyrosize::design::least_margin {predictions} {
     set least inf

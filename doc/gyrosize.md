@@ -104,7 +104,8 @@ gyrosize: final pass: the chosen sizes at their own currents
 gyrosize: predictions: 9 corners, 8 codes
 gyrosize: wrote sizing/gyro_osc.tcl and sizing/gyro_osc.param
 gyrosize: tt, code 4: f0 2.499 GHz, Re Zin -117.3 Ohm, margin 1.47, core relation -27.0 Ohm
-gyrosize: done in 35 s
+gyrosize: ss_cold, code 7: 0.765 V across the load, 0.583 V forward on the sensing pair, outside the operating-point budget, which the tool reports and does not hold
+gyrosize: done in 41 s
 ```
 
 At 313 uA no load kept X 0.2 V above the tail at every corner, so the search started at the next characterised current, 267.5 uA. At trim ratios 2.0 and 2.25 none of the screened candidates kept every budget, and 2.5 gave a sizing that keeps them all. The core relation gives -27 Ohm against the nodal solve's -117 Ohm: it leaves out the follower, the chains and the loads, and serves only as a check of sign and size.
