@@ -160,6 +160,11 @@ test cmim-fit {a square plate's capacitance from two characterised sides} -body 
     near [::gyrosize::design::cmim $data 10.0] [expr {1.5e-15 * 100 + 0.1e-15 * 40}] 1e-9
 } -result 1
 
+test cmim-side {the side of a plate is found back from its capacitance} -body {
+    set data [dict create cmim [list 5.0 [expr {1.5e-15 * 25 + 0.1e-15 * 20}] 20.0 [expr {1.5e-15 * 400 + 0.1e-15 * 80}]]]
+    near [::gyrosize::design::cmim_side $data [expr {1.5e-15 * 144 + 0.1e-15 * 48}]] 12.0 1e-9
+} -result 1
+
 test rppd-line {an rppd between two characterised lengths} -body {
     set data [dict create rppd [dict create 1.0 {2.0 600.0 2e-16 8.0 2100.0 6e-16}]]
     set found [::gyrosize::design::rppd $data 1.0 4.0]

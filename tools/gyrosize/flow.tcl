@@ -116,9 +116,9 @@ proc ::gyrosize::flow::dc_candidates {bias loads top corners} {
     foreach current $tops {
         set fitting {}
         foreach load $loads {
-            lassign [load_figures $bias $load $current $corners] lowest most
+            lassign [load_figures $bias $load $current $corners] leastX most
             if {$most <= [dict get $budgets load_share] * [dict get $budgets gx_max]
-                    && $lowest >= [dict get $::gyrosize::design::template v_tail] + [dict get $budgets vce_min]} {
+                    && $leastX >= [dict get $::gyrosize::design::template v_tail] + [dict get $budgets vce_min]} {
                 lappend fitting $load
             }
         }
@@ -296,7 +296,7 @@ proc ::gyrosize::flow::tune {characterised design target} {
         if {$yHigh > $yLow} {
             set c [expr {$cLow + ($want - $yLow) * ($cHigh - $cLow) / ($yHigh - $yLow)}]
             if {$c > $cLow && $c < $cHigh} {
-                set side [side_of $data $c]
+                set side [::gyrosize::design::cmim_side $data $c]
             }
         }
         if {$side <= $low || $side >= $high} {
@@ -321,14 +321,6 @@ proc ::gyrosize::flow::tune {characterised design target} {
     # Keep the side on a 10 nm grid
     dict set design ct_side [expr {round($side * 100) / 100.0}]
     return $design
-}
-
-# Return the side of a square cap_cmim of capacitance c
-proc ::gyrosize::flow::side_of {data c} {
-    lassign [dict get $data cmim] s1 c1 s2 c2
-    set perimeter [expr {($c1 / ($s1 * $s1) - $c2 / ($s2 * $s2)) / (4.0 / $s1 - 4.0 / $s2)}]
-    set area [expr {($c1 - 4.0 * $s1 * $perimeter) / ($s1 * $s1)}]
-    expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter * $perimeter + 4.0 * $area * $c)) / (2.0 * $area)}
 }
 
 # Return a candidate's least margin at tt and code 4 and at every corner at code 0
@@ -447,7 +439,7 @@ proc ::gyrosize::flow::size {options} {
 
     # Set the code-7 current from the budget and the reference's spread
     set spreads [::gyrosize::design::spreads [dict get $options reference] $bias $corners]
-    lassign [::gyrosize::design::worst_spread $spreads] spreadCorner spread
+    set spread [lindex [::gyrosize::design::worst_spread $spreads] 1]
     set held [expr {[dict get $::gyrosize::design::budgets current_share] * $budget}]
     set top [expr {floor(1e6 * ($held / $spread - [::gyrosize::design::supply 0.0 7]) / 4.0) / 1e6}]
     ::gyrosize::design::progress [format "reference %s: spread up to %.3f, code-7 side current at most %.1f uA" \

@@ -234,11 +234,23 @@ proc ::gyrosize::design::cmim {data side} {
     if {[dict exists $data cmim_exact $side]} {
         return [dict get $data cmim_exact $side]
     }
+    lassign [cmim_fit $data] area perimeter
+    expr {$area * $side * $side + 4.0 * $side * $perimeter}
+}
+
+# Return the area and perimeter capacitance of cap_cmim, C = area s^2 + perimeter 4 s,
+# from the two characterised sides
+proc ::gyrosize::design::cmim_fit {data} {
     lassign [dict get $data cmim] s1 c1 s2 c2
-    # C = area * s^2 + perimeter * 4 s
     set perimeter [expr {($c1 / ($s1 * $s1) - $c2 / ($s2 * $s2)) / (4.0 / $s1 - 4.0 / $s2)}]
     set area [expr {($c1 - 4.0 * $s1 * $perimeter) / ($s1 * $s1)}]
-    expr {$area * $side * $side + 4.0 * $side * $perimeter}
+    list $area $perimeter
+}
+
+# Return the side of a square cap_cmim plate of capacitance c
+proc ::gyrosize::design::cmim_side {data c} {
+    lassign [cmim_fit $data] area perimeter
+    expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter * $perimeter + 4.0 * $area * $c)) / (2.0 * $area)}
 }
 
 # Return the resistance and end capacitance of an rppd from the two characterised lengths
