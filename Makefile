@@ -5,7 +5,7 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 # Sizing target: frequency at tt and trim code 4 in GHz, supply budget in mA
-TARGET_GHZ ?= 2.5
+TARGET_GHZ ?= 2.2
 BUDGET_MA ?= 2.5
 NAME ?= gyro_osc
 SIZING_DIR ?= sizing
@@ -22,15 +22,19 @@ export GYRO_SIZING
 
 all: sized signoff
 
-# Size the tank for the target and the budget
+# Size the tank for the target and the budget, then draw, extract and size
+# again with the wiring of the drawn tank until its f0 settles
+WIRING = $(wildcard $(SIZING_DIR)/$(NAME).wiring)
 size:
 	tclsh tools/gyrosize.tcl --target $(TARGET_GHZ) --budget $(BUDGET_MA) --name $(NAME) \
-	    --outdir $(SIZING_DIR) --work build/gyrosize/$(NAME)
+	    --outdir $(SIZING_DIR) --work build/gyrosize/$(NAME) --close 4 $(if $(WIRING),--wiring $(WIRING))
 
-# Size the default chip into build/, where sign-off holds it equal to the
-# committed sizing that the netlists and layouts are built from
+# Size the default chip with the committed wiring into build/, where sign-off
+# holds it equal to the committed sizing that the netlists and layouts use
 sized:
-	$(MAKE) size SIZING_DIR=build/sizing NAME=gyro_osc TARGET_GHZ=2.5 BUDGET_MA=2.5
+	tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc \
+	    --outdir build/sizing --work build/gyrosize/sized \
+	    $(if $(wildcard sizing/gyro_osc.wiring),--wiring sizing/gyro_osc.wiring)
 
 netlist: $(NETLISTS)
 
@@ -61,6 +65,14 @@ sim: netlist layout
 	signoff sim signoff/gyro_osc.toml tank_ac --corner ff_hot
 	signoff sim signoff/gyro_osc.toml tank_dc --corner tt --samples 30
 	signoff sim signoff/gyro_osc.toml tank_dc --corner ss_cold --samples 30
+
+# Run the linearisation study of the tank. STUDY is extracted or schematic, and
+# STUDY_NETLIST names another netlist of that kind.
+STUDY ?= extracted
+STUDY_NETLIST ?=
+.PHONY: study-linear
+study-linear:
+	tclsh benches/study_linear.tcl $(STUDY) $(STUDY_NETLIST)
 
 test:
 	tclsh tests/all.tcl

@@ -1,4 +1,5 @@
 study_shunt: amplitude control by a shunt across Rf or across the tank
+.param bias_code = 4
 .include $ROOT/benches/tank_bias.inc
 
 * supplies

@@ -1,4 +1,5 @@
 tank_dc: operating point of gyro_tank
+.param bias_code = 4
 .include $ROOT/benches/tank_bias.inc
 
 * supplies

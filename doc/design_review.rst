@@ -28,12 +28,13 @@ Findings of the first review
        are budgeted at 0.05 mS on each X, and the servo senses X through
        300 kOhm.
      - The sizing tool holds the load and the sense and bias chains to
-       0.05 mS at f0 at every corner and code and predicts at most 42.6 uS
+       0.05 mS at f0 at every corner and code and predicts at most 48.8 uS
        (ff_hot, code 7) for the committed sizing. Its test with 0.2 mS added
-       on X reports no start-up (two corner and code points of the three
-       corners it runs). ``tank_gx`` on the schematic gives 51.6 uS at
-       2.5 GHz at ff_hot, which includes the sensing pair's own collector
-       conductance (doc/gyro_tank.md). ``tank_ac`` on the extracted tank keeps
+       on X reports no start-up (three corner and code points of the three
+       corners it runs). ``tank_gx`` on the schematic of the previous sizing,
+       whose load and chains are the same, gave 51.6 uS at 2.5 GHz at
+       ff_hot, which includes the sensing pair's own collector conductance
+       (doc/gyro_tank.md). ``tank_ac`` on the extracted tank keeps
        a negative conductance at all nine corners, bound at tt, ss_cold and
        ff_hot by the project's row ``tank_negative_conductance``. The ``zin``
        bench is not built yet.
@@ -64,7 +65,11 @@ Findings of the first review
      - high
      - An amplitude loop holds about 0.3 V peak-to-peak at T. Case 1 of the
        second reading below changes where its control device sits.
-     - Not built yet: the tuning and start-up benches.
+     - Changed by the later review: there is no amplitude loop in this
+       release. The followers limit the amplitude (linearisation study in
+       doc/gyro_tank.md), and the committed tank settles at 125 to 218 mV
+       and runs 16 to 30% below its small-signal resonance after extraction
+       (``tank_tran``). The tuning and start-up benches are not built yet.
    * - 5
      - The operating-point gm overstates the terminal gm by 12 to 45%, so a
        nodal model from raw operating-point values mispredicts Re Zin.
@@ -85,7 +90,7 @@ Findings of the first review
        the tool sizes for a net negative conductance of at least a third of
        the follower conductance.
      - The sizing tool holds a margin of a third of the follower's
-       conductance at tt, ss_cold and ff_hot at code 4 (1.47, 1.57 and 1.17
+       conductance at tt, ss_cold and ff_hot at code 4 (0.54, 0.63 and 0.34
        for the committed sizing). The ``zin`` bench is not built yet.
    * - 7
      - At the fast corners the code-7 supply current exceeds 2.5 mA, because
@@ -106,8 +111,10 @@ Findings of the first review
      - The sizing tool holds the ratio of f0 from code 0 to code 7 to at
        least 1.5 at every corner and writes the exponent of f0 in the
        terminal gm per corner. The committed sizing needs a current ratio of
-       2.5 and predicts at least 1.574 (ss_cold), with exponents of 0.64 to
-       0.74. The tuning bench is not built yet.
+       2.5 and predicts at least 1.570 (ss_cold), with exponents of 0.64 to
+       0.71. It also holds the settled frequency's ratio to the
+       specification's 1.4 in its lumped model, and predicts at least 1.463
+       (ff_cold). The tuning bench is not built yet.
    * - 9
      - A short of Rf drawn only in the schematic never reaches the extracted
        netlist, so ``short_feedback`` would not be caught.
@@ -158,9 +165,9 @@ Findings of the tank's own runs
        the plan's budget, now 0.5 V at -40 C, the slow corner and code 7.
        The servo holds the load's gate at a fixed fraction of X, so X falls
        as the current rises while the pair's base rises in the cold.
-     - Open. The sizing tool's sizing gives 0.357 V at tt and 0.463 V at
-       ss_cold at code 4 on the extracted tank, and predicts 0.583 V at
-       ss_cold and code 7. A sizing that held 0.5 V there (0.483 V) kept
+     - Open. The committed sizing gives 0.354 V at tt and 0.461 V at
+       ss_cold at code 4 on the extracted tank, and the tool predicts
+       0.581 V at ss_cold and code 7. A sizing that held 0.5 V there (0.483 V) kept
        every other budget on the schematic and lost its start-up after
        extraction (+0.099, +0.018 and +0.300 mS at tt, ss_cold and ff_hot).
        The tool reports the figure and does not hold it, and its test of the
@@ -170,15 +177,80 @@ Findings of the tank's own runs
      - After extraction the tank resonates at 1.87 GHz at tt and code 4, and
        its negative conductance falls from 3.58 to 0.58 mS, mostly through
        wiring capacitance on X, B and Y.
-     - Open. The tank is now built from the sizing tool, which does not see
-       the wiring. Its sizing resonates at 2.55 GHz on the schematic and
-       1.74 GHz after extraction at tt and code 4, and keeps -0.79, -1.06
-       and -0.25 mS at tt, ss_cold and ff_hot after extraction, against
-       -0.58, -0.79 and -0.17 mS for the hand sizing.
+     - Closed. The sizing tool reads the wiring of the drawn tank into its
+       nodal solve and lumped model, and ``make size`` sizes again until
+       the drawn tank's own wiring moves f0 by less than 2% (1.75% for the
+       committed sizing). The compact layout cut the wiring capacitance by
+       30 to 45% on every gyrator net. The committed sizing resonates at
+       3.01 GHz at tt and code 4 after extraction against 2.968 GHz
+       predicted, and keeps -1.40, -1.89 and -0.62 mS at tt, ss_cold and
+       ff_hot.
    * - T3
      - ``tank_gx`` reads the load's gds by its schematic device name, so it
        cannot run on the extracted netlist.
      - Open. The conductance on X is given for the schematic only.
+
+Findings of the review after the first tank
+-------------------------------------------
+
+The first extracted tank changed the plan, and one reviewer read the change
+with the requirements and the whole plan. The rows below give each finding
+and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+   * - 13
+     - The pair's describing function cannot give the measured large-signal
+       f0 or amplitude: behind the Rf-C1 divider the pair keeps 97.6% of its
+       gm at the first tank's swing, and the function predicted 1.85 GHz and
+       about 300 mV against 1.49 GHz and 148 mV.
+     - high
+     - The sizing tool predicts the settled amplitude and frequency from a
+       short transient of its own lumped model (devices and wiring table),
+       with the pair's function and the follower's sink limit kept as hand
+       checks. A study linearises one element at a time.
+     - The sizing tool's lumped model runs at every corner and code and its
+       settled frequency lies within 4.3% of the extracted ``tank_tran``
+       wherever the tank runs (2.7% at tt and code 4), bound at tt by the
+       project's row ``tank_prediction``, which is met. Its test holds the
+       model's swing at tt and code 4 to the follower's sink limit and the
+       pair's describing function by hand (52.6 against 37.3 mV a side, and
+       a share of 0.711 against 0.650). The linearisation study in
+       doc/gyro_tank.md shows that the followers set the amplitude and most
+       of the frequency drop and the pair neither. The row
+       ``tank_amplitude`` is missed (9 to 149 mV at code 0, 191 to 218 mV at
+       code 4) and carries three recorded attempts.
+   * - 14
+     - The CI budget did not close: at about 5 ms a step the tank alone
+       needs 45 s for 60 ns, and the first extracted tank took 149 s.
+     - high
+     - The run counts of the start-up and tuning benches are fixed by the
+       locked rows; the layout and the step cut the cost of a run.
+     - One extracted 60 ns ``tank_tran`` at tt and code 4 took 149 s on one
+       thread with the first layout at a 2 ps step, and 40.6 s with the
+       compact layout (513 wiring resistors against 983) and a largest step
+       of 60 points a cycle (doc/gyro_tank.md, Run times). The start-up run
+       of the whole extracted core is not timed yet, because the core is not
+       drawn; the CI time of this landing is in its log.
+   * - 15
+     - A capacitance table misses the loss of rhigh chains and wiring on X,
+       so a tool that counts 40 uS passes an X that carries 49 to 53 uS.
+     - medium
+     - The wiring table holds each tank net's conductance and capacitance at
+       the predicted f0, and the budget of 0.05 mS on X counts the real part.
+     - The wiring reader is tested against a small netlist worked by hand and
+       refuses a missing, an empty and a garbled netlist. The tool's
+       conductance on X counts every wiring entry's real part on X, and its
+       test holds that sum; for the committed sizing it predicts at most
+       48.8 uS on X (ff_hot, code 7), of which the wiring table, read at
+       2.87 GHz, gives about 4 uS.
 
 Cases of the second reading
 ---------------------------

@@ -10,7 +10,9 @@ layout.read(path)
 def layer(number, datatype):
     return layout.layer(number, datatype)
 
+activ = layer(1, 0)
 gatpoly = layer(5, 0)
+psd = layer(14, 0)
 polyres = layer(128, 0)
 salblock = layer(28, 0)
 extblock = layer(111, 0)
@@ -31,6 +33,11 @@ for cell in layout.each_cell():
     cell.shapes(extblock).insert(cover)
     if kind == "rhigh":
         cell.shapes(nsd).insert(cover)
+
+    # Give an rhigh without a guard ring a pSD identical to its nSD (Rhi.b)
+    if kind == "rhigh" and cell.shapes(activ).is_empty():
+        cell.shapes(psd).clear()
+        cell.shapes(psd).insert(cover)
     count += 1
     print(f"fix_gds: EXTBlock{' and nSD' if kind == 'rhigh' else ''} added to {cell.name}")
 

@@ -28,8 +28,14 @@ if {$gyro(q_nx) != 1} {
     exit 1
 }
 if {$gyro(load_ng) % 2} {
-    puts stderr "gyro_tank: the load needs an even finger count so that both outer strips are drains"
+    puts stderr "gyro_tank: the load needs an even finger count so that both outer strips are sources"
     exit 1
+}
+foreach cap {cc c1 cx} {
+    if {$gyro(${cap}_side) <= 0} {
+        puts stderr "gyro_tank: the sizing gives $cap a side of $gyro(${cap}_side) um; only Ct may be left out"
+        exit 1
+    }
 }
 
 # Clear the outputs of an earlier run. A stale .mag would be loaded in place of a
@@ -74,11 +80,19 @@ proc topvia {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# Place a kit generator cell centred on a point
-proc device {kind name x y args} {
+# Run a line of a given half width between two points on one axis
+proc hline {layer x1 x2 y {half 0.15}} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+proc vline {layer x y1 y2 {half 0.15}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Place a kit generator cell centred on a point, turned if asked
+proc device {kind name x y {orient 0} args} {
     set cell [magic::gencell_makecell sg13g2::$kind {*}$args]
     box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
     identify $name
 }
 
@@ -100,6 +114,13 @@ proc pin {name layer x y} {
     select clear
 }
 
+# Draw a substrate tie strip with its Metal1
+proc tie {x y1 y2} {
+    rect psd [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    rect psc [expr {$x - 0.08}] [expr {$y1 + 0.2}] [expr {$x + 0.08}] [expr {$y2 - 0.2}]
+    rect metal1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
 # Join a guard ring to a via stack just outside it
 proc ring_tap {x y ring_y to} {
     rect metal1 [expr {$x - 0.2}] [expr {min($y, $ring_y) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ring_y) + 0.08}]
@@ -116,18 +137,22 @@ load gyro_tank -silent
 box 0 0 0 0
 
 # Derive device shapes from the sizing
-set sink [place::mos_geometry [expr {double($gyro(sink_w)) / $gyro(sink_ng)}] $gyro(sink_l) $gyro(sink_ng)]
-set load [place::mos_geometry [expr {double($gyro(load_w)) / $gyro(load_ng)}] $gyro(load_l) $gyro(load_ng)]
-set hold [place::mos_geometry [expr {double($gyro(hold_w)) / $gyro(hold_ng)}] $gyro(hold_l) $gyro(hold_ng)]
-set chain_count [expr {$gyro(rb_segments) + $gyro(ry_segments) + $gyro(rs_segments) + $gyro(rd_segments)}]
-set bias [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $chain_count]
-set feedback [place::res_geometry $gyro(rf_w) $gyro(rf_l) 1]
+set gap 0.6
+set has_ct [expr {$gyro(ct_side) > 0}]
+foreach cap {cc c1 cx ct} {
+    set plate($cap) [expr {$gyro(${cap}_side) > 0 ? [dict get [place::cap_geometry $gyro(${cap}_side)] half_plate] : 0}]
+}
 set sink_w [expr {double($gyro(sink_w)) / $gyro(sink_ng)}]
 set load_w [expr {double($gyro(load_w)) / $gyro(load_ng)}]
 set hold_w [expr {double($gyro(hold_w)) / $gyro(hold_ng)}]
-foreach cap {cc c1 cx ct} {
-    set plate($cap) [dict get [place::cap_geometry $gyro(${cap}_side)] half_plate]
-}
+set sink [place::mos_geometry $sink_w $gyro(sink_l) $gyro(sink_ng)]
+set load [place::mos_geometry $load_w $gyro(load_l) $gyro(load_ng)]
+set hold [place::mos_geometry $hold_w $gyro(hold_l) $gyro(hold_ng)]
+set feedback [place::res_geometry $gyro(rf_w) $gyro(rf_l) 1]
+set lower_count [expr {$gyro(rb_segments) + $gyro(rd_segments)}]
+set lower [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $lower_count]
+set follow [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $gyro(ry_segments)]
+set sense [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $gyro(rs_segments)]
 
 # Fix the npn13G2 cell's own dimensions
 set q_pitch 6.3
@@ -138,167 +163,219 @@ set q_collector 1.13
 set q_base -1.14
 set q_order [list Q2A {*}[place::centroid_order {Q1A Q1B} QD] Q2B]
 set q_slots [place::slots [llength $q_order] $q_pitch]
+set u_follower [lindex $q_slots end]
 
-# Space guard rings so that a via stack fits between two of them
-set gap 0.62
+# Lay the sinks under the crossed Ct pair at the axis, sharing a substrate tie,
+# and each tail device under its C1, tied on its outer side
+set n_slot [place::tied_slot $gyro(sink_ng) $gyro(sink_l)]
+set u_sink $n_slot
+set row_height [expr {$sink_w + 1.45}]
+set u_ct [expr {1.1 + $plate(ct)}]
+set u_c1 [expr {max($has_ct ? $u_ct + $plate(ct) + $gap + $plate(c1) : 0.3 + $plate(c1), 3 * $n_slot)}]
+set u_tail $u_c1
+set u_row [expr {$u_tail + $n_slot + 0.3}]
+set c1_low [expr {$u_c1 - $plate(c1)}]
+set c1_high [expr {$u_c1 + $plate(c1)}]
 
-# Stack the device rows up to the loads
-set sink_half [dict get $sink half_height]
-set y_sink [expr {$sink_half + 0.5}]
-set y_vbn [expr {$y_sink + $sink_half + 0.6}]
-set y_q [expr {$y_vbn + 0.15 + 5.2}]
-set y_bb [expr {$y_q - 4.7}]
-set y_ba [expr {$y_q - 4.1}]
+# Hang Rf beyond C1, far enough that the TopMetal1 drop to its foot clears the C1 top plate
+set u_rf [expr {max($u_row + $gap + [dict get $feedback half_width], $c1_high + 1.66)}]
+
+# Put the Rb and Rd array under Cc against its outer edge
+set u_cc [expr {0.3 + $plate(cc)}]
+set u_lower [expr {max(0.3 + [dict get $lower half_height], $u_cc + $plate(cc) - [dict get $lower half_height])}]
+
+# Lay the loads at the axis and the hold devices beside them, under Cx
+set u_load [expr {0.31 + [dict get $load half_width]}]
+set load_edge [expr {$u_load + [dict get $load half_width]}]
+set u_hold [expr {$load_edge + 0.62 + [dict get $hold half_width]}]
+set u_cx [expr {$load_edge + $gap + $plate(cx)}]
+set u_follow [expr {max($u_hold, $load_edge + 0.31 + 0.9 + [dict get $follow half_height])}]
+set u_sense [expr {max($u_cx, $load_edge + 0.31 + 0.9 + [dict get $sense half_height])}]
+
+# Find the outer track that carries vss, the servo gate and vbq2
+set outer 0
+foreach edge [list [expr {$u_cc + $plate(cc)}] [expr {$u_lower + [dict get $lower half_height] + 0.65}] \
+        [expr {$u_rf + [dict get $feedback half_width]}] [expr {$u_row}] [expr {$u_follower + $q_ring}] \
+        [expr {$u_hold + [dict get $hold half_width] + 0.31}] [expr {$u_cx + $plate(cx)}] \
+        [expr {$u_follow + [dict get $follow half_height] + 0.65}] [expr {$u_sense + [dict get $sense half_height] + 0.65}] \
+        [expr {$c1_high}] [expr {$u_ct + $plate(ct)}]] {
+    set outer [expr {max($outer, $edge)}]
+}
+set u_edge [expr {$outer + 0.6}]
+
+# Push Cc out against the outer edge, away from the other half's Cc, as far as the
+# tab under the C1 top plate allows. Facing plates 0.6 um apart coupled the two pair
+# bases by over 2 fF.
+set u_cut [expr {$c1_high - 1.62}]
+set u_cc [expr {max($u_cc, min($outer - $plate(cc), $u_cut - 0.51 + $plate(cc)))}]
+set u_lower [expr {max(0.3 + [dict get $lower half_height], $u_cc + $plate(cc) - [dict get $lower half_height])}]
+
+# Stack the zones: Cc over the lower array, the sinks and tails under C1 and Ct,
+# the npn row, then the loads with Cx and the sense array
+set zone1 [expr {max(2 * $plate(cc), 2 * [dict get $lower half_width] + 1.2)}]
+set zone2 [expr {max(2 * $plate(ct), 2 * $plate(c1), $row_height)}]
+set load_height [expr {2 * [dict get $load half_height] + 0.62}]
+set hold_top [expr {2 * [dict get $hold half_height] + 0.62}]
+set follow_y [expr {$hold_top + $gap + [dict get $follow half_width]}]
+set sense_y [expr {max(2 * $plate(cx) + 1.0, $follow_y + [dict get $follow half_width] + $gap) + [dict get $sense half_width]}]
+set zone3 [expr {max($load_height, $sense_y + [dict get $sense half_width], $follow_y + [dict get $follow half_width])}]
+set npn_height [expr {5.45 + 5.0}]
+lassign [place::stack_zones [list $zone1 $zone2 $npn_height $zone3] [list 2.7 0 0 0]] z1 z2 zq z3 top
+set y_q [expr {$zq + 5.45}]
 set y_xb [expr {$y_q + 4.15}]
 set y_xa [expr {$y_q + 4.75}]
-set y_pmos [expr {$y_q + 5.9}]
-set load_half [dict get $load half_height]
-set hold_half [dict get $hold half_height]
-set y_load [expr {$y_pmos + $load_half}]
-set y_hold [expr {$y_pmos + $hold_half}]
-set y_pmos_top [expr {$y_pmos + 2 * max($load_half, $hold_half)}]
-set y_ga [expr {$y_pmos_top + 0.5}]
-set y_tail_bar [expr {$y_sink + $sink_half + 0.25}]
+set y_bb [expr {$y_q - 4.7}]
+set y_ba [expr {$y_q - 4.1}]
+set y_tarm $y_q
+set y_cc [expr {$z2 - 2.7 - $plate(cc)}]
+set y_lower [expr {$z2 - 2.7 - 0.3 - [dict get $lower half_width]}]
+set y_n [expr {$z2 + $sink_w / 2.0 + 0.55}]
+set y_ct [expr {$z2 + $plate(ct)}]
+set y_c1 [expr {$z2 + $plate(c1)}]
+set y_rf [expr {$z2 + [dict get $feedback half_height]}]
+set y_load [expr {$z3 + 0.31 + [dict get $load half_height]}]
+set y_hold [expr {$z3 + 0.31 + [dict get $hold half_height]}]
+set y_cx [expr {$z3 + $plate(cx)}]
+set y_follow [expr {$z3 + $follow_y}]
+set y_sense [expr {$z3 + $sense_y}]
+set y_gate [expr {$top + 0.4}]
+set y_vbq2 [expr {$top + 1.0}]
+set y_vbq1 -0.9
 
-# Hang the feedback resistors from the top of the sink row. Their tank ends then sit
-# at one height for every length, below the tail bar and the follower base riser.
-set y_feedback [expr {$y_sink + $sink_half - [dict get $feedback half_height]}]
-set feedback_top [expr {$y_feedback + [dict get $feedback head_y]}]
-set feedback_foot [expr {$y_feedback - [dict get $feedback head_y]}]
+puts [format "gyro_tank: zones from y %.2f %.2f %.2f %.2f to %.2f um, outer track at %.2f um" $z1 $z2 $zq $z3 $top $u_edge]
 
-# Spread the device columns from the axis
-set u_load [expr {$gap / 2 + [dict get $load half_width]}]
-set u_hold [expr {$u_load + [dict get $load half_width] + $gap + [dict get $hold half_width]}]
-set sink_half_width [dict get $sink half_width]
-set u_sink [expr {0.33 + $sink_half_width}]
-set u_tail [expr {$u_sink + 2 * $sink_half_width + $gap}]
-set u_follower [lindex $q_slots end]
-set u_feedback [expr {max($u_tail + $sink_half_width + $gap, $u_follower + 0.8) + [dict get $feedback half_width]}]
-set u_cc [expr {0.3 + $plate(cc)}]
-set u_outer [expr {$u_cc + $plate(cc)}]
-set u_bias [expr {$u_outer + 0.5 - [dict get $bias half_width]}]
-set u_sense [expr {$u_bias - ($chain_count - 1) / 2.0 * [dict get $bias pitch]}]
-set u_base [expr {$u_load + [dict get $load half_width] + $gap / 2}]
-
-# Slide the bias arrays inward when the sense drop would land on the base riser
-if {abs($u_sense - $u_base) < 0.65} {
-    set shift [expr {$u_sense - $u_base + 0.65}]
-    set u_bias [expr {$u_bias - $shift}]
-    set u_sense [expr {$u_sense - $shift}]
-}
-
-# Put C1 in the first row beside the Ct pair, or, where a wide Ct pair leaves an empty
-# corner beside Cx, in that corner outside the Cc strap
-set channel 2.1
-set u_ct [expr {1.1 + $plate(ct)}]
-set ct_outer [expr {$u_ct + $plate(ct)}]
-set u_strap_riser [expr {max($u_outer + 0.84, $u_feedback + 0.65)}]
-set corner_inner [expr {$u_strap_riser + 0.82 + 0.84}]
-set row_outer [expr {$ct_outer + 0.6 + 2 * $plate(c1)}]
-set corner_outer [expr {max($ct_outer, $corner_inner + 2 * $plate(c1))}]
-set c1_corner [expr {$corner_outer + 0.5 < $row_outer}]
-if {$c1_corner} {
-    set row_one [expr {2 * $plate(ct)}]
-    set u_c1 [expr {$corner_inner + $plate(c1)}]
-    set row_one_outer $ct_outer
-} else {
-    set row_one [expr {2 * max($plate(c1), $plate(ct))}]
-    set u_c1 [expr {$ct_outer + 0.6 + $plate(c1)}]
-    set row_one_outer $row_outer
-}
-set c1_inner [expr {$u_c1 - $plate(c1)}]
-lassign [place::crossing_heights $plate(ct)] y_cross_low y_cross_high
-
-# Move Cx, Cc and the bias arrays as one block. The array bottom stays 4.41 um above
-# the Cx plate, so the sense tap drops into the channel over Cx and the Rb and Ry
-# ends land on Cc and Cx without crossing the loads. The block rises above a tall
-# first row or a tall load.
-set array_lift 4.41
-set cx_top [expr {max($row_one + $channel + 2 * $plate(cx), $y_pmos_top + 2.2 - $array_lift)}]
-set y_cx [expr {$cx_top - $plate(cx)}]
-set y_cc [expr {$cx_top + $channel + $plate(cc)}]
-set bias_half [dict get $bias half_height]
-set bias_head [dict get $bias head_y]
-set y_bias [expr {$cx_top + $array_lift + $bias_half}]
-set y_vbq1 [expr {$y_bias + $bias_half + 0.6}]
-set y_vbq2 [expr {$y_bias + $bias_half + 1.25}]
-
-# Raise a corner C1 to the level of the Cc bottom plate, so that one island above it
-# reaches that plate
-if {$c1_corner} {
-    set y_c1 [expr {$cx_top + $channel + 0.43 - $plate(c1)}]
-    if {$y_c1 - $plate(c1) < $row_one + 0.6} {
-        error "a C1 of $gyro(c1_side) um does not fit in the corner beside Cx"
+# Terminal of a resistor array column: upright arrays mirror their columns,
+# turned arrays point their top ends away from the axis
+proc array_point {array side column end} {
+    dict with array {}
+    set x_local [expr {[lindex [dict get $shape columns] $column]}]
+    set y_local [expr {$end eq "top" ? [dict get $shape head_y] : -[dict get $shape head_y]}]
+    if {$turned} {
+        lassign [place::turned $side $x_local $y_local] dx dy
+    } else {
+        set dx [expr {$side * $x_local}]
+        set dy $y_local
     }
-} else {
-    set y_c1 $plate(c1)
+    return [list [expr {$side * $centre + $dx}] [expr {$y + $dy}]]
 }
 
-# Slide Cx inward until the sense tap lands on its top plate
-set cx_left [expr {min($u_outer - 1.6 - 2 * $plate(cx), $u_sense - 1.62)}]
-set cx_right [expr {$cx_left + 2 * $plate(cx)}]
-set u_cx [expr {$cx_left + $plate(cx)}]
-set u_island [expr {min($u_load, $cx_left - 0.6)}]
-if {$u_island < 1.64} {
-    error "the sense column at $u_sense pulls Cx over the collector island"
-}
-
-# Take the follower base up inside Cx and clear of the follower emitter riser
-set u_follower_riser [expr {min($u_outer - 2.3, $cx_right - 0.6)}]
-if {abs($u_follower_riser - $u_follower) < 0.7} {
-    set u_follower_riser [expr {$u_follower - 0.7}]
-}
-if {$u_follower_riser < $cx_left + 0.6 || $u_follower_riser < $u_base + 1.0} {
-    error "no room for the follower base riser under Cx"
-}
-
-# Join C1 to the tail: a first-row C1 away from the follower emitter, the feedback
-# head and the strap riser, a corner C1 on a riser near its inner edge. A first-row C1
-# too short to reach the tail bar and too narrow to clear the feedback head is pushed
-# out past it.
-if {$c1_corner} {
-    set u_c1_contact [expr {$c1_inner + 0.6}]
-    set c1_contact_y [expr {$y_c1 - $plate(c1) + 0.6}]
-} else {
-    set c1_contact_y [expr {min($y_tail_bar, 2 * $plate(c1) - 0.6)}]
-    set blocked [list [list [expr {$u_follower - 0.65}] [expr {$u_follower + 0.65}]] \
-        [list [expr {$u_strap_riser - 0.65}] [expr {$u_strap_riser + 0.65}]]]
-    if {$c1_contact_y < $feedback_top + 0.65} {
-        lappend blocked [list [expr {$u_follower - 0.65}] [expr {$u_feedback + 0.65}]]
+# Chain array columns end to end on Metal1 and return the chain's two terminals
+proc draw_chain {array side columns entry} {
+    foreach strap [place::chain_straps [llength $columns] $entry] {
+        lassign $strap from to end
+        lassign [array_point $array $side [lindex $columns $from] $end] x1 y1
+        lassign [array_point $array $side [lindex $columns $to] $end] x2 y2
+        if {[dict get $array turned]} {
+            rect metal1 [expr {$x1 - 0.145}] [expr {min($y1, $y2) - 0.23}] [expr {$x1 + 0.145}] [expr {max($y1, $y2) + 0.23}]
+        } else {
+            rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {$y1 - 0.145}] [expr {max($x1, $x2) + 0.23}] [expr {$y1 + 0.145}]
+        }
     }
-    if {[catch {place::clear_spot [expr {$c1_inner + 0.6}] [expr {$c1_inner + 2 * $plate(c1) - 0.6}] $blocked} u_c1_contact]} {
-        set c1_inner [expr {max($u_strap_riser, $u_feedback) + 0.65 - 0.6}]
-        set u_c1 [expr {$c1_inner + $plate(c1)}]
-        set row_one_outer [expr {$u_c1 + $plate(c1)}]
-        set u_c1_contact [place::clear_spot [expr {$c1_inner + 0.6}] [expr {$c1_inner + 2 * $plate(c1) - 0.6}] $blocked]
-        puts "gyro_tank: C1 pushed out to $u_c1 um to reach the tail"
+    set first [array_point $array $side [lindex $columns 0] $entry]
+    set last [array_point $array $side [lindex $columns end] [place::chain_exit [llength $columns] $entry]]
+    return [list $first $last]
+}
+
+# Capacitors
+proc draw_capacitors {} {
+    global gyro plate has_ct u_cc y_cc u_c1 y_c1 u_ct y_ct u_cx y_cx z2
+    foreach {suffix side} {A -1 B 1} {
+        device cap_cmim CC$suffix [expr {$side * $u_cc}] $y_cc 0 w $gyro(cc_side) l $gyro(cc_side)
+        device cap_cmim C1$suffix [expr {$side * $u_c1}] $y_c1 0 w $gyro(c1_side) l $gyro(c1_side)
+        device cap_cmim CX$suffix [expr {$side * $u_cx}] $y_cx 0 w $gyro(cx_side) l $gyro(cx_side)
+    }
+    if {!$has_ct} {
+        puts "gyro_tank: no tank capacitors"
+        return
+    }
+
+    # Cross the tank capacitors: CTB (bottom plate tp) lies left over the tp sink,
+    # CTA right over the tn sink, and each top plate lands on a tab of the other's
+    # plate. Each strap spans its whole top plate, so that on a short plate the joint
+    # leaves no narrow step of TopMetal1.
+    device cap_cmim CTB [expr {-$u_ct}] $y_ct 0 w $gyro(ct_side) l $gyro(ct_side)
+    device cap_cmim CTA $u_ct $y_ct 0 w $gyro(ct_side) l $gyro(ct_side)
+    lassign [place::crossing_heights $plate(ct)] low high
+    set edge [expr {$u_ct - $plate(ct)}]
+    foreach {side strap_y} [list -1 [expr {$z2 + $low}] 1 [expr {$z2 + $high}]] {
+        set top_x [expr {$side * ($u_ct + $gyro(ct_side) / 2.0 - 0.2)}]
+        set reach [expr {-$side * ($edge - 0.94)}]
+        rect metal6 $top_x [expr {$strap_y - 0.82}] $reach [expr {$strap_y + 0.82}]
+        set cut_x [expr {$reach + $side * 0.63}]
+        rect via5 [expr {$cut_x - 0.31}] [expr {$strap_y - 0.31}] [expr {$cut_x + 0.31}] [expr {$strap_y + 0.31}]
+        rect metal5 [expr {$cut_x + $side * 0.36}] [expr {$strap_y - 0.41}] [expr {-$side * $edge}] [expr {$strap_y + 0.41}]
     }
 }
 
-# Run the Cc strap just outside Cc and Cx. Over a first row that reaches out under it,
-# the strap starts 1.64 um above any C1 tab, on a Metal4 riser clear of the feedback head.
-set u_strap [expr {$u_outer + 0.84}]
-if {$row_one_outer + 0.84 > $u_strap - 0.82} {
-    set u_strap $u_strap_riser
-    set strap_landing [expr {$row_one + 3.66}]
-} else {
-    set strap_landing $feedback_foot
-}
-set strap_inner [expr {$u_strap - 0.82}]
-set strap_outer [expr {$u_strap + 0.82}]
+# Sinks and tail devices between shared ties, sources to a vss bar below, gates
+# strapped once to a vbn bus above
+proc draw_nmos_row {} {
+    global gyro sink sink_w y_n n_slot u_row u_edge u_tail
+    set params [list w $sink_w l $gyro(sink_l) nf $gyro(sink_ng) guard 0 botc 0 viasrc 100 viadrn 0]
+    set strips [dict get $sink strips]
+    set gates [dict get $sink gates]
+    set gate_y [expr {$y_n + [dict get $sink gate_y]}]
+    set bar_low [expr {$y_n - $sink_w / 2.0 - 0.55}]
+    set bar_high [expr {$y_n - $sink_w / 2.0 - 0.25}]
+    set bus_y [expr {$y_n + $sink_w / 2.0 + 0.75}]
+    foreach {name u} [list MT1 [expr {-$u_tail}] MNA [expr {-$n_slot}] MNB $n_slot MT2 $u_tail] {
+        device sg13_lv_nmos $name $u $y_n 0 {*}$params
 
-puts [format "gyro_tank: device rows at y %.2f %.2f %.2f %.2f um, capacitor rows at y %.2f %.2f %.2f um" \
-    $y_sink $y_q $y_load $y_bias [expr {$row_one / 2}] $y_cx $y_cc]
-puts [format "gyro_tank: first capacitor row reaches %.2f um, C1 %s, Cc strap at %.2f um, Cx from %.2f um" \
-    $row_one_outer [expr {$c1_corner ? "in the corner" : "in the first row"}] $strap_inner $cx_left]
+        # Take the outer and every second strip down to the bar as sources
+        foreach strip $strips index [lsearch -all $strips *] {
+            if {$index % 2 == 0} {
+                rect metal1 [expr {$u + $strip - 0.15}] $bar_low [expr {$u + $strip + 0.15}] \
+                    [expr {$y_n - $sink_w / 2.0 + 0.2}]
+            }
+        }
+
+        # Strap the drains on Metal2 across the device
+        set first [expr {$u + [lindex $strips 1] - 0.1}]
+        set last [expr {$u + [lindex $strips [expr {[llength $strips] % 2 ? [llength $strips] - 2 : [llength $strips] - 1}]] + 0.1}]
+        rect metal2 $first [expr {$y_n - 0.15}] $last [expr {$y_n + 0.15}]
+
+        # Join the gates on Metal1 and take them up to the bus once
+        rect metal1 [expr {$u + [lindex $gates 0] - [dict get $sink gate_half]}] [expr {$gate_y - 0.105}] \
+            [expr {$u + [lindex $gates end] + [dict get $sink gate_half]}] [expr {$gate_y + 0.105}]
+        vline metal1 [expr {$u + [lindex $gates 0]}] $gate_y $bus_y
+    }
+
+    # Share a tie between the sinks and put one outside each tail device
+    foreach u [list [expr {-$u_tail - $n_slot}] 0 [expr {$u_tail + $n_slot}]] {
+        tie $u $bar_low [expr {$y_n + $sink_w / 2.0}]
+    }
+    rect metal1 [expr {-$u_edge - 0.15}] $bar_low [expr {$u_edge + 0.15}] $bar_high
+    pin vss metal1 0 [expr {($bar_low + $bar_high) / 2}]
+    hline metal1 [expr {-$u_row}] $u_row $bus_y
+    pin vbn metal1 [expr {-$u_row + 0.3}] $bus_y
+}
+
+# Drain of a sink or tail device down into the margin of the plate over it, from
+# the drain strip nearest the plate's middle
+proc drain_to_plate {u plate_low plate_high} {
+    global sink y_n z2
+    set strips [dict get $sink strips]
+    set middle [expr {($plate_low + $plate_high) / 2}]
+    set x ""
+    foreach strip $strips index [lsearch -all $strips *] {
+        if {$index % 2 && ($x eq "" || abs($u + $strip - $middle) < abs($x - $middle))} {
+            set x [expr {$u + $strip}]
+        }
+    }
+    set x_plate [place::clamp $x [expr {$plate_low + 0.6}] [expr {$plate_high - 0.6}]]
+    set y_margin [expr {$z2 + 0.3}]
+    stack $x $y_n 2 4
+    vline metal4 $x $y_margin $y_n 0.2
+    hline metal4 $x $x_plate $y_margin 0.2
+    stack $x_plate $y_margin 4 5
+}
 
 # Sensing pair and followers
 proc draw_npn_row {} {
     global gyro y_q q_ring q_ring_top q_ring_bottom q_collector q_base q_order q_slots
-    global y_bb y_ba y_xb y_xa y_pmos
-    set slots $q_slots
+    global y_bb y_ba y_xb y_xa u_edge
     set units {}
-    foreach name $q_order x $slots {
+    foreach name $q_order x $q_slots {
         if {$name eq "QD"} {
             set name [expr {$x < 0 ? "QDA" : "QDB"}]
         } elseif {[string match Q1* $name]} {
@@ -310,32 +387,23 @@ proc draw_npn_row {} {
     }
     puts "gyro_tank: npn row [dict keys $::q_x]"
 
-    # Tie the shared substrate ring with contacts
-    set left [expr {[lindex $slots 0] - $q_ring}]
-    set right [expr {[lindex $slots end] + $q_ring}]
-    rect metal1 $left [expr {$y_q + $q_ring_top - 0.5}] $right [expr {$y_q + $q_ring_top}]
-    rect metal1 $left [expr {$y_q + $q_ring_bottom}] $right [expr {$y_q + $q_ring_bottom + 0.5}]
-    rect psc $left [expr {$y_q + $q_ring_top - 0.33}] $right [expr {$y_q + $q_ring_top - 0.17}]
-    rect psc $left [expr {$y_q + $q_ring_bottom + 0.17}] $right [expr {$y_q + $q_ring_bottom + 0.33}]
-    foreach x $slots {
-        foreach edge [list [expr {$x - $q_ring}] [expr {$x + $q_ring - 0.5}]] {
-            rect metal1 $edge [expr {$y_q + $q_ring_bottom}] [expr {$edge + 0.5}] [expr {$y_q + $q_ring_top}]
-        }
+    # Tie the shared substrate ring at its ends and its middle only, since a tie
+    # along the whole ring splits vss into hundreds of extracted pieces
+    set left [expr {[lindex $q_slots 0] - $q_ring}]
+    set right [expr {[lindex $q_slots end] + $q_ring}]
+    rect metal1 [expr {-$u_edge - 0.15}] [expr {$y_q + $q_ring_bottom}] [expr {$u_edge + 0.15}] [expr {$y_q + $q_ring_bottom + 0.5}]
+    foreach x [list [expr {$left + 0.5}] 0 [expr {$right - 0.5}]] {
+        rect psc [expr {$x - 0.5}] [expr {$y_q + $q_ring_bottom + 0.17}] [expr {$x + 0.5}] [expr {$y_q + $q_ring_bottom + 0.33}]
     }
 
-    # Short every terminal of the dummies to the ring
+    # Short every terminal of the dummies down to the ring
     foreach name {QDA QDB} {
         set x [dict get $::q_x $name]
-        rect metal1 [expr {$x - 0.35}] [expr {$y_q + $q_base - 0.12}] [expr {$x + 0.35}] [expr {$y_q + $q_collector + 0.12}]
-        rect metal1 [expr {$x - $q_ring}] [expr {$y_q + $q_collector - 0.12}] [expr {$x + $q_ring}] [expr {$y_q + $q_collector + 0.12}]
-        rect metal1 [expr {$x - $q_ring}] [expr {$y_q + $q_base - 0.12}] [expr {$x + $q_ring}] [expr {$y_q + $q_base + 0.12}]
+        rect metal1 [expr {$x - 0.35}] [expr {$y_q + $q_ring_bottom}] [expr {$x + 0.35}] [expr {$y_q + $q_collector + 0.12}]
     }
 
-    # Join the emitters of the pair on a Metal3 tail bar
+    # Take the emitters of the pair up to Metal3
     set pair {Q1A1 Q1B1 Q1B2 Q1A2}
-    set tail_left [expr {[dict get $::q_x Q1A1] - 0.7}]
-    set tail_right [expr {[dict get $::q_x Q1A2] + 0.7}]
-    rect metal3 $tail_left [expr {$y_q - 0.4}] $tail_right [expr {$y_q + 0.4}]
     foreach name $pair {
         set x [dict get $::q_x $name]
         rect via2 [expr {$x - 0.6}] [expr {$y_q - 0.3}] [expr {$x + 0.6}] [expr {$y_q + 0.3}]
@@ -368,465 +436,348 @@ proc draw_npn_row {} {
         rect via2 [expr {$x - 0.3}] [expr {$y_xa - 0.1}] [expr {$x + 0.3}] [expr {$y_xa + 0.1}]
         rect via2 [expr {$x - 0.3}] [expr {$y_ba - 0.1}] [expr {$x + 0.3}] [expr {$y_ba + 0.1}]
     }
-
-    # Bring the followers out: emitter up to Metal4, base and collector on Metal2
-    foreach name {Q2A Q2B} {
-        set x [dict get $::q_x $name]
-        rect via2 [expr {$x - 0.6}] [expr {$y_q - 0.3}] [expr {$x + 0.6}] [expr {$y_q + 0.3}]
-        rect metal3 [expr {$x - 0.7}] [expr {$y_q - 0.4}] [expr {$x + 0.7}] [expr {$y_q + 0.4}]
-        rect via3 [expr {$x - 0.15}] [expr {$y_q - 0.15}] [expr {$x + 0.15}] [expr {$y_q + 0.15}]
-        rect via1 [expr {$x - 0.35}] [expr {$y_q + $q_collector - 0.1}] [expr {$x + 0.35}] [expr {$y_q + $q_collector + 0.1}]
-        rect metal2 [expr {$x - 0.4}] [expr {$y_q + $q_collector - 0.11}] [expr {$x + 0.4}] [expr {$y_pmos - 0.35}]
-        ring_tap $x [expr {$y_pmos - 0.35}] $y_pmos 2
-        rect via1 [expr {$x - 0.35}] [expr {$y_q + $q_base - 0.1}] [expr {$x + 0.35}] [expr {$y_q + $q_base + 0.1}]
-        rect metal2 [expr {$x - 0.4}] [expr {$y_ba - 0.2}] [expr {$x + 0.4}] [expr {$y_q + $q_base + 0.11}]
-        stack $x $y_ba 2 3
-    }
 }
 
-# Tail, sinks and feedback resistors
-proc draw_nmos_row {} {
-    global gyro sink sink_w y_sink y_vbn u_tail u_sink u_feedback feedback gap y_feedback
-    set params [list w $sink_w l $gyro(sink_l) nf $gyro(sink_ng) guard 1]
-    set strips [dict get $sink strips]
-    set gates [dict get $sink gates]
-    set half_width [dict get $sink half_width]
-    set half_height [dict get $sink half_height]
-    set gate_y [dict get $sink gate_y]
-    set drain_y [expr {$y_sink + $sink_w / 4.0}]
-    set source_y [expr {$y_sink - $sink_w / 4.0}]
-    foreach {name side u} [list MT1 -1 $u_tail MT2 1 $u_tail MNA -1 $u_sink MNB 1 $u_sink] {
-        set x [expr {$side * $u}]
-        device sg13_lv_nmos $name $x $y_sink {*}$params
-
-        # Join the gates on Metal1 and take them up to the bias bus
-        set first [expr {$x + [lindex $gates 0] - [dict get $sink gate_half]}]
-        set last [expr {$x + [lindex $gates end] + [dict get $sink gate_half]}]
-        rect metal1 $first [expr {$y_sink + $gate_y - 0.105}] $last [expr {$y_sink + $gate_y + 0.105}]
-        set gate_x [expr {$x + [lindex $gates [expr {[llength $gates] / 2}]]}]
-        rect metal2 [expr {$gate_x - 0.15}] [expr {$y_sink + $gate_y}] [expr {$gate_x + 0.15}] [expr {$y_vbn + 0.15}]
-
-        # Strap drains and sources on Metal3
-        rect metal3 [expr {$x + [lindex $strips 0] - 0.15}] [expr {$drain_y - 0.15}] \
-            [expr {$x + [lindex $strips end] + 0.15}] [expr {$drain_y + 0.15}]
-        rect metal3 [expr {$x - $half_width - $gap / 2}] [expr {$source_y - 0.15}] \
-            [expr {$x + $half_width + $gap / 2}] [expr {$source_y + 0.15}]
-        foreach strip $strips index [lsearch -all $strips *] {
-            set y [expr {$index % 2 ? $source_y : $drain_y}]
-            rect via2 [expr {$x + $strip - 0.1}] [expr {$y - 0.1}] [expr {$x + $strip + 0.1}] [expr {$y + 0.1}]
-        }
-
-        # Tie the sources to the guard ring in both side gaps
-        foreach edge [list -1 1] {
-            set ring_x [expr {$x + $edge * $half_width}]
-            set tap_x [expr {$ring_x + $edge * $gap / 2}]
-            set next_x [expr {$ring_x + $edge * $gap}]
-            rect metal1 [expr {min($ring_x, $next_x) - 0.08}] [expr {$source_y - 0.2}] \
-                [expr {max($ring_x, $next_x) + 0.08}] [expr {$source_y + 0.2}]
-            stack $tap_x $source_y 1 3
-        }
-    }
-
-    # Run the bias bus over the row
-    set bus [expr {$u_tail + [lindex $gates [expr {[llength $gates] / 2}]] + 0.15}]
-    rect metal2 [expr {-$bus}] [expr {$y_vbn - 0.15}] $bus [expr {$y_vbn + 0.15}]
-    pin vbn metal2 0 $y_vbn
-
-    # Join the guard rings of the row on Metal1
-    set ring_bottom [expr {$y_sink - $half_height}]
-    set row_edge [expr {$u_tail + $half_width}]
-    rect metal1 [expr {-$row_edge}] [expr {$ring_bottom - 0.15}] $row_edge [expr {$ring_bottom + 0.08}]
-    pin vss metal1 0 [expr {$ring_bottom - 0.05}]
-
-    # Place the feedback resistors beyond the followers. Fill the gap to the tail ring
-    # from the source tap up, since a short resistor's ring ends just above that tap.
-    set ring_top [expr {$y_sink + $half_height}]
-    foreach {name side} {RFA -1 RFB 1} {
-        device rppd $name [expr {$side * $u_feedback}] $y_feedback w $gyro(rf_w) l $gyro(rf_l) bar 0 guard 1
-        mrect $side metal1 [expr {$row_edge - 0.08}] [expr {$source_y - 0.2}] \
-            [expr {$u_feedback - [dict get $feedback half_width] + 0.08}] [expr {$ring_top - 0.2}]
-    }
-}
-
-# Loads and hold capacitors in one well
-proc draw_pmos_row {} {
-    global gyro load hold load_w hold_w y_pmos y_load y_hold y_pmos_top y_ga u_load u_hold gap
+# Loads at the axis and hold devices beside them in one well, sources to the ring
+# sides, gates joined over the top contacts
+proc draw_pmos {} {
+    global gyro load hold load_w hold_w u_load u_hold y_load y_hold z3 load_edge
     foreach {suffix side} {A -1 B 1} {
         set x_load [expr {$side * $u_load}]
         set x_hold [expr {$side * $u_hold}]
-        device sg13_lv_pmos MP$suffix $x_load $y_load w $load_w l $gyro(load_l) nf $gyro(load_ng) guard 1
-        device sg13_lv_pmos MH$suffix $x_hold $y_hold w $hold_w l $gyro(hold_l) nf $gyro(hold_ng) guard 1
+        device sg13_lv_pmos MP$suffix $x_load $y_load 0 w $load_w l $gyro(load_l) nf $gyro(load_ng) \
+            guard 1 viasrc 100 viadrn 0
+        device sg13_lv_pmos MH$suffix $x_hold $y_hold 0 w $hold_w l $gyro(hold_l) nf $gyro(hold_ng) \
+            guard 1 viasrc 0 viadrn 0
 
-        # Join gates on Metal1 and take them up to the servo bus
+        # Tie the outer load sources to the ring sides, and join any inner ones to
+        # them on Metal3 near the top
+        set strips [dict get $load strips]
+        if {[llength $strips] > 3} {
+            set source_y [expr {$y_load + $load_w / 2.0 - 0.6}]
+            foreach strip $strips index [lsearch -all $strips *] {
+                if {$index % 2 == 0} {
+                    stack [expr {$x_load + $strip}] $source_y 1 3
+                }
+            }
+            hline metal3 [expr {$x_load + [lindex $strips 0]}] [expr {$x_load + [lindex $strips end]}] $source_y
+        }
+        set ring_side [dict get $load half_width]
+        rect metal1 [expr {$x_load - $ring_side}] [expr {$y_load - 0.15}] [expr {$x_load + [lindex $strips 0]}] [expr {$y_load + 0.15}]
+        rect metal1 [expr {$x_load + [lindex $strips end]}] [expr {$y_load - 0.15}] [expr {$x_load + $ring_side}] [expr {$y_load + 0.15}]
+
+        # Short every hold strip across the gates to the ring side nearest the load
+        set strips [dict get $hold strips]
+        mrect $side metal1 [expr {$u_hold - [dict get $hold half_width]}] [expr {$y_hold - 0.15}] \
+            [expr {$u_hold - [lindex $strips 0]}] [expr {$y_hold + 0.15}]
+
+        # Join the gates on Metal1 over the kit's top gate contacts
         foreach {x y shape w} [list $x_load $y_load $load $load_w $x_hold $y_hold $hold $hold_w] {
             set gates [dict get $shape gates]
             set gate_y [expr {$y + [dict get $shape gate_y]}]
-            set first [expr {$x + [lindex $gates 0] - [dict get $shape gate_half]}]
-            set last [expr {$x + [lindex $gates end] + [dict get $shape gate_half]}]
-            rect metal1 $first [expr {$gate_y - 0.105}] $last [expr {$gate_y + 0.105}]
-            set gate_x [expr {$x + [lindex $gates 0]}]
-            rect metal2 [expr {$gate_x - 0.15}] $gate_y [expr {$gate_x + 0.15}] [expr {$y_ga + 0.15}]
+            rect metal1 [expr {$x + [lindex $gates 0] - [dict get $shape gate_half]}] [expr {$gate_y - 0.105}] \
+                [expr {$x + [lindex $gates end] + [dict get $shape gate_half]}] [expr {$gate_y + 0.105}]
         }
 
-        # Strap the load drains and source on Metal3
-        set strips [dict get $load strips]
-        set drain_y [expr {$y_load - $load_w / 4.0}]
-        set source_y [expr {$y_load + $load_w / 4.0}]
-        rect metal3 [expr {$x_load + [lindex $strips 0] - 0.15}] [expr {$drain_y - 0.15}] \
-            [expr {$x_load + [lindex $strips end] + 0.15}] [expr {$drain_y + 0.15}]
-        foreach strip $strips index [lsearch -all $strips *] {
-            set y [expr {$index % 2 ? $source_y : $drain_y}]
-            rect via2 [expr {$x_load + $strip - 0.1}] [expr {$y - 0.1}] [expr {$x_load + $strip + 0.1}] [expr {$y + 0.1}]
-        }
-        set between [expr {$side * ($u_load + [dict get $load half_width] + $gap / 2)}]
-        rect metal3 [expr {$x_load - $side * 0.15}] [expr {$source_y - 0.15}] $between [expr {$source_y + 0.15}]
-
-        # Strap every terminal of the hold device on Metal3
-        set strips [dict get $hold strips]
-        rect metal3 $between [expr {$y_hold - 0.15}] [expr {$x_hold + [lindex $strips end] * $side + 0.15 * $side}] [expr {$y_hold + 0.15}]
-        foreach strip $strips {
-            rect via2 [expr {$x_hold + $strip - 0.1}] [expr {$y_hold - 0.1}] [expr {$x_hold + $strip + 0.1}] [expr {$y_hold + 0.1}]
-        }
-
-        # Tie both straps to the rings in the gap between the devices
-        foreach y [list $source_y $y_hold] {
-            rect metal1 [expr {$between - $gap / 2 - 0.08}] [expr {$y - 0.2}] [expr {$between + $gap / 2 + 0.08}] [expr {$y + 0.2}]
-            stack $between $y 1 3
-        }
-
-        # Run the servo bus along the top of the well
-        set bus_end [expr {$side * ($u_hold + [lindex [dict get $hold gates] end])}]
-        rect metal2 [expr {$x_load + [lindex [dict get $load gates] 0] * $side}] [expr {$y_ga - 0.15}] $bus_end [expr {$y_ga + 0.15}]
+        # Bridge the load and hold rings along the bottom
+        set ring_y [expr {$z3 + 0.31}]
+        mrect $side metal1 [expr {$u_load}] [expr {$ring_y - 0.08}] $u_hold [expr {$ring_y + 0.08}]
     }
 
-    # Bridge the rings across the axis and draw one well
-    set ring_top [expr {$y_pmos + 2 * [dict get $load half_height]}]
-    rect metal1 [expr {-$u_load}] [expr {$ring_top - 0.08}] $u_load [expr {$ring_top + 0.08}]
-    set outer [expr {$u_hold + [dict get $hold half_width] + 0.31}]
-    rect nwell [expr {-$outer}] [expr {$y_pmos - 0.31}] $outer [expr {$y_pmos_top + 0.31}]
-    pin vdd metal1 0 $ring_top
+    # Bridge the load rings across the axis and draw one well
+    set ring_y [expr {$z3 + 0.31}]
+    rect metal1 [expr {-$u_load}] [expr {$ring_y - 0.08}] $u_load [expr {$ring_y + 0.08}]
+    pin vdd metal1 0 $ring_y
+    set well_load [expr {$load_edge + 0.31}]
+    set well_hold [expr {$u_hold + [dict get $hold half_width] + 0.31}]
+    rect nwell [expr {-$well_load}] $z3 $well_load [expr {$z3 + 2 * [dict get $load half_height] + 0.62}]
+    rect nwell [expr {-$well_hold}] $z3 $well_hold [expr {$z3 + 2 * [dict get $hold half_height] + 0.62}]
 }
 
-# Bias and servo resistor arrays
-proc draw_bias_arrays {} {
-    global gyro chain_count y_bias u_bias
-
-    # Order the columns from the outer edge: Ry, Rb, then Rd and Rs with Rs1 innermost
-    set sense_count [expr {$gyro(rs_segments) + $gyro(rd_segments)}]
-    set columns [dict create]
-    for {set i 0} {$i < $gyro(ry_segments)} {incr i} {
-        dict lappend columns RY $i
-    }
-    for {set i 0} {$i < $gyro(rb_segments)} {incr i} {
-        dict lappend columns RB [expr {$gyro(ry_segments) + $i}]
-    }
-    for {set i 0} {$i < $sense_count} {incr i} {
-        dict lappend columns RS [expr {$chain_count - 1 - $i}]
-    }
-    set entries [dict create RY top RB top RS bottom]
-    set ::columns $columns
-    set ::entries $entries
-
+# Resistor arrays: Rb and Rd under Cc, Ry under Cx, Rs above Cx
+proc draw_arrays {} {
+    global gyro lower follow sense u_lower y_lower u_follow y_follow u_sense y_sense
     foreach {suffix side} {A -1 B 1} {
-        device rhigh RH$suffix [expr {$side * $u_bias}] $y_bias w $gyro(rhigh_w) l $gyro(rhigh_l) \
-            nx $chain_count bar 0 guard 1 vias 0
+        set turn [expr {$side > 0 ? "90" : "90h"}]
+        device rhigh RL$suffix [expr {$side * $u_lower}] $y_lower $turn w $gyro(rhigh_w) l $gyro(rhigh_l) \
+            nx $::lower_count bar 0 guard 0 vias 0
+        device rhigh RY$suffix [expr {$side * $u_follow}] $y_follow $turn w $gyro(rhigh_w) l $gyro(rhigh_l) \
+            nx $gyro(ry_segments) bar 0 guard 1 vias 0
+        device rhigh RS$suffix [expr {$side * $u_sense}] $y_sense $turn w $gyro(rhigh_w) l $gyro(rhigh_l) \
+            nx $gyro(rs_segments) bar 0 guard 1 vias 0
 
-        # Strap each chain end to end on Metal1
-        dict for {chain list} $columns {
-            foreach strap [place::chain_straps [llength $list] [dict get $entries $chain]] {
-                lassign $strap from to end
-                lassign [bias_terminal $side [lindex $list $from] $end] x1 y
-                lassign [bias_terminal $side [lindex $list $to] $end] x2 y
-                rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {$y - 0.145}] [expr {max($x1, $x2) + 0.23}] [expr {$y + 0.145}]
-            }
+        # Tie the lower array by a strip at its outer end, and join the kit's guard
+        # rings of the other two to the vss track. Of the ties tried, these keep each
+        # array's bodies on one extracted node with the fewest pieces around them.
+        set x [expr {$side * ($u_lower + [dict get $lower half_height] + 0.35)}]
+        tie $x [expr {$y_lower - [dict get $lower half_width] + 0.3}] [expr {$y_lower + [dict get $lower half_width] - 0.3}]
+        mrect $side metal1 [expr {$u_lower + [dict get $lower half_height] + 0.35}] [expr {$y_lower - 0.15}] $::u_edge [expr {$y_lower + 0.15}]
+        foreach {shape u y} [list $follow $u_follow $y_follow $sense $u_sense $y_sense] {
+            mrect $side metal1 [expr {$u + [dict get $shape half_height] - 0.1}] [expr {$y - 0.15}] $::u_edge [expr {$y + 0.15}]
         }
     }
 }
 
-# Terminal at the entry or the exit of a chain
-proc chain_end {side chain which} {
-    set list [dict get $::columns $chain]
-    set entry [dict get $::entries $chain]
-    if {$which eq "entry"} {
-        return [bias_terminal $side [lindex $list 0] $entry]
+# Array descriptions for terminal look-ups
+set lower_array [dict create shape $lower centre $u_lower y $y_lower turned 1]
+set follow_array [dict create shape $follow centre $u_follow y $y_follow turned 1]
+set sense_array [dict create shape $sense centre $u_sense y $y_sense turned 1]
+
+# Rows of the lower array from the top: Rd1 on top, Rb at the bottom
+proc lower_columns {side} {
+    global gyro lower_count
+    set columns [turned_columns $lower_count]
+    return [list [lrange $columns 0 [expr {$gyro(rd_segments) - 1}]] [lrange $columns $gyro(rd_segments) end]]
+}
+
+# Columns of a turned array from the top row down
+proc turned_columns {count} {
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend columns $i
     }
-    return [bias_terminal $side [lindex $list end] [place::chain_exit [llength $list] $entry]]
+    return $columns
 }
 
-# Column position and terminal height in a bias array
-proc bias_terminal {side column end} {
-    global bias chain_count y_bias bias_head u_bias
-    set x [expr {$side * ($u_bias - [lindex [dict get $bias columns] $column])}]
-    set y [expr {$y_bias + ($end eq "top" ? $bias_head : -$bias_head)}]
-    return [list $x $y]
-}
-
-# Wiring of one half of the tank
+# Wiring of one half
 proc wire_half {suffix side} {
-    global gyro y_q y_ba y_xa y_xb y_bb y_sink y_ga y_bias bias u_load u_hold hold
-    global y_cc y_cx plate load load_w y_load sink_w u_feedback
-    global q_x u_outer u_bias gap u_sink q_ring_top
-    global cx_left cx_right cx_top u_island u_follower_riser u_base row_one c1_inner
-    global c1_corner y_c1
-    global feedback_top feedback_foot strap_inner strap_outer u_strap strap_landing u_ct
-    set half_height [dict get $bias half_height]
-    set q2 [dict get $q_x Q2$suffix]
-    set x_load [expr {$side * $u_load}]
-    set cx_bottom [expr {$y_cx - $plate(cx)}]
-    set cc_bottom [expr {$y_cc - $plate(cc)}]
-
-    # Collector node: pair bus up the inner load drain strip
-    set x_drain [expr {$side * ($u_load - [lindex [dict get $load strips] end])}]
-    if {$suffix eq "A"} {
-        rect via3 [expr {$x_drain - 0.15}] [expr {$y_xa - 0.15}] [expr {$x_drain + 0.15}] [expr {$y_xa + 0.15}]
-        set riser_bottom [expr {$y_xa - 0.2}]
-    } else {
-        stack $x_drain $y_xb 2 4
-        set riser_bottom [expr {$y_xb - 0.2}]
-    }
-    set drain_y [expr {$y_load - $load_w / 4.0}]
-    set island_y [expr {min(max($drain_y, $cx_bottom + 2.0), $cx_top - 2.0)}]
-    rect metal4 [expr {$x_drain - 0.2}] $riser_bottom [expr {$x_drain + 0.2}] [expr {max($drain_y, $island_y) + 0.2}]
-    stack $x_drain $drain_y 3 4
-
-    # Collector node: Cx top plate from an island between the halves
-    set x_island [expr {$side * $u_island}]
-    rect metal4 $x_drain [expr {$island_y - 0.2}] $x_island [expr {$island_y + 0.2}]
-    stack $x_island $island_y 4 5
-    topvia $x_island $island_y
-    set cx_x [expr {$side * ($cx_left + 1.5)}]
-    rect metal6 [expr {$x_island - 0.82 * $side}] [expr {$island_y - 0.82}] $cx_x [expr {$island_y + 0.82}]
-
-    # Collector node: servo sense through an island above the Cx top plate
-    lassign [chain_end $side RS entry] sense_x sense_y
-    set cut_y [expr {$cx_top + 0.62}]
-    set sense_u [expr {$sense_x * $side}]
-    if {$sense_u - 0.82 < $cx_left + 0.8 || $sense_u + 0.82 > $cx_right - 0.8} {
-        error "the sense column at $sense_x is not over the Cx top plate"
-    }
-    stack $sense_x $sense_y 1 3 0.1
-    rect metal3 [expr {$sense_x - 0.2}] [expr {$cut_y - 0.2}] [expr {$sense_x + 0.2}] $sense_y
-    stack $sense_x $cut_y 3 5
-    rect metal5 [expr {$sense_x - 0.36}] [expr {$cut_y - 0.36}] [expr {$sense_x + 0.36}] [expr {$cut_y + 0.36}]
-    rect via5 [expr {$sense_x - 0.31}] [expr {$cut_y - 0.31}] [expr {$sense_x + 0.31}] [expr {$cut_y + 0.31}]
-    mrect $side metal6 [expr {$sense_u - 0.82}] [expr {$cx_top - 0.8}] [expr {max($sense_u + 0.82, $cx_left + 2.5)}] [expr {$cut_y + 0.63}]
-
-    # Follower base: Q2 base and the Ry chain end on the Cx bottom plate
-    set y_x [expr {$side * $u_follower_riser}]
-    rect metal3 $q2 [expr {$y_ba - 0.15}] $y_x [expr {$y_ba + 0.15}]
-    stack $y_x $y_ba 3 4
-    rect metal4 [expr {$y_x - 0.2}] [expr {$y_ba - 0.2}] [expr {$y_x + 0.2}] [expr {$cx_bottom + 0.8}]
-    stack $y_x [expr {$cx_bottom + 0.6}] 4 5
-    lassign [chain_end $side RY exit] ry_x ry_y
-    set ry_plate [expr {min($ry_y, $cx_top - 0.6)}]
-    set ry_landing [expr {$side * min($ry_x * $side, $cx_right - 0.8)}]
-    stack $ry_x $ry_y 1 4 0.1
-    rect metal4 [expr {$ry_x - 0.2}] [expr {$ry_plate - 0.2}] [expr {$ry_x + 0.2}] [expr {$ry_y + 0.2}]
-    rect metal4 $ry_x [expr {$ry_plate - 0.2}] $ry_landing [expr {$ry_plate + 0.2}]
-    stack $ry_landing $ry_plate 4 5
-
-    # Pair base: bus, C1 top plate and Rb chain end up to the Cc bottom plate
-    set x_base [expr {$side * $u_base}]
-    if {$suffix eq "A"} {
-        stack $x_base $y_ba 3 4
-        set base_bottom [expr {$y_ba - 0.2}]
-    } else {
-        rect metal2 [dict get $q_x Q1B2] [expr {$y_bb - 0.15}] [expr {$x_base + 0.2}] [expr {$y_bb + 0.15}]
-        stack $x_base $y_bb 2 4
-        set base_bottom [expr {$y_bb - 0.2}]
-    }
-    rect metal4 [expr {$x_base - 0.2}] $base_bottom [expr {$x_base + 0.2}] [expr {$cc_bottom + 0.8}]
-    stack $x_base [expr {$cc_bottom + 0.6}] 4 5
-    lassign [chain_end $side RB exit] rb_x rb_y
-    set rb_plate [expr {max($rb_y, $cc_bottom + 0.6)}]
-    stack $rb_x $rb_y 1 4 0.1
-    rect metal4 [expr {$rb_x - 0.2}] [expr {$rb_y - 0.2}] [expr {$rb_x + 0.2}] [expr {$rb_plate + 0.2}]
-    stack $rb_x $rb_plate 4 5
-
-    # C1 top plate through an island in the channel above the first row, then along
-    # the channel on Metal5, which no riser crosses, to the base riser. The long run
-    # keeps the 0.6 um that wide plates ask for; only the island comes closer. A corner
-    # C1 reaches the Cc bottom plate from an island just above it instead.
-    set tab_u [expr {$c1_inner + 0.8 + 0.82}]
-    set tab_x [expr {$side * $tab_u}]
-    set c1_top [expr {$y_c1 + $plate(c1)}]
-    if {$c1_corner} {
-        set cut_y [expr {$c1_top + 0.57}]
-        set run_y $cut_y
-        set run_end [expr {$u_outer - 0.5}]
-    } else {
-        set cut_y [expr {$row_one + 0.57}]
-        set run_y [expr {$row_one + 0.96}]
-        set run_end [expr {$u_base - 0.36}]
-        rect metal4 [expr {$x_base - 0.2}] [expr {$run_y - 0.2}] [expr {$x_base + 0.2}] $base_bottom
-        stack $x_base $run_y 4 5
-    }
-    rect metal6 [expr {$tab_x - 0.82}] [expr {$c1_top - 1.0}] [expr {$tab_x + 0.82}] [expr {$cut_y + 0.63}]
-    rect via5 [expr {$tab_x - 0.31}] [expr {$cut_y - 0.31}] [expr {$tab_x + 0.31}] [expr {$cut_y + 0.31}]
-    rect metal5 [expr {$tab_x - 0.36}] [expr {$cut_y - 0.36}] [expr {$tab_x + 0.36}] [expr {$run_y + 0.36}]
-    mrect $side metal5 $run_end [expr {$run_y - 0.36}] [expr {$tab_u + 0.36}] [expr {$run_y + 0.36}]
-
-    # Servo gate: junction of the sense and divider chains, or the sense chain end
-    # when there is no divider, down to the servo bus
-    set sense_columns [dict get $::columns RS]
-    if {$gyro(rd_segments) > 0} {
-        set junction [lindex [place::chain_straps [llength $sense_columns] bottom] [expr {$gyro(rs_segments) - 1}]]
-        lassign [bias_terminal $side [lindex $sense_columns [lindex $junction 0]] [lindex $junction 2]] g_x g_y
-    } else {
-        lassign [chain_end $side RS exit] g_x g_y
-    }
-    stack $g_x $g_y 1 2 0.1
-    rect metal2 [expr {$g_x - 0.2}] [expr {$y_ga - 0.15}] [expr {$g_x + 0.2}] $g_y
-    set bus_end [expr {$u_hold + [lindex [dict get $hold gates] end]}]
-    if {$g_x * $side + 0.2 > $bus_end} {
-        mrect $side metal2 $bus_end [expr {$y_ga - 0.15}] [expr {$g_x * $side + 0.2}] [expr {$y_ga + 0.15}]
-    }
-
-    # Divider foot to the ring
-    if {$gyro(rd_segments) > 0} {
-        lassign [chain_end $side RS exit] d_x d_y
-        set ring_y [expr {$y_bias + ($d_y > $y_bias ? $half_height : -$half_height)}]
-        rect metal1 [expr {$d_x - 0.23}] [expr {min($d_y, $ring_y) - 0.08}] [expr {$d_x + 0.23}] [expr {max($d_y, $ring_y) + 0.08}]
-    }
-
-    # Bias inputs up to the lines above the arrays
-    global y_vbq1 y_vbq2
-    lassign [chain_end $side RB entry] q1_x q1_y
-    stack $q1_x $q1_y 1 2 0.1
-    rect metal2 [expr {$q1_x - 0.2}] $q1_y [expr {$q1_x + 0.2}] [expr {$y_vbq1 + 0.15}]
-    stack $q1_x $y_vbq1 2 3
-    lassign [chain_end $side RY entry] q2_x q2_y
-    stack $q2_x $q2_y 1 2 0.1
-    rect metal2 [expr {$q2_x - 0.2}] $q2_y [expr {$q2_x + 0.2}] [expr {$y_vbq2 + 0.15}]
-
-    # Tank node: follower emitter, sink drains, feedback resistor. The two tank buses
-    # overlap at the axis on their way to the crossed capacitors, so they take two heights.
+    global gyro plate has_ct y_q y_ba y_bb y_xa y_xb y_tarm q_x q_base q_collector
+    global u_sink u_tail u_ct u_c1 c1_low c1_high z2 y_n u_rf y_rf feedback u_cc y_cc
+    global lower_array follow_array sense_array lower follow sense u_edge y_gate y_vbq2 y_vbq1 u_cut
+    global load hold load_w hold_w u_load y_load u_hold y_hold u_cx y_cx z3 load_edge y_lower u_lower
     set tank [expr {$suffix eq "A" ? "tp" : "tn"}]
-    set bus_y [expr {$suffix eq "A" ? 0.8 : 1.6}]
-    rect metal4 [expr {$q2 - 0.2}] [expr {$bus_y - 0.2}] [expr {$q2 + 0.2}] [expr {$y_q + 0.2}]
+    set cc_top [expr {$y_cc + $plate(cc)}]
+    set c1_top [expr {$z2 + 2 * $plate(c1)}]
+
+    # Tail: drains into the C1 bottom plate, emitter bar out and down to the plate
+    drain_to_plate [expr {$side * $u_tail}] [expr {$side > 0 ? $c1_low : -$c1_high}] [expr {$side > 0 ? $c1_high : -$c1_low}]
+    set q2 [dict get $q_x Q2$suffix]
+    set u_q2 [expr {abs($q2)}]
+    set u_drop [expr {$c1_low + 0.7}]
+    if {abs($u_drop - $u_q2) < 1.2} {
+        set u_drop [expr {$u_q2 + 1.2 < $c1_high - 0.7 ? $u_q2 + 1.2 : $u_q2 - 1.2}]
+    }
+    set u_pair [expr {[dict get $q_x Q1A2] + 0.7}]
+    if {$u_drop + 0.2 < $u_q2 - 1.1} {
+        set bar_y $y_q
+        mrect $side metal3 0 [expr {$y_q - 0.4}] [expr {max($u_drop, $u_pair) + 0.2}] [expr {$y_q + 0.4}]
+    } else {
+        # Run out above the emitters, past the follower, to a C1 far out
+        set bar_y [expr {$y_q + 2.2}]
+        mrect $side metal3 0 [expr {$y_q - 0.4}] $u_pair [expr {$y_q + 0.4}]
+        mrect $side metal3 [expr {$u_pair - 0.4}] [expr {$y_q - 0.4}] $u_pair [expr {$bar_y + 0.2}]
+        mrect $side metal3 [expr {$u_pair - 0.4}] [expr {$bar_y - 0.2}] [expr {$u_drop + 0.2}] [expr {$bar_y + 0.2}]
+    }
+    stack [expr {$side * $u_drop}] $bar_y 3 4
+    vline metal4 [expr {$side * $u_drop}] [expr {$c1_top - 0.3}] $bar_y 0.2
+    stack [expr {$side * $u_drop}] [expr {$c1_top - 0.3}] 4 5
+
+    # Tank node: sink drains into the Ct bottom plate, or straight up without Ct
     set x_sink [expr {$side * $u_sink}]
-    set sink_drain [expr {$y_sink + $sink_w / 4.0}]
-    rect metal4 [expr {$x_sink - 0.2}] [expr {$bus_y - 0.2}] [expr {$x_sink + 0.2}] $sink_drain
-    stack $x_sink $sink_drain 3 4
-    set f_x [expr {$side * $u_feedback}]
-    stack $f_x $feedback_top 2 4
-    rect metal4 $f_x [expr {$feedback_top - 0.2}] $q2 [expr {$feedback_top + 0.2}]
-    set ct_x [expr {-$side * ($u_ct - $plate(ct) + 1.0)}]
-    rect metal4 $q2 [expr {$bus_y - 0.2}] $ct_x [expr {$bus_y + 0.2}]
-    stack $ct_x $bus_y 4 5
-    pin $tank metal4 $q2 [expr {($bus_y + $y_q) / 2}]
-
-    # Feedback foot over to the strap riser, then up to the Cc top plate
-    set strap_x [expr {$side * $u_strap}]
-    stack $f_x $feedback_foot 2 4
-    rect metal4 $f_x [expr {$feedback_foot - 0.2}] $strap_x [expr {$feedback_foot + 0.2}]
-    rect metal4 [expr {$strap_x - 0.2}] [expr {$feedback_foot - 0.2}] [expr {$strap_x + 0.2}] [expr {$strap_landing + 0.2}]
-    stack $strap_x $strap_landing 4 5
-    topvia $strap_x $strap_landing
-    set strap_top [expr {$cc_bottom + 2.64}]
-    mrect $side metal6 $strap_inner [expr {$strap_landing - 0.82}] $strap_outer $strap_top
-    mrect $side metal6 [expr {$u_outer - 2.0}] [expr {$cc_bottom + 0.8}] $strap_outer $strap_top
-
-    # Join the vss ring of the array to the pair's ring
-    set v_x [expr {$side * ($u_outer + 1.0)}]
-    set ring_bottom [expr {$y_bias - $half_height}]
-    set ring_x [expr {$side * ($u_bias + [dict get $bias half_width] - 0.4)}]
-    ring_tap $ring_x [expr {$ring_bottom - 0.35}] $ring_bottom 2
-    rect metal2 $ring_x [expr {$ring_bottom - 0.5}] $v_x [expr {$ring_bottom - 0.2}]
-    set q_ring_x [expr {$side * ($u_outer - 1.7)}]
-    set q_ring_y [expr {$y_q + $q_ring_top - 0.25}]
-    rect metal2 [expr {$v_x - 0.15}] [expr {$q_ring_y - 0.15}] [expr {$v_x + 0.15}] [expr {$ring_bottom - 0.2}]
-    rect metal2 $q_ring_x [expr {$q_ring_y - 0.15}] $v_x [expr {$q_ring_y + 0.15}]
-    stack $q_ring_x $q_ring_y 1 2
-}
-
-# Capacitors on the Metal5 plane
-proc draw_capacitors {} {
-    global gyro plate y_cc y_cx u_cc u_cx u_ct u_c1 y_c1 y_cross_low y_cross_high
-    foreach {suffix side} {A -1 B 1} {
-        device cap_cmim CC$suffix [expr {$side * $u_cc}] $y_cc w $gyro(cc_side) l $gyro(cc_side)
-        device cap_cmim CX$suffix [expr {$side * $u_cx}] $y_cx w $gyro(cx_side) l $gyro(cx_side)
-        device cap_cmim C1$suffix [expr {$side * $u_c1}] $y_c1 w $gyro(c1_side) l $gyro(c1_side)
-        device cap_cmim CT$suffix [expr {$side * $u_ct}] $plate(ct) w $gyro(ct_side) l $gyro(ct_side)
+    if {$has_ct} {
+        set plate_low [expr {$u_ct - $plate(ct)}]
+        set plate_high [expr {$u_ct + $plate(ct)}]
+        drain_to_plate $x_sink [expr {$side > 0 ? $plate_low : -$plate_high}] [expr {$side > 0 ? $plate_high : -$plate_low}]
+        set u_arm [expr {$plate_high - 0.4}]
+        set arm_bottom [expr {$z2 + 2 * $plate(ct) - 0.6}]
+    } else {
+        set u_arm $u_sink
+        stack $x_sink $y_n 2 5
+        set arm_bottom $y_n
     }
 
-    # Cross the tank capacitors: each top plate lands on a tab of the other's plate.
-    # Each strap spans its whole top plate, so that on a short plate, where it runs past
-    # the plate's end, the joint leaves no narrow step of TopMetal1.
-    set edge [expr {$u_ct - $plate(ct)}]
-    foreach {side strap_y} [list -1 $y_cross_low 1 $y_cross_high] {
-        set top_x [expr {$side * ($u_ct + $gyro(ct_side) / 2.0 - 0.2)}]
-        set reach [expr {-$side * ($edge - 0.94)}]
-        rect metal6 $top_x [expr {$strap_y - 0.82}] $reach [expr {$strap_y + 0.82}]
-        set cut_x [expr {$reach + $side * 0.63}]
-        rect via5 [expr {$cut_x - 0.31}] [expr {$strap_y - 0.31}] [expr {$cut_x + 0.31}] [expr {$strap_y + 0.31}]
-        rect metal5 [expr {$cut_x + $side * 0.36}] [expr {$strap_y - 0.41}] [expr {-$side * $edge}] [expr {$strap_y + 0.41}]
-    }
-}
+    # Tank node: arm on Metal5 up past the pair, out over the follower emitter to Rf
+    mrect $side metal5 [expr {$u_arm - 0.4}] $arm_bottom [expr {$u_arm + 0.4}] [expr {$y_tarm + 0.4}]
+    mrect $side metal5 [expr {min($u_arm, $u_q2) - 0.4}] [expr {$y_tarm - 0.4}] [expr {max($u_rf, $u_q2) + 0.4}] [expr {$y_tarm + 0.4}]
+    set rf_head [dict get $feedback head_y]
+    set x_rf [expr {$side * $u_rf}]
+    mrect $side metal5 [expr {$u_rf - 0.4}] [expr {$y_rf + $rf_head}] [expr {$u_rf + 0.4}] [expr {$y_tarm + 0.4}]
+    stack $x_rf [expr {$y_rf + $rf_head}] 2 5
+    pin $tank metal5 [expr {$side * ($u_arm + 0.9)}] $y_tarm
 
-# Tail: pair emitters, tail drains and C1 bottom plates, kept on Metal3 below the
-# crossed tank capacitors to stay away from their plates
-proc join_tail {} {
-    global y_sink sink_w y_q u_tail y_tail_bar u_c1_contact c1_contact_y
-    set tail_y [expr {$y_sink + $sink_w / 4.0}]
-    rect metal4 -0.2 [expr {$y_tail_bar - 0.2}] 0.2 [expr {$y_q + 0.2}]
-    rect via3 -0.15 [expr {$y_q - 0.15}] 0.15 [expr {$y_q + 0.15}]
-    stack 0 $y_tail_bar 3 4
-    set reach [expr {max($u_c1_contact, $u_tail) + 0.15}]
-    rect metal3 [expr {-$reach}] [expr {$y_tail_bar - 0.15}] $reach [expr {$y_tail_bar + 0.15}]
-    foreach side {-1 1} {
-        set x [expr {$side * $u_c1_contact}]
-        if {$c1_contact_y > $y_tail_bar} {
-            stack $x $y_tail_bar 3 4
-            rect metal4 [expr {$x - 0.2}] $y_tail_bar [expr {$x + 0.2}] $c1_contact_y
-            stack $x $c1_contact_y 4 5
-        } else {
-            rect metal3 [expr {$x - 0.2}] $c1_contact_y [expr {$x + 0.2}] $y_tail_bar
-            stack $x $c1_contact_y 3 5
+    # Tank node: follower emitter up to the arm
+    rect via2 [expr {$q2 - 0.6}] [expr {$y_q - 0.3}] [expr {$q2 + 0.6}] [expr {$y_q + 0.3}]
+    rect metal3 [expr {$q2 - 0.7}] [expr {$y_q - 0.4}] [expr {$q2 + 0.7}] [expr {$y_q + 0.4}]
+    rect via3 [expr {$q2 - 0.15}] [expr {$y_q - 0.15}] [expr {$q2 + 0.15}] [expr {$y_q + 0.15}]
+    vline metal4 $q2 [expr {$y_q - 0.2}] $y_tarm 0.2
+    stack $q2 $y_tarm 4 5
+
+    # Rf foot: TopMetal1 from the Cc top plate up to a cut over the foot
+    set foot_y [expr {$y_rf - $rf_head}]
+    stack $x_rf $foot_y 2 5
+    topvia $x_rf $foot_y
+    set tm_top [expr {$cc_top - 0.8}]
+    mrect $side metal6 [expr {$u_cc + $plate(cc) - 3.5}] [expr {$tm_top - 1.64}] [expr {$u_rf + 0.82}] $tm_top
+    mrect $side metal6 [expr {$u_rf - 0.82}] [expr {$tm_top - 1.64}] [expr {$u_rf + 0.82}] [expr {$foot_y + 0.82}]
+
+    # Pair base: bus out to a cut over C1, then TopMetal1 down onto the C1 top plate
+    if {$suffix eq "A"} {
+        mrect $side metal3 [dict get $q_x Q1A2] [expr {$y_ba - 0.15}] [expr {$u_cut + 0.2}] [expr {$y_ba + 0.15}]
+        stack [expr {$side * $u_cut}] $y_ba 3 5
+        set b_y $y_ba
+    } else {
+        mrect $side metal2 [dict get $q_x Q1B2] [expr {$y_bb - 0.15}] [expr {$u_cut + 0.2}] [expr {$y_bb + 0.15}]
+        stack [expr {$side * $u_cut}] $y_bb 2 5
+        set b_y $y_bb
+    }
+    topvia [expr {$side * $u_cut}] $b_y
+    mrect $side metal6 [expr {$u_cut - 0.82}] [expr {$c1_top - 1.6}] [expr {$u_cut + 0.82}] $b_y
+
+    # Pair base: C1 top plate down to a tab of the Cc bottom plate
+    set pad_y [expr {$cc_top + 1.66}]
+    mrect $side metal5 [expr {$u_cut - 0.41}] [expr {$cc_top - 0.5}] [expr {$u_cut + 0.41}] [expr {$pad_y + 0.41}]
+    rect via5 [expr {$side * $u_cut - 0.31}] [expr {$pad_y - 0.31}] [expr {$side * $u_cut + 0.31}] [expr {$pad_y + 0.31}]
+    mrect $side metal6 [expr {$u_cut - 0.82}] [expr {$pad_y - 0.82}] [expr {$u_cut + 0.82}] [expr {$z2 + 1.6}]
+
+    # Pair base: Rb up into the Cc bottom plate, vbq1 down to its bus
+    lassign [lower_columns $side] rd_columns rb_columns
+    lassign [draw_chain $lower_array $side $rb_columns bottom] rb_in rb_out
+    lassign $rb_out bx by
+    stack $bx $by 1 5 0.1
+    lassign $rb_in qx qy
+    stack $qx $qy 1 2 0.1
+    vline metal2 $qx [expr {$y_vbq1 - 0.15}] $qy
+    set ::rb_foot($side) $qx
+
+    # Servo gate: Rd from the outer end of its top row out to the gate track, its
+    # foot out to the vss track
+    lassign [draw_chain $lower_array $side $rd_columns top] rd_in rd_out
+    lassign $rd_in gx gy
+    set ring_top [expr {$y_lower + [dict get $lower half_width]}]
+    stack $gx $gy 1 2 0.1
+    vline metal2 $gx $gy [expr {$ring_top + 0.55}]
+    mrect $side metal2 [expr {abs($gx) - 0.15}] [expr {$ring_top + 0.25}] [expr {$u_edge + 0.15}] [expr {$ring_top + 0.55}]
+    lassign $rd_out fx fy
+    mrect $side metal1 [expr {abs($fx)}] [expr {$fy - 0.145}] [expr {$u_edge + 0.15}] [expr {$fy + 0.145}]
+
+    # Follower base: Q2 base out beside the cell and up into the Cx bottom plate
+    set x_base [expr {$q2 + $side * 1.6}]
+    set x_cut [expr {$q2 + $side * 0.75}]
+    rect via1 [expr {$x_cut - 0.15}] [expr {$y_q + $q_base - 0.1}] [expr {$x_cut + 0.15}] [expr {$y_q + $q_base + 0.1}]
+    rect metal2 [expr {min($x_cut, $x_base) - 0.2}] [expr {$y_q + $q_base - 0.2}] \
+        [expr {max($x_cut, $x_base) + 0.2}] [expr {$y_q + $q_base + 0.1}]
+    set land_y [expr {$z3 + 0.1}]
+    vline metal2 $x_base [expr {$y_q + $q_base}] $land_y
+    set u_land [place::clamp [expr {abs($x_base)}] [expr {$u_cx - $plate(cx) + 0.6}] [expr {$u_cx + $plate(cx) - 0.6}]]
+    if {abs($u_land - abs($x_base)) < 0.01} {
+        stack $x_base $land_y 2 5
+    } else {
+        stack $x_base $land_y 2 4
+        mrect $side metal4 $u_land [expr {$land_y - 0.2}] [expr {abs($x_base)}] [expr {$land_y + 0.2}]
+        stack [expr {$side * $u_land}] $land_y 4 5
+    }
+
+    # Follower base: Ry from vbq2 at its outer end to the inner end under Cx
+    lassign [draw_chain $follow_array $side [turned_columns $gyro(ry_segments)] top] ry_in ry_out
+    lassign $ry_out yx yy
+    set y_land [expr {min($yy, $y_cx + $plate(cx) - 0.3)}]
+    stack $yx $yy 1 4 0.1
+    vline metal4 $yx $y_land $yy 0.2
+    stack $yx $y_land 4 5
+    lassign $ry_in vx vy
+    stack $vx $vy 1 3 0.1
+    mrect $side metal3 [expr {abs($vx)}] [expr {$vy - 0.15}] [expr {$u_edge + 0.15}] [expr {$vy + 0.15}]
+    vline metal3 [expr {$side * $u_edge}] $vy $y_vbq2
+
+    # Follower collector up to the hold ring
+    rect via1 [expr {$q2 - 0.35}] [expr {$y_q + $q_collector - 0.1}] [expr {$q2 + 0.35}] [expr {$y_q + $q_collector + 0.1}]
+    set ring_y [expr {$z3 + 0.31}]
+    rect metal2 [expr {$q2 - 0.4}] [expr {$y_q + $q_collector - 0.11}] [expr {$q2 + 0.4}] [expr {$ring_y - 0.35}]
+    ring_tap $q2 [expr {$ring_y - 0.35}] $ring_y 2
+
+    # Collector node: bus up into the load drain strips
+    set strips [dict get $load strips]
+    set x_load [expr {$side * $u_load}]
+    set strip_bottom [expr {$y_load - $load_w / 2.0 + 0.6}]
+    set drains {}
+    foreach strip $strips index [lsearch -all $strips *] {
+        if {$index % 2} {
+            lappend drains [expr {$x_load + $strip}]
         }
-        set x [expr {$side * $u_tail}]
-        rect metal3 [expr {$x - 0.15}] $tail_y [expr {$x + 0.15}] $y_tail_bar
     }
+    if {$suffix eq "A"} {
+        foreach x $drains {
+            stack $x $strip_bottom 2 3
+            vline metal3 $x [expr {$y_xa - 0.15}] $strip_bottom
+        }
+        hline metal3 [expr {[lindex $drains 0] - 0.15}] [expr {[lindex $drains end] + 0.15}] $strip_bottom
+    } else {
+        foreach x $drains {
+            stack $x $y_xb 2 4
+            vline metal4 $x $y_xb $strip_bottom
+            stack $x $strip_bottom 2 4
+        }
+        hline metal4 [expr {[lindex $drains 0] - 0.15}] [expr {[lindex $drains end] + 0.15}] $strip_bottom
+    }
+
+    # Collector node: TopMetal1 from the outer drain strip onto the Cx top plate
+    set x_drain [expr {$side > 0 ? [lindex [lsort -real $drains] end] : [lindex [lsort -real $drains] 0]}]
+    set top_low [expr {$u_cx - $plate(cx) + 0.8}]
+    set top_high [expr {$u_cx + $plate(cx) - 0.8}]
+    set x_y [place::clamp $y_cx [expr {max($strip_bottom + 0.5, $y_cx - $plate(cx) + 1.62)}] \
+        [expr {min($y_load + $load_w / 2.0 - 0.5, $y_cx + $plate(cx) - 1.62)}]]
+    stack $x_drain $x_y 2 5
+    topvia $x_drain $x_y
+    mrect $side metal6 [expr {abs($x_drain)}] [expr {$x_y - 0.82}] [expr {$top_low + 1.0}] [expr {$x_y + 0.82}]
+
+    # Collector node: TopMetal1 up from the Cx top plate to the sense chain's inner end
+    lassign [draw_chain $sense_array $side [lreverse [turned_columns $gyro(rs_segments)]] bottom] rs_in rs_out
+    lassign $rs_in sx sy
+    stack $sx $sy 1 5 0.1
+    topvia $sx $sy
+    set u_strap [expr {max(abs($sx), $top_low + 0.82)}]
+    mrect $side metal6 [expr {$u_strap - 0.82}] [expr {$y_cx + $plate(cx) - 1.8}] [expr {$u_strap + 0.82}] [expr {$sy + 0.82}]
+    mrect $side metal6 [expr {abs($sx) - 0.82}] [expr {$sy - 0.82}] [expr {$u_strap + 0.82}] [expr {$sy + 0.82}]
+
+    # Servo gate: sense chain end, load gate and hold gate up to the gate bus
+    lassign $rs_out ex ey
+    stack $ex $ey 1 2 0.1
+    vline metal2 $ex $ey $y_gate
+    set load_gate [expr {$x_load + $side * [lindex [dict get $load gates] end]}]
+    set load_gate_y [expr {$y_load + [dict get $load gate_y]}]
+    vline metal2 $load_gate $load_gate_y $y_gate
+    set hold_gate [expr {$side * $u_hold - $side * [lindex [dict get $hold gates] end]}]
+    set hold_gate_y [expr {$y_hold + [dict get $hold gate_y]}]
+    set u_gap [expr {$load_edge + 0.31}]
+    mrect $side metal2 [expr {$u_gap - 0.15}] [expr {$hold_gate_y - 0.15}] [expr {abs($hold_gate)}] [expr {$hold_gate_y + 0.15}]
+    vline metal2 [expr {$side * $u_gap}] $hold_gate_y $y_gate
+    mrect $side metal2 [expr {abs($load_gate) - 0.15}] [expr {$y_gate - 0.15}] [expr {$u_edge + 0.15}] [expr {$y_gate + 0.15}]
+    vline metal2 [expr {$side * $u_edge}] [expr {$ring_top + 0.25}] $y_gate
 }
 
-# Bias input lines over the arrays
-proc draw_bias_lines {} {
-    global y_vbq1 y_vbq2
-    set rb_x [lindex [chain_end 1 RB entry] 0]
-    set ry_x [lindex [chain_end 1 RY entry] 0]
-    rect metal3 [expr {-$rb_x - 0.2}] [expr {$y_vbq1 - 0.15}] [expr {$rb_x + 0.2}] [expr {$y_vbq1 + 0.15}]
-    rect metal2 [expr {-$ry_x - 0.2}] [expr {$y_vbq2 - 0.15}] [expr {$ry_x + 0.2}] [expr {$y_vbq2 + 0.15}]
-    pin vbq1 metal3 0 $y_vbq1
-    pin vbq2 metal2 0 $y_vbq2
-}
-
-# Pair ring down to the tail and sink rings
-proc tie_rings {} {
-    global y_q q_ring_bottom y_sink sink_half u_sink
-    set q_bottom [expr {$y_q + $q_ring_bottom}]
-    set n_top [expr {$y_sink + $sink_half}]
-    foreach {x half} [list 0 0.4 [expr {-$u_sink}] 0.2 $u_sink 0.2] {
-        rect metal1 [expr {$x - $half}] [expr {$n_top - 0.08}] [expr {$x + $half}] [expr {$q_bottom + 0.25}]
+# Supplies: the vss track on each side with Rf's ring, and the vbq1 and vbq2 buses
+proc wire_supplies {} {
+    global u_edge lower follow sense feedback u_lower y_lower u_follow y_follow u_sense y_sense
+    global u_rf y_rf y_vbq1 y_vbq2 y_n sink_w top
+    foreach side {-1 1} {
+        set bottom [expr {$y_lower - [dict get $lower half_width]}]
+        vline metal1 [expr {$side * $u_edge}] [expr {$bottom - 0.15}] [expr {$y_sense + 0.15}]
+        mrect $side metal1 [expr {$u_rf + [dict get $feedback half_width] - 0.1}] [expr {$y_rf - 0.15}] $u_edge [expr {$y_rf + 0.15}]
     }
+    hline metal2 [expr {-$::rb_foot(1) - 0.15}] [expr {$::rb_foot(1) + 0.15}] $y_vbq1
+    pin vbq1 metal2 0 $y_vbq1
+    hline metal3 [expr {-$u_edge - 0.15}] [expr {$u_edge + 0.15}] $y_vbq2
+    pin vbq2 metal3 0 $y_vbq2
 }
 
 # Whole cell
 proc draw_cell {} {
     draw_capacitors
-    draw_npn_row
     draw_nmos_row
-    draw_pmos_row
-    draw_bias_arrays
-    wire_half A -1
-    wire_half B 1
-    join_tail
-    draw_bias_lines
-    tie_rings
+    draw_npn_row
+    draw_pmos
+    draw_arrays
+    foreach {suffix side} {A -1 B 1} {
+        device rppd RF$suffix [expr {$side * $::u_rf}] $::y_rf 0 w $::gyro(rf_w) l $::gyro(rf_l) bar 0 guard 1
+        wire_half $suffix $side
+    }
+    wire_supplies
 }
 
 # Draw the cell, stopping on any error
 if {[catch draw_cell message]} {
     puts stderr "gyro_tank: drawing failed: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 

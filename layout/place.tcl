@@ -156,3 +156,48 @@ proc place::crossing_heights {half_plate} {
     }
     return [list $low $high]
 }
+
+# Half the pitch of a transistor between two shared substrate ties: the
+# diffusion, 0.4 um to the tie, and half the 0.6 um tie
+proc place::tied_slot {nf l} {
+    if {$nf < 1} {
+        error "a transistor needs at least one finger, got $nf"
+    }
+    return [place::snap [expr {$nf * ($l + 0.38) / 2.0 + 0.15 + 0.7}]]
+}
+
+# Limit a value to a range
+proc place::clamp {value low high} {
+    if {$low > $high} {
+        error "no room: the range $low to $high is empty"
+    }
+    return [place::snap [expr {min(max($value, $low), $high)}]]
+}
+
+# Point of a cell turned a quarter outward: clockwise on the right side,
+# mirrored on the left, so that a cell's top points away from the axis
+proc place::turned {side x y} {
+    if {$side ni {-1 1}} {
+        error "side must be -1 or 1, not $side"
+    }
+    return [list [place::snap [expr {$side * $y}]] [place::snap [expr {-$x}]]]
+}
+
+# Positions of a stack of zones from the bottom, each with its height and the
+# space above it; the last entry is the top of the stack
+proc place::stack_zones {heights spaces {start 0}} {
+    if {[llength $heights] != [llength $spaces]} {
+        error "stack_zones needs a space for each of the [llength $heights] zones"
+    }
+    set bottoms {}
+    set y $start
+    foreach height $heights space $spaces {
+        if {$height < 0 || $space < 0} {
+            error "zone heights and spaces must not be negative, got $height and $space"
+        }
+        lappend bottoms [place::snap $y]
+        set y [expr {$y + $height + $space}]
+    }
+    lappend bottoms [place::snap $y]
+    return $bottoms
+}

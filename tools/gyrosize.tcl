@@ -11,7 +11,7 @@ Sizes the gyrator tank for a target frequency and a power budget and writes
 DIR/NAME.tcl for xschem and Magic and DIR/NAME.param for the benches.
 Options:"
 set options [list \
-    {target.arg 2.5 "target frequency at tt and trim code 4, in GHz"} \
+    {target.arg 2.2 "large-signal frequency of the tank at tt and trim code 4, in GHz"} \
     {budget.arg 2.5 "power budget, total supply current at 1.2 V in mA"} \
     {name.arg gyro_osc "name of the sizing"} \
     {kit.arg ihp-sg13g2 "process kit"} \
@@ -19,6 +19,8 @@ set options [list \
     {limits.arg signoff/gyro_osc.limits.toml "locked limits file"} \
     {outdir.arg sizing "folder of the sizing files"} \
     {work.arg build/gyrosize "folder of the ngspice runs"} \
+    {wiring.arg "" "wiring table of an extracted tank to add to the nodal solve and the lumped model"} \
+    {close.arg 0 "close the sizing through the layout in at most this many passes of sizing, drawing and extraction"} \
     [list jobs.arg [::gyrosize::spice::cores] "ngspice runs at a time"] \
 ]
 
@@ -46,6 +48,10 @@ if {![string is integer -strict [dict get $parsed jobs]] || [dict get $parsed jo
     puts stderr "gyrosize: --jobs [dict get $parsed jobs] is not a positive count"
     exit 2
 }
+if {![string is integer -strict [dict get $parsed close]] || [dict get $parsed close] < 0} {
+    puts stderr "gyrosize: --close [dict get $parsed close] is not a pass count"
+    exit 2
+}
 if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $parsed name]]} {
     puts stderr "gyrosize: --name [dict get $parsed name] is not a plain name"
     exit 2
@@ -59,17 +65,79 @@ foreach key {kit reference} default {ihp-sg13g2 vbe_r} {
         append command " --$key [dict get $parsed $key]"
     }
 }
+set baseCommand $command
+if {[dict get $parsed wiring] ne ""} {
+    append command " --wiring [dict get $parsed wiring]"
+}
+
+# Size, draw, extract and read the wiring of one pass of the closed sizing
+proc close_pass {parsed command number wiring} {
+    set name [dict get $parsed name]
+    set folder [file join [dict get $parsed work] close pass$number]
+    set options [dict merge $parsed [dict create wiring $wiring \
+        work [file join [dict get $parsed work] pass$number]]]
+    set result [::gyrosize::flow::size $options]
+    set passCommand $command
+    if {$wiring ne ""} {
+        append passCommand " --wiring $wiring"
+    }
+    ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $passCommand [dict get $result design]
+    ::gyrosize::output::write_param [file join $folder $name.param] $name $passCommand $result
+
+    # Draw and extract the pass's tank
+    ::gyrosize::design::progress "pass $number: drawing and extracting [file join $folder $name.tcl]"
+    exec make -B netlist layout SIZING=[file join $folder $name.tcl] >@ stdout 2>@ stderr
+    exec signoff extract signoff/gyro_osc.toml gyro_tank >@ stdout 2>@ stderr
+
+    # Read its wiring at the predicted f0 and predict f0 again with it
+    set sized [dict get $result predictions tt 4 f0]
+    set table [::gyrosize::wiring::measure [dict get $parsed kit] build/extracted/gyro_tank.spice \
+        [::gyrosize::wiring::tank_nets] $sized [file join [dict get $parsed work] pass$number wiring]]
+    set own [file join $folder $name.wiring]
+    ::gyrosize::wiring::write $own $table [list "tclsh tools/gyrosize.tcl --close, pass $number, from the layout of $passCommand"]
+    set design [dict get $result design]
+    dict set design wiring_table $table
+    dict set design wiring_half [::gyrosize::wiring::half $table]
+    set point [::gyrosize::design::predict_point [dict get $result characterised tt] $design \
+        [lindex [dict get $design side_currents] 4]]
+    dict create sized $sized own [dict get $point f0] wiring $own result $result folder $folder
+}
+
 set started [clock milliseconds]
-if {[catch {::gyrosize::flow::size $parsed} result options]} {
-    puts stderr $result
-    if {![string match "gyrosize: *" $result] && ![string match "*pass at *failed:*" $result]} {
+set folder [dict get $parsed outdir]
+if {[dict get $parsed close] > 0} {
+    set run {
+        set found [::gyrosize::flow::settle [dict get $parsed close] 0.02 \
+            [list close_pass $parsed $baseCommand] \
+            [dict get $parsed wiring]]
+        set result [dict get $found result]
+        set used [dict get $found wiring_used]
+        set finalCommand $baseCommand
+        if {$used ne ""} {
+            if {[file normalize $used] ne [file normalize [file join $folder $name.wiring]]} {
+                file mkdir $folder
+                file copy -force $used [file join $folder $name.wiring]
+            }
+            set finalCommand "$baseCommand --wiring [file join $folder $name.wiring]"
+        }
+        ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $finalCommand [dict get $result design]
+        ::gyrosize::output::write_param [file join $folder $name.param] $name $finalCommand $result
+        ::gyrosize::design::progress "settled in [dict get $found passes] passes"
+    }
+} else {
+    set run {
+        set result [::gyrosize::flow::size $parsed]
+        ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $command [dict get $result design]
+        ::gyrosize::output::write_param [file join $folder $name.param] $name $command $result
+    }
+}
+if {[catch $run message options]} {
+    puts stderr $message
+    if {![string match "gyrosize: *" $message] && ![string match "*pass at *failed:*" $message]} {
         puts stderr [dict get $options -errorinfo]
     }
     exit 1
 }
-set folder [dict get $parsed outdir]
-::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $command [dict get $result design]
-::gyrosize::output::write_param [file join $folder $name.param] $name $command $result
 ::gyrosize::design::progress "wrote [file join $folder $name.tcl] and [file join $folder $name.param]"
 
 # Report the nominal point

@@ -384,12 +384,14 @@ N 1920 -120 1920 -100 {lab=vss}
 C {devices/lab_pin.sym} 1920 -100 3 0 {name=l383 sig_type=std_logic lab=vss}
 N 1920 -150 1940 -150 {lab=vss}
 C {devices/lab_pin.sym} 1940 -150 0 1 {name=l385 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CTA model=cap_cmim spiceprefix=X w="tcleval($gyro(ct_side)u)" l="tcleval($gyro(ct_side)u)" m=1}
+C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CTA model=cap_cmim spiceprefix=X w="tcleval($gyro(ct_side)u)" l="tcleval($gyro(ct_side)u)" m=1
+spice_ignore="tcleval([expr $gyro(ct_side) <= 0])"}
 N 1100 -180 1100 -200 {lab=tp}
 C {devices/lab_pin.sym} 1100 -200 1 0 {name=l388 sig_type=std_logic lab=tp}
 N 1100 -120 1100 -100 {lab=tn}
 C {devices/lab_pin.sym} 1100 -100 3 0 {name=l390 sig_type=std_logic lab=tn}
-C {sg13g2_pr/cap_cmim.sym} 1200 -150 0 0 {name=CTB model=cap_cmim spiceprefix=X w="tcleval($gyro(ct_side)u)" l="tcleval($gyro(ct_side)u)" m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 -150 0 0 {name=CTB model=cap_cmim spiceprefix=X w="tcleval($gyro(ct_side)u)" l="tcleval($gyro(ct_side)u)" m=1
+spice_ignore="tcleval([expr $gyro(ct_side) <= 0])"}
 N 1200 -180 1200 -200 {lab=tn}
 C {devices/lab_pin.sym} 1200 -200 1 0 {name=l393 sig_type=std_logic lab=tn}
 N 1200 -120 1200 -100 {lab=tp}

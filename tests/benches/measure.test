@@ -49,8 +49,8 @@ proc bench::compose {name cell} {
     return $deck
 }
 
-# Run one deck in its own folder
-proc bench::run {deck} {
+# Run one deck in its own folder, and a post script there if given
+proc bench::run {deck {post {}}} {
     # Refuse a machine without ngspice
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on the path"
@@ -80,6 +80,17 @@ proc bench::run {deck} {
         set channel [open run.log]
         set log [read $channel]
         close $channel
+
+        # Run the post script, as signoff does, from the repository
+        if {[llength $post]} {
+            cd $::root
+            set ::env(SIGNOFF_DIR) $folder
+            if {[catch {exec {*}$post 2>@1} output]} {
+                regsub {\nchild process exited abnormally$} $output {} output
+                error "post script failed: $output"
+            }
+            append log \n$output
+        }
     } finally {
         cd $here
         file delete -force $folder
@@ -151,10 +162,15 @@ proc bench::check {run names} {
     return $figures
 }
 
-# Measure one bench on one cell
-proc bench::measure {name cell names} {
+# Measure one bench on one cell, with extra deck lines and a post script
+proc bench::measure {name cell names {extra {}} {post {}}} {
     puts "  ngspice: $name with $cell"
-    set figures [check [run [compose $name $cell]] $names]
+    set deck [compose $name $cell]
+    if {$extra ne ""} {
+        regsub {\n\.end\s*$} $deck "\n$extra\n.end\n" deck
+    }
+    set ::lastRun [run $deck $post]
+    set figures [check $::lastRun $names]
 
     # Print the figures
     foreach figure $names {
@@ -185,7 +201,7 @@ proc expectAbsolute {figures name expected limit} {
 set acFigures {fres_ghz gres_ms gneg_ms}
 set dcFigures {vload_a_v vload_b_v vsink_a_v vsink_b_v vtail_dev_v vdev_min_v}
 set gxFigures {gload_us gsense_us gbias_us gx_us gx_100m_us gx_rf_us}
-set tranFigures {vpp_mv fosc_ghz}
+set tranFigures {vpp_mv fosc_ghz pred_err_pct}
 set pi [expr {acos(-1)}]
 
 # Parser
@@ -355,16 +371,106 @@ test gx-renamed "a cell without xmpa fails the run" -body {
     bench::measure tank_gx tank_gx_renamed.sp $gxFigures
 } -returnCodes error -match glob -result {*no such device*unparsed figure line 'gload_us = '*}
 
+# Bench bias
+# The replicas carry i_follower_code0 + code * i_follower_step in the
+# follower and twice that in the tail, a quarter of it in a sensing unit.
+
+test bias-code "the replicas carry the currents of codes 0 and 7" -body {
+    set channel [open [file join $root sizing gyro_osc.param]]
+    set text [read $channel]
+    close $channel
+    regexp -line {^\.param i_follower_code0 = (\S+)$} $text -> base
+    regexp -line {^\.param i_follower_step = (\S+)$} $text -> step
+    set problems {}
+    foreach code {0 7} {
+        set deck "[bench::header "bias at code $code"]
+.param bias_code = $code
+.include [file join $root benches tank_bias.inc]
+vsup vdd 0 1.2
+vgnd vss 0 0
+.control
+set num_threads=1
+op
+let follower_ua = @irep2\[current\]*1e6
+let unit_ua = @irep1\[current\]*1e6
+let tail_ua = 2*@irefn\[current\]*1e6
+echo \"follower_ua = \$&follower_ua\"
+echo \"unit_ua = \$&unit_ua\"
+echo \"tail_ua = \$&tail_ua\"
+.endc
+.end"
+        puts "  ngspice: bias at code $code"
+        set figures [bench::check [bench::run $deck] {follower_ua unit_ua tail_ua}]
+        set side [expr {1e6 * ($base + $code * $step)}]
+        puts "    follower_ua = [dict get $figures follower_ua], expected $side"
+        lappend problems {*}[expectRelative $figures follower_ua $side 1e-4] \
+            {*}[expectRelative $figures unit_ua [expr {$side / 2}] 1e-4] \
+            {*}[expectRelative $figures tail_ua [expr {2 * $side}] 1e-4]
+    }
+    set problems
+} -result {}
+
 # tank_tran
 # v(tp) - v(tn) = 2 A sin(2 pi f t) after 45 ns with A = 85 mV and
-# f = 2.2 GHz, so vpp = 4 A and the frequency is f.
+# f = 2.2 GHz, so vpp = 4 A and the frequency is f. The post script reads the
+# last 10 ns that the deck writes. The hand predictions of
+# tank_tran_pred.param are 2.0 GHz at code 4 and 2.2 GHz at code 0, so
+# pred_err_pct is 10 and 0.
 
-test tran-sine "amplitude and frequency over the last 10 ns" -body {
-    set figures [bench::measure tank_tran tank_tran_sine.sp $tranFigures]
+# Return the largest transient step of a trim code in the sizing
+proc tranStep {code} {
+    set channel [open [file join $::root sizing gyro_osc.param]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.param tran_step_c$code = (\\S+)\$" $text -> step]} {
+        error "no .param tran_step_c$code in the sizing"
+    }
+    return $step
+}
+
+# Run tank_tran and its post script on a cell at a trim code
+proc tranRun {cell code} {
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_CODE) $code
+    set post [list tclsh [file join $::root benches tank_tran.tcl] [file join $::cases tank_tran_pred.param]]
+    set figures [bench::measure tank_tran $cell $::tranFigures ".param code=$code" $post]
+
+    # Count the points that the post script read
+    set points 0
+    regexp {tank_tran: (\d+) points from} [dict get $::lastRun log] -> points
+    puts "    points = $points"
+    dict set figures points $points
+    return $figures
+}
+
+test tran-sine "amplitude, frequency and prediction error over the last 10 ns" -body {
+    set figures [tranRun tank_tran_sine.sp 4.0]
     concat \
         [expectRelative $figures vpp_mv [expr {4 * 85}] 0.01] \
-        [expectRelative $figures fosc_ghz 2.2 0.01]
+        [expectRelative $figures fosc_ghz 2.2 0.01] \
+        [expectRelative $figures pred_err_pct 10 0.01]
 } -result {}
+
+test tran-step "the largest step and the prediction follow the trim code" -body {
+    set steps {}
+    set problems {}
+    foreach code {0.0 4.0} {
+        set figures [tranRun tank_tran_sine.sp $code]
+        set expected [expr {round(10e-9 / [tranStep [expr {int($code)}]]) + 1}]
+        if {abs([dict get $figures points] - $expected) > 1} {
+            lappend problems "code $code: [dict get $figures points] points, expected $expected"
+        }
+        if {$code == 0} {
+            lappend problems {*}[expectAbsolute $figures pred_err_pct 0 0.5]
+        }
+    }
+    set problems
+} -result {}
+
+test tran-dead "a tank that never starts reads dead" -body {
+    set figures [tranRun tank_tran_dead.sp 4.0]
+    list [dict get $figures vpp_mv] [dict get $figures fosc_ghz] [dict get $figures pred_err_pct]
+} -result {0.0 0.0 100.0}
 
 # Report the count
 set passed $::tcltest::numTests(Passed)

@@ -24,6 +24,16 @@ proc param {text name} {
     error "no .param $name"
 }
 
+# Return the value of a .param line of the bench bias, or fail
+proc benchParam {text name} {
+    foreach line [split $text \n] {
+        if {[regexp "^\\.param $name = (.+)\$" $line -> value]} {
+            return $value
+        }
+    }
+    error "no .param $name in the bench bias"
+}
+
 # Return the words of the element named name, or fail
 proc element {text name} {
     foreach line [split $text \n] {
@@ -56,17 +66,39 @@ test param-sizes {the bench parameters carry the sizing's device sizes} -body {
         [same [param $paramText v_tank] $gyro(v_tank)]
 } -result {1 1 1 1 1 1 1}
 
+test trim-currents {the bench bias sets its currents from the trim code bias_code} -body {
+    list [benchParam $bias side_current] [benchParam $bias tail_current]
+} -result {{{i_follower_code0 + bias_code*i_follower_step}} {{2*side_current}}}
+
+test trim-code4 {the side current at code 4 is the sizing's follower current} -body {
+    set side [expr {[param $paramText i_follower_code0] + 4 * [param $paramText i_follower_step]}]
+    list [same $side [param $paramText i_follower]] [same [expr {2 * $side}] [param $paramText i_tail]]
+} -result {1 1}
+
+test trim-benches {each bench sets the trim code before it includes the bias} -body {
+    set codes {}
+    foreach name {tank_ac tank_dc tank_gx study_shunt tank_tran} {
+        set channel [open [file join $root benches $name.sp]]
+        set text [read $channel]
+        close $channel
+        set code none
+        regexp {(?n)^\.param bias_code = (\S+)\n\.include \$ROOT/benches/tank_bias\.inc$} $text -> code
+        lappend codes $name $code
+    }
+    set codes
+} -result {tank_ac 4 tank_dc 4 tank_gx 4 study_shunt 4 tank_tran {{code}}}
+
 test tail-replica {the vbn replica is one tail device at half the tail current} -body {
     list [lindex [element $bias irefn] 3] [lrange [element $bias xmbias] 6 8]
-} -result {i_tail/2 {w={sink_w*1e-6} l={sink_l*1e-6} ng={sink_ng}}}
+} -result {tail_current/2 {w={sink_w*1e-6} l={sink_l*1e-6} ng={sink_ng}}}
 
 test sensing-unit {the vbq1 replica carries one sensing unit's current} -body {
     lindex [element $bias irep1] 3
-} -result {i_tail/4}
+} -result {tail_current/4}
 
 test follower-current {the vbq2 replica carries one follower's current} -body {
     lindex [element $bias irep2] 3
-} -result {i_follower}
+} -result {side_current}
 
 test base-chain {the vbq2 replica has the follower's base chain} -body {
     set count 0
@@ -91,6 +123,10 @@ test missing-element {a missing element is an error} -body {
 test missing-param {a missing parameter is an error} -body {
     param $paramText no_such
 } -returnCodes error -result {no .param no_such}
+
+test missing-bench-param {a missing bench bias parameter is an error} -body {
+    benchParam $bias no_such
+} -returnCodes error -result {no .param no_such in the bench bias}
 
 # Report the totals
 set passed $::tcltest::numTests(Passed)

@@ -352,10 +352,6 @@ test budget-ratio-inside {a frequency ratio of 1.501 is accepted} -body {
     ::gyrosize::design::broken [predictions tt 7 f0 [expr {1.501 * 2.0e9}]] $design $corners $spreads 2.5e9 2.5e-3
 } -result {}
 
-test budget-target {f0 2.1% from the target is refused} -body {
-    ::gyrosize::design::broken [predictions tt 4 f0 2.5525e9] $design $corners $spreads 2.5e9 2.5e-3
-} -result {{target frequency: 2.553 GHz at tt, code 4, against 2.500 GHz}}
-
 # A code-7 side current that, with the buffer and reference, makes the given
 # supply current at tt
 proc top_for {supply} {
@@ -384,6 +380,166 @@ test budget-current-order {the spread of each corner is used, whatever the order
 } -result {1 1}
 
 # Report the totals
+# Large-signal budgets on synthetic lumped-model predictions
+
+# Return lumped-model predictions that meet every budget, with one value changed
+proc large {{cornerName {}} {code {}} {key {}} {value {}}} {
+    set result [dict create]
+    foreach name {tt ss_cold ff_hot} {
+        foreach c {0 1 2 3 4 5 6 7} {
+            dict set result $name $c [dict create vpp 0.30 frequency [expr {(1.6 + $c * 0.15) * 1e9}] alive 1]
+        }
+    }
+    dict set result tt 4 frequency 2.5e9
+    if {$cornerName ne {}} {
+        dict set result $cornerName $code $key $value
+    }
+    return $result
+}
+
+test large-pass {lumped predictions inside every budget break none} -body {
+    ::gyrosize::flow::large_broken [large] $corners 2.5e9
+} -result {}
+
+test large-target {a large-signal f0 2.1% from the target is refused} -body {
+    ::gyrosize::flow::large_broken [large tt 4 frequency 2.5525e9] $corners 2.5e9
+} -result {{large-signal frequency: 2.553 GHz at tt, code 4, against 2.500 GHz}}
+
+test large-target-inside {a large-signal f0 1.9% from the target is accepted} -body {
+    ::gyrosize::flow::large_broken [large tt 4 frequency 2.4525e9] $corners 2.5e9
+} -result {}
+
+test large-amplitude {199.9 mV at ff_hot and code 0 is reported} -body {
+    list [::gyrosize::flow::large_short [large ff_hot 0 vpp 0.1999] $corners] \
+        [::gyrosize::flow::large_broken [large ff_hot 0 vpp 0.1999] $corners 2.5e9]
+} -result {{{settled amplitude at ff_hot, code 0: 200 mV, less than 200 mV}} {}}
+
+test large-amplitude-inside {200.1 mV at ff_hot and code 0 is not reported} -body {
+    ::gyrosize::flow::large_short [large ff_hot 0 vpp 0.2001] $corners
+} -result {}
+
+test large-amplitude-code {a small amplitude at a code that is not held is not reported} -body {
+    ::gyrosize::flow::large_short [large ss_cold 2 vpp 0.05] $corners
+} -result {}
+
+test large-dead-held {a lumped model that does not oscillate at tt and code 0 is refused} -body {
+    ::gyrosize::flow::large_broken [large tt 0 alive 0] $corners 2.5e9
+} -result {{no large-signal oscillation at tt, code 0}}
+
+test large-dead {a lumped model that does not oscillate at code 7 is refused} -body {
+    ::gyrosize::flow::large_broken [large ss_cold 7 alive 0] $corners 2.5e9
+} -result {{no large-signal oscillation at ss_cold, code 7}}
+
+test large-ratio {a large-signal ratio of 1.399 from code 0 to code 7 is refused} -body {
+    ::gyrosize::flow::large_broken [large ff_hot 7 frequency [expr {1.399 * 1.6e9}]] $corners 2.5e9
+} -result {{large-signal frequency ratio at ff_hot: 1.399 from code 0 to code 7, less than 1.40}}
+
+test large-ratio-inside {a large-signal ratio of 1.401 is accepted} -body {
+    ::gyrosize::flow::large_broken [large ff_hot 7 frequency [expr {1.401 * 1.6e9}]] $corners 2.5e9
+} -result {}
+
+test least-amplitude-orders {the least held amplitude is found in both orders} -body {
+    set low [large ss_cold 0 vpp 0.21]
+    set high [large ff_hot 4 vpp 0.25]
+    dict set low ss_cold 1 vpp 0.01
+    set reversed [dict create]
+    foreach name {ff_hot ss_cold tt} {
+        dict set reversed $name [dict get $low $name]
+    }
+    list [::gyrosize::flow::least_amplitude $low] [::gyrosize::flow::least_amplitude $reversed] \
+        [::gyrosize::flow::least_amplitude $high]
+} -result {0.21 0.21 0.25}
+
+test least-swing-orders {the least swing rank is found in both orders} -body {
+    set one [dict create tt [dict create 0 {swing 0.3} 4 {swing 0.2} 7 {swing 0.1}] ff_hot [dict create 0 {swing 0.25}]]
+    set two [dict create ff_hot [dict create 0 {swing 0.25}] tt [dict create 7 {swing 0.1} 4 {swing 0.2} 0 {swing 0.3}]]
+    list [::gyrosize::design::least_swing $one] [::gyrosize::design::least_swing $two]
+} -result {0.2 0.2}
+
+# The pair's describing function. For I = I0 tanh(z sin t) the fundamental
+# is I0 (z - z^3/4 + z^5/12 - ...), so over its small-signal value I0 z it
+# keeps 1 - z^2/4 + z^4/12: at z = 0.2 that is 0.99 + 0.000133 = 0.990133.
+set vt 0.025852
+test pair-series {the pair's describing function against its series at z = 0.2} -body {
+    near [::gyrosize::large::pair_share [expr {0.2 * 2 * $vt}] $vt] 0.990133 2e-5
+} -result 1
+
+test pair-large {a pair driven far past its range keeps about 4/pi over z of its gm} -body {
+    # A square wave of I0 has a fundamental of 4 I0 / pi
+    set z 40.0
+    near [::gyrosize::large::pair_share [expr {$z * 2 * $vt}] $vt] [expr {4.0 / acos(-1) / $z}] 0.01
+} -result 1
+
+test pair-inverse {the amplitude for a share gives that share back} -body {
+    set a [::gyrosize::large::pair_amplitude 0.7 $vt]
+    near [::gyrosize::large::pair_share $a $vt] 0.7 1e-6
+} -result 1
+
+test pair-refused {a share of one or more is refused} -body {
+    ::gyrosize::large::pair_amplitude 1.0 $vt
+} -returnCodes error -result {gyrosize: the pair keeps a share between 0 and 1 of its gm, not 1.0}
+
+test pair-vpp-hand {the pair's settled amplitude by hand at a margin of 0.25 and x = 1} -body {
+    # The pair keeps 0.8 of its gm; the bases see the tank's swing over sqrt(2)
+    set a [::gyrosize::large::pair_amplitude 0.8 [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]]
+    near [::gyrosize::large::pair_vpp 0.25 1.0 27] [expr {2.0 * sqrt(2.0) * $a}] 1e-9
+} -result 1
+
+# The lumped wiring
+
+test wiring-lines-hand {a wiring entry becomes a series R and C of the same admittance at the table's frequency} -body {
+    # G = 4.21 uS, C = 17.34 fF at 2.5 GHz: B = wC = 272.376 uS, and the series
+    # branch R = G / (G^2 + B^2), C' = (G^2 + B^2) / (w B) gives G + jB back
+    set table [dict create frequency 2.5e9 entries {{ba 0 4.21e-6 17.34e-15}}]
+    lassign [::gyrosize::large::wiring_lines $table] resistor capacitor
+    set omega [expr {2 * $pi * 2.5e9}]
+    set y [::gyrosize::cx::inv [list [lindex $resistor 3] [expr {-1.0 / ($omega * [lindex $capacitor 3])}]]]
+    list [lrange $resistor 0 2] [lrange $capacitor 0 2] [near [lindex $y 0] 4.21e-6 1e-6] \
+        [near [lindex $y 1] [expr {$omega * 17.34e-15}] 1e-6]
+} -result {{rw1 ba wn1} {cw1 wn1 vss} 1 1}
+
+test wiring-lines-dc {the lumped wiring has no path to ground at DC} -body {
+    set table [dict create frequency 2.5e9 entries {{xa 0 5e-6 10e-15} {xa ya 1e-6 2e-15} {tp 0 0.0 20e-15} {ma 0 -1e-7 -1e-16}}]
+    set lines [::gyrosize::large::wiring_lines $table]
+    set touching {}
+    foreach line $lines {
+        if {[string match r* $line] && [lindex $line 1] in {xa ya tp ma}} {
+            lappend touching [lindex $line 2]
+        }
+    }
+    list [llength $lines] [lsort -unique [lmap line $lines {string index $line 0}]] $touching
+} -result {5 {c r} {wn1 wn2}}
+
+# Settling of the closed sizing
+
+# Return a pass that moves f0 by the listed shares, one a pass
+proc mover {shares number wiring} {
+    set share [lindex $shares [expr {$number - 1}]]
+    dict create sized 2.5e9 own [expr {2.5e9 * (1 + $share)}] wiring w$number
+}
+
+test settle-second {a sizing that moves 5% and then 1% settles in two passes} -body {
+    set found [::gyrosize::flow::settle 4 0.02 [list mover {0.05 -0.01}] start]
+    list [dict get $found passes] [dict get $found wiring_used]
+} -result {2 w1}
+
+test settle-first {a sizing whose own wiring moves it 1.99% settles at once} -body {
+    set found [::gyrosize::flow::settle 4 0.02 [list mover {-0.0199}] start]
+    list [dict get $found passes] [dict get $found wiring_used]
+} -result {1 start}
+
+test settle-never {a sizing that moves 2.01% at every pass fails after four passes} -body {
+    ::gyrosize::flow::settle 4 0.02 [list mover {0.0201 -0.0201 0.0201 -0.0201 0.0}] start
+} -returnCodes error -result {gyrosize: the sizing did not settle in 4 passes; f0 moved by 2.01%, 2.01%, 2.01%, 2.01%}
+
+test settle-garbled {a pass that gives no f0 fails} -body {
+    ::gyrosize::flow::settle 4 0.02 [list apply {{number wiring} {dict create sized 2.5e9 own {} wiring x}}] start
+} -returnCodes error -result {gyrosize: pass 1 gave no small-signal f0 (2.5e9 and )}
+
+test settle-count {a pass count of zero is refused} -body {
+    ::gyrosize::flow::settle 0 0.02 [list mover {0.0}] start
+} -returnCodes error -result {gyrosize: the pass count 0 is not a positive count}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

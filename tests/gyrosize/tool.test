@@ -223,7 +223,7 @@ test schematic-x {X and the forward bias on the sensing pair within 20 mV of tan
 # any compression.
 test schematic-growth {the growth rate within 25% of a schematic transient} -body {
     set body [string map [list {ikick 0 tp dc 0 pwl(0 0 0.2n 0 0.3n 10u 0.4n 0)} \
-        {ikick 0 tp dc 0 pwl(0 0 0.2n 0 0.3n 100n 0.4n 0)}] [bench_body tank_tran]]
+        {ikick 0 tp dc 0 pwl(0 0 0.2n 0 0.3n 10n 0.4n 0)}] [bench_body tank_tran]]
     set start [string first ".control" $body]
     set body "[string range $body 0 [expr {$start - 1}]].control
 set num_threads=1
@@ -267,6 +267,95 @@ test cli-target {the command refuses a target past the f0 row before any run} -b
 file delete -force [file dirname $work]
 
 # Report the totals
+# Wiring in the nodal solve
+
+test wiring-solve {wiring on T adds its conductance and capacitance to Y(T) exactly} -body {
+    set current [lindex [dict get $design side_currents] 4]
+    set devices [::gyrosize::design::devices_at [dict get $data tt] $design $current]
+    set omega [expr {2 * $pi * 2.5e9}]
+    set bare [::gyrosize::tank::admittance [::gyrosize::tank::model $design $devices] $omega]
+    set wired [dict replace $design wiring_half [dict create {T 0} {g 10e-6 c 30e-15}]]
+    set with [::gyrosize::tank::admittance [::gyrosize::tank::model $wired $devices] $omega]
+    list [near [expr {[lindex $with 0] - [lindex $bare 0]}] 10e-6 1e-6] \
+        [near [expr {[lindex $with 1] - [lindex $bare 1]}] [expr {$omega * 30e-15}] 1e-6]
+} -result {1 1}
+
+test wiring-x {the conductance on X counts the real part of the wiring on X} -body {
+    set current [lindex [dict get $design side_currents] 4]
+    set devices [::gyrosize::design::devices_at [dict get $data tt] $design $current]
+    set omega [expr {2 * $pi * 2.5e9}]
+    set bare [::gyrosize::tank::x_conductance [::gyrosize::tank::model $design $devices] $omega]
+    set wired [dict replace $design wiring_half [dict create {X 0} {g 5e-6 c 20e-15} {X Y} {g 2e-6 c 1e-15} {T 0} {g 9e-6 c 0}]]
+    set with [::gyrosize::tank::x_conductance [::gyrosize::tank::model $wired $devices] $omega]
+    near [expr {$with - $bare}] 7e-6 1e-6
+} -result 1
+
+# The lumped model
+
+test lumped-netlist {the lumped model's tank holds the schematic's devices and sizes} -body {
+    # Compare each device's kind, nodes and sizes, one line a device
+    set own {}
+    foreach line [::gyrosize::large::tank_lines $design] {
+        if {[string match x* $line]} {
+            lappend own [lrange [string tolower $line] 1 end]
+        }
+    }
+    set drawn {}
+    foreach line [split [schematic] \n] {
+        if {[string match X* $line]} {
+            lappend drawn [lrange [string tolower $line] 1 end]
+        }
+    }
+    set normal {}
+    foreach list [list $own $drawn] {
+        set lines {}
+        foreach device $list {
+            regsub -all {(w|l)=([0-9.]+)u} $device {\1=\2} device
+            regsub -all { (m=1|b=0)} $device {} device
+            regsub -all {\m(sa|sb|da|db|ka|kb)[0-9]+\M} $device {inner} device
+            regsub -all {\m(rs|rd|ry|rb)(a|b)[0-9]+\M} $device {inner} device
+            lappend lines $device
+        }
+        lappend normal [lsort $lines]
+    }
+    puts "  [llength [lindex $normal 0]] devices in the lumped model, [llength [lindex $normal 1]] in the schematic"
+    expr {[lindex $normal 0] eq [lindex $normal 1]}
+} -result 1
+
+test lumped-failed {a lumped run that ngspice refuses fails} -body {
+    set broken [dict replace $design q_nx 0]
+    set corner [lsearch -inline -index 1 $corners tt]
+    ::gyrosize::large::run_points $kit [list [list failed $corner $broken 4 {} 2.5e9]] [file join $work lumped] 1
+} -returnCodes error -match glob -result {large-signal run failed*}
+
+# The lumped transient against its closed-form hand checks at tt and code 4.
+# The follower's sink limit I / (w C_T) is a slew bound that the lumped model
+# passed by 1.1 to 1.5 times in the designs tried; the pair's describing
+# function at the settled amplitude must keep at least the share of gm,
+# 1 / (1 + margin), at which the pair alone would settle.
+set wiringFile [file join $root sizing gyro_osc.wiring]
+set lumpedDesign $design
+if {[file exists $wiringFile]} {
+    set table [::gyrosize::wiring::read $wiringFile]
+    dict set lumpedDesign wiring_table $table
+    dict set lumpedDesign wiring_half [::gyrosize::wiring::half $table]
+}
+test lumped-hand {the lumped model's settled amplitude against the sink limit and the pair's describing function} -body {
+    set corner [lsearch -inline -index 1 $corners tt]
+    set point [::gyrosize::design::predict_point [dict get $data tt] $lumpedDesign [lindex [dict get $lumpedDesign side_currents] 4]]
+    set settled [dict get [::gyrosize::large::run_points $kit \
+        [list [list hand $corner $lumpedDesign 4 [dict get $lumpedDesign wiring_table] [dict get $point f0]]] \
+        [file join $work lumped] 1] hand]
+    set hand [::gyrosize::large::hand [dict get $data tt] $lumpedDesign 4 $settled]
+    set need [expr {1.0 / (1.0 + [dict get $point margin])}]
+    puts [format "  %.0f mV at %.3f GHz: %.1f mV a side against a sink limit of %.1f mV (C_T %.0f fF); the pair keeps %.3f of its gm, and %.3f would settle it" \
+        [expr {1e3 * [dict get $settled vpp]}] [expr {1e-9 * [dict get $settled frequency]}] \
+        [expr {1e3 * [dict get $hand side]}] [expr {1e3 * [dict get $hand sink]}] [expr {1e15 * [dict get $hand ct]}] \
+        [dict get $hand pair] $need]
+    set ratio [expr {[dict get $hand side] / [dict get $hand sink]}]
+    list [expr {$ratio >= 1.0 && $ratio <= 1.7}] [expr {[dict get $hand pair] >= $need - 0.05}]
+} -result {1 1}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -135,4 +135,77 @@ test cross-5 {a plate too short for two straps is refused} -body {
     place::crossing_heights 2.0
 } -returnCodes error -match glob -result {*too short*}
 
+test tied-1 {the fewest sink fingers leave the narrowest slot between ties} -body {
+    place::tied_slot 2 1
+} -result 2.2300
+
+test tied-2 {the most sink fingers leave the widest slot between ties} -body {
+    place::tied_slot 8 1
+} -result 6.3700
+
+test tied-3 {a sink with no finger is refused} -body {
+    place::tied_slot 0 1
+} -returnCodes error -match glob -result {*at least one finger*}
+
+test clamp-1 {a value inside the range stays} -body {
+    place::clamp 5 1 9
+} -result 5.0000
+
+test clamp-2 {values past either end go to that end} -body {
+    list [place::clamp 0.5 1 9] [place::clamp 12 1 9]
+} -result {1.0000 9.0000}
+
+test clamp-3 {a range of one point gives that point} -body {
+    place::clamp 3 2 2
+} -result 2.0000
+
+test clamp-4 {a range whose ends cross is refused} -body {
+    place::clamp 3 2.1 2
+} -returnCodes error -match glob -result {*is empty*}
+
+test turned-1 {a turned cell's top points away from the axis on both sides} -body {
+    list [place::turned 1 2 3] [place::turned -1 2 3]
+} -result {{3.0000 -2.0000} {-3.0000 -2.0000}}
+
+test turned-2 {a side other than -1 or 1 is refused} -body {
+    place::turned 0 2 3
+} -returnCodes error -match glob -result {*-1 or 1*}
+
+test zones-1 {zones stack from the start with their spaces} -body {
+    place::stack_zones {26.2 12.64} {2.7 0}
+} -result {0.0 28.9000 41.5400}
+
+test zones-2 {a zone without its space is refused} -body {
+    place::stack_zones {26.2 12.64} {2.7}
+} -returnCodes error -match glob -result {*needs a space*}
+
+test zones-3 {a negative height is refused} -body {
+    place::stack_zones {26.2 -1} {2.7 0}
+} -returnCodes error -match glob -result {*must not be negative*}
+
+test range-cap {plates at each end of the sizing ranges of C1, Ct, Cx and Cc} -body {
+    lmap side {5 14 4 40 8 25 15 30} {dict get [place::cap_geometry $side] half_plate}
+} -result {3.1000 7.6000 2.6000 20.6000 4.6000 13.1000 8.1000 15.6000}
+
+test range-load {loads at each end of the load range, two and four fingers} -body {
+    lmap {w nf} {10 2 20 4} {
+        set shape [place::mos_geometry $w 1.5 $nf]
+        list [dict get $shape half_width] [dict get $shape half_height]
+    }
+} -result {{2.3900 5.5900} {4.2700 10.5900}}
+
+test range-sink {sinks at each end of the finger range} -body {
+    lmap {w nf} {1.25 8 20 2} {
+        set shape [place::mos_geometry $w 1 $nf]
+        list [llength [dict get $shape strips]] [dict get $shape half_height]
+    }
+} -result {{9 1.2150} {3 10.5900}}
+
+test range-rf {Rf at each end of its width and length ranges} -body {
+    lmap {w l} {1 2 2 8} {
+        set shape [place::res_geometry $w $l 1]
+        list [dict get $shape half_width] [dict get $shape head_y]
+    }
+} -result {{1.0600 1.2400} {1.5600 4.2400}}
+
 cleanupTests

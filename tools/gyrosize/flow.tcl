@@ -105,12 +105,10 @@ proc ::gyrosize::flow::load_figures {bias load top corners} {
 # conductance leaves room on X for the chains
 proc ::gyrosize::flow::dc_candidates {bias loads top corners} {
     set budgets $::gyrosize::design::budgets
-    set tops [list $top]
+    set tops {}
     set lowest [expr {[lindex $::gyrosize::design::grid 0] * [lindex [dict get $::gyrosize::design::choices ratio] end]}]
-    foreach current [lreverse $::gyrosize::design::grid] {
-        if {$current < $top * 0.999 && $current >= $lowest} {
-            lappend tops $current
-        }
+    for {set current $top} {$current >= $lowest} {set current [expr {$current * 0.96}]} {
+        lappend tops [expr {floor(1e7 * $current) / 1e7}]
     }
     set result {}
     foreach current $tops {
@@ -323,33 +321,41 @@ proc ::gyrosize::flow::tune {characterised design target} {
     return $design
 }
 
-# Return a candidate's least margin at tt and code 4 and at every corner at code 0
+# Return a candidate's screening score: its least swing rank at tt and code 4
+# and at every corner at code 0, or -Inf where one of them does not start
 proc ::gyrosize::flow::screen {characterised design corners} {
     set currents [dict get $design side_currents]
-    set point [::gyrosize::design::predict_point [dict get $characterised tt] $design [lindex $currents 4]]
-    set least [dict get $point margin]
+    set points [list [list tt [lindex $currents 4]]]
     foreach corner $corners {
-        set data [dict get $characterised [dict get $corner name]]
-        set point [::gyrosize::design::predict_point $data $design [lindex $currents 0]]
-        set least [expr {min($least, [dict get $point margin])}]
+        lappend points [list [dict get $corner name] [lindex $currents 0]]
+    }
+    set least inf
+    foreach point $points {
+        lassign $point name current
+        set found [::gyrosize::design::predict_point [dict get $characterised $name] $design $current]
+        if {![dict exists $found swing] || [dict get $found margin] <= 0} {
+            return -Inf
+        }
+        set least [expr {min($least, [dict get $found swing])}]
     }
     return $least
 }
 
-# Search the candidates for the design with the greatest least margin that
-# breaks no budget, at the smallest trim ratio that allows one
-proc ::gyrosize::flow::search {characterised design corners spreads target budget top} {
+# Search the trim ratios, smallest first. At each, tune every candidate to the
+# small-signal target, keep those that break no small-signal budget by their
+# least swing rank, and let choose pick one of them; return the first choice.
+proc ::gyrosize::flow::search {characterised design corners spreads target budget top choose} {
     set choices $::gyrosize::design::choices
     set closest {}
     set closestProblems {}
+    set refusals {}
     foreach ratio [dict get $choices ratio] {
         dict set design trim_ratio $ratio
         dict set design side_currents [::gyrosize::design::code_currents $top $ratio]
         ::gyrosize::design::progress [format "search: trim ratio %.2f, code-4 side current %.1f uA" \
             $ratio [expr {1e6 * [lindex [dict get $design side_currents] 4]}]]
 
-        # Tune each candidate to the target and keep those with the most margin
-        # at tt and code 4 and at every corner at code 0
+        # Tune each candidate to the target and screen it
         set tuned {}
         foreach width [dict get $choices rf_w] {
             foreach length [dict get $choices rf_l] {
@@ -359,12 +365,15 @@ proc ::gyrosize::flow::search {characterised design corners spreads target budge
                     if {$candidate eq {}} {
                         continue
                     }
-                    lappend tuned [list [screen $characterised $candidate $corners] $candidate]
+                    set score [screen $characterised $candidate $corners]
+                    if {$score > -Inf} {
+                        lappend tuned [list $score $candidate]
+                    }
                 }
             }
         }
         if {![llength $tuned]} {
-            ::gyrosize::design::progress "search: no candidate reaches the target at this ratio"
+            ::gyrosize::design::progress "search: no candidate reaches the target and starts at this ratio"
             continue
         }
         set tuned [lsort -real -decreasing -index 0 $tuned]
@@ -376,21 +385,36 @@ proc ::gyrosize::flow::search {characterised design corners spreads target budge
             set candidate [lindex $item 1]
             set predictions [::gyrosize::design::predict $characterised $candidate $corners]
             set problems [::gyrosize::design::broken $predictions $candidate $corners $spreads $target $budget]
-            set score [::gyrosize::design::least_margin $predictions]
             if {![llength $problems]} {
-                lappend feasible [list $score $candidate $predictions]
+                lappend feasible [list [::gyrosize::design::least_swing $predictions] $candidate]
             } elseif {$closest eq {} || [llength $problems] < [llength $closestProblems]} {
                 set closest $candidate
                 set closestProblems $problems
             }
         }
-        if {[llength $feasible]} {
-            set best [::gyrosize::design::greatest $feasible {apply {{item} {lindex $item 0}}}]
-            ::gyrosize::design::progress [format "search: chose Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um, least margin %.3f" \
-                [dict get [lindex $best 1] rf_w] [dict get [lindex $best 1] rf_l] \
-                [dict get [lindex $best 1] c1_side] [dict get [lindex $best 1] ct_side] [lindex $best 0]]
-            return [lindex $best 1]
+        if {![llength $feasible]} {
+            continue
         }
+        set kept {}
+        foreach item [lsort -real -decreasing -index 0 $feasible] {
+            ::gyrosize::design::progress [format "search: kept Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um, least swing rank %.3f" \
+                [dict get [lindex $item 1] rf_w] [dict get [lindex $item 1] rf_l] \
+                [dict get [lindex $item 1] c1_side] [dict get [lindex $item 1] ct_side] [lindex $item 0]]
+            lappend kept [lindex $item 1]
+        }
+        set kept [lrange $kept 0 [expr {[dict get $choices large_candidates] - 1}]]
+        if {[catch {{*}$choose $kept} chosen]} {
+            if {![string match "gyrosize: refused*" $chosen]} {
+                return -code error -errorinfo $::errorInfo $chosen
+            }
+            ::gyrosize::design::progress "search: [string map {"gyrosize: " ""} [lindex [split $chosen \n] 0]]"
+            lappend refusals $chosen
+            continue
+        }
+        return $chosen
+    }
+    if {[llength $refusals]} {
+        error [lindex $refusals end]
     }
     set shown [lrange $closestProblems 0 7]
     if {$closest eq {}} {
@@ -426,6 +450,20 @@ proc ::gyrosize::flow::size {options} {
     ::gyrosize::design::progress [format "target %.3f GHz, budget %.3f mA, kit %s, %d corners" \
         [expr {$target / 1e9}] [expr {$budget * 1e3}] $kit [llength $corners]]
 
+    # Read the extracted wiring that the sizing adds to its tank
+    if {[dict exists $options wiring] && [dict get $options wiring] ne ""} {
+        set table [::gyrosize::wiring::read [dict get $options wiring]]
+        dict set design wiring_table $table
+        dict set design wiring_half [::gyrosize::wiring::half $table]
+        ::gyrosize::design::progress "wiring: [dict get $options wiring]"
+    } else {
+        ::gyrosize::design::progress "wiring: none, the tank is sized as drawn in the schematic"
+    }
+
+    # Aim the small-signal search above the target by the usual fall of f0
+    # at full swing; the lumped model sets the final tank capacitance
+    set targetSmall [expr {$target / [dict get $::gyrosize::design::budgets large_ratio]}]
+
     # Bias every device at every characterised current
     set loads {}
     foreach width [dict get $choices load_w] {
@@ -455,7 +493,7 @@ proc ::gyrosize::flow::size {options} {
 
     # Try the largest code-7 currents first and, at each, the loads in the
     # order of their margin with a reference candidate
-    set fref $target
+    set fref $targetSmall
     set failures {}
     set chosen {}
     set tries 0
@@ -472,7 +510,7 @@ proc ::gyrosize::flow::size {options} {
                 dict set signals $load [signal_pass $kit $corners $trial $bias $load $passiveList $fref \
                     $workdir $workers search]
             }
-            set score [reference_score [dict get $signals $load] $trial $corners $current $target]
+            set score [reference_score [dict get $signals $load] $trial $corners $current $targetSmall]
             lappend scored [list $score $load $trial]
         }
         foreach item [lsort -real -decreasing -index 0 $scored] {
@@ -483,7 +521,9 @@ proc ::gyrosize::flow::size {options} {
             incr tries
             ::gyrosize::design::progress [format "search: load %.0f um, chains of %d and %d, code-7 side current %.1f uA, reference margin %.3f" \
                 {*}$load [expr {1e6 * $current}] $score]
-            if {[catch {search [dict get $signals $load] $trial $corners $spreads $target $budget $current} found]} {
+            set choose [list large_choose $kit [dict get $signals $load] $corners $spreads $target $budget \
+                [file join $workdir large] $workers]
+            if {[catch {search [dict get $signals $load] $trial $corners $spreads $targetSmall $budget $current $choose} found]} {
                 if {![string match "gyrosize: *" $found]} {
                     return -code error -errorinfo $::errorInfo $found
                 }
@@ -516,10 +556,19 @@ proc ::gyrosize::flow::size {options} {
     ::gyrosize::design::progress "predictions: [llength $corners] corners, 8 codes"
     set predictions [::gyrosize::design::predict $final $chosen $corners]
     set problems [::gyrosize::design::broken $predictions $chosen $corners $finalSpreads $target $budget]
+
+    # Settled amplitude and large-signal f0 from the lumped model
+    ::gyrosize::design::progress "large signal: [llength $corners] corners, 8 codes"
+    set large [::gyrosize::large::predict $kit $corners $chosen $::gyrosize::design::codes \
+        [dict get $chosen wiring_table] $predictions [file join $workdir final large] $workers]
+    lappend problems {*}[large_broken $large $corners $target]
     if {[llength $problems]} {
         error "gyrosize: refused, the chosen sizing breaks:\n  [join $problems "\n  "]"
     }
-    dict create design $chosen predictions $predictions spreads $finalSpreads corners $corners \
+    foreach line [large_short $large $corners] {
+        ::gyrosize::design::progress "reported, not held: $line"
+    }
+    dict create design $chosen predictions $predictions large $large spreads $finalSpreads corners $corners \
         target $target budget $budget characterised $final
 }
 
@@ -555,4 +604,257 @@ proc ::gyrosize::flow::check_request {limits target budget} {
         error [format "gyrosize: refused, power budget %.6g mA is outside the specification's supply_current row, at most %.3g mA" \
             [expr {$budget * 1e3}] [expr {$most * 1e3}]]
     }
+}
+
+# Return the corner of a name
+proc ::gyrosize::flow::corner_named {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "gyrosize: the limits file has no corner $name"
+}
+
+# Tune each candidate's tank capacitance until the lumped model's f0 at tt and
+# code 4 meets the target; return the candidates that reach it
+# The first step retunes the small-signal f0 by the ratio of the large-signal
+# f0 to it; later steps take a secant on 1/f0^2 against the tank capacitance.
+proc ::gyrosize::flow::large_tune {kit characterised candidates corners target workdir workers} {
+    set budgets $::gyrosize::design::budgets
+    set choices $::gyrosize::design::choices
+    set data [dict get $characterised tt]
+    set tt [corner_named $corners tt]
+    set code [dict get $budgets nominal_code]
+    set open {}
+    set index 0
+    foreach candidate $candidates {
+        lappend open [list $index $candidate {}]
+        incr index
+    }
+    set reached {}
+    for {set round 1} {$round <= [dict get $budgets large_rounds] && [llength $open]} {incr round} {
+        set points {}
+        foreach item $open {
+            lassign $item index candidate
+            lappend points [list tune/r$round/k$index $tt $candidate $code [dict get $candidate wiring_table] \
+                [nominal_f0 $characterised $candidate]]
+        }
+        set measured [::gyrosize::large::run_points $kit $points $workdir $workers]
+        set next {}
+        foreach item $open {
+            lassign $item index candidate history
+            set found [dict get $measured tune/r$round/k$index]
+            if {![dict get $found alive]} {
+                ::gyrosize::design::progress [format "large signal: candidate %d does not oscillate at tt, code %d, CT %.2f um" \
+                    $index $code [dict get $candidate ct_side]]
+                continue
+            }
+            set fLarge [dict get $found frequency]
+            set f0 [nominal_f0 $characterised $candidate]
+            set side [dict get $candidate ct_side]
+            lappend history [list [::gyrosize::design::cmim $data $side] $fLarge]
+            ::gyrosize::design::progress [format "large signal: candidate %d, round %d: %.3f GHz against %.3f GHz small-signal, %.0f mV, CT %.2f um" \
+                $index $round [expr {$fLarge / 1e9}] [expr {$f0 / 1e9}] [expr {1e3 * [dict get $found vpp]}] $side]
+            if {abs($fLarge - $target) <= [dict get $budgets large_share] * $target} {
+                lappend reached $candidate
+                continue
+            }
+            if {[llength $history] == 1} {
+                set retuned [tune $characterised $candidate [expr {$target * $f0 / $fLarge}]]
+            } else {
+                lassign [lindex $history end-1] cOld fOld
+                lassign [lindex $history end] cNew fNew
+                set yOld [expr {1.0 / ($fOld * $fOld)}]
+                set yNew [expr {1.0 / ($fNew * $fNew)}]
+                set want [expr {1.0 / ($target * $target)}]
+                set retuned {}
+                if {$yNew != $yOld} {
+                    set c [expr {$cNew + ($want - $yNew) * ($cNew - $cOld) / ($yNew - $yOld)}]
+                    set low [::gyrosize::design::cmim $data [dict get $choices ct_low]]
+                    set high [::gyrosize::design::cmim $data [dict get $choices ct_high]]
+                    if {$c >= $low && $c <= $high} {
+                        set retuned [dict replace $candidate ct_side \
+                            [expr {round(100 * [::gyrosize::design::cmim_side $data $c]) / 100.0}]]
+                    }
+                }
+            }
+            if {$retuned eq {}} {
+                ::gyrosize::design::progress [format "large signal: candidate %d cannot be tuned to the target" $index]
+                continue
+            }
+            lappend next [list $index $retuned $history]
+        }
+        set open $next
+    }
+    return $reached
+}
+
+# Return the least amplitude of a large-signal prediction at the held codes
+proc ::gyrosize::flow::least_amplitude {large} {
+    set least inf
+    dict for {name codes} $large {
+        dict for {code point} $codes {
+            if {$code in [dict get $::gyrosize::design::budgets amplitude_codes]} {
+                set least [expr {min($least, [dict get $point vpp])}]
+            }
+        }
+    }
+    return $least
+}
+
+# Return every large-signal budget that a prediction breaks
+proc ::gyrosize::flow::large_broken {large corners target} {
+    set budgets $::gyrosize::design::budgets
+    set problems {}
+    set code [dict get $budgets nominal_code]
+    set point [dict get $large tt $code]
+    if {![dict get $point alive]} {
+        lappend problems "no large-signal oscillation at tt, code $code"
+    } elseif {abs([dict get $point frequency] - $target) > [dict get $budgets large_share] * $target} {
+        lappend problems [format "large-signal frequency: %.3f GHz at tt, code %d, against %.3f GHz" \
+            [expr {[dict get $point frequency] / 1e9}] $code [expr {$target / 1e9}]]
+    }
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set low [dict get $large $name 0]
+        set high [dict get $large $name 7]
+        if {![dict get $low alive] || ![dict get $high alive]} {
+            lappend problems "no large-signal oscillation at $name, code [expr {[dict get $low alive] ? 7 : 0}]"
+        } elseif {[dict get $high frequency] < [dict get $budgets large_ratio_min] * [dict get $low frequency]} {
+            lappend problems [format "large-signal frequency ratio at %s: %.3f from code 0 to code 7, less than %.2f" \
+                $name [expr {[dict get $high frequency] / [dict get $low frequency]}] [dict get $budgets large_ratio_min]]
+        }
+        dict for {code point} [dict get $large $name] {
+            if {$code ni [dict get $budgets amplitude_codes]} {
+                continue
+            }
+            if {![dict get $point alive]} {
+                lappend problems "no large-signal oscillation at $name, code $code"
+            }
+        }
+    }
+    return [lsort -unique $problems]
+}
+
+# Return the points at the held codes whose settled amplitude falls short of
+# the architecture's figure; the tool reports them and ranks designs by them
+proc ::gyrosize::flow::large_short {large corners} {
+    set budgets $::gyrosize::design::budgets
+    set short {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach code [dict get $budgets amplitude_codes] {
+            set point [dict get $large $name $code]
+            if {[dict get $point vpp] < [dict get $budgets amplitude_min]} {
+                lappend short [format "settled amplitude at %s, code %d: %.0f mV, less than %.0f mV" \
+                    $name $code [expr {1e3 * [dict get $point vpp]}] [expr {1e3 * [dict get $budgets amplitude_min]}]]
+            }
+        }
+    }
+    return $short
+}
+
+# Choose among small-signal candidates by the lumped model: tune each to the
+# target, then keep the one with the greatest least amplitude at codes 0 and 4
+proc ::gyrosize::flow::large_choose {kit characterised corners spreads target budget workdir workers candidates} {
+    set budgets $::gyrosize::design::budgets
+    set tuned [large_tune $kit $characterised $candidates $corners $target $workdir $workers]
+    set scored {}
+    set closest {}
+    set index 0
+    set points {}
+    set kept {}
+    foreach candidate $tuned {
+        set predictions [::gyrosize::design::predict $characterised $candidate $corners]
+        set problems [::gyrosize::design::broken $predictions $candidate $corners $spreads $target $budget]
+        if {[llength $problems]} {
+            ::gyrosize::design::progress "large signal: a tuned candidate breaks [lindex $problems 0]"
+            if {$closest eq {}} {
+                set closest $problems
+            }
+            continue
+        }
+        foreach corner $corners {
+            set name [dict get $corner name]
+            foreach code [lsort -unique -integer [concat [dict get $budgets amplitude_codes] 0 7]] {
+                lappend points [list amplitude/k$index/$name/c$code $corner $candidate $code \
+                    [dict get $candidate wiring_table] [dict get $predictions $name $code f0]]
+            }
+        }
+        lappend kept $index $candidate
+        incr index
+    }
+    if {![llength $kept]} {
+        if {$closest eq {}} {
+            error "gyrosize: refused, no candidate oscillates at the target in the lumped model"
+        }
+        error "gyrosize: refused, no tuned candidate meets every budget; the first breaks:\n  [join $closest "\n  "]"
+    }
+    set measured [::gyrosize::large::run_points $kit $points $workdir $workers]
+    set best {}
+    set bestLeast -inf
+    foreach {index candidate} $kept {
+        set least inf
+        set ratio inf
+        foreach corner $corners {
+            set name [dict get $corner name]
+            foreach code [dict get $budgets amplitude_codes] {
+                set found [dict get $measured amplitude/k$index/$name/c$code]
+                set least [expr {min($least, [dict get $found alive] ? [dict get $found vpp] : 0.0)}]
+            }
+            set low [dict get $measured amplitude/k$index/$name/c0]
+            set high [dict get $measured amplitude/k$index/$name/c7]
+            set ratio [expr {min($ratio, [dict get $low alive] && [dict get $high alive]
+                ? [dict get $high frequency] / [dict get $low frequency] : 0.0)}]
+        }
+        ::gyrosize::design::progress [format "large signal: candidate with Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um: least amplitude %.0f mV, least ratio %.3f" \
+            [dict get $candidate rf_w] [dict get $candidate rf_l] [dict get $candidate c1_side] \
+            [dict get $candidate ct_side] [expr {1e3 * $least}] $ratio]
+        if {$ratio < [dict get $budgets large_ratio_min]} {
+            continue
+        }
+        if {$least > $bestLeast} {
+            set best $candidate
+            set bestLeast $least
+        }
+    }
+    if {$best eq {}} {
+        error [format "gyrosize: refused, no tuned candidate keeps a large-signal frequency ratio of %.2f from code 0 to code 7" \
+            [dict get $budgets large_ratio_min]]
+    }
+    if {$bestLeast <= 0} {
+        error [format "gyrosize: refused, no tuned candidate oscillates at every corner at codes %s" \
+            [join [dict get $budgets amplitude_codes] " and "]]
+    }
+    return $best
+}
+
+# Repeat passes until the small-signal f0 of a pass's sizing, predicted with the
+# wiring of its own layout, lies within a share of the f0 it was sized for
+# Each pass is called as {*}$pass NUMBER WIRING and returns a dict with sized
+# (f0 with the wiring it was sized with), own (f0 with its own wiring) and
+# wiring (its own wiring, for the next pass).
+proc ::gyrosize::flow::settle {passes share pass wiring} {
+    if {![string is integer -strict $passes] || $passes < 1} {
+        error "gyrosize: the pass count $passes is not a positive count"
+    }
+    set moves {}
+    for {set number 1} {$number <= $passes} {incr number} {
+        set found [{*}$pass $number $wiring]
+        set sized [dict get $found sized]
+        set own [dict get $found own]
+        if {![string is double -strict $sized] || ![string is double -strict $own] || $sized <= 0 || $own <= 0} {
+            error "gyrosize: pass $number gave no small-signal f0 ($sized and $own)"
+        }
+        set move [expr {abs($own - $sized) / $sized}]
+        lappend moves [format %.2f%% [expr {100 * $move}]]
+        ::gyrosize::design::progress [format "pass %d: f0 %.3f GHz as sized, %.3f GHz with its own wiring, moved %.2f%%" \
+            $number [expr {$sized / 1e9}] [expr {$own / 1e9}] [expr {100 * $move}]]
+        if {$move < $share} {
+            return [dict merge $found [dict create passes $number wiring_used $wiring]]
+        }
+        set wiring [dict get $found wiring]
+    }
+    error "gyrosize: the sizing did not settle in $passes passes; f0 moved by [join $moves {, }]"
 }

@@ -70,7 +70,13 @@ proc ::gyrosize::output::write_param {path name command result} {
         "* to 150 mV, vsd across the load and vbc forward on the sensing pair in V." \
         "* Per corner: ratio of f0 from code 0 to code 7, the exponent of f0 in the" \
         "* terminal gm over that span, and idd7, the code-7 supply current in mA with" \
-        "* the reference's spread." ""]
+        "* the reference's spread. From the tool's lumped model with the wiring table:" \
+        "* lsf0, the settled frequency in GHz, and vpp, the settled peak-to-peak" \
+        "* differential amplitude at T in mV, at each corner and trim code; lsratio," \
+        "* lsf0 from code 0 to code 7 by corner; tran_step_cN, the largest step in s" \
+        "* of a free-running transient at code N, 60 points a cycle at the highest" \
+        "* lsf0 of that code. buffer_cin is the buffer's input capacitance in F that" \
+        "* the tool loads each tank node with." ""]
 
     # Sizes and currents
     lappend lines "* sizes and currents"
@@ -80,6 +86,21 @@ proc ::gyrosize::output::write_param {path name command result} {
     }
     foreach key {i_tail i_follower i_follower_code0 i_follower_step} {
         lappend lines ".param $key = [number [expr {1e-6 * [dict get $values $key]}]]"
+    }
+    lappend lines ".param buffer_cin = [number [dict get $design buffer_cin]]" ""
+
+    # Largest transient step of each code
+    set large [dict get $result large]
+    lappend lines "* transient steps"
+    foreach code $::gyrosize::design::codes {
+        set highest 0.0
+        foreach corner [dict get $result corners] {
+            set point [dict get $large [dict get $corner name] $code]
+            set f [expr {[dict get $point alive] ? [dict get $point frequency]
+                : [dict get $result predictions [dict get $corner name] $code f0]}]
+            set highest [expr {max($highest, $f)}]
+        }
+        lappend lines ".param tran_step_c$code = [number [expr {1.0 / ($::gyrosize::large::points * $highest)}]]"
     }
     lappend lines ""
 
@@ -102,7 +123,13 @@ proc ::gyrosize::output::write_param {path name command result} {
                     vbc [dict get $point vbc]] {
                 lappend lines ".param pred_${figure}_$tag = [number $value]"
             }
+            set lumped [dict get $large $cornerName $code]
+            lappend lines ".param pred_lsf0_$tag = [number [expr {1e-9 * [dict get $lumped frequency]}]]" \
+                ".param pred_vpp_$tag = [number [expr {1e3 * [dict get $lumped vpp]}]]"
         }
+        set lumpedLow [dict get $large $cornerName 0 frequency]
+        set lsratio [expr {$lumpedLow > 0 ? [dict get $large $cornerName 7 frequency] / $lumpedLow : 0.0}]
+        lappend lines ".param pred_lsratio_$cornerName = [number $lsratio]"
         set ratio [expr {[dict get $predictions $cornerName 7 f0] / [dict get $predictions $cornerName 0 f0]}]
         set supply [expr {1e3 * [::gyrosize::design::supply [lindex [dict get $design side_currents] 7] 7]
             * [dict get $result spreads $cornerName]}]

@@ -14,7 +14,8 @@ namespace eval ::gyrosize::design {
         hold_w 20.0 hold_l 10.0 hold_ng 2
         sink_w 40.0 sink_l 1.0 sink_ng 8
         v_tail 0.15 v_tank 0.25
-        buffer_cin 0.0
+        buffer_cin 20e-15
+        wiring_table {}
         ref_w 1.0 ref_l 8.0 ref_current 20e-6
     }
 
@@ -22,15 +23,16 @@ namespace eval ::gyrosize::design {
     variable choices {
         load_w {20.0 30.0 40.0 60.0}
         chains {{5 12}}
-        reference {rf_w 1.0 rf_l 4.0 c1_side 9.0 trim_ratio 2.5}
+        reference {rf_w 1.0 rf_l 4.0 c1_side 7.0 trim_ratio 2.0}
         tries 4
         rf_w {1.0 2.0}
         rf_l {2.0 3.0 4.0 5.0 6.0 8.0}
         c1_side {5.0 7.0 9.0 11.0 14.0}
-        ct_low 4.0
+        ct_low 2.0
         ct_high 40.0
         ratio {2.0 2.25 2.5 2.75 3.0 3.25 3.5}
         screened 6
+        large_candidates 4
     }
 
     # Characterised side currents: 30 uA to about 460 uA in steps of 1.2
@@ -52,12 +54,18 @@ namespace eval ::gyrosize::design {
         growth_max 40e-9
         growth_amplitude 0.150
         ratio_min 1.5
+        large_ratio_min 1.4
         current_share 0.92
         vce_min 0.20
         vsd_min 0.30
         vbc_max 0.50
         load_share 0.8
         target_share 0.02
+        large_share 0.02
+        large_rounds 4
+        large_ratio 0.8
+        amplitude_min 0.20
+        amplitude_codes {0 4}
     }
 
     # Reference currents and the way they follow a corner
@@ -367,6 +375,18 @@ proc ::gyrosize::design::predict_point {data design current {extra {}}} {
     # starts must agree with it in sign
     set hand [hand_check $devices $design $omega]
     dict set result hand $hand
+
+    # Rank of the settled amplitude before the lumped model is run: the lesser
+    # of the pair's limit and the follower's sink limit. In the lumped model the
+    # sink let each side swing 1.1 to 1.5 times I / (w C_T) at the large-signal
+    # f0, about 0.77 of the small-signal one, so the rank takes 1.75 times the
+    # sink limit at the small-signal f0.
+    set x [expr {$omega * [dict get $hand c1] * [dict get $devices rf r]}]
+    dict set result x $x
+    set pair [::gyrosize::large::pair_vpp [expr {-$gnet / $follower}] $x [dict get $data temp]]
+    set ct [::gyrosize::tank::node_capacitance $model $omega T]
+    set sink [expr {4.0 * 1.75 * $current / ($omega * $ct)}]
+    dict set result swing [expr {min($pair, $sink)}]
     if {$gnet < 0 && [dict get $hand re] >= 0} {
         error "gyrosize: the nodal solve gives a negative real part and the core relation does not"
     }
@@ -400,13 +420,6 @@ proc ::gyrosize::design::broken {predictions design corners spreads target budge
         if {$name ni $cornerNames} {
             lappend problems "start-up margin: corner $name is not in the limits file"
         }
-    }
-
-    # Target frequency at tt and code 4
-    set f0 [dict get $predictions tt 4 f0]
-    if {abs($f0 - $target) > [dict get $budgets target_share] * $target} {
-        lappend problems [format "target frequency: %.3f GHz at tt, code 4, against %.3f GHz" \
-            [expr {$f0 / 1e9}] [expr {$target / 1e9}]]
     }
 
     foreach corner $corners {
@@ -472,6 +485,20 @@ proc ::gyrosize::design::dc_report {predictions corners} {
     set kept [expr {[dict get $point vsd] >= [dict get $budgets vsd_min]
         && [dict get $point vbc] <= [dict get $budgets vbc_max]}]
     list $cold [dict get $point vsd] [dict get $point vbc] $kept
+}
+
+# Return the least amplitude rank of a design at the codes whose amplitude is held
+proc ::gyrosize::design::least_swing {predictions} {
+    variable budgets
+    set least inf
+    dict for {name codes} $predictions {
+        dict for {code point} $codes {
+            if {$code in [dict get $budgets amplitude_codes] && [dict exists $point swing]} {
+                set least [expr {min($least, [dict get $point swing])}]
+            }
+        }
+    }
+    return $least
 }
 
 # Return the least margin of a design over every corner and code

@@ -128,6 +128,28 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
         stamp g $X $X [dict get $extra gx]
     }
 
+    # Extracted wiring, folded into the half circuit
+    set wiringGx 0.0
+    if {[dict exists $design wiring_half]} {
+        dict for {pair value} [dict get $design wiring_half] {
+            lassign $pair first second
+            set i [index $first]
+            set wg [dict get $value g]
+            set wc [dict get $value c]
+            if {$second eq "0"} {
+                stamp g $i $i $wg
+                stamp c $i $i $wc
+            } else {
+                set j [index $second]
+                branch g $i $j $wg
+                branch c $i $j $wc
+            }
+            if {$i == $X} {
+                set wiringGx [expr {$wiringGx + $wg}]
+            }
+        }
+    }
+
     # Resistor chains by node: Rb on B, the sense chain on X, the bias chain on Y
     set segment [dict get $devices segment]
     set chains [list \
@@ -137,7 +159,7 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
 
     dict create g $g d $d b $b c $c omega_ref $omegaRef chains $chains \
         segment_r [dict get $segment r] segment_c [dict get $segment c] \
-        load_g [dict get $devices load g] load_d $excess(load)
+        load_g [dict get $devices load g] load_d $excess(load) wiring_gx $wiringGx
 }
 
 # Return the complex nodal matrix at omega
@@ -171,12 +193,18 @@ proc ::gyrosize::tank::admittance {model omega} {
     ::gyrosize::cx::inv [lindex $v [index T]]
 }
 
-# Return the budgeted conductance on X: the load, the servo's sense chain and
-# the follower's bias chain seen through Cx
+# Return the capacitance of a node to AC ground with every other node held
+proc ::gyrosize::tank::node_capacitance {model omega name} {
+    set i [index $name]
+    expr {[lindex [matrix $model $omega] $i $i 1] / $omega}
+}
+
+# Return the budgeted conductance on X: the load, the servo's sense chain, the
+# follower's bias chain seen through Cx and the real part of the wiring on X
 proc ::gyrosize::tank::x_conductance {model omega} {
     set X [index X]
     set Y [index Y]
-    set total [dict get $model load_g]
+    set total [expr {[dict get $model load_g] + [dict get $model wiring_gx]}]
     set s [expr {$omega / [dict get $model omega_ref]}]
     set total [expr {$total + $s * $s * [dict get $model load_d]}]
     foreach chain [dict get $model chains] {

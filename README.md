@@ -17,7 +17,9 @@ make          # size the default chip, netlist every cell, draw every layout, ru
 make test     # run the tests
 ```
 
-`make size` writes sizing/gyro_osc.tcl and sizing/gyro_osc.param for the default target (2.5 GHz, 2.5 mA), and `make size TARGET_GHZ=2.0 NAME=other` sizes another chip. `make` sizes into build/sizing/, and sign-off holds that sizing equal to the committed one. A test that fails for a known reason is listed in tests/misses and reported without failing the run.
+`make size` sizes the default chip (a settled tank frequency of 2.2 GHz at the typical corner and nominal trim, and a 2.5 mA supply budget), draws and extracts the tank, and sizes it again with the wiring of the drawn tank until its frequency settles. It writes sizing/gyro_osc.tcl, sizing/gyro_osc.param and sizing/gyro_osc.wiring, and `make size TARGET_GHZ=2.0 NAME=other` sizes another chip. `make` sizes into build/sizing/ with the committed wiring table, and sign-off holds that sizing equal to the committed one. A test that fails for a known reason is listed in tests/misses and reported without failing the run.
+
+`make study-linear` runs the tank's linearisation study (doc/gyro_tank.md).
 
 `make sim` runs the tank benches on the extracted tank at the corners named in doc/gyro_tank.md.
 
@@ -28,6 +30,7 @@ make test     # run the tests
 | tools/ | the sizing tool `gyrosize` |
 | sizing/gyro_osc.tcl | device sizes, written by the sizing tool and read by xschem and Magic |
 | sizing/gyro_osc.param | sizes, currents and the tool's predictions, read by the benches |
+| sizing/gyro_osc.wiring | admittance of the drawn tank's wiring that the sizing was made with, written by the sizing tool |
 | xschem/ | schematics, symbols and the project's xschemrc |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches |

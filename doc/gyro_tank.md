@@ -2,7 +2,7 @@
 
 `gyro_tank` is the quasi-differential active-inductor tank of the oscillator. Each half is a degenerated gyrator (Negative resistance generation in degenerated gyrator, Section II). The sensing transistor Q1 is driven from the tank node T through Rf and Cc, so it sees only the voltage across C1, and its collector X drives the follower Q2 back onto T through Cx. The two Q1 emitters share one NMOS tail, which forces the halves into anti-phase. The tank presents a negative differential conductance at its small-signal resonance and oscillates with no cross-coupled pair.
 
-The sizes in this datasheet are those of sizing/gyro_osc.tcl, which the sizing tool writes for the default target of 2.5 GHz and 2.5 mA (doc/gyrosize.md). Every figure below was taken with that sizing.
+The sizes in this datasheet are those of sizing/gyro_osc.tcl, which the sizing tool writes for the default target, a settled frequency of 2.2 GHz at tt and trim code 4 and a 2.5 mA supply budget, with the wiring of this layout (doc/gyrosize.md). Every figure below was taken with that sizing unless a section names an earlier one.
 
 ## Ports
 
@@ -19,15 +19,15 @@ The ports `vbp` and `por` of the architecture's port list are not present yet. T
 
 ## Devices
 
-Each half (a and b) holds the devices below. A follower carries 107.0 uA at trim code 0 and 22.9 uA more for each code, so trim code 4 sets 198.7 uA in each follower and 397.4 uA in the tail, and code 7 sets 267.5 uA in each follower. The benches bias the tank at the code-4 currents.
+Each half (a and b) holds the devices below. A follower carries 106.3 uA at trim code 0 and 22.8 uA more for each code, so trim code 4 sets 197.5 uA in each follower and 394.9 uA in the tail, and code 7 sets 265.8 uA in each follower. The benches bias the tank at the code-4 currents, and `tank_tran` at the currents of the code that its row sets.
 
 | Device | Kind | Size | Connection |
 |---|---|---|---|
 | Q1a1, Q1a2 | npn13G2 | Nx=1 each, in parallel | X, B, tail |
 | Q2a | npn13G2 | Nx=1 | vdd, Y, T |
-| RFa | rppd | 1 x 4 um | T to M |
+| RFa | rppd | 2 x 8 um | T to M |
 | CCa | cap_cmim | 25 x 25 um | M to B |
-| C1a | cap_cmim | 9 x 9 um | B to tail |
+| C1a | cap_cmim | 7 x 7 um | B to tail |
 | CXa | cap_cmim | 18 x 18 um | X to Y |
 | RBa | rhigh | 0.5 x 20 um | vbq1 to B |
 | RYa1 to RYa3 | rhigh | 3 x (0.5 x 20 um) | vbq2 to Y |
@@ -39,7 +39,7 @@ Each half (a and b) holds the devices below. A follower carries 107.0 uA at trim
 
 No cap_cmim is added on X. C3 is the load's drain, the collectors of the sensing pair and the wiring, which already exceed what the margin allows.
 
-Shared by both halves are the tail (MT1 and MT2, each 40 / 1 um, ng=8) and the tank capacitance (CTA and CTB, each 11.44 x 11.44 um, one from tp to tn and one from tn to tp so that the bottom-plate parasitic is split evenly).
+Shared by both halves are the tail (MT1 and MT2, each 40 / 1 um, ng=8) and the tank capacitance (CTA and CTB, each 7.2 x 7.2 um, one from tp to tn and one from tn to tp so that the bottom-plate parasitic is split evenly).
 
 ### DC servo
 
@@ -53,13 +53,15 @@ Y(T) = gm2 + gm1 gm2 / (jw C3 (1 + jx)), with x = w C1 Rf,
 
 so the half behaves as a conductance gm2 (1 - gm1 x / (w C3 (1 + x^2))) in parallel with an inductance L = C3 (1 + x^2) / (gm1 gm2), which resonates with the single-ended tank capacitance. The form shows the levers: the margin grows with gm1 and falls with C3 and with any conductance on X, which turns the phase of the gyrator's negative term, and the tank capacitance sets f0 without touching the margin.
 
-The sizing tool evaluates the core relation at every corner and code as a check of its nodal solve. At tt and code 4 it gives -27.0 Ohm against the nodal solve's -117.3 Ohm for the half tank, because the relation leaves out the follower's conductance, the chains and the loads (doc/gyrosize.md, worked run). The nodal solve itself is held to the schematic's `tank_ac`: 2.499 against 2.553 GHz and -234.5 against -236.0 Ohm differential at tt and code 4.
+The sizing tool evaluates the core relation at every corner and code as a check of its nodal solve. At tt and code 4, with the wiring table, it gives -23.9 Ohm against the nodal solve's -321.0 Ohm for the half tank, because the relation leaves out the follower's conductance, the chains, the loads and the wiring (`make size`, doc/gyrosize.md). Without the wiring, the nodal solve is held to the schematic's `tank_ac` by the tool's tests: 3.774 against 3.912 GHz and -477.8 against -505.6 Ohm differential at tt and code 4 (`make test-gyrosize`).
+
+The settled amplitude has two closed forms, which the tool keeps as hand checks of its lumped model. The follower can pull T down only with its sink current, which allows I_sink / (w C_T) a side. The pair, with I = I0 tanh(v / 2 vt), settles where it keeps 1 / (1 + margin) of its gm. At tt and code 4 the lumped model settles at 211 mV and 2.202 GHz, 52.6 mV a side against a sink limit of 37.3 mV with 383 fF on T, while the pair still keeps 0.711 of its gm where 0.650 would settle it (`make test-gyrosize`, test lumped-hand). The test holds the swing between 1.0 and 1.7 times the sink limit and the pair's share at least that of the pair alone less 0.05, tight enough to catch a lumped model that is off by a factor of 2.
 
 ## Conductance on X
 
 The conductance on each X from the load, the servo and the bias and sense resistors is budgeted at 0.05 mS. `tank_gx` holds T, Y and B at AC ground and drives X. It reports the terms from the operating point (the load's gds and the resistor chains' DC conductance), the AC conductance at 100 MHz, and the AC conductance at 2.5 GHz. The base chain's term is added back to both AC figures because the held base shorts it. Both AC figures also hold the sensing pair's own collector conductance, because B is held, and at 2.5 GHz the substrate capacitance along the first segments of the chains adds to them.
 
-Command: `signoff sim signoff/gyro_osc.toml tank_gx --schematic --corner C`, for each corner C. The bench reads the load by its schematic name, so it runs on the schematic netlist only.
+Command: `signoff sim signoff/gyro_osc.toml tank_gx --schematic --corner C`, for each corner C. The bench reads the load by its schematic name, so it runs on the schematic netlist only. The table below was taken with the previous sizing (198.7 uA in each follower at code 4 against 197.5 uA now, the same load and chains) and was not run again for this one.
 
 | Corner | Load gds (uS) | Sense chain (uS) | Bias chain (uS) | Sum at DC (uS) | AC at 100 MHz (uS) | AC at 2.5 GHz (uS) |
 |---|---|---|---|---|---|---|
@@ -73,7 +75,7 @@ Command: `signoff sim signoff/gyro_osc.toml tank_gx --schematic --corner C`, for
 | ss_room | 8.2 | 2.5 | 4.1 | 14.7 | 20.3 | 31.3 |
 | ff_room | 14.0 | 4.1 | 6.8 | 24.9 | 31.0 | 44.7 |
 
-The sizing tool holds the load, the sense chain and the bias chain at their predicted f0 to the budget and predicts at most 42.6 uS (ff_hot, code 7). Its figure at 1 kHz, 18.57 uS at tt and code 4, agrees with the bench's operating-point sum of 18.49 uS. The bench's 2.5 GHz figure at ff_hot, 51.6 uS, passes 0.05 mS once the pair's collector conductance is counted with the budgeted terms. The architecture's budget names the load, the servo and the resistors only, so the pair's own term is carried in the tool's nodal solve and not in the budget.
+The sizing tool holds the load, the sense chain, the bias chain and the real part of the wiring on X at their predicted f0 to the budget and predicts at most 48.8 uS (ff_hot, code 7) for the committed sizing. Its figure at 1 kHz, 18.55 uS at tt and code 4, agrees with the bench's operating-point sum of 18.48 uS for this sizing (`make test-gyrosize`). The bench's 2.5 GHz figure at ff_hot, 51.6 uS, passes 0.05 mS once the pair's collector conductance is counted with the budgeted terms. The architecture's budget names the load, the servo and the resistors only, so the pair's own term is carried in the tool's nodal solve and not in the budget.
 
 ## Operating point
 
@@ -83,17 +85,17 @@ Command: `signoff sim signoff/gyro_osc.toml tank_dc --corner C --samples 0`.
 
 | Node or device voltage | tt, 27 C | ss_cold, -40 C |
 |---|---|---|
-| X | 0.577 V | 0.538 V |
-| T | 0.247 V | 0.249 V |
-| tail | 0.145 V | 0.142 V |
-| Q1 base | 0.933 V | 1.001 V |
-| load gate G | 0.408 V | 0.380 V |
-| across the load | 0.623 V | 0.662 V |
-| across each sink | 0.247 V | 0.249 V |
-| across the tail | 0.145 V | 0.142 V |
-| forward bias on Q1's base-collector junction | 0.357 V | 0.463 V |
+| X | 0.579 V | 0.540 V |
+| T | 0.244 V | 0.245 V |
+| tail | 0.144 V | 0.141 V |
+| Q1 base | 0.933 V | 1.000 V |
+| load gate G | 0.410 V | 0.382 V |
+| across the load | 0.621 V | 0.660 V |
+| across each sink | 0.244 V | 0.245 V |
+| across the tail | 0.144 V | 0.141 V |
+| forward bias on Q1's base-collector junction | 0.354 V | 0.461 V |
 
-At code 4 the forward bias stays under the architecture's 0.5 V. At code 7 the sizing tool predicts 0.583 V at ss_cold, because the servo holds G at a fixed fraction of X, so X falls as the load's source-gate voltage rises with its current while the pair's base rises at -40 C. The tool reports that figure and does not hold it. A sizing that held it lost its start-up after extraction (doc/gyrosize.md), so the conflict stays open as finding T1 of the design review.
+At code 4 the forward bias stays under the architecture's 0.5 V. At code 7 the sizing tool predicts 0.581 V at ss_cold, because the servo holds G at a fixed fraction of X, so X falls as the load's source-gate voltage rises with its current while the pair's base rises at -40 C. The tool reports that figure and does not hold it. A sizing that held it lost its start-up after extraction (doc/gyrosize.md), so the conflict stays open as finding T1 of the design review.
 
 ## Mismatch
 
@@ -103,9 +105,9 @@ Command: `signoff run signoff/gyro_osc.toml`, whose row `tank_headroom` runs `ta
 
 | Least voltage across any load, sink or tail over 30 samples | tt | ss_cold |
 |---|---|---|
-| `vdev_min_v` | 0.140 V | 0.138 V (sample 23) |
+| `vdev_min_v` | 0.138 V (sample 11) | 0.136 V (sample 11) |
 
-Every sample keeps more than 0.10 V on every device. At the nominal point the tail sits at 0.145 V, 0.10 V below the sinks and about 0.48 V below the loads, so the least figure is the tail's, which moves with the base-emitter mismatch of the pair.
+Every sample keeps more than 0.10 V on every device. At the nominal point the tail sits at 0.144 V, 0.10 V below the sinks and about 0.48 V below the loads, so the least figure is the tail's, which moves with the base-emitter mismatch of the pair.
 
 ## Small-signal resonance
 
@@ -115,35 +117,180 @@ Command: `signoff sim signoff/gyro_osc.toml tank_ac --corner C` (extracted) and 
 
 | Corner | fres, schematic | gres, schematic | fres, extracted | gres, extracted |
 |---|---|---|---|---|
-| tt | 2.55 GHz | -4.24 mS | 1.74 GHz | -0.79 mS |
-| ss_cold | 2.57 GHz | -5.18 mS | 1.78 GHz | -1.06 mS |
-| ff_hot | 2.40 GHz | -2.77 mS | 1.62 GHz | -0.25 mS |
-| ss_hot | 1.87 GHz | -2.69 mS | 1.29 GHz | -0.48 mS |
-| ff_cold | 3.37 GHz | -5.44 mS | 2.28 GHz | -0.72 mS |
-| tt_cold | 2.94 GHz | -5.40 mS | 2.01 GHz | -0.94 mS |
-| tt_hot | 2.13 GHz | -2.90 mS | 1.45 GHz | -0.45 mS |
-| ss_room | 2.24 GHz | -4.06 mS | 1.55 GHz | -0.88 mS |
-| ff_room | 2.91 GHz | -4.18 mS | 1.96 GHz | -0.59 mS |
+| tt | 3.91 GHz | -1.98 mS | 3.01 GHz | -1.40 mS |
+| ss_cold | 3.96 GHz | -2.48 mS | 3.06 GHz | -1.89 mS |
+| ff_hot | 3.63 GHz | -1.14 mS | 2.78 GHz | -0.62 mS |
+| ss_hot | 2.83 GHz | -1.18 mS | 2.21 GHz | -0.81 mS |
+| ff_cold | 5.17 GHz | -2.52 mS | 3.93 GHz | -1.73 mS |
+| tt_cold | 4.51 GHz | -2.56 mS | 3.46 GHz | -1.87 mS |
+| tt_hot | 3.23 GHz | -1.27 mS | 2.49 GHz | -0.81 mS |
+| ss_room | 3.44 GHz | -1.92 mS | 2.67 GHz | -1.42 mS |
+| ff_room | 4.45 GHz | -1.89 mS | 3.39 GHz | -1.24 mS |
 
-The tank keeps a negative conductance after extraction at all nine corners, and the three that the row judges are met. Extraction costs about a third of the frequency and four fifths or more of the negative conductance, as it did for the hand sizing that came before (1.87 GHz and -0.58 mS at tt, 1.74 GHz and -0.17 mS at ff_hot). The sizing tool does not see the wiring, so it predicts the schematic's resonance (2.50 GHz at tt, code 4) and not the extracted one. For the hand sizing, runs on edited copies of the extracted netlist put most of the loss on wiring capacitance on X, B and Y and the rest on wiring resistance.
+The tank keeps a negative conductance after extraction at all nine corners, and the three that the row judges are met. The sizing tool, which now adds the wiring table of this layout, predicts 2.968 GHz at tt and code 4 with it (`make size`), 1.3% under the extracted 3.01 GHz. Extraction costs about a quarter of the frequency and about 30% of the negative conductance, against a third and four fifths for the first layout.
 
 ## Free-running transient
 
-`tank_tran` runs the extracted tank for 60 ns from a 10 uA kick of 0.2 ns. With no amplitude loop it settles at 145 mV peak-to-peak differential at T and runs at 1.33 GHz at tt and code 4, 24% below its small-signal resonance (`signoff sim signoff/gyro_osc.toml tank_tran --corner tt`).
+`tank_tran` runs the extracted tank free-running for 60 ns from a 10 uA kick of 0.2 ns, with the buffer's assumed input capacitance (`buffer_cin`, 20 fF) from each tank node to vss and the replica bias at the currents of trim code `code`, which its rows set to 0 and 4. The largest step is `tran_step_cN` of the parameter file, 60 points a cycle at the highest settled frequency that the sizing tool predicts for that code. The deck writes the differential voltage at T over the last 10 ns, and the post script benches/tank_tran.tcl reads it with the measurement that the sizing tool also uses (tools/gyrosize/waveform.tcl). `vpp_mv` is the smallest peak-to-peak of the full cycles between rising crossings about the window's mean. `fosc_ghz` comes from those crossings when the window holds at least five full cycles of 10 mV or more, and is 0 otherwise. `pred_err_pct` is its distance from the tool's `pred_lsf0` for the same corner and code, or 100 for a dead tank.
+
+The project's rows on it are `tank_amplitude` (at least 200 mV at all nine corners at codes 0 and 4), `tank_frequency` (2.2 to 2.8 GHz at tt and code 4) and `tank_prediction` (at most 10% at tt, codes 0 and 4).
+
+Command: `signoff run signoff/gyro_osc.toml`, which runs every point of the three rows (the same figures come from `signoff sim signoff/gyro_osc.toml tank_tran --corner C --at code=N`).
+
+| Corner | Code 0: vpp (mV) | f (GHz) | error (%) | Code 4: vpp (mV) | f (GHz) | error (%) |
+|---|---|---|---|---|---|---|
+| tt | 139.9 | 1.679 | 2.1 | 207.3 | 2.261 | 2.7 |
+| ss_cold | 142.4 | 1.632 | 3.4 | 207.5 | 2.139 | 4.3 |
+| ff_hot | 9.4 | dead | 100 | 199.9 | 2.339 | 0.5 |
+| ss_hot | 148.5 | 1.347 | 1.2 | 217.6 | 1.850 | 0.6 |
+| ff_cold | 125.0 | 2.121 | 1.9 | 191.0 | 2.736 | 3.5 |
+| tt_cold | 134.5 | 1.851 | 2.9 | 200.3 | 2.402 | 4.3 |
+| tt_hot | 135.3 | 1.507 | 0.4 | 212.6 | 2.075 | 0.5 |
+| ss_room | 148.3 | 1.490 | 2.8 | 214.4 | 2.021 | 2.3 |
+| ff_room | 127.2 | 1.913 | 0.9 | 198.4 | 2.554 | 2.3 |
+
+`tank_frequency` (2.261 GHz) and `tank_prediction` (at most 2.7% at tt, 4.3% anywhere the tank runs) are met. `tank_amplitude` is missed at every corner at code 0 and at ff_hot, ff_cold and ff_room at code 4, and at ff_hot and code 0 the tank barely starts: the tool predicts a start-up margin of 0.033 there. The row carries its three attempts in signoff/gyro_osc.toml.
+
+## Settled amplitude
+
+The architecture asks for 200 mV at T at codes 0 and 4 at every corner, so that the buffer gives 150 mV with room for mismatch. Three attempts did not reach it.
+
+1. The sizing tool at a settled 2.5 GHz, with the wiring table of a draft of the compact layout, refused every candidate. Each one that its lumped model tuned to 2.5 GHz broke the start-up margin at ff_hot and code 4 (0.24 to 0.33 against a third) or started no more at ff_hot and code 0. At 2.4 GHz it refused the same way.
+2. At 2.3 GHz, with the wiring of a draft of the compact layout, the tool wrote a sizing whose lumped model settled at 179 mV at tt and code 4, at 97 to 186 mV elsewhere at codes 0 and 4, and at 29 mV at ff_hot and code 0. In that model, an ideal source adding 50% to each follower's sink current raised tt and code 4 to 227 mV and 2.54 GHz and tt and code 0 from 116 to 157 mV, but stopped ff_hot and code 0.
+3. The committed sizing at 2.2 GHz gives the table above after extraction: 191 to 218 mV at code 4 and 125 to 149 mV at code 0, with ff_hot and code 0 at 9 mV.
+
+The linearisation study below shows why. The followers cut off once a cycle, so the sink current and the capacitance on T set the amplitude, and the amplitude grows with the follower current and shrinks with the tank capacitance. The sizing tool ties each follower's current to half the tail's, and a lower tank capacitance raises f0 and costs start-up margin at the hot fast corner. That corner at code 0 is the weakest point of every sizing tried, because the benches hold the tank's currents fixed over temperature while the terminal gm falls by about a quarter from 27 to 125 C. The levers left are a follower current above the pair's, which needs wider sinks and the tool to size the two currents apart, and a bias that rises with temperature, which belongs to `gyro_bias`.
+
+## Linearisation study
+
+Without an amplitude loop the tank settles where a nonlinearity stops its growth, and it runs well below its small-signal resonance. The study finds which element does this. It runs copies of the tank netlist, each with one element made linear or ideal, free-running with the bias, buffer load and kick of `tank_tran` at tt and trim code 4, with gear integration, a 2 ps largest step and 60 ns. The amplitude is the smallest cycle peak-to-peak of the differential voltage at T in the last 10 ns, and the frequency comes from the rising crossings of that window, both by the measurement of `tank_tran`. The cycles are counted about the window's own mean, because a copy with one follower linear holds its two halves at different DC levels.
+
+A linear transistor is replaced by its small-signal equivalent at its own operating point. An .op of the same deck gives the voltages at its pins, and the device alone, held at those voltages, gives its admittances from an .ac at 2 GHz. From these come gm, r_pi, the output conductance, C_be, C_bc, the collector-substrate capacitance and the small reverse conductance. They are taken at the pins and include the emitter, base and collector resistances. Fixed sources carry the DC collector and base currents, and the linear branches act only on the deviation from the operating point. Each sensing unit and each follower gets its own equivalent.
+
+For ideal bases, B and Y of both halves are held at their operating-point voltage by an ideal source through 10 uH and 3.3 kOhm in series. Cc, Cx and the bias resistors stay. The inductor's reactance at the tank frequency is about 100 kOhm, and it still carries the rectified current within a few nanoseconds. Without the resistor the inductor rang with the base node near 50 MHz, and the copy squegged. A choke of 1 H would hold nothing, because over 60 ns it carries only its initial current.
+
+Every copy also runs the small-signal calculation of `tank_ac` on itself. Each copy's resonance stays within 1% and its conductance within 6% of the tank as drawn, so the copies differ at large signal only.
+
+Command: `make study-linear` for the extracted tank, after `make netlist layout` and `signoff extract signoff/gyro_osc.toml gyro_tank`, and `make study-linear STUDY=schematic` for the schematic. The script prints the table with the small-signal figures, the mean shift of B and Y, and the devices that leave their range in the last 10 ns, and writes it to build/study_linear/.
+
+| Copy | Extracted: amplitude (mV pp) | frequency (GHz) | below fres | Schematic: amplitude (mV pp) | frequency (GHz) | below fres |
+|---|---|---|---|---|---|---|
+| as drawn | 134 | 1.377 | 20% | 145 | 1.560 | 38% |
+| sensing pair linear | 131 | 1.417 | 18% | 151 | 1.539 | 39% |
+| follower a linear | 183 | 1.356 | 21% | 261 | 1.450 | 43% |
+| follower b linear | 182 | 1.361 | 21% | 259 | 1.462 | 42% |
+| both followers linear | 476 | 1.619 | 6% | 648 | 2.288 | 10% |
+| AC-coupled bases ideal | 136 | 1.380 | 20% | 186 | 1.287 | 49% |
+
+The small-signal resonance is 1.73 GHz for the extracted tank and 2.53 GHz for the schematic. No copy grows without bound. The as-drawn rows are the study's own runs at a 2 ps step.
+
+The followers set the amplitude. In the tank as drawn each follower cuts off once a cycle, its current falling to about 1% of its 206 uA, so only the sink pulls T down. The settled 134 mV is 34 mV peak a side, close to the architecture's estimate of 25 to 30 mV from the sink current. With one follower linear the other still cuts off, and the amplitude rises by a third on the extracted tank. With both linear it rises to 476 mV, and no device leaves its range in the extracted tank, since the least current in a sensing unit is still 21% of its own. These runs do not show what holds the amplitude there. The likeliest candidate is the pair's compression at the larger swing, which a copy with the pair and both followers linear would settle. On the schematic the sinks are down to 94 mV at 648 mV.
+
+The followers also set most of the frequency drop. With both linear the drop falls from 20% to 6% on the extracted tank and from 38% to 10% on the schematic. A single linear follower does not move the frequency, because the other one still cuts off.
+
+The sensing pair sets neither. Made linear, it changes the amplitude by less than 5% and the frequency by less than 3%, as the 97.6% gm at 22 mV peak predicted. The AC-coupled bases do not matter on the extracted tank, where Q1's base moves by 4 mV and Y by -24 mV over the run. On the schematic, which swings harder, holding them raises the amplitude by a quarter and lowers the frequency.
+
+The bases' DC has not settled after 60 ns. The same study over 300 ns (`tclsh benches/study_linear.tcl extracted --stop 300`, and `schematic` likewise) gives the figures below.
+
+| Copy | Extracted: amplitude (mV pp) | frequency (GHz) | Schematic: amplitude (mV pp) | frequency (GHz) |
+|---|---|---|---|---|
+| as drawn | 141 | 1.363 | 187 | 1.290 |
+| sensing pair linear | 136 | 1.408 | 177 | 1.407 |
+| follower a linear | 206 | 1.325 | dead | |
+| follower b linear | 205 | 1.328 | dead | |
+| both followers linear | 489 | 1.627 | 629 | 2.304 |
+| AC-coupled bases ideal | 136 | 1.383 | 171 | 1.384 |
+
+The extracted tank moves by 5% in amplitude and 1% in frequency, and the conclusions above stand for it. The schematic as drawn drifts to 187 mV and 1.29 GHz as its Y and T rise. There the followers still set the amplitude and the drop, but the 60 ns figures for the pair and the bases do not hold. Over 300 ns the linear pair raises the frequency by 9%, and the ideal bases lower the amplitude instead of raising it. With one follower linear the schematic dies near 160 ns, because the two halves' DC levels part. The clipping follower's T rises by about 0.3 V, and Q1's base falls to 0.87 V.
 
 ## Run times
 
-Each time is of the whole `signoff sim` command for the extracted tank at tt (2276 lines of netlist, 983 of them wiring resistors), on a machine with no other load.
+Each time is of the whole `signoff sim` command for one extracted 60 ns `tank_tran` at tt and code 4 on one thread, against the architecture's budget of about 45 s a transient.
 
-| Run | Wall time |
-|---|---|
-| `tank_ac`, 200 points a decade from 0.5 to 20 GHz | 5.4 s |
-| `tank_tran`, 60 ns at a 2 ps step | 149 s |
+| Layout and step | Wiring resistors | Wall time | Load on the machine |
+|---|---|---|---|
+| first layout, 2 ps step | 983 | 149 s | none |
+| first layout, 60 points a cycle (6.5 ps) | 983 | 52.6 s | load average about 3 |
+| compact layout, 2 ps step (previous sizing) | 469 | 127 s | load average 6 to 7 |
+| compact layout, 60 points a cycle (6.3 ps), committed sizing | 513 | 40.6 s | none |
 
-The transient is about three times the architecture's budget of 45 s a run, as it was for the hand sizing. The start-up and tuning benches must fix their run counts from this figure.
+Command: `time signoff sim signoff/gyro_osc.toml tank_tran --corner tt --at code=4` (the first row with the bench before it took a code and a step, `--corner tt` alone). The step brought the first layout's transient to about a third, and the compact layout cut the cost of a step by about a fifth. At 2 ps, 4 ps and 6.5 ps the first layout's transient gave the same amplitude within 0.1% and frequency within 0.05%.
 
 ## Layout
 
-The layout is drawn by layout/gyro_tank.tcl from the same sizing file, with the npn13G2 cells read from the kit's primitive library. It measures 56.3 x 65.8 um (3706 um2). The sensing pair sits in one row in the order Q2a, dummy, Q1a1, Q1b1, Q1b2, Q1a2, dummy, Q2b, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. Every device has a vss guard ring, and the PMOS share one n-well tied to vdd. The capacitors lie above the transistors and resistors on Metal5 and TopMetal1.
+The layout is drawn by layout/gyro_tank.tcl from the same sizing file, with the npn13G2 cells read from the kit's primitive library. It is built in four zones, stacked from the bottom, each mirrored about the axis so that the halves see the same wiring.
 
-`signoff run signoff/gyro_osc.toml` passes drc, lvs (66 devices and 7 ports) and pex with RC extraction for this cell.
+| Zone | Devices | Plates over them |
+|---|---|---|
+| bottom | Rb and Rd in one array on each side, turned on its side | Cc |
+| second | the sinks at the axis and the tail devices outside them, in one row | Ct pair over the sinks, C1 over the tail devices |
+| middle | Q2a, dummy, Q1a1, Q1b1, Q1b2, Q1a2, dummy, Q2b in one row, with Rf beside C1 | none |
+| top | loads at the axis, hold devices beside them in one n-well, Ry above the hold devices, Rs above Cx | Cx over the hold devices and Ry |
+
+Each plate lies over devices of its own net or of an AC ground, so that no gyrator net runs under a plate of another net. Each bottom plate is reached by a short via stack from the drain, the emitter bar or the chain end below it. The tank node runs on Metal5 from the Ct plate past the follower emitter to Rf, and Rf's other end reaches the Cc top plate on TopMetal1. The pair bases leave the npn row downward, land on the C1 top plate on TopMetal1, and drop from there to a tab of the Cc bottom plate. The collectors rise from the npn row into the load drains, which sit between two source strips, and a TopMetal1 strap joins the drain to the Cx top plate and to the inner end of Rs. Rs lies under no plate, at least 1 um beyond the edge of Cx. The two Cc plates stand against the outer edge, because facing each other 0.6 um apart they coupled the two pair bases by over 2 fF.
+
+The sensing pair sits in the order above, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. The row's substrate ring is tied at its ends and in its middle. The sinks share one substrate tie at the axis, and each tail device has one on its outer side. The lower arrays are tied by a strip at their outer end, and Ry and Rs keep the kit's guard ring. The kit's DRC deck holds no rule for the 20 um from an N+ area outside a well to a substrate tie, and the project's own script for it is not built yet. A one-off KLayout query of the N+ Activ outside pSD and n-well against the contacted pSD ties, not kept in the project, found every corner of every N+ area within 12 um of a tie for the previous sizing and for each of the sizings in the table below; it was not run on the committed sizing. The ties of the npn row, of the sinks and tails and of the lower arrays are short strips, and the gates of each sink and tail device reach their bus once, since a tie along the whole npn ring and guard rings around every transistor split vss into hundreds of extracted pieces.
+
+With `ct_side` 0 in the sizing, neither CTA nor CTB is drawn, and the schematic leaves both out of its netlist through their `spice_ignore` attribute, which reads the sizing array. The netlist of such a sizing holds 64 devices against 66.
+
+### Wiring after extraction
+
+Commands: `make netlist layout` and `signoff extract signoff/gyro_osc.toml gyro_tank`, on the earlier layout script ("before") and on this one ("after"), both with the previous sizing (Rf 1 x 4 um, C1 9 um, CT 11.44 um), before the tool sized the tank with this layout's wiring. The resistors are the `Rw` lines of build/extracted/gyro_tank.spice. The capacitance of a net is the sum of its `Cw` lines to every other net.
+
+| Net | Resistors before | Resistors after |
+|---|---|---|
+| vss | 681 | 222 |
+| vbn | 102 | 96 |
+| vdd | 24 | 38 |
+| tail | 24 | 15 |
+| tp, tn, each | 14 | 10 |
+| ga, gb, each | 9 | 9 |
+| all others | 62 | 60 |
+| total | 939 | 469 |
+
+| Net | Wiring capacitance before (fF) | After (fF) |
+|---|---|---|
+| tp, tn | 30.6, 30.8 | 17.4, 17.4 |
+| ma, mb | 11.9, 11.9 | 6.8, 6.8 |
+| ba, bb | 29.4, 29.2 | 19.3, 18.9 |
+| xa, xb | 23.3, 22.1 | 13.6, 12.3 |
+| ya, yb | 15.0, 15.0 | 10.4, 10.4 |
+| tail | 39.6 | 24.7 |
+
+With the previous sizing the cell measured 59.4 x 79.9 um (4745 um2), against 56.3 x 65.8 um (3706 um2) before. With the committed sizing it measures 4579 um2 (`signoff run signoff/gyro_osc.toml`, figure `gyro_tank.area_um2`), and its extraction holds 513 wiring resistors. The zones hold the plates over ground-like devices only, which costs that area. Some of what remains is not wiring that can be shortened: the Cc, Cx, Ct and C1 bottom plates to the substrate, the fringe between each top and bottom plate, and the drain strips of the sinks, tails and loads beside their own gates.
+
+On the extracted tank of the previous sizing, `tank_ac` gave the figures below; those of the committed sizing are in the section Small-signal resonance.
+
+Command: `signoff sim signoff/gyro_osc.toml tank_ac --corner C`.
+
+| Corner | fres before | gres before | fres after | gres after |
+|---|---|---|---|---|
+| tt | 1.74 GHz | -0.79 mS | 2.02 GHz | -3.27 mS |
+| ss_cold | 1.78 GHz | -1.06 mS | 2.05 GHz | -4.15 mS |
+| ff_hot | 1.62 GHz | -0.25 mS | 1.89 GHz | -1.95 mS |
+
+The before figures are those of the first layout with the previous sizing.
+
+### Transient run time
+
+Command: `time signoff sim signoff/gyro_osc.toml tank_tran --corner tt`, run one after the other on the same machine, with a load average of 6 to 7 from other work, on the bench text whose SHA-1 is 0dc61b68.
+
+| Layout | Wall time | vpp at T | Frequency |
+|---|---|---|---|
+| before | 144.8 s | 145.0 mV | 1.329 GHz |
+| after | 127.1 s | 170.0 mV | 1.283 GHz |
+
+Each Newton step costs less than before, but the stronger tank swings further and takes more steps, so the run is only 12% shorter at a 2 ps step. The bench's step from the period closes the rest (section Run times).
+
+### Sign-off of the layout
+
+Command: `make netlist layout` and `signoff run signoff/gyro_osc.toml --only drc,lvs`, with GYRO_SIZING set on the make command line to a scratch sizing file for each row. The committed sizing passes drc, lvs and pex in `signoff run signoff/gyro_osc.toml`.
+
+| Sizing | rf_w x rf_l | c1, ct, cx, cc side | load_w, ng | sink_w, ng | drc | lvs | Area |
+|---|---|---|---|---|---|---|---|
+| previous sizing | 1 x 4 | 9, 11.44, 18, 25 | 40, 2 | 40, 8 | pass | pass | 4745 um2 |
+| small | 1 x 2 | 5, 4, 8, 15 | 20, 2 | 10, 2 | pass | pass | 3569 um2 |
+| large | 2 x 8 | 14, 40, 25, 30 | 80, 4 | 40, 8 | pass | pass | 14958 um2 |
+| no Ct | 2 x 2 | 14, 0, 25, 15 | 80, 2 | 10, 8 | pass | pass | 5781 um2 |
+| mixed | 1 x 8 | 5, 40, 8, 30 | 20, 4 | 40, 2 | pass | pass | 11552 um2 |
+| odd fingers | 1.5 x 5 | 9, 20, 14, 22 | 50, 2 | 25, 5 | pass | pass | 6374 um2 |
