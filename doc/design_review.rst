@@ -276,11 +276,10 @@ checked with the shortest run that shows it.
        and fell only to 2.14 mS. A shunt between tp and tn left the resonance
        at 2.77 GHz and reduced the negative conductance by exactly its own
        conductance.
-     - Not built yet. The amplitude loop comes with the start-up and tuning
-       benches. Its control device must shunt the tank between tp and tn,
-       with its off capacitance counted, and that change of the plan gets
-       its own design review before the loop is designed. The rule stands in
-       the pending row of ``f0``.
+     - Closed for this release, which has no amplitude loop (review after
+       the first tank). If a loop is added later, its control device shunts
+       the tank between tp and tn, with its off capacitance counted, and the
+       loop gets its own design review; the architecture keeps that rule.
    * - 2
      - The start-up bench names no trim code, so the slowest code (0) is
        never judged, and the tuning bench accepts a code that never reaches
@@ -299,7 +298,9 @@ checked with the shortest run that shows it.
        schematic tank at tt grows to about 0.16 V peak-to-peak at the tank
        within 60 ns and runs at 1.73 GHz against 2.77 GHz small-signal, so the
        loop will act hard.
-     - Not built yet. The start-up run must last until the loop has settled,
-       and ``vpp_mv`` must also be read as the least cycle amplitude in a
-       final window. The rules stand in the pending rows of ``startup_vpp``
-       and of the start-up bench.
+     - Not built yet for the start-up bench. ``tank_tran`` already reads
+       its amplitude as the least cycle-to-cycle peak-to-peak in a final
+       window of at least five cycles and gives no frequency for a tank that
+       is not alive, with tests on a dying and a dead waveform
+       (tests/benches/tran.test). The start-up bench must print ``vpp_mv``
+       by 50 ns and again in a final window after the amplitude has settled.

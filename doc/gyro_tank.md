@@ -173,6 +173,21 @@ Every copy also runs the small-signal calculation of `tank_ac` on itself. Each c
 
 Command: `make study-linear` for the extracted tank, after `make netlist layout` and `signoff extract signoff/gyro_osc.toml gyro_tank`, and `make study-linear STUDY=schematic` for the schematic. The script prints the table with the small-signal figures, the mean shift of B and Y, and the devices that leave their range in the last 10 ns, and writes it to build/study_linear/.
 
+For the committed sizing, `make study-linear` on its extracted tank gave:
+
+| Copy | Amplitude (mV pp) | Frequency (GHz) | below fres |
+|---|---|---|---|
+| as drawn | 207 | 2.268 | 23% |
+| sensing pair linear | 200 | 2.335 | 21% |
+| follower a linear | 247 | 2.303 | 22% |
+| follower b linear | 244 | 2.310 | 22% |
+| both followers linear | 630 | 2.742 | 8% |
+| AC-coupled bases ideal | 217 | 2.230 | 25% |
+
+The small-signal resonance of every copy lies between 2.96 and 2.97 GHz. The drawn tank's followers cut off once a cycle, and with both linear the amplitude triples and the drop falls from 23% to 8%, where the sink on tp reaches 99 mV. The pair and the bases move the amplitude by 5% at most.
+
+The tables below are of the previous sizing (Rf 1 x 4 um, C1 9 um, CT 11.44 um, 198.7 uA in each follower) on the first layout, which the study was first run on, and the discussion after them refers to those runs.
+
 | Copy | Extracted: amplitude (mV pp) | frequency (GHz) | below fres | Schematic: amplitude (mV pp) | frequency (GHz) | below fres |
 |---|---|---|---|---|---|---|
 | as drawn | 134 | 1.377 | 20% | 145 | 1.560 | 38% |
