@@ -456,6 +456,33 @@ test least-swing-orders {the least swing rank is found in both orders} -body {
     list [::gyrosize::design::least_swing $one] [::gyrosize::design::least_swing $two]
 } -result {0.2 0.2}
 
+test least-ratio-orders {the least large-signal ratio is found in both orders, and a dead code counts as 0} -body {
+    set one [large ff_hot 7 frequency 2.5e9]
+    set two [dict create]
+    foreach name {ff_hot ss_cold tt} {
+        dict set two $name [dict get $one $name]
+    }
+    list [format %.4f [::gyrosize::flow::least_ratio $one]] [format %.4f [::gyrosize::flow::least_ratio $two]] \
+        [::gyrosize::flow::least_ratio [large ss_cold 0 alive 0]]
+} -result {1.5625 1.5625 0.0}
+
+test large-pick-orders {the candidate with the greatest least amplitude is picked in both orders} -body {
+    set scored {{0.18 1.6 a} {0.21 1.5 b} {0.15 1.7 c}}
+    list [::gyrosize::flow::large_pick $scored] [::gyrosize::flow::large_pick [lreverse $scored]]
+} -result {b b}
+
+test large-pick-ratio {a candidate under the ratio budget is passed over however large its amplitude} -body {
+    ::gyrosize::flow::large_pick {{0.30 1.399 a} {0.20 1.401 b}}
+} -result b
+
+test large-pick-none {no candidate that keeps the ratio is refused} -body {
+    ::gyrosize::flow::large_pick {{0.30 1.399 a}}
+} -returnCodes error -result {gyrosize: refused, no tuned candidate keeps a large-signal frequency ratio of 1.40 from code 0 to code 7}
+
+test large-pick-dead {a best candidate that does not oscillate everywhere is refused} -body {
+    ::gyrosize::flow::large_pick {{0.0 1.5 a} {0.005 1.5 b}}
+} -returnCodes error -result {gyrosize: refused, no tuned candidate oscillates at every corner at codes 0 and 4}
+
 # The pair's describing function. For I = I0 tanh(z sin t) the fundamental
 # is I0 (z - z^3/4 + z^5/12 - ...), so over its small-signal value I0 z it
 # keeps 1 - z^2/4 + z^4/12: at z = 0.2 that is 0.99 + 0.000133 = 0.990133.

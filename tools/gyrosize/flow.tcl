@@ -792,42 +792,59 @@ proc ::gyrosize::flow::large_choose {kit characterised corners spreads target bu
         error "gyrosize: refused, no tuned candidate meets every budget; the first breaks:\n  [join $closest "\n  "]"
     }
     set measured [::gyrosize::large::run_points $kit $points $workdir $workers]
-    set best {}
-    set bestLeast -inf
+    set scored {}
     foreach {index candidate} $kept {
-        set least inf
-        set ratio inf
+        set large [dict create]
         foreach corner $corners {
             set name [dict get $corner name]
-            foreach code [dict get $budgets amplitude_codes] {
-                set found [dict get $measured amplitude/k$index/$name/c$code]
-                set least [expr {min($least, [dict get $found alive] ? [dict get $found vpp] : 0.0)}]
+            foreach code [lsort -unique -integer [concat [dict get $budgets amplitude_codes] 0 7]] {
+                dict set large $name $code [dict get $measured amplitude/k$index/$name/c$code]
             }
-            set low [dict get $measured amplitude/k$index/$name/c0]
-            set high [dict get $measured amplitude/k$index/$name/c7]
-            set ratio [expr {min($ratio, [dict get $low alive] && [dict get $high alive]
-                ? [dict get $high frequency] / [dict get $low frequency] : 0.0)}]
         }
+        set least [least_amplitude $large]
+        set ratio [least_ratio $large]
         ::gyrosize::design::progress [format "large signal: candidate with Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um: least amplitude %.0f mV, least ratio %.3f" \
             [dict get $candidate rf_w] [dict get $candidate rf_l] [dict get $candidate c1_side] \
             [dict get $candidate ct_side] [expr {1e3 * $least}] $ratio]
-        if {$ratio < [dict get $budgets large_ratio_min]} {
-            continue
-        }
-        if {$least > $bestLeast} {
-            set best $candidate
-            set bestLeast $least
+        lappend scored [list $least $ratio $candidate]
+    }
+    large_pick $scored
+}
+
+# Return the least large-signal frequency ratio from code 0 to code 7, or 0
+# where either code does not oscillate
+proc ::gyrosize::flow::least_ratio {large} {
+    set least inf
+    dict for {name codes} $large {
+        set low [dict get $codes 0]
+        set high [dict get $codes 7]
+        set ratio [expr {[dict get $low alive] && [dict get $high alive]
+            ? [dict get $high frequency] / [dict get $low frequency] : 0.0}]
+        set least [expr {min($least, $ratio)}]
+    }
+    return $least
+}
+
+# Pick, of candidates scored {least_amplitude least_ratio candidate}, the one
+# with the greatest least amplitude among those that keep the ratio budget
+proc ::gyrosize::flow::large_pick {scored} {
+    set budgets $::gyrosize::design::budgets
+    set kept {}
+    foreach item $scored {
+        if {[lindex $item 1] >= [dict get $budgets large_ratio_min]} {
+            lappend kept $item
         }
     }
-    if {$best eq {}} {
+    if {![llength $kept]} {
         error [format "gyrosize: refused, no tuned candidate keeps a large-signal frequency ratio of %.2f from code 0 to code 7" \
             [dict get $budgets large_ratio_min]]
     }
-    if {$bestLeast <= 0} {
+    set best [::gyrosize::design::greatest $kept {apply {{item} {lindex $item 0}}}]
+    if {[lindex $best 0] <= 0.01} {
         error [format "gyrosize: refused, no tuned candidate oscillates at every corner at codes %s" \
             [join [dict get $budgets amplitude_codes] " and "]]
     }
-    return $best
+    lindex $best 2
 }
 
 # Repeat passes until the small-signal f0 of a pass's sizing, predicted with the
