@@ -36,6 +36,10 @@ namespace eval ::study {
     variable headroom 0.1
 }
 
+# Load the sizing tool's runner and the bench's measurement
+lappend auto_path [file join $::study::root tools]
+package require gyrosize
+
 # Read a SPICE file, with continuation lines joined
 proc ::study::read_lines {path} {
     if {![file readable $path]} {
@@ -295,59 +299,46 @@ proc ::study::prepare {folder deck {cells ""}} {
     }
 }
 
-# Run prepared folders, at most jobs at a time, and return folder -> exit code
+# Run prepared folders through the sizing tool's runner, at most jobs at a
+# time, and return folder -> exit code
+# Each run works in the folder's own ngspice subfolder, which the runner
+# empties first, so the deck reaches the copied cells by their full path.
 proc ::study::run_folders {folders jobs} {
-    variable running [dict create]
-    variable finished [dict create]
-    if {[auto_execok ngspice] eq ""} {
-        error "study: ngspice is not on the path"
+    set runs {}
+    foreach folder $folders {
+        set channel [open [file join $folder run.sp]]
+        set deck [string map [list ".include cells.spice" ".include [file join [file normalize $folder] cells.spice]"] \
+            [read $channel]]
+        close $channel
+        lappend runs [list $folder [outputs $folder] $deck]
+        puts "study: queued [file tail [file dirname $folder]]/[file tail $folder]"
     }
-    set queue $folders
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            set folder [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set command [list sh -c {cd "$0" && exec ngspice -b run.sp >run.log 2>&1} $folder]
-            set channel [open |$command r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list ::study::reap $channel]
-            dict set running $channel $folder
-            puts "study: started [file tail [file dirname $folder]]/[file tail $folder]"
-        }
-        vwait ::study::finished
+    set done [::gyrosize::spice::run $::study::kit $runs $jobs]
+    set codes [dict create]
+    foreach folder $folders {
+        set code [dict get $done $folder code]
+        puts "study: finished [file tail [file dirname $folder]]/[file tail $folder], exit $code"
+        dict set codes $folder $code
     }
-    return $finished
+    return $codes
 }
 
-# Collect one finished run
-proc ::study::reap {channel} {
-    variable running
-    variable finished
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    set folder [dict get $running $channel]
-    dict unset running $channel
-    puts "study: finished [file tail [file dirname $folder]]/[file tail $folder], exit $code"
-    dict set finished $folder $code
+# Return the folder in which a prepared folder's run writes its output
+proc ::study::outputs {folder} {
+    file join $folder ngspice
 }
 
-# Read a run's log
+# Read a run's output and messages
 proc ::study::log {folder} {
-    set path [file join $folder run.log]
-    if {![file readable $path]} {
-        return ""
+    set text ""
+    foreach name {run.log stderr.log} {
+        set path [file join [outputs $folder] $name]
+        if {[file readable $path]} {
+            set channel [open $path]
+            append text [read $channel]
+            close $channel
+        }
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     return $text
 }
 
@@ -644,19 +635,10 @@ proc ::study::settle {cycles stop} {
         first [lindex $final 0 3] after [lindex $final end 4]]
 }
 
-# Measure the final window as the bench does, where the bench's measurement exists
-# Return an empty list without it, so that the study's own cycles stand.
+# Measure the final window as the bench does
 proc ::study::bench_measure {times values} {
-    variable root
     variable stop
     variable window
-    set path [file join $root tools gyrosize waveform.tcl]
-    if {![llength [info commands ::gyrosize::waveform::measure]] && [file readable $path]} {
-        source $path
-    }
-    if {![llength [info commands ::gyrosize::waveform::measure]]} {
-        return {}
-    }
     set first 0
     foreach time $times {
         if {$time >= $stop - $window} {
@@ -758,7 +740,7 @@ proc ::study::measure {folder found bench operating linear code} {
     }
     set figures [figures $log]
     require $figures tran_done "the run in $folder"
-    set wave [read_wave [file join $folder wave.txt]]
+    set wave [read_wave [file join [outputs $folder] wave.txt]]
     set times [dict get $wave time]
 
     # Count cycles about the final window's own mean, because a copy with one
@@ -770,7 +752,7 @@ proc ::study::measure {folder found bench operating linear code} {
 
     # Take a settled or dying copy's figures from the bench's measurement
     set benchFigures [bench_measure $times $values]
-    if {[llength $benchFigures] && [dict get $settled status] in {settled dying}} {
+    if {[dict get $settled status] in {settled dying}} {
         if {![dict get $benchFigures alive]} {
             dict set settled status dead
         }
@@ -918,7 +900,7 @@ proc ::study::main {arguments} {
     set codes [run_folders [list $folder] 1]
     set log [log $folder]
     if {[dict get $codes $folder] != 0 || [failure $log] ne ""} {
-        error "study: the operating point failed, see $folder/run.log"
+        error "study: the operating point failed, see [outputs $folder]/run.log"
     }
     set operating [require [figures $log] [dict keys $nodes] "the operating point"]
 
@@ -995,7 +977,7 @@ proc ::study::fit_and_run {base found tank bench operating chosen which corner j
         set folder [file join $base fit $name]
         set log [log $folder]
         if {[dict get $codes $folder] != 0 || [failure $log] ne ""} {
-            error "study: the fit of $name failed, see $folder/run.log"
+            error "study: the fit of $name failed, see [outputs $folder]/run.log"
         }
         set model [hybrid_pi [figures $log]]
         dict set models $name $model
