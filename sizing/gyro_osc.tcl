@@ -36,4 +36,10 @@ array set gyro {
     trim_ratio       2.5
     v_tail           0.15
     v_tank           0.25
+    pre_b_w          4
+    pre_b_l          0.13
+    pre_y_w          2
+    pre_y_l          0.13
+    pre_g_w          1
+    pre_g_l          0.13
 }
