@@ -12,7 +12,8 @@ SIZING_DIR ?= sizing
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := gyro_tank
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := gyro_buffer gyro_bias gyro_osc
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SIZING := sizing/$(NAME).tcl
 GYRO_SIZING := $(abspath $(SIZING))

@@ -40,6 +40,37 @@ array set gyro {
     pre_b_l          0.13
     pre_y_w          2
     pre_y_l          0.13
-    pre_g_w          1
+    pre_g_w          2
     pre_g_l          0.13
+    pre_c_w          2
+    ref_p_w          8
+    ref_p_l          0.5
+    ref_r_w          1
+    ref_r1_l         26
+    ref_r2_l         235
+    ref_nx           8
+    trim_w0          10.87
+    trim_w1          2.33
+    trim_w2          4.659
+    trim_w4          9.318
+    vbn_w            10
+    vbn_ng           2
+    rep_p_w          24.4
+    fvf_w            30
+    fvf_l            0.5
+    fvf_sink_w       4
+    fvf_pull_w       10
+    re1_l            39.4
+    buf_cin_side     10
+    buf_nx           1
+    buf_sink_w       20
+    buf_sink_l       1
+    buf_sink_ng      4
+    buf_diode_w      2.5
+    buf_bias_p_w     10.22
+    pre_q_w          1
+    pre_q_l          0.13
+    por_p_w          8
+    por_c_side       23
+    clamp_c_side     17
 }

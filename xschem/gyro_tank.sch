@@ -102,15 +102,6 @@ N 320 -670 320 -650 {lab=xa}
 C {devices/lab_pin.sym} 320 -650 3 0 {name=l101 sig_type=std_logic lab=xa}
 N 320 -700 340 -700 {lab=vdd}
 C {devices/lab_pin.sym} 340 -700 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -700 0 0 {name=MHA model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(hold_w)u)" l="tcleval($gyro(hold_l)u)" ng=tcleval($gyro(hold_ng)) m=1}
-N 480 -730 480 -750 {lab=vdd}
-C {devices/lab_pin.sym} 480 -750 1 0 {name=l106 sig_type=std_logic lab=vdd}
-N 440 -700 420 -700 {lab=ga}
-C {devices/lab_pin.sym} 420 -700 0 0 {name=l108 sig_type=std_logic lab=ga}
-N 480 -670 480 -650 {lab=vdd}
-C {devices/lab_pin.sym} 480 -650 3 0 {name=l110 sig_type=std_logic lab=vdd}
-N 480 -700 500 -700 {lab=vdd}
-C {devices/lab_pin.sym} 500 -700 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rhigh.sym} 620 -700 0 0 {name=RSA1 model=rhigh body=vss spiceprefix=X w="tcleval($gyro(rhigh_w)u)" l="tcleval($gyro(rhigh_l)u)" m=1 b=0}
 N 620 -730 620 -750 {lab=xa}
 C {devices/lab_pin.sym} 620 -750 1 0 {name=l115 sig_type=std_logic lab=xa}
@@ -281,15 +272,6 @@ N 1920 -670 1920 -650 {lab=xb}
 C {devices/lab_pin.sym} 1920 -650 3 0 {name=l280 sig_type=std_logic lab=xb}
 N 1920 -700 1940 -700 {lab=vdd}
 C {devices/lab_pin.sym} 1940 -700 0 1 {name=l282 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -700 0 0 {name=MHB model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(hold_w)u)" l="tcleval($gyro(hold_l)u)" ng=tcleval($gyro(hold_ng)) m=1}
-N 2080 -730 2080 -750 {lab=vdd}
-C {devices/lab_pin.sym} 2080 -750 1 0 {name=l285 sig_type=std_logic lab=vdd}
-N 2040 -700 2020 -700 {lab=gb}
-C {devices/lab_pin.sym} 2020 -700 0 0 {name=l287 sig_type=std_logic lab=gb}
-N 2080 -670 2080 -650 {lab=vdd}
-C {devices/lab_pin.sym} 2080 -650 3 0 {name=l289 sig_type=std_logic lab=vdd}
-N 2080 -700 2100 -700 {lab=vdd}
-C {devices/lab_pin.sym} 2100 -700 0 1 {name=l291 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rhigh.sym} 2220 -700 0 0 {name=RSB1 model=rhigh body=vss spiceprefix=X w="tcleval($gyro(rhigh_w)u)" l="tcleval($gyro(rhigh_l)u)" m=1 b=0}
 N 2220 -730 2220 -750 {lab=xb}
 C {devices/lab_pin.sym} 2220 -750 1 0 {name=l294 sig_type=std_logic lab=xb}
@@ -420,57 +402,78 @@ C {devices/lab_pin.sym} 40 -1220 0 1 {name=lq1 sig_type=std_logic lab=por}
 C {devices/ipin.sym} 0 -1180 0 0 {name=p9 lab=porb}
 N 0 -1180 40 -1180 {lab=porb}
 C {devices/lab_pin.sym} 40 -1180 0 1 {name=lq2 sig_type=std_logic lab=porb}
+C {devices/ipin.sym} 0 -1140 0 0 {name=p10 lab=clamp}
+N 0 -1140 40 -1140 {lab=clamp}
+C {devices/lab_pin.sym} 40 -1140 0 1 {name=lq3 sig_type=std_logic lab=clamp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1400 0 0 {name=SBA model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(pre_b_w)u)" l="tcleval($gyro(pre_b_l)u)" ng=1 m=1}
 N 220 -1430 220 -1450 {lab=vbq1}
-C {devices/lab_pin.sym} 220 -1450 1 0 {name=lq3 sig_type=std_logic lab=vbq1}
+C {devices/lab_pin.sym} 220 -1450 1 0 {name=lq4 sig_type=std_logic lab=vbq1}
 N 180 -1400 160 -1400 {lab=porb}
-C {devices/lab_pin.sym} 160 -1400 0 0 {name=lq4 sig_type=std_logic lab=porb}
+C {devices/lab_pin.sym} 160 -1400 0 0 {name=lq5 sig_type=std_logic lab=porb}
 N 220 -1370 220 -1350 {lab=ba}
-C {devices/lab_pin.sym} 220 -1350 3 0 {name=lq5 sig_type=std_logic lab=ba}
+C {devices/lab_pin.sym} 220 -1350 3 0 {name=lq6 sig_type=std_logic lab=ba}
 N 220 -1400 240 -1400 {lab=vdd}
-C {devices/lab_pin.sym} 240 -1400 0 1 {name=lq6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 -1400 0 1 {name=lq7 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1400 0 0 {name=SBB model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(pre_b_w)u)" l="tcleval($gyro(pre_b_l)u)" ng=1 m=1}
 N 420 -1430 420 -1450 {lab=vbq1}
-C {devices/lab_pin.sym} 420 -1450 1 0 {name=lq7 sig_type=std_logic lab=vbq1}
+C {devices/lab_pin.sym} 420 -1450 1 0 {name=lq8 sig_type=std_logic lab=vbq1}
 N 380 -1400 360 -1400 {lab=porb}
-C {devices/lab_pin.sym} 360 -1400 0 0 {name=lq8 sig_type=std_logic lab=porb}
+C {devices/lab_pin.sym} 360 -1400 0 0 {name=lq9 sig_type=std_logic lab=porb}
 N 420 -1370 420 -1350 {lab=bb}
-C {devices/lab_pin.sym} 420 -1350 3 0 {name=lq9 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 420 -1350 3 0 {name=lq10 sig_type=std_logic lab=bb}
 N 420 -1400 440 -1400 {lab=vdd}
-C {devices/lab_pin.sym} 440 -1400 0 1 {name=lq10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 -1400 0 1 {name=lq11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1400 0 0 {name=SYA model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(pre_y_w)u)" l="tcleval($gyro(pre_y_l)u)" ng=1 m=1}
 N 620 -1430 620 -1450 {lab=vbq2}
-C {devices/lab_pin.sym} 620 -1450 1 0 {name=lq11 sig_type=std_logic lab=vbq2}
+C {devices/lab_pin.sym} 620 -1450 1 0 {name=lq12 sig_type=std_logic lab=vbq2}
 N 580 -1400 560 -1400 {lab=porb}
-C {devices/lab_pin.sym} 560 -1400 0 0 {name=lq12 sig_type=std_logic lab=porb}
+C {devices/lab_pin.sym} 560 -1400 0 0 {name=lq13 sig_type=std_logic lab=porb}
 N 620 -1370 620 -1350 {lab=ya}
-C {devices/lab_pin.sym} 620 -1350 3 0 {name=lq13 sig_type=std_logic lab=ya}
+C {devices/lab_pin.sym} 620 -1350 3 0 {name=lq14 sig_type=std_logic lab=ya}
 N 620 -1400 640 -1400 {lab=vdd}
-C {devices/lab_pin.sym} 640 -1400 0 1 {name=lq14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 -1400 0 1 {name=lq15 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1400 0 0 {name=SYB model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(pre_y_w)u)" l="tcleval($gyro(pre_y_l)u)" ng=1 m=1}
 N 820 -1430 820 -1450 {lab=vbq2}
-C {devices/lab_pin.sym} 820 -1450 1 0 {name=lq15 sig_type=std_logic lab=vbq2}
+C {devices/lab_pin.sym} 820 -1450 1 0 {name=lq16 sig_type=std_logic lab=vbq2}
 N 780 -1400 760 -1400 {lab=porb}
-C {devices/lab_pin.sym} 760 -1400 0 0 {name=lq16 sig_type=std_logic lab=porb}
+C {devices/lab_pin.sym} 760 -1400 0 0 {name=lq17 sig_type=std_logic lab=porb}
 N 820 -1370 820 -1350 {lab=yb}
-C {devices/lab_pin.sym} 820 -1350 3 0 {name=lq17 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 820 -1350 3 0 {name=lq18 sig_type=std_logic lab=yb}
 N 820 -1400 840 -1400 {lab=vdd}
-C {devices/lab_pin.sym} 840 -1400 0 1 {name=lq18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 -1400 0 1 {name=lq19 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1400 0 0 {name=SGA model=sg13_lv_nmos spiceprefix=X w="tcleval($gyro(pre_g_w)u)" l="tcleval($gyro(pre_g_l)u)" ng=1 m=1}
 N 1020 -1430 1020 -1450 {lab=ga}
-C {devices/lab_pin.sym} 1020 -1450 1 0 {name=lq19 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 1020 -1450 1 0 {name=lq20 sig_type=std_logic lab=ga}
 N 980 -1400 960 -1400 {lab=por}
-C {devices/lab_pin.sym} 960 -1400 0 0 {name=lq20 sig_type=std_logic lab=por}
+C {devices/lab_pin.sym} 960 -1400 0 0 {name=lq21 sig_type=std_logic lab=por}
 N 1020 -1370 1020 -1350 {lab=xa}
-C {devices/lab_pin.sym} 1020 -1350 3 0 {name=lq21 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 1020 -1350 3 0 {name=lq22 sig_type=std_logic lab=xa}
 N 1020 -1400 1040 -1400 {lab=vss}
-C {devices/lab_pin.sym} 1040 -1400 0 1 {name=lq22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1040 -1400 0 1 {name=lq23 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1400 0 0 {name=SGB model=sg13_lv_nmos spiceprefix=X w="tcleval($gyro(pre_g_w)u)" l="tcleval($gyro(pre_g_l)u)" ng=1 m=1}
 N 1220 -1430 1220 -1450 {lab=gb}
-C {devices/lab_pin.sym} 1220 -1450 1 0 {name=lq23 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 1220 -1450 1 0 {name=lq24 sig_type=std_logic lab=gb}
 N 1180 -1400 1160 -1400 {lab=por}
-C {devices/lab_pin.sym} 1160 -1400 0 0 {name=lq24 sig_type=std_logic lab=por}
+C {devices/lab_pin.sym} 1160 -1400 0 0 {name=lq25 sig_type=std_logic lab=por}
 N 1220 -1370 1220 -1350 {lab=xb}
-C {devices/lab_pin.sym} 1220 -1350 3 0 {name=lq25 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 1220 -1350 3 0 {name=lq26 sig_type=std_logic lab=xb}
 N 1220 -1400 1240 -1400 {lab=vss}
-C {devices/lab_pin.sym} 1240 -1400 0 1 {name=lq26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 -1400 0 1 {name=lq27 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1400 0 0 {name=SCA model=sg13_lv_nmos spiceprefix=X w="tcleval($gyro(pre_c_w)u)" l="tcleval($gyro(pre_g_l)u)" ng=1 m=1}
+N 1420 -1430 1420 -1450 {lab=ga}
+C {devices/lab_pin.sym} 1420 -1450 1 0 {name=lq28 sig_type=std_logic lab=ga}
+N 1380 -1400 1360 -1400 {lab=clamp}
+C {devices/lab_pin.sym} 1360 -1400 0 0 {name=lq29 sig_type=std_logic lab=clamp}
+N 1420 -1370 1420 -1350 {lab=vss}
+C {devices/lab_pin.sym} 1420 -1350 3 0 {name=lq30 sig_type=std_logic lab=vss}
+N 1420 -1400 1440 -1400 {lab=vss}
+C {devices/lab_pin.sym} 1440 -1400 0 1 {name=lq31 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=SCB model=sg13_lv_nmos spiceprefix=X w="tcleval($gyro(pre_c_w)u)" l="tcleval($gyro(pre_g_l)u)" ng=1 m=1}
+N 1620 -1430 1620 -1450 {lab=gb}
+C {devices/lab_pin.sym} 1620 -1450 1 0 {name=lq32 sig_type=std_logic lab=gb}
+N 1580 -1400 1560 -1400 {lab=clamp}
+C {devices/lab_pin.sym} 1560 -1400 0 0 {name=lq33 sig_type=std_logic lab=clamp}
+N 1620 -1370 1620 -1350 {lab=vss}
+C {devices/lab_pin.sym} 1620 -1350 3 0 {name=lq34 sig_type=std_logic lab=vss}
+N 1620 -1400 1640 -1400 {lab=vss}
+C {devices/lab_pin.sym} 1640 -1400 0 1 {name=lq35 sig_type=std_logic lab=vss}
