@@ -50,6 +50,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(SIZING)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
+# Netlist the top cell again when any of its cells changes
+build/netlist/gyro_osc.spice: $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
+
 # Draw each cell in Magic from the sizing file
 build/gds/%.gds: layout/%.tcl layout/place.tcl layout/fix_gds.py $(SIZING)
 	@mkdir -p build/gds build/mag

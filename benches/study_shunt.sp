@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * tank
-xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd gyro_tank
+xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank
 
 * stand-ins for the two placements of the amplitude control device
 .param rrf=1e12 rtank=1e12

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * tank
-xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd gyro_tank
+xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank
 
 * differential test current, no DC
 itestp 0 tp dc 0 ac 1

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * tank with its tank nodes, follower bases and sensing bases held at AC ground
-xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd gyro_tank
+xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank
 cholp tp 0 1u
 choln tn 0 1u
 choly xdut.ya 0 1u

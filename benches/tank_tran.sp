@@ -15,7 +15,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * tank
-xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd gyro_tank
+xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank
 
 * buffer input on each tank node
 cbufp tp vss {buffer_cin}

@@ -38,6 +38,15 @@ foreach cap {cc c1 cx} {
     }
 }
 
+# Below these widths the kit's switch cells leave their strip pads under the
+# least Metal1 or Metal2 area
+foreach {key least} {pre_b_w 1 pre_y_w 1 pre_g_w 0.5} {
+    if {$gyro($key) < $least} {
+        puts stderr "gyro_tank: the sizing gives $key $gyro($key) um; the precharge switch is drawn from $least um"
+        exit 1
+    }
+}
+
 # Clear the outputs of an earlier run. A stale .mag would be loaded in place of a
 # freshly generated device cell of the same name and silently keep the old shapes.
 set magdir [file join $root build mag]
@@ -153,6 +162,9 @@ set lower_count [expr {$gyro(rb_segments) + $gyro(rd_segments)}]
 set lower [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $lower_count]
 set follow [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $gyro(ry_segments)]
 set sense [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $gyro(rs_segments)]
+set pre_b [place::mos_geometry $gyro(pre_b_w) $gyro(pre_b_l) 1]
+set pre_y [place::switch_geometry $gyro(pre_y_w) $gyro(pre_y_l)]
+set pre_g [place::switch_geometry $gyro(pre_g_w) $gyro(pre_g_l)]
 
 # Fix the npn13G2 cell's own dimensions
 set q_pitch 6.3
@@ -210,15 +222,20 @@ set u_cut [expr {$c1_high - 1.62}]
 set u_cc [expr {max($u_cc, min($outer - $plate(cc), $u_cut - 0.51 + $plate(cc)))}]
 set u_lower [expr {max(0.3 + [dict get $lower half_height], $u_cc + $plate(cc) - [dict get $lower half_height])}]
 
-# Stack the zones: Cc over the lower array, the sinks and tails under C1 and Ct,
-# the npn row, then the loads with Cx and the sense array
-set zone1 [expr {max(2 * $plate(cc), 2 * [dict get $lower half_width] + 1.2)}]
+# Stack the zones: Cc over the lower array with SB below it, the sinks and tails
+# under C1 and Ct, the npn row, then the loads with Cx and the sense array
+set zone1 [expr {max(2 * $plate(cc), 2 * [dict get $lower half_width] + 1.8 + 2 * [dict get $pre_b well_half_height])}]
 set zone2 [expr {max(2 * $plate(ct), 2 * $plate(c1), $row_height)}]
 set load_height [expr {2 * [dict get $load half_height] + 0.62}]
 set hold_top [expr {2 * [dict get $hold half_height] + 0.62}]
 set follow_y [expr {$hold_top + $gap + [dict get $follow half_width]}]
-set sense_y [expr {max(2 * $plate(cx) + 1.0, $follow_y + [dict get $follow half_width] + $gap) + [dict get $sense half_width]}]
-set zone3 [expr {max($load_height, $sense_y + [dict get $sense half_width], $follow_y + [dict get $follow half_width])}]
+
+# Leave SY room between Ry and Rs for its well and 0.24 um to each guard ring
+set sy_room [expr {max($gap, 2 * [dict get $pre_y well_half] + 0.88)}]
+set sense_y [expr {max(2 * $plate(cx) + 1.0, $follow_y + [dict get $follow half_width] + $sy_room) + [dict get $sense half_width]}]
+
+# Keep the Metal3 from the load drain to SG, which stands over the load, below the vbq2 bus
+set zone3 [expr {max($load_height + $gyro(pre_g_w) / 2.0 + 0.1, $sense_y + [dict get $sense half_width], $follow_y + [dict get $follow half_width])}]
 set npn_height [expr {5.45 + 5.0}]
 lassign [place::stack_zones [list $zone1 $zone2 $npn_height $zone3] [list 2.7 0 0 0]] z1 z2 zq z3 top
 set y_q [expr {$zq + 5.45}]
@@ -539,6 +556,13 @@ proc turned_columns {count} {
     return $columns
 }
 
+# Distance from the axis of the TopMetal1 strap from the Cx top plate up to the
+# sense chain's inner end at sx
+proc sense_strap {sx} {
+    global u_cx plate
+    return [expr {max(abs($sx), $u_cx - $plate(cx) + 1.62)}]
+}
+
 # Wiring of one half
 proc wire_half {suffix side} {
     global gyro plate has_ct y_q y_ba y_bb y_xa y_xb y_tarm q_x q_base q_collector
@@ -725,7 +749,7 @@ proc wire_half {suffix side} {
     lassign $rs_in sx sy
     stack $sx $sy 1 5 0.1
     topvia $sx $sy
-    set u_strap [expr {max(abs($sx), $top_low + 0.82)}]
+    set u_strap [sense_strap $sx]
     mrect $side metal6 [expr {$u_strap - 0.82}] [expr {$y_cx + $plate(cx) - 1.8}] [expr {$u_strap + 0.82}] [expr {$sy + 0.82}]
     mrect $side metal6 [expr {abs($sx) - 0.82}] [expr {$sy - 0.82}] [expr {$u_strap + 0.82}] [expr {$sy + 0.82}]
 
@@ -760,6 +784,185 @@ proc wire_supplies {} {
     pin vbq2 metal3 0 $y_vbq2
 }
 
+# Precharge switches: SB under Cc beside the Rb foot, SY between Ry and Rs with
+# its well joined to the loads' well, SG over the load; vdd and porb run to them
+# on two Metal4 spines beside the axis
+proc draw_switches {} {
+    global gyro load load_w u_load y_load lower y_lower follow y_follow sense y_sense
+    global u_cc y_cc plate load_edge y_vbq2 sense_array z3 pre_b pre_y pre_g y_cx
+    set u_spine 0.5
+
+    # Place SB below the lower array and under the Cc bottom plate, inside the Rb
+    # foot where the plate reaches that far in, else outside it. Its strip toward
+    # the foot is the source.
+    set b_strip [lindex [dict get $pre_b strips] end]
+    set rb_foot $::rb_foot(1)
+    set plate_edge [expr {$u_cc - $plate(cc) + 0.35 + $b_strip}]
+    set u_sb [expr {$rb_foot - 0.25 - [dict get $pre_b well_half_width]}]
+    set inside [expr {$u_sb >= $plate_edge}]
+    if {!$inside} {
+        set u_sb [expr {max($rb_foot + 0.25 + [dict get $pre_b well_half_width], $plate_edge)}]
+    }
+    set u_source [expr {$inside ? $u_sb + $b_strip : $u_sb - $b_strip}]
+    set u_bdrain [expr {$inside ? $u_sb - $b_strip : $u_sb + $b_strip}]
+    set y_sb [expr {$y_lower - [dict get $lower half_width] - 1.0 - [dict get $pre_b well_half_height]}]
+    set b_gate_y [expr {$y_sb + [dict get $pre_b gate_y]}]
+    set cc_bottom [expr {$y_cc - $plate(cc)}]
+
+    # Place SY in the gap between Ry and Rs, its gate contact toward the axis. The
+    # gate's via stack stands off the contact, since its pads would crowd the
+    # strips, and clear of the servo gate line beside the load well.
+    set u_gap [expr {$load_edge + 0.31}]
+    set u_y_via [expr {$u_gap + 0.51}]
+    set u_y_gate [expr {$u_y_via + 0.35}]
+    set u_sy [expr {$u_y_gate + [dict get $pre_y gate_y]}]
+    set y_sy [expr {(($y_follow + [dict get $follow half_width]) + ($y_sense - [dict get $sense half_width])) / 2.0}]
+    set u_inner [expr {$u_sy - [dict get $pre_y diff_high]}]
+    set u_outer [expr {$u_sy - [dict get $pre_y diff_low]}]
+    set y_strip [lindex [dict get $pre_y strips] end]
+    set u_ya [expr {$u_inner + 0.285}]
+    set u_vbq2 [expr {$u_outer + 0.15}]
+    set cx_top [expr {$y_cx + $plate(cx)}]
+
+    # Place SG over the load's innermost drain, clear of the load well
+    set pitch_g [expr {$gyro(pre_g_l) + 0.38}]
+    if {$pitch_g + 0.1 > $gyro(load_l) + 0.14} {
+        puts stderr "gyro_tank: SG of length $gyro(pre_g_l) um is too long to land on the gate contact of the load"
+        exit 1
+    }
+    set u_drain ""
+    foreach strip [dict get $load strips] index [lsearch -all [dict get $load strips] *] {
+        set u [expr {abs(-$u_load + $strip)}]
+        if {$index % 2 && ($u_drain eq "" || $u < $u_drain)} {
+            set u_drain $u
+        }
+    }
+    set u_sg [expr {$u_drain - $pitch_g / 2.0}]
+    set well_top [expr {$y_load + [dict get $load well_half_height]}]
+    set y_sg [expr {$well_top + 0.33 - [dict get $pre_g diff_low]}]
+    set g_gate_y [expr {$y_sg + [dict get $pre_g gate_y]}]
+
+    # Take por to the SG gates on Metal2 through the kit's gate via, which left
+    # 0.07 fF less between the collector node and the servo gate than Metal1 did.
+    # Below 1 um of width that via crowds the strips, so por stays on Metal1.
+    set por_layer [expr {$gyro(pre_g_w) >= 1 ? "metal2" : "metal1"}]
+    set strip_y [expr {$y_sg + ([dict get $pre_g diff_low] + [dict get $pre_g diff_high]) / 2.0}]
+
+    # Tap the load drain near its top on Metal3, or below the Metal3 strap that
+    # joins the sources of a load of four or more fingers and rise on Metal4
+    if {[llength [dict get $load strips]] > 3} {
+        set rise metal4
+        set tap_y [expr {$y_load + $load_w / 2.0 - 1.16}]
+        if {$y_sy + 0.1 > $tap_y - 0.15 && $y_sy - 0.1 < $strip_y + 0.15} {
+            puts stderr "gyro_tank: the porb line to SY crosses the Metal4 rise from the load drain to SG"
+            exit 1
+        }
+    } else {
+        set rise metal3
+        set tap_y [expr {$y_load + [dict get $load strip_end] - 0.25}]
+    }
+    set rise_level [string index $rise end]
+
+    lassign [array_point $sense_array 1 [lindex [lreverse [turned_columns $gyro(rs_segments)]] 0] bottom] sx
+    set u_rise [expr {max($u_vbq2, [sense_strap $sx] + 0.82 + 0.5)}]
+
+    foreach {suffix side} {A -1 B 1} {
+        # Base switch: drain up into the Cc bottom plate, strapped up to it on Metal5
+        # where the plate stops short, source across to the Rb foot
+        device sg13_lv_pmos SB$suffix [expr {$side * $u_sb}] $y_sb 0 \
+            w $gyro(pre_b_w) l $gyro(pre_b_l) nf 1 guard 1
+        stack [expr {$side * $u_bdrain}] $y_sb 2 5 0.1
+        if {$cc_bottom > $y_sb - 0.15} {
+            mrect $side metal5 [expr {$u_bdrain - 0.15}] $y_sb [expr {$u_bdrain + 0.15}] [expr {$cc_bottom + 0.3}]
+        }
+        set toward [expr {$inside ? 1 : -1}]
+        mrect $side metal2 [expr {$u_source - $toward * 0.1}] [expr {$y_sb - 0.15}] [expr {$rb_foot + $toward * 0.15}] [expr {$y_sb + 0.15}]
+
+        # Lengthen the unused bottom gate pad to the least Metal2 area. Without
+        # this contact the kit's guard ring leaves the gate short of pSD.
+        set pad_top [expr {2 * $y_sb - $b_gate_y + 0.145}]
+        mrect $side metal2 [expr {$u_sb - 0.1}] [expr {$pad_top - 0.75}] [expr {$u_sb + 0.1}] $pad_top
+
+        # Follower switch: drain up into the Cx bottom plate, strapped down to it on
+        # Metal5 where the plate stops short, source out past the diffusion's end
+        # and up to vbq2
+        set turn [expr {$side > 0 ? "90h" : "90"}]
+        device sg13_lv_pmos SY$suffix [expr {$side * $u_sy}] $y_sy $turn \
+            w $gyro(pre_y_w) l $gyro(pre_y_l) nf 1 guard 0 botc 0
+        stack [expr {$side * $u_ya}] [expr {$y_sy + $y_strip}] 2 5 0.1
+        if {$cx_top < $y_sy + $y_strip + 0.15} {
+            mrect $side metal5 [expr {$u_ya - 0.15}] [expr {$cx_top - 0.3}] [expr {$u_ya + 0.15}] [expr {$y_sy + $y_strip}]
+        }
+        mrect $side metal2 [expr {$u_outer - 0.3}] [expr {$y_sy - $y_strip - 0.1}] $u_vbq2 [expr {$y_sy - $y_strip + 0.1}]
+        stack [expr {$side * $u_vbq2}] [expr {$y_sy - $y_strip}] 2 3 0.1
+        mrect $side metal3 $u_vbq2 [expr {$y_sy - $y_strip - 0.15}] [expr {$u_rise + 0.1}] [expr {$y_sy - $y_strip + 0.15}]
+        vline metal3 [expr {$side * $u_rise}] [expr {$y_sy - $y_strip}] $y_vbq2 0.1
+
+        # Join the SY well to the loads' well, reaching down to a load that stops short
+        mrect $side nwell [expr {$u_gap - 0.3}] [expr {$y_sy - [dict get $pre_y well_half]}] \
+            [expr {$u_outer + 0.31}] [expr {$y_sy + [dict get $pre_y well_half]}]
+        if {$well_top < $y_sy + [dict get $pre_y well_half]} {
+            mrect $side nwell [expr {$u_gap - 0.5}] [expr {$well_top - 0.3}] [expr {$u_gap + 0.2}] $y_sy
+        }
+
+        # Take the SY gate up to the porb line
+        stack [expr {$side * $u_y_via}] $y_sy 2 4 0.1
+        set stub [expr {max(0.15, [dict get $pre_y pad_half])}]
+        mrect $side metal2 $u_y_via [expr {$y_sy - $stub}] $u_y_gate [expr {$y_sy + $stub}]
+
+        # Servo switch: source down to the load drain, drain down to the load's gate
+        # contact on Metal2
+        device sg13_lv_nmos SG$suffix [expr {$side * $u_sg}] $y_sg 0 \
+            w $gyro(pre_g_w) l $gyro(pre_g_l) nf 1 guard 0 botc 0 viagate [expr {$por_layer eq "metal2" ? 100 : 0}]
+        set x_drain [expr {$side * $u_drain}]
+        stack $x_drain $tap_y 2 $rise_level 0.1
+        stack $x_drain $strip_y 2 $rise_level 0.1
+        vline $rise $x_drain $tap_y $strip_y 0.1
+        if {$gyro(pre_g_w) < 1} {
+            # Lengthen the short source strip of a narrow switch to the least Metal2 area
+            vline metal2 $x_drain [expr {$strip_y - 0.5}] $strip_y 0.1
+        }
+        vline metal2 [expr {$side * ($u_drain - $pitch_g)}] [expr {$y_load + [dict get $load gate_y]}] $strip_y 0.1
+    }
+
+    # Tie the SB wells to the vdd spine
+    set ring_u [expr {$u_sb - [dict get $pre_b half_width]}]
+    hline metal1 [expr {-$ring_u}] $ring_u $y_sb
+    stack [expr {-$u_spine}] $y_sb 1 4 0.1
+    set y_vdd [expr {$z3 + 0.36}]
+    stack [expr {-$u_spine}] $y_vdd 1 4 0.1
+    vline metal4 [expr {-$u_spine}] $y_sb $y_vdd 0.1
+
+    # Run the porb strap along the upper half of the SB gate pads, since on a long
+    # gate the drain strip reaches up close to the pad's middle. An SB outside the
+    # Rb foot takes the strap over the foot on Metal3.
+    if {$inside} {
+        set porb_y [expr {$b_gate_y + 0.1}]
+        set porb_layer metal2
+        set pad_half [dict get [place::switch_geometry $gyro(pre_b_w) $gyro(pre_b_l)] pad_half]
+        hline metal2 [expr {-$u_sb - $pad_half}] [expr {$u_sb + $pad_half}] $porb_y 0.1
+    } else {
+        set porb_y [expr {$b_gate_y + 0.3}]
+        set porb_layer metal3
+        foreach side {-1 1} {
+            mrect $side metal2 [expr {$u_sb - 0.15}] $b_gate_y [expr {$u_sb + 0.15}] [expr {$porb_y + 0.15}]
+            stack [expr {$side * $u_sb}] $porb_y 2 3 0.1
+        }
+        hline metal3 [expr {-$u_sb}] $u_sb $porb_y 0.1
+    }
+    stack $u_spine $porb_y [string index $porb_layer end] 4 0.1
+    vline metal4 $u_spine $porb_y $y_sy 0.1
+    hline metal4 [expr {-$u_y_via}] $u_y_via $y_sy 0.1
+    pin porb $porb_layer 0 $porb_y
+
+    # Join the SG gates with the por line along the upper half of their gate pads,
+    # as the porb strap of SB does
+    set por_y [expr {$g_gate_y + 0.1}]
+    set por_end [expr {$u_sg + [dict get $pre_g pad_half]}]
+    hline $por_layer [expr {-$por_end}] $por_end $por_y 0.1
+    pin por $por_layer 0 $por_y
+}
+
 # Whole cell
 proc draw_cell {} {
     draw_capacitors
@@ -772,6 +975,7 @@ proc draw_cell {} {
         wire_half $suffix $side
     }
     wire_supplies
+    draw_switches
 }
 
 # Draw the cell, stopping on any error

@@ -75,7 +75,8 @@ proc place::chain_exit {count entry} {
     return $entry
 }
 
-# Geometry of a kit MOS generator cell with gate contacts on both ends
+# Geometry of a kit MOS generator cell with gate contacts on both ends. The
+# well keys give the n-well of the cell drawn with its guard ring.
 proc place::mos_geometry {w l nf} {
     if {$nf < 1} {
         error "a transistor needs at least one finger, got $nf"
@@ -97,7 +98,25 @@ proc place::mos_geometry {w l nf} {
         gate_y [place::snap [expr {$w / 2.0 + 0.22}]] \
         gate_half [place::snap [expr {($l - 0.12) / 2.0}]] \
         half_width [place::snap [expr {$nf * $pitch / 2.0 + 0.51}]] \
-        half_height [place::snap [expr {$w / 2.0 + 0.59}]]]
+        half_height [place::snap [expr {$w / 2.0 + 0.59}]] \
+        well_half_width [place::snap [expr {$nf * $pitch / 2.0 + 0.97}]] \
+        well_half_height [place::snap [expr {$w / 2.0 + 1.05}]]]
+}
+
+# Geometry of a one-finger kit MOS cell with its top gate contact alone. The
+# kit centres such a cell on its outline, so the diffusion sits 0.095 um low.
+proc place::switch_geometry {w l} {
+    if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} {
+        error "a switch needs a positive width and length, got $w and $l"
+    }
+    set pitch [expr {$l + 0.38}]
+    return [dict create \
+        strips [list [place::snap [expr {-$pitch / 2.0}]] [place::snap [expr {$pitch / 2.0}]]] \
+        diff_low [place::snap [expr {-$w / 2.0 - 0.095}]] \
+        diff_high [place::snap [expr {$w / 2.0 - 0.095}]] \
+        gate_y [place::snap [expr {$w / 2.0 + 0.125}]] \
+        pad_half [place::snap [expr {max(0.1, ($l - 0.12) / 2.0 - 0.05)}]] \
+        well_half [place::snap [expr {$pitch / 2.0 + 0.46}]]]
 }
 
 # Geometry of a kit poly resistor array generator cell

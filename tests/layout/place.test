@@ -79,6 +79,33 @@ test mos-3 {a transistor with no finger is refused} -body {
     place::mos_geometry 1 1 0
 } -returnCodes error -match glob -result {*at least one finger*}
 
+test mos-4 {the well of a guarded switch and of the load matches the kit's cells} -body {
+    lmap {w l nf} {2 0.13 1 20 1.5 2} {
+        set shape [place::mos_geometry $w $l $nf]
+        list [dict get $shape well_half_width] [dict get $shape well_half_height]
+    }
+} -result {{1.2250 2.0500} {2.8500 11.0500}}
+
+test switch-1 {a switch with its top contact alone sits low on its diffusion} -body {
+    set shape [place::switch_geometry 1 0.13]
+    list [dict get $shape strips] [dict get $shape diff_low] [dict get $shape diff_high] \
+        [dict get $shape gate_y] [dict get $shape pad_half] [dict get $shape well_half]
+} -result {{-0.2550 0.2550} -0.5950 0.4050 0.6250 0.1000 0.7150}
+
+test switch-2 {a wider and longer switch moves its contact and strips out} -body {
+    set shape [place::switch_geometry 2 0.5]
+    list [dict get $shape strips] [dict get $shape diff_low] [dict get $shape gate_y] \
+        [dict get $shape pad_half] [dict get $shape well_half]
+} -result {{-0.4400 0.4400} -1.0950 1.1250 0.1400 0.9000}
+
+test switch-3 {a zero width is refused} -body {
+    place::switch_geometry 0 0.13
+} -returnCodes error -match glob -result {*positive width and length*}
+
+test switch-4 {a garbled length is refused} -body {
+    place::switch_geometry 1 0.13u
+} -returnCodes error -match glob -result {*positive width and length*}
+
 test res-1 {a rhigh array of sixteen columns} -body {
     set shape [place::res_geometry 0.5 20 16]
     list [dict get $shape pitch] [lindex [dict get $shape columns] 0] \
