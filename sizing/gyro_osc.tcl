@@ -55,15 +55,16 @@ array set gyro {
     trim_w4          9.318
     vbn_w            10
     vbn_ng           2
-    rep_p_w          24.4
+    rep_p_w          16.2
     fvf_w            30
     fvf_l            0.5
-    fvf_sink_w       4
-    fvf_pull_w       10
+    fvf_sink_w       2
+    fvf_pull_w       4
+    fvf_pull_l       0.25
     re1_l            39.4
     buf_cin_side     10
     buf_nx           1
-    buf_sink_w       20
+    buf_sink_w       30
     buf_sink_l       1
     buf_sink_ng      4
     buf_diode_w      2.5
@@ -71,6 +72,6 @@ array set gyro {
     pre_q_w          1
     pre_q_l          0.13
     por_p_w          8
-    por_c_side       23
-    clamp_c_side     17
+    por_c_side       18.5
+    clamp_c_side     13.7
 }

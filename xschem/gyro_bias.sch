@@ -143,7 +143,7 @@ N 220 -820 220 -800 {lab=vss}
 C {devices/lab_pin.sym} 220 -800 3 0 {name=l56 sig_type=std_logic lab=vss}
 N 220 -850 240 -850 {lab=vss}
 C {devices/lab_pin.sym} 240 -850 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 400 -850 0 0 {name=RA8 model=rhigh body=vss spiceprefix=X w=0.5u l=7u m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 400 -850 0 0 {name=RA8 model=rhigh body=vss spiceprefix=X w=0.5u l=10u m=1 b=0}
 N 400 -880 400 -900 {lab=vdd}
 C {devices/lab_pin.sym} 400 -900 1 0 {name=l58 sig_type=std_logic lab=vdd}
 N 400 -820 400 -800 {lab=rn}
@@ -369,7 +369,7 @@ N 620 -320 620 -300 {lab=vss}
 C {devices/lab_pin.sym} 620 -300 3 0 {name=l156 sig_type=std_logic lab=vss}
 N 620 -350 640 -350 {lab=vss}
 C {devices/lab_pin.sym} 640 -350 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MQ6 model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(fvf_pull_w)u)" l=0.13u ng="tcleval([expr int(ceil($gyro(fvf_pull_w)/8.0))])" m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MQ6 model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(fvf_pull_w)u)" l="tcleval($gyro(fvf_pull_l)u)" ng="tcleval([expr int(ceil($gyro(fvf_pull_w)/8.0))])" m=1}
 N 820 -380 820 -400 {lab=vdd}
 C {devices/lab_pin.sym} 820 -400 1 0 {name=l158 sig_type=std_logic lab=vdd}
 N 780 -350 760 -350 {lab=fd}
