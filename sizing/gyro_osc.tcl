@@ -64,7 +64,7 @@ array set gyro {
     re1_l            39.4
     buf_cin_side     10
     buf_nx           1
-    buf_sink_w       30
+    buf_sink_w       25
     buf_sink_l       1
     buf_sink_ng      4
     buf_diode_w      2.5
