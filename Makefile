@@ -78,6 +78,11 @@ STUDY_NETLIST ?=
 study-linear:
 	tclsh benches/study_linear.tcl $(STUDY) $(STUDY_NETLIST)
 
+# Run the three reference cores at every corner
+.PHONY: study-reference
+study-reference:
+	tclsh benches/study_reference.tcl
+
 test:
 	tclsh tests/all.tcl
 

@@ -40,9 +40,9 @@ foreach cap {cc c1 cx} {
 
 # Below these widths the kit's switch cells leave their strip pads under the
 # least Metal1 or Metal2 area
-foreach {key least} {pre_b_w 1 pre_y_w 1 pre_g_w 0.5} {
+foreach {key least} {pre_b_w 1 pre_y_w 1 pre_g_w 0.5 pre_c_w 0.5} {
     if {$gyro($key) < $least} {
-        puts stderr "gyro_tank: the sizing gives $key $gyro($key) um; the precharge switch is drawn from $least um"
+        puts stderr "gyro_tank: the sizing gives $key $gyro($key) um; the switch is drawn from $least um"
         exit 1
     }
 }
@@ -153,10 +153,8 @@ foreach cap {cc c1 cx ct} {
 }
 set sink_w [expr {double($gyro(sink_w)) / $gyro(sink_ng)}]
 set load_w [expr {double($gyro(load_w)) / $gyro(load_ng)}]
-set hold_w [expr {double($gyro(hold_w)) / $gyro(hold_ng)}]
 set sink [place::mos_geometry $sink_w $gyro(sink_l) $gyro(sink_ng)]
 set load [place::mos_geometry $load_w $gyro(load_l) $gyro(load_ng)]
-set hold [place::mos_geometry $hold_w $gyro(hold_l) $gyro(hold_ng)]
 set feedback [place::res_geometry $gyro(rf_w) $gyro(rf_l) 1]
 set lower_count [expr {$gyro(rb_segments) + $gyro(rd_segments)}]
 set lower [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $lower_count]
@@ -165,6 +163,7 @@ set sense [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $gyro(rs_segments)]
 set pre_b [place::mos_geometry $gyro(pre_b_w) $gyro(pre_b_l) 1]
 set pre_y [place::switch_geometry $gyro(pre_y_w) $gyro(pre_y_l)]
 set pre_g [place::switch_geometry $gyro(pre_g_w) $gyro(pre_g_l)]
+set pre_c [place::switch_geometry $gyro(pre_c_w) $gyro(pre_g_l)]
 
 # Fix the npn13G2 cell's own dimensions
 set q_pitch 6.3
@@ -196,21 +195,19 @@ set u_rf [expr {max($u_row + $gap + [dict get $feedback half_width], $c1_high + 
 set u_cc [expr {0.3 + $plate(cc)}]
 set u_lower [expr {max(0.3 + [dict get $lower half_height], $u_cc + $plate(cc) - [dict get $lower half_height])}]
 
-# Lay the loads at the axis and the hold devices beside them, under Cx
+# Lay the loads at the axis with Cx, Ry and Rs beside them
 set u_load [expr {0.31 + [dict get $load half_width]}]
 set load_edge [expr {$u_load + [dict get $load half_width]}]
-set u_hold [expr {$load_edge + 0.62 + [dict get $hold half_width]}]
 set u_cx [expr {$load_edge + $gap + $plate(cx)}]
-set u_follow [expr {max($u_hold, $load_edge + 0.31 + 0.9 + [dict get $follow half_height])}]
+set u_follow [expr {$load_edge + 0.31 + 0.9 + [dict get $follow half_height]}]
 set u_sense [expr {max($u_cx, $load_edge + 0.31 + 0.9 + [dict get $sense half_height])}]
 
 # Find the outer track that carries vss, the servo gate and vbq2
 set outer 0
 foreach edge [list [expr {$u_cc + $plate(cc)}] [expr {$u_lower + [dict get $lower half_height] + 0.65}] \
         [expr {$u_rf + [dict get $feedback half_width]}] [expr {$u_row}] [expr {$u_follower + $q_ring}] \
-        [expr {$u_hold + [dict get $hold half_width] + 0.31}] [expr {$u_cx + $plate(cx)}] \
-        [expr {$u_follow + [dict get $follow half_height] + 0.65}] [expr {$u_sense + [dict get $sense half_height] + 0.65}] \
-        [expr {$c1_high}] [expr {$u_ct + $plate(ct)}]] {
+        [expr {$u_cx + $plate(cx)}] [expr {$u_follow + [dict get $follow half_height] + 0.65}] \
+        [expr {$u_sense + [dict get $sense half_height] + 0.65}] [expr {$c1_high}] [expr {$u_ct + $plate(ct)}]] {
     set outer [expr {max($outer, $edge)}]
 }
 set u_edge [expr {$outer + 0.6}]
@@ -227,15 +224,36 @@ set u_lower [expr {max(0.3 + [dict get $lower half_height], $u_cc + $plate(cc) -
 set zone1 [expr {max(2 * $plate(cc), 2 * [dict get $lower half_width] + 1.8 + 2 * [dict get $pre_b well_half_height])}]
 set zone2 [expr {max(2 * $plate(ct), 2 * $plate(c1), $row_height)}]
 set load_height [expr {2 * [dict get $load half_height] + 0.62}]
-set hold_top [expr {2 * [dict get $hold half_height] + 0.62}]
-set follow_y [expr {$hold_top + $gap + [dict get $follow half_width]}]
 
-# Leave SY room between Ry and Rs for its well and 0.24 um to each guard ring
+# Stand SG and SC just above the load well
+set switch_y [expr {0.31 + [dict get $load half_height] + [dict get $load well_half_height] + 0.33}]
+set c_middle [expr {([dict get $pre_c diff_low] + [dict get $pre_c diff_high]) / 2.0}]
+set c_floor [expr {$switch_y - [dict get $pre_c diff_low] + $c_middle}]
+
+# Leave SY room between Ry and Rs for its well and 0.24 um to each guard ring, with
+# Ry no lower than the vdd strap to the followers along the foot of the zone, and
+# Rs no lower than SC's source strip, which its guard ring takes
 set sy_room [expr {max($gap, 2 * [dict get $pre_y well_half] + 0.88)}]
-set sense_y [expr {max(2 * $plate(cx) + 1.0, $follow_y + [dict get $follow half_width] + $sy_room) + [dict get $sense half_width]}]
+set follow_y [expr {0.62 + $gap + [dict get $follow half_width]}]
+set sense_y [expr {max(2 * $plate(cx) + 1.0, $follow_y + [dict get $follow half_width] + $sy_room, \
+    $c_floor + 0.3 - 2 * [dict get $sense half_width]) + [dict get $sense half_width]}]
 
-# Keep the Metal3 from the load drain to SG, which stands over the load, below the vbq2 bus
-set zone3 [expr {max($load_height + $gyro(pre_g_w) / 2.0 + 0.1, $sense_y + [dict get $sense half_width], $follow_y + [dict get $follow half_width])}]
+# Lift Ry up against SY where Cx or SC holds Rs higher. On the foot of the zone Ry
+# ran its vbq2 line 13 um further along the servo gate track, which added 0.26 fF
+# on G and 47 extracted resistors.
+set follow_y [expr {$sense_y - [dict get $sense half_width] - $sy_room - [dict get $follow half_width]}]
+
+# Raise SC along the servo gate riser where Rs stands higher, and run the clamp line
+# over the SG and SC gate pads, clear of the por line
+set sc_y [expr {max($c_floor, $sense_y - [dict get $sense half_width] + 0.3) - $c_middle}]
+set pad_top [expr {max($switch_y - [dict get $pre_g diff_low] + [dict get $pre_g gate_y] + 0.2, \
+    $sc_y + [dict get $pre_c gate_y] + 0.105)}]
+set clamp_y [expr {$pad_top + 0.33}]
+
+# Keep the Metal3 from the load drain to SG, which stands over the load, below the
+# vbq2 bus, and the clamp line below the servo gate bus
+set zone3 [expr {max($load_height + $gyro(pre_g_w) / 2.0 + 0.1, $clamp_y - 0.1, \
+    $sense_y + [dict get $sense half_width], $follow_y + [dict get $follow half_width])}]
 set npn_height [expr {5.45 + 5.0}]
 lassign [place::stack_zones [list $zone1 $zone2 $npn_height $zone3] [list 2.7 0 0 0]] z1 z2 zq z3 top
 set y_q [expr {$zq + 5.45}]
@@ -251,7 +269,6 @@ set y_ct [expr {$z2 + $plate(ct)}]
 set y_c1 [expr {$z2 + $plate(c1)}]
 set y_rf [expr {$z2 + [dict get $feedback half_height]}]
 set y_load [expr {$z3 + 0.31 + [dict get $load half_height]}]
-set y_hold [expr {$z3 + 0.31 + [dict get $hold half_height]}]
 set y_cx [expr {$z3 + $plate(cx)}]
 set y_follow [expr {$z3 + $follow_y}]
 set y_sense [expr {$z3 + $sense_y}]
@@ -455,17 +472,16 @@ proc draw_npn_row {} {
     }
 }
 
-# Loads at the axis and hold devices beside them in one well, sources to the ring
-# sides, gates joined over the top contacts
+# Loads at the axis in one well, sources to the ring sides, gates joined over the
+# top contacts
 proc draw_pmos {} {
-    global gyro load hold load_w hold_w u_load u_hold y_load y_hold z3 load_edge
+    global gyro load load_w u_load y_load z3 load_edge
+    set ring_y [expr {$z3 + 0.31}]
+    set well_load [expr {$load_edge + 0.31}]
     foreach {suffix side} {A -1 B 1} {
         set x_load [expr {$side * $u_load}]
-        set x_hold [expr {$side * $u_hold}]
         device sg13_lv_pmos MP$suffix $x_load $y_load 0 w $load_w l $gyro(load_l) nf $gyro(load_ng) \
             guard 1 viasrc 100 viadrn 0
-        device sg13_lv_pmos MH$suffix $x_hold $y_hold 0 w $hold_w l $gyro(hold_l) nf $gyro(hold_ng) \
-            guard 1 viasrc 0 viadrn 0
 
         # Tie the outer load sources to the ring sides, and join any inner ones to
         # them on Metal3 near the top
@@ -483,32 +499,23 @@ proc draw_pmos {} {
         rect metal1 [expr {$x_load - $ring_side}] [expr {$y_load - 0.15}] [expr {$x_load + [lindex $strips 0]}] [expr {$y_load + 0.15}]
         rect metal1 [expr {$x_load + [lindex $strips end]}] [expr {$y_load - 0.15}] [expr {$x_load + $ring_side}] [expr {$y_load + 0.15}]
 
-        # Short every hold strip across the gates to the ring side nearest the load
-        set strips [dict get $hold strips]
-        mrect $side metal1 [expr {$u_hold - [dict get $hold half_width]}] [expr {$y_hold - 0.15}] \
-            [expr {$u_hold - [lindex $strips 0]}] [expr {$y_hold + 0.15}]
-
         # Join the gates on Metal1 over the kit's top gate contacts
-        foreach {x y shape w} [list $x_load $y_load $load $load_w $x_hold $y_hold $hold $hold_w] {
-            set gates [dict get $shape gates]
-            set gate_y [expr {$y + [dict get $shape gate_y]}]
-            rect metal1 [expr {$x + [lindex $gates 0] - [dict get $shape gate_half]}] [expr {$gate_y - 0.105}] \
-                [expr {$x + [lindex $gates end] + [dict get $shape gate_half]}] [expr {$gate_y + 0.105}]
-        }
+        set gates [dict get $load gates]
+        set gate_y [expr {$y_load + [dict get $load gate_y]}]
+        rect metal1 [expr {$x_load + [lindex $gates 0] - [dict get $load gate_half]}] [expr {$gate_y - 0.105}] \
+            [expr {$x_load + [lindex $gates end] + [dict get $load gate_half]}] [expr {$gate_y + 0.105}]
 
-        # Bridge the load and hold rings along the bottom
-        set ring_y [expr {$z3 + 0.31}]
-        mrect $side metal1 [expr {$u_load}] [expr {$ring_y - 0.08}] $u_hold [expr {$ring_y + 0.08}]
+        # Run vdd from the bottom of the ring out to the follower collector, on the
+        # ring's own width inside the well and wider beyond it
+        set u_q2 [expr {abs([dict get $::q_x Q2$suffix])}]
+        mrect $side metal1 $u_load [expr {$ring_y - 0.08}] [expr {$well_load + 0.1}] [expr {$ring_y + 0.08}]
+        mrect $side metal1 $well_load [expr {$ring_y - 0.22}] [expr {$u_q2 + 0.2}] [expr {$ring_y + 0.08}]
     }
 
     # Bridge the load rings across the axis and draw one well
-    set ring_y [expr {$z3 + 0.31}]
     rect metal1 [expr {-$u_load}] [expr {$ring_y - 0.08}] $u_load [expr {$ring_y + 0.08}]
     pin vdd metal1 0 $ring_y
-    set well_load [expr {$load_edge + 0.31}]
-    set well_hold [expr {$u_hold + [dict get $hold half_width] + 0.31}]
     rect nwell [expr {-$well_load}] $z3 $well_load [expr {$z3 + 2 * [dict get $load half_height] + 0.62}]
-    rect nwell [expr {-$well_hold}] $z3 $well_hold [expr {$z3 + 2 * [dict get $hold half_height] + 0.62}]
 }
 
 # Resistor arrays: Rb and Rd under Cc, Ry under Cx, Rs above Cx
@@ -568,7 +575,7 @@ proc wire_half {suffix side} {
     global gyro plate has_ct y_q y_ba y_bb y_xa y_xb y_tarm q_x q_base q_collector
     global u_sink u_tail u_ct u_c1 c1_low c1_high z2 y_n u_rf y_rf feedback u_cc y_cc
     global lower_array follow_array sense_array lower follow sense u_edge y_gate y_vbq2 y_vbq1 u_cut
-    global load hold load_w hold_w u_load y_load u_hold y_hold u_cx y_cx z3 load_edge y_lower u_lower
+    global load load_w u_load y_load u_cx y_cx z3 load_edge y_lower u_lower
     set tank [expr {$suffix eq "A" ? "tp" : "tn"}]
     set cc_top [expr {$y_cc + $plate(cc)}]
     set c1_top [expr {$z2 + 2 * $plate(c1)}]
@@ -703,7 +710,7 @@ proc wire_half {suffix side} {
     mrect $side metal3 [expr {abs($vx)}] [expr {$vy - 0.15}] [expr {$u_edge + 0.15}] [expr {$vy + 0.15}]
     vline metal3 [expr {$side * $u_edge}] $vy $y_vbq2
 
-    # Follower collector up to the hold ring
+    # Follower collector up to the vdd strap
     rect via1 [expr {$q2 - 0.35}] [expr {$y_q + $q_collector - 0.1}] [expr {$q2 + 0.35}] [expr {$y_q + $q_collector + 0.1}]
     set ring_y [expr {$z3 + 0.31}]
     rect metal2 [expr {$q2 - 0.4}] [expr {$y_q + $q_collector - 0.11}] [expr {$q2 + 0.4}] [expr {$ring_y - 0.35}]
@@ -753,18 +760,13 @@ proc wire_half {suffix side} {
     mrect $side metal6 [expr {$u_strap - 0.82}] [expr {$y_cx + $plate(cx) - 1.8}] [expr {$u_strap + 0.82}] [expr {$sy + 0.82}]
     mrect $side metal6 [expr {abs($sx) - 0.82}] [expr {$sy - 0.82}] [expr {$u_strap + 0.82}] [expr {$sy + 0.82}]
 
-    # Servo gate: sense chain end, load gate and hold gate up to the gate bus
+    # Servo gate: sense chain end and load gate up to the gate bus
     lassign $rs_out ex ey
     stack $ex $ey 1 2 0.1
     vline metal2 $ex $ey $y_gate
     set load_gate [expr {$x_load + $side * [lindex [dict get $load gates] end]}]
     set load_gate_y [expr {$y_load + [dict get $load gate_y]}]
     vline metal2 $load_gate $load_gate_y $y_gate
-    set hold_gate [expr {$side * $u_hold - $side * [lindex [dict get $hold gates] end]}]
-    set hold_gate_y [expr {$y_hold + [dict get $hold gate_y]}]
-    set u_gap [expr {$load_edge + 0.31}]
-    mrect $side metal2 [expr {$u_gap - 0.15}] [expr {$hold_gate_y - 0.15}] [expr {abs($hold_gate)}] [expr {$hold_gate_y + 0.15}]
-    vline metal2 [expr {$side * $u_gap}] $hold_gate_y $y_gate
     mrect $side metal2 [expr {abs($load_gate) - 0.15}] [expr {$y_gate - 0.15}] [expr {$u_edge + 0.15}] [expr {$y_gate + 0.15}]
     vline metal2 [expr {$side * $u_edge}] [expr {$ring_top + 0.25}] $y_gate
 }
@@ -784,12 +786,12 @@ proc wire_supplies {} {
     pin vbq2 metal3 0 $y_vbq2
 }
 
-# Precharge switches: SB under Cc beside the Rb foot, SY between Ry and Rs with
-# its well joined to the loads' well, SG over the load; vdd and porb run to them
-# on two Metal4 spines beside the axis
+# Precharge and clamp switches: SB under Cc beside the Rb foot, SY between Ry and
+# Rs with its well joined to the loads' well, SG and SC over the load; vdd and porb
+# run to them on two Metal4 spines beside the axis
 proc draw_switches {} {
     global gyro load load_w u_load y_load lower y_lower follow y_follow sense y_sense
-    global u_cc y_cc plate load_edge y_vbq2 sense_array z3 pre_b pre_y pre_g y_cx
+    global u_cc y_cc plate load_edge y_vbq2 sense_array z3 pre_b pre_y pre_g pre_c y_cx u_sense sc_y c_middle clamp_y
     set u_spine 0.5
 
     # Place SB below the lower array and under the Cc bottom plate, inside the Rb
@@ -811,7 +813,7 @@ proc draw_switches {} {
 
     # Place SY in the gap between Ry and Rs, its gate contact toward the axis. The
     # gate's via stack stands off the contact, since its pads would crowd the
-    # strips, and clear of the servo gate line beside the load well.
+    # strips.
     set u_gap [expr {$load_edge + 0.31}]
     set u_y_via [expr {$u_gap + 0.51}]
     set u_y_gate [expr {$u_y_via + 0.35}]
@@ -841,6 +843,18 @@ proc draw_switches {} {
     set well_top [expr {$y_load + [dict get $load well_half_height]}]
     set y_sg [expr {$well_top + 0.33 - [dict get $pre_g diff_low]}]
     set g_gate_y [expr {$y_sg + [dict get $pre_g gate_y]}]
+
+    # Place SC beside SG with its drain strip under the riser from the load gate to
+    # the servo gate bus, so that G gains no wire, and strap its source out to the
+    # inner side of the Rs guard ring
+    set u_riser [expr {$u_load + [lindex [dict get $load gates] end]}]
+    set c_strip [lindex [dict get $pre_c strips] end]
+    set u_sc [expr {$u_riser + $c_strip}]
+    set y_sc [expr {$z3 + $sc_y}]
+    set c_strip_y [expr {$y_sc + $c_middle}]
+    set c_gate_y [expr {$y_sc + [dict get $pre_c gate_y]}]
+    set u_ring [expr {$u_sense - [dict get $sense half_height]}]
+    set y_clamp [expr {$z3 + $clamp_y}]
 
     # Take por to the SG gates on Metal2 through the kit's gate via, which left
     # 0.07 fF less between the collector node and the servo gate than Metal1 did.
@@ -923,6 +937,15 @@ proc draw_switches {} {
             vline metal2 $x_drain [expr {$strip_y - 0.5}] $strip_y 0.1
         }
         vline metal2 [expr {$side * ($u_drain - $pitch_g)}] [expr {$y_load + [dict get $load gate_y]}] $strip_y 0.1
+
+        # Clamp switch: drain via under the riser, source out to the Rs guard ring on
+        # Metal1, gate up to the clamp line. The A cell is mirrored so that on both
+        # sides the strip without a via faces out.
+        set turn [expr {$side > 0 ? "0" : "h"}]
+        device sg13_lv_nmos SC$suffix [expr {$side * $u_sc}] $y_sc $turn \
+            w $gyro(pre_c_w) l $gyro(pre_g_l) nf 1 guard 0 botc 0 viasrc 0 viagate 0
+        mrect $side metal1 [expr {$u_sc + $c_strip}] [expr {$c_strip_y - 0.15}] [expr {$u_ring + 0.05}] [expr {$c_strip_y + 0.15}]
+        mrect $side metal1 [expr {$u_sc - 0.15}] $c_gate_y [expr {$u_sc + 0.15}] [expr {$y_clamp + 0.15}]
     }
 
     # Tie the SB wells to the vdd spine
@@ -961,6 +984,10 @@ proc draw_switches {} {
     set por_end [expr {$u_sg + [dict get $pre_g pad_half]}]
     hline $por_layer [expr {-$por_end}] $por_end $por_y 0.1
     pin por $por_layer 0 $por_y
+
+    # Join the SC gates with the clamp line over the por line
+    hline metal1 [expr {-$u_sc - 0.15}] [expr {$u_sc + 0.15}] $y_clamp
+    pin clamp metal1 0 $y_clamp
 }
 
 # Whole cell

@@ -71,7 +71,7 @@ test mos-1 {a two-finger load has drains outside and the source inside} -body {
         [dict get $shape half_height]
 } -result {{-1.3800 0.0 1.3800} {-0.6900 0.6900} 1.8900 5.5900}
 
-test mos-2 {a long hold device keeps its wide pitch} -body {
+test mos-2 {a long gate keeps its wide pitch} -body {
     dict get [place::mos_geometry 10 10 2] half_width
 } -result 10.8900
 

@@ -240,11 +240,13 @@ The layout is drawn by layout/gyro_tank.tcl from the same sizing file, with the 
 | bottom | Rb and Rd in one array on each side, turned on its side | Cc |
 | second | the sinks at the axis and the tail devices outside them, in one row | Ct pair over the sinks, C1 over the tail devices |
 | middle | Q2a, dummy, Q1a1, Q1b1, Q1b2, Q1a2, dummy, Q2b in one row, with Rf beside C1 | none |
-| top | loads at the axis, hold devices beside them in one n-well, Ry above the hold devices, Rs above Cx | Cx over the hold devices and Ry |
+| top | loads at the axis in one n-well with SG and SC above them, Ry, SY and Rs stacked beside them, Rs above Cx | Cx over Ry |
 
 Each plate lies over devices of its own net or of an AC ground, so that no gyrator net runs under a plate of another net. Each bottom plate is reached by a short via stack from the drain, the emitter bar or the chain end below it. The tank node runs on Metal5 from the Ct plate past the follower emitter to Rf, and Rf's other end reaches the Cc top plate on TopMetal1. The pair bases leave the npn row downward, land on the C1 top plate on TopMetal1, and drop from there to a tab of the Cc bottom plate. The collectors rise from the npn row into the load drains, which sit between two source strips, and a TopMetal1 strap joins the drain to the Cx top plate and to the inner end of Rs. Rs lies under no plate, at least 1 um beyond the edge of Cx. The two Cc plates stand against the outer edge, because facing each other 0.6 um apart they coupled the two pair bases by over 2 fF.
 
-The sensing pair sits in the order above, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. The row's substrate ring is tied at its ends and in its middle. The sinks share one substrate tie at the axis, and each tail device has one on its outer side. The lower arrays are tied by a strip at their outer end, and Ry and Rs keep the kit's guard ring. The kit's DRC deck holds no rule for the 20 um from an N+ area outside a well to a substrate tie, and the project's own script for it is not built yet. A one-off KLayout query of the N+ Activ outside pSD and n-well against the contacted pSD ties, not kept in the project, found every corner of every N+ area within 12 um of a tie for the previous sizing and for each of the sizings in the table below; it was not run on the committed sizing. The ties of the npn row, of the sinks and tails and of the lower arrays are short strips, and the gates of each sink and tail device reach their bus once, since a tie along the whole npn ring and guard rings around every transistor split vss into hundreds of extracted pieces.
+SG and SC stand just above the load well. G rises on Metal2 from the load's gate contact to the servo gate bus, and SC's drain strip lies under that riser, so the clamp switch adds no wire to G. SC's source is strapped on Metal1 to the inner side of the Rs guard ring, and where Rs stands higher than the load, SC is raised along the riser to meet it. The clamp line joins the two SC gates on Metal1 above the por line and carries the label of the port `clamp`. Ry is packed up under SY and Rs. With Ry at the foot of the zone instead, its vbq2 line ran 13 um further along the servo gate track, which added 0.26 fF on G and 47 extracted resistors. A Metal1 strap along the foot of the zone takes vdd from the load ring to the follower collectors.
+
+The sensing pair sits in the order above, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. The row's substrate ring is tied at its ends and in its middle. The sinks share one substrate tie at the axis, and each tail device has one on its outer side. The lower arrays are tied by a strip at their outer end, and Ry and Rs keep the kit's guard ring. The kit's DRC deck holds no rule for the 20 um from an N+ area outside a well to a substrate tie, and the project's own script for it is not built yet. A one-off KLayout query of the N+ Activ outside pSD and n-well against the contacted pSD ties, not kept in the project, finds every point of every N+ area within 10.3 um of a tie for the committed sizing and within 11.8 um for each of the sizings in the tables below. The farthest areas are the sinks and tail devices. The ties of the npn row, of the sinks and tails and of the lower arrays are short strips, and the gates of each sink and tail device reach their bus once, since a tie along the whole npn ring and guard rings around every transistor split vss into hundreds of extracted pieces.
 
 With `ct_side` 0 in the sizing, neither CTA nor CTB is drawn, and the schematic leaves both out of its netlist through their `spice_ignore` attribute, which reads the sizing array. The netlist of such a sizing holds 64 devices against 66.
 
@@ -272,7 +274,7 @@ Commands: `make netlist layout` and `signoff extract signoff/gyro_osc.toml gyro_
 | ya, yb | 15.0, 15.0 | 10.4, 10.4 |
 | tail | 39.6 | 24.7 |
 
-With the previous sizing the cell measured 59.4 x 79.9 um (4745 um2), against 56.3 x 65.8 um (3706 um2) before. With the committed sizing it measures 4579 um2 (`signoff run signoff/gyro_osc.toml`, figure `gyro_tank.area_um2`), and its extraction holds 513 wiring resistors. The zones hold the plates over ground-like devices only, which costs that area. Some of what remains is not wiring that can be shortened: the Cc, Cx, Ct and C1 bottom plates to the substrate, the fringe between each top and bottom plate, and the drain strips of the sinks, tails and loads beside their own gates.
+With the previous sizing the cell measured 59.4 x 79.9 um (4745 um2), against 56.3 x 65.8 um (3706 um2) before. With the committed sizing it measures 4579 um2 (`signoff run signoff/gyro_osc.toml`, figure `gyro_tank.area_um2`), and its extraction holds 524 wiring resistors. The zones hold the plates over ground-like devices only, which costs that area. Some of what remains is not wiring that can be shortened: the Cc, Cx, Ct and C1 bottom plates to the substrate, the fringe between each top and bottom plate, and the drain strips of the sinks, tails and loads beside their own gates.
 
 On the extracted tank of the previous sizing, `tank_ac` gave the figures below; those of the committed sizing are in the section Small-signal resonance.
 
@@ -299,13 +301,26 @@ Each Newton step costs less than before, but the stronger tank swings further an
 
 ### Sign-off of the layout
 
-Command: `make netlist layout` and `signoff run signoff/gyro_osc.toml --only drc,lvs`, with GYRO_SIZING set on the make command line to a scratch sizing file for each row. The committed sizing passes drc, lvs and pex in `signoff run signoff/gyro_osc.toml`.
+Commands: `make -B netlist layout SIZING=FILE` and `signoff run signoff/gyro_osc.toml --only drc,lvs`, with a scratch sizing file for each row that takes every key not in the table from the committed sizing. The committed sizing passes drc, lvs and pex in `signoff run signoff/gyro_osc.toml --only drc,lvs,pex`.
 
 | Sizing | rf_w x rf_l | c1, ct, cx, cc side | load_w, ng | sink_w, ng | drc | lvs | Area |
 |---|---|---|---|---|---|---|---|
 | previous sizing | 1 x 4 | 9, 11.44, 18, 25 | 40, 2 | 40, 8 | pass | pass | 4745 um2 |
-| small | 1 x 2 | 5, 4, 8, 15 | 20, 2 | 10, 2 | pass | pass | 3569 um2 |
+| small | 1 x 2 | 5, 4, 8, 15 | 20, 2 | 10, 2 | pass | pass | 3492 um2 |
 | large | 2 x 8 | 14, 40, 25, 30 | 80, 4 | 40, 8 | pass | pass | 14958 um2 |
-| no Ct | 2 x 2 | 14, 0, 25, 15 | 80, 2 | 10, 8 | pass | pass | 5781 um2 |
-| mixed | 1 x 8 | 5, 40, 8, 30 | 20, 4 | 40, 2 | pass | pass | 11552 um2 |
-| odd fingers | 1.5 x 5 | 9, 20, 14, 22 | 50, 2 | 25, 5 | pass | pass | 6374 um2 |
+| no Ct | 2 x 2 | 14, 0, 25, 15 | 80, 2 | 10, 8 | pass | pass | 6316 um2 |
+| mixed | 1 x 8 | 5, 40, 8, 30 | 20, 4 | 40, 2 | pass | pass | 10881 um2 |
+| odd fingers | 1.5 x 5 | 9, 20, 14, 22 | 50, 2 | 25, 5 | pass | pass | 6604 um2 |
+
+The committed sizing was also checked in the same way with each change below, and drc and lvs pass for all of them.
+
+| Change to the committed sizing | Area |
+|---|---|
+| pre_c_w 0.5 | 4579 um2 |
+| pre_g_w 0.5, pre_c_w 1 | 4579 um2 |
+| pre_g_w 1, pre_c_w 4 | 4645 um2 |
+| load_ng 4, no hold_* keys | 5062 um2 |
+| cx_side 8 | 4530 um2 |
+| cx_side 25 | 5398 um2 |
+
+Where the loads set the height of the top zone, as in the rows no Ct and odd fingers, the clamp line above the por line makes that zone about 1.4 um taller than the earlier script drew it from the same sizing.

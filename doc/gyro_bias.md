@@ -1,0 +1,64 @@
+# gyro_bias
+
+`gyro_bias` makes every bias of the core from one reference current: the trimmed gate bias `vbn` of the tank's tail and sinks, the base bias `vbq1` of the sensing pair, the untrimmed gate bias `vbnb` of the buffer's sinks, and the power-on pulses `clamp`, `por` and `porb` that precharge the tank and the buffer after the supply comes up. The trim inputs are static logic levels. There is no ideal element in the cell.
+
+The sizes below are those of sizing/gyro_osc.tcl. The cell is drawn in xschem and has no layout yet.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 1.2 V |
+| `vss` | supply | ground and substrate |
+| `trim0`, `trim1`, `trim2` | input | trim code, binary, `trim2` the most significant bit; code 4 is nominal |
+| `vbn` | output | gate bias of the tank's tail and sinks, follows the trim code |
+| `vbq1` | output | base bias of the sensing pair |
+| `vbnb` | output | gate bias of the buffer's sinks, untrimmed |
+| `por`, `porb` | output | power-on pulse and its complement |
+| `clamp` | output | shorter pulse that grounds the load gates of the tank |
+
+The architecture's port list had `vbp`, `vbq2` and `vbq3`. The tank's loads are biased by their own servos, so `vbp` has no use. `vbq2` and `vbq3` would sit within 0.1 V of vdd, where a replica's current source has no headroom, so gyro_osc ties both to the supply. `vbnb`, `porb` and `clamp` are added.
+
+## Reference
+
+The reference is a current-mode bandgap. A PMOS pair (MR1, MR2, each 8 / 0.5 um) feeds two nodes held equal by a five-transistor amplifier: node ra, a diode-connected npn13G2 (Nx=1) with R2 (rppd 1 x 235 um) across it, and node rb, R1 (rppd 1 x 26 um) in series with a diode of eight emitters (Nx=8) and another R2 across both. Each branch then carries VBE / R2 + vt ln 8 / R1, about 21 uA at tt, which is flat to a few percent over temperature. The amplifier's tail is biased through an rhigh resistor from vdd, so it does not depend on the loop that it closes. A start-up NMOS pulls the mirror gate down while rb is low and lets go once the loop carries current.
+
+Three kinds of reference were compared with the same PMOS units and a current of about 20 uA: this bandgap, a VBE / R source (an amplifier holding a resistor at one diode's voltage) and a delta-VBE source (two diodes of one and eight emitters with a PMOS mirror and no amplifier). Their currents against tt at every corner are below.
+
+Command: `make study-reference` (benches/study_reference.tcl, which runs benches/study_reference.sp at every corner of the specification).
+
+| Corner | Bandgap | VBE / R | delta-VBE |
+|---|---|---|---|
+| tt | 1.000 | 1.000 | 1.000 |
+| ss_cold | 0.879 | 1.029 | 0.696 |
+| ff_hot | 1.162 | 0.901 | 1.490 |
+| ss_hot | 0.923 | 0.745 | 1.204 |
+| ff_cold | 1.102 | 1.251 | 0.862 |
+| tt_cold | 0.975 | 1.126 | 0.771 |
+| tt_hot | 1.025 | 0.812 | 1.333 |
+| ss_room | 0.900 | 0.914 | 0.903 |
+| ff_room | 1.135 | 1.111 | 1.117 |
+
+The greatest spread is 1.16 for the bandgap, 1.25 for VBE / R and 1.49 for delta-VBE. The sizing tool holds the code-7 supply current times the spread to 2.3 mA, and the tank loses most of its start-up margin at the hot corners. VBE / R takes a quarter of the current away at ss_hot, and delta-VBE takes 30% away at ss_cold and raises the code-7 supply by half at ff_hot. The bandgap keeps both ends within 16%, which drove the choice.
+
+## Trim
+
+The mirror gate drives a base leg (MK0) for code 0 and three binary legs (MK1, MK2, MK4 for one, two and four steps) into `vbn`, a diode-connected NMOS of a quarter of one tank sink (10 / 1 um, ng=2). Each step leg has a PMOS switch (2 / 0.13 um) whose gate is the inverted trim bit, so a high bit adds its leg. The tank's tail and sinks mirror `vbn`, so the follower current is a quarter of the leg current times four: 106.3 uA at code 0 and 22.8 uA more for each code.
+
+## Sensing-pair base bias
+
+`vbq1` must put the tail of the sensing pair near 0.15 V at every corner, and it must charge about 2 pF of base and coupling capacitance within a few nanoseconds at power-up. A replica of one sensing unit (QQ1, npn13G2 Nx=1, at the reference current) over an rppd emitter resistor (RE1, 1 x 39.4 um) sets the voltage, which follows the base-emitter voltage with temperature. A PMOS flipped voltage follower copies it to `vbq1`. Its level-shift and output PMOS (MQ2, MQ4, 30 / 0.5 um) are equal, carry the same sink current and each has its bulk at its own source, so the copy holds within a few millivolts. Its pull-up (MQ6, 4 / 0.25 um) sources the charging current.
+
+## Power-on pulses
+
+Two mirror legs charge a cap_cmim each from zero, and three inverters square each ramp. `clamp` falls when the first capacitor (13.7 um square) reaches the inverter threshold, about 10 ns after the reference is up, and `por` falls about 7 ns later (18.5 um square). The tank and the buffer use them as follows.
+
+| Phase | Pulses | Tank and buffer |
+|---|---|---|
+| Supply ramp, reference starting | clamp, por high | load gates G pulled to ground, bases joined to their bias |
+| Clamp released | por high | each load diode-connected (G joined to X), so G settles where the load carries its own sensing unit's current |
+| Power-on released | both low | switches open, bases held through their bias resistors |
+
+## Figures
+
+The figures of the cell in the whole core are in doc/gyro_osc.md.
