@@ -30,11 +30,12 @@ size:
 	tclsh tools/gyrosize.tcl --target $(TARGET_GHZ) --budget $(BUDGET_MA) --name $(NAME) \
 	    --outdir $(SIZING_DIR) --work build/gyrosize/$(NAME) --close 4 $(if $(WIRING),--wiring $(WIRING))
 
-# Size the default chip with the committed wiring into build/, where sign-off
-# holds it equal to the committed sizing that the netlists and layouts use
+# Size the bias cell and the buffer of the default chip for its committed
+# tank, with the committed wiring, into build/, where sign-off holds the result
+# equal to the committed sizing that the netlists and layouts use
 sized:
 	tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc \
-	    --outdir build/sizing --work build/gyrosize/sized \
+	    --outdir build/sizing --work build/gyrosize/sized --tank sizing/gyro_osc.tcl \
 	    $(if $(wildcard sizing/gyro_osc.wiring),--wiring sizing/gyro_osc.wiring)
 
 netlist: $(NETLISTS)

@@ -304,3 +304,117 @@ checked with the shortest run that shows it.
        is not alive, with tests on a dying and a dead waveform
        (tests/benches/tran.test). The start-up bench must print ``vpp_mv``
        by 50 ns and again in a final window after the amplitude has settled.
+
+Review of the whole core
+------------------------
+
+The plan of the whole core at schematic level (bias cell, buffer, power-up
+sequence and the tank's precharge switches) was read by one reviewer who had
+no part in it, with the requirements and the plan only. The reviewer built a
+schematic copy of the core from the plan, with ideal currents for the bias
+and ideal pulses for the power-up, and ran single devices, the half tank and
+the whole core with the kit's models. The rows below give each finding, the
+reviewer's case and what the project's own runs show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Status and run
+   * - 16
+     - Code 0 never reaches 150 mV at the buffer output. In the reviewer's
+       copy the settled output was 104.6 to 133.4 mV at the corners run and
+       0 mV at ff_hot, and the tank alone gave 136 mV at T at tt.
+     - high
+     - Raise the code-0 current or the tank's loop gain at code 0 until the
+       settled amplitude at T clears 150 mV over the buffer's gain.
+     - Holds. STATUS_16
+   * - 17
+     - The settled frequency ratio from code 0 to code 7 was 1.32 to 1.38 at
+       three corners in the reviewer's copy, under the tuning row's 1.4.
+     - high
+     - Size the code-0 current and the step on settled frequencies.
+     - Not judged in this step, because the tuning bench is not built yet.
+       The sizing tool holds the settled ratio at 1.4 in its lumped model
+       (doc/gyrosize.md), and the tuning bench will judge it.
+   * - 18
+     - Without the hold capacitor on G, the real part of the admittance at X
+       alone (base and tail held) was 0.039 to 0.077 mS at 2.25 GHz, over
+       0.05 mS at 12 of 18 corner and code points, against 0.021 to 0.048 mS
+       with it.
+     - high
+     - Keep the hold capacitor and cure the slow settling with a better
+       precharge.
+     - Partly holds. G now follows X a little through the load's gate-drain
+       capacitance. The tank's differential conductance does not lose margin:
+       ``tank_ac`` on the schematic gave -1.91, -1.14 and -2.35 mS at tt,
+       ff_hot and ss_cold without the hold capacitor against -1.88, -1.05
+       and -2.39 mS with it, and the resonance rose by 6%. On the extracted
+       tank, ``tank_ac`` gave -1.43 mS at tt and -0.69 mS at ff_hot. The
+       sizing tool now models G as a node of its own. The hold capacitor was
+       tried back in the core and the oscillation stopped at five of the
+       fifteen corner and code points run, so it stays out.
+   * - 19
+     - The precharge targets are not the operating point. X = G leaves X 0.15
+       to 0.25 V low at release, Y is precharged to vdd above its operating
+       point, and the coupling time constants (Ry Cx 95 to 152 ns, Rb Cc 61
+       to 98 ns) keep them there past 50 ns.
+     - high
+     - Precharge X and G from a scaled replica of load, divider and sensing
+       unit, and Y from a replica of its drop, through transmission gates.
+     - Holds in part. X is low after the clamp and the diode phase, and the
+       bases settle only with the amplitude (``tbase_ns`` about 60 ns in
+       doc/gyro_osc.md). The start-up rows at codes 4 and 7 are met at most
+       corners without the replicas (doc/gyro_osc.md). The replica precharge
+       is left for the layout of the core.
+   * - 20
+     - The vbq1 replica cannot hold the tail at 0.15 V and Q1's base-collector
+       forward voltage at 0.5 V together. The tail fell to 0.113 V at ss_hot
+       and code 7.
+     - high
+     - Run the replica at a current that follows the trim code and copy the
+       Rb drop.
+     - Holds. ``core_dc`` gives STATUS_20
+   * - 21
+     - The tail and the sinks do not carry the mirrored currents: the tail
+       carries 63 to 83% at its 0.15 V drain voltage.
+     - medium
+     - Bias the reference diode at the tail's drain voltage or widen the
+       tail, and let the tool use the currents at the real drain voltage.
+     - Holds. The tank's own benches bias the tail at 0.15 V from ideal
+       replicas, so their currents are right, but in the core the vbn diode
+       sits at its own gate voltage. Not changed in this step.
+   * - 22
+     - The clamp overlaps the power-on pulse and forward-biases Q1's
+       base-collector junction by about 0.8 V while X is held low.
+     - medium
+     - Drop the clamp or end it before por starts.
+     - Holds as a transient state before the tank starts. Without the clamp,
+       G starts near vdd, where the hold capacitor's and the load's gate
+       coupling leave it, and the sensing unit's current alone pulls it down
+       too slowly at code 0, so the clamp stays.
+   * - 23
+     - The time from the ramp to the end of the power-on pulse is not
+       budgeted over corners.
+     - low
+     - State the ramp and reference start-up times and budget them with the
+       longest pulse.
+     - Holds. The pulse ends from about 14 ns (ff_cold) to about 27 ns
+       (ss_hot) after the ramp in the project's runs, which leaves the hot
+       corners the least time to grow (doc/gyro_osc.md).
+   * - 24
+     - Some of the plan's figures were off: an rhigh segment of 0.5 x 20 um
+       is 65.1 kOhm at tt (not 54), the servo's Thevenin resistance is about
+       230 kOhm, and T at 125 C is about 0.28 V at ss and code 7.
+     - low
+     - Correct the figures.
+     - The datasheets take these figures from the runs that they name.
+
+The reviewer could not break the sinks' headroom (at least 0.236 V at DC at
+27 points), the supply current at code 7 (1.51 to 1.55 mA with ideal bias
+legs), the start-up time at codes 4 and 7 in its copy (23.9 to 33.9 ns), or
+f0 at code 4 (2.155 GHz without the hold capacitor).

@@ -15,11 +15,12 @@ set options [list \
     {budget.arg 2.5 "power budget, total supply current at 1.2 V in mA"} \
     {name.arg gyro_osc "name of the sizing"} \
     {kit.arg ihp-sg13g2 "process kit"} \
-    {reference.arg vbe_r "reference current: flat, vbe_r or delta_vbe"} \
+    {reference.arg measured "reference spread: measured, or the models flat, vbe_r or delta_vbe"} \
     {limits.arg signoff/gyro_osc.limits.toml "locked limits file"} \
     {outdir.arg sizing "folder of the sizing files"} \
     {work.arg build/gyrosize "folder of the ngspice runs"} \
     {wiring.arg "" "wiring table of an extracted tank to add to the nodal solve and the lumped model"} \
+    {tank.arg "" "sizing file whose tank is kept: size only the bias cell and the buffer for it, and hold every budget"} \
     {close.arg 0 "close the sizing through the layout in at most this many passes of sizing, drawing and extraction"} \
     [list jobs.arg [::gyrosize::spice::cores] "ngspice runs at a time"] \
 ]
@@ -52,6 +53,10 @@ if {![string is integer -strict [dict get $parsed close]] || [dict get $parsed c
     puts stderr "gyrosize: --close [dict get $parsed close] is not a pass count"
     exit 2
 }
+if {[dict get $parsed tank] ne "" && [dict get $parsed close] > 0} {
+    puts stderr "gyrosize: --tank keeps the tank, so it cannot be closed through the layout with --close"
+    exit 2
+}
 if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $parsed name]]} {
     puts stderr "gyrosize: --name [dict get $parsed name] is not a plain name"
     exit 2
@@ -60,10 +65,13 @@ if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $parsed name]]} {
 # Size, then write both files
 set name [dict get $parsed name]
 set command "tclsh tools/gyrosize.tcl --target [dict get $parsed target] --budget [dict get $parsed budget] --name $name"
-foreach key {kit reference} default {ihp-sg13g2 vbe_r} {
+foreach key {kit reference} default {ihp-sg13g2 measured} {
     if {[dict get $parsed $key] ne $default} {
         append command " --$key [dict get $parsed $key]"
     }
+}
+if {[dict get $parsed tank] ne ""} {
+    append command " --tank [dict get $parsed tank]"
 }
 set baseCommand $command
 if {[dict get $parsed wiring] ne ""} {

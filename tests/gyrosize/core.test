@@ -148,11 +148,49 @@ test trim-currents {the trim spans the ratio in seven equal steps} -body {
         [near [expr {[lindex $currents 4] - [lindex $currents 3]}] [expr {150e-6 / 7}] 1e-9]
 } -result {1 1 1}
 
-# Worked by hand: four branches of 0.25 mA, buffer 0.40 mA, reference and
-# trim 0.20 mA plus 7 x 0.005 mA gives 1.635 mA
+# Worked by hand at 20 uA a unit, a code-7 side current of 250 uA and a trim
+# ratio of 2.5 (100 uA at code 0, 150/7 uA a step): the tank draws 4 x 250 =
+# 1000 uA and the buffer 2 x 250 = 500 uA. The trim legs are 8 x 25 / 20 = 10
+# um and 8 x 5.357 / 20 = 2.14 um, which carry (10 + 7 x 2.14) x 2.5 = 62.45
+# uA at code 7. The buffer diode carries 250 x 2.5 / 25 = 25 uA, so its leg
+# is 10 um, and the follower's second sink 2 / 2.5 x 25 = 20 uA; the replica
+# is 8 x 40 / 20 = 16 um, 40 uA with the first sink. With the reference's
+# 40 uA, the amplifier's 25 + 28 uA and the start-up's 8 uA the code-7 sum is
+# 1748.45 uA.
+set template $::gyrosize::design::template
+set biasReference {current 20e-6 amplifier_tail 25e-6 amplifier_bias 28e-6 startup 8e-6}
 test supply-hand {the code-7 supply against the hand sum} -body {
-    near [::gyrosize::design::supply 0.25e-3 7] 1.635e-3 1e-12
-} -result 1
+    set hand [dict replace $template side_currents [::gyrosize::design::code_currents 250e-6 2.5]]
+    set branches [::gyrosize::bias::branches $hand $biasReference 7]
+    list [near [dict get $branches trim] 62.45e-6 1e-9] [near [dict get $branches replica] 40e-6 1e-9] \
+        [near [dict get $branches follower] 20e-6 1e-9] [near [dict get $branches diode] 25e-6 1e-9] \
+        [near [::gyrosize::bias::supply $hand $biasReference 7] 1748.45e-6 1e-9]
+} -result {1 1 1 1 1}
+
+test widths-hand {the bias cell's widths against the hand figures} -body {
+    set hand [dict replace $template side_currents [::gyrosize::design::code_currents 250e-6 2.5]]
+    set widths [::gyrosize::bias::widths $hand 20e-6]
+    dict with widths {}
+    list $trim_w0 $trim_w1 $trim_w2 $trim_w4 $vbn_w $vbn_ng $rep_p_w $buf_bias_p_w
+} -result {10.0 2.14 4.28 8.56 10.0 2 16.0 10.0}
+
+test widths-unit {the widths follow the measured unit current} -body {
+    set hand [dict replace $template side_currents [::gyrosize::design::code_currents 250e-6 2.5]]
+    set widths [::gyrosize::bias::widths $hand 19.5e-6]
+    list [dict get $widths trim_w0] [dict get $widths rep_p_w] [dict get $widths buf_bias_p_w]
+} -result {10.26 16.21 10.26}
+
+test top-current {the largest code-7 current keeps the held supply, and 0.5 uA more does not} -body {
+    set top [::gyrosize::bias::top_current $template $biasReference 2.3e-3 1.2]
+    set at [dict replace $template side_currents [::gyrosize::design::code_currents $top 2.5]]
+    set above [dict replace $template side_currents [::gyrosize::design::code_currents [expr {$top + 0.5e-6}] 2.5]]
+    list [expr {[::gyrosize::bias::supply $at $biasReference 7] * 1.2 <= 2.3e-3}] \
+        [expr {[::gyrosize::bias::supply $above $biasReference 7] * 1.2 > 2.3e-3}]
+} -result {1 1}
+
+test fingers {a mirror device draws no finger wider than 8 um} -body {
+    lmap width {0.5 8.0 8.01 10.87 24.4 30.0} {::gyrosize::bias::fingers $width}
+} -result {1 1 2 2 4 4}
 
 # cap_cmim from two sides: area 1.5 fF/um2 and perimeter 0.1 fF/um by hand
 test cmim-fit {a square plate's capacitance from two characterised sides} -body {
@@ -284,8 +322,8 @@ set corners {
     {name ss_cold process ss temp -40}
     {name ff_hot process ff temp 125}
 }
-set design [dict create side_currents [::gyrosize::design::code_currents 200e-6 2.5]]
-set spreads {tt 1.0 ss_cold 1.1 ff_hot 1.2}
+set design [dict replace $template side_currents [::gyrosize::design::code_currents 200e-6 2.5]]
+set reference [dict replace $biasReference spreads {tt 1.0 ss_cold 1.1 ff_hot 1.2}]
 
 # Return predictions that meet every budget, with one value changed
 proc predictions {{cornerName {}} {code {}} {key {}} {value {}}} {
@@ -305,79 +343,328 @@ proc predictions {{cornerName {}} {code {}} {key {}} {value {}}} {
 }
 
 test budget-pass {predictions inside every budget break none} -body {
-    ::gyrosize::design::broken [predictions] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions] $design $corners $reference 2.5e9 2.5e-3
 } -result {}
 
 test budget-gx {0.0501 mS on X is refused} -body {
-    ::gyrosize::design::broken [predictions ff_hot 0 g_x 50.1e-6] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ff_hot 0 g_x 50.1e-6] $design $corners $reference 2.5e9 2.5e-3
 } -result {{conductance on X at ff_hot, code 0: 0.0501 mS, more than 0.0500 mS}}
 
 test budget-gx-inside {0.0499 mS on X is accepted} -body {
-    ::gyrosize::design::broken [predictions ff_hot 0 g_x 49.9e-6] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ff_hot 0 g_x 49.9e-6] $design $corners $reference 2.5e9 2.5e-3
 } -result {}
 
 test budget-margin {a margin of 0.333 at ss_cold and code 4 is refused} -body {
-    ::gyrosize::design::broken [predictions ss_cold 4 margin 0.333] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ss_cold 4 margin 0.333] $design $corners $reference 2.5e9 2.5e-3
 } -result {{start-up margin at ss_cold, code 4: 0.333 of the follower conductance, less than 0.333}}
 
 test budget-margin-inside {a margin of 0.334 at ss_cold and code 4 is accepted} -body {
-    ::gyrosize::design::broken [predictions ss_cold 4 margin 0.334] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ss_cold 4 margin 0.334] $design $corners $reference 2.5e9 2.5e-3
 } -result {}
 
 test budget-saturation-edge {X 0.199 V above the tail at ff_hot is refused} -body {
-    ::gyrosize::design::broken [predictions ff_hot 7 vce 0.199] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ff_hot 7 vce 0.199] $design $corners $reference 2.5e9 2.5e-3
 } -result {{sensing pair out of range at ff_hot, code 7: X 0.199 V above the tail, less than 0.20 V}}
 
 test budget-saturation-inside {X 0.201 V above the tail is accepted} -body {
-    ::gyrosize::design::broken [predictions ff_hot 7 vce 0.201] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ff_hot 7 vce 0.201] $design $corners $reference 2.5e9 2.5e-3
 } -result {}
 
 test budget-startup {a net conductance of zero is no start-up} -body {
-    ::gyrosize::design::broken [predictions tt 0 g_net 0.0] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions tt 0 g_net 0.0] $design $corners $reference 2.5e9 2.5e-3
 } -result {{no start-up at tt, code 0: net conductance +0.000 mS}}
 
 test budget-growth {growth of 40.1 ns at the slow corner is refused} -body {
-    ::gyrosize::design::broken [predictions ss_cold 0 growth 40.1e-9] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ss_cold 0 growth 40.1e-9] $design $corners $reference 2.5e9 2.5e-3
 } -result {{growth time at ss_cold, code 0: 40.1 ns to 150 mV, more than 40 ns}}
 
 test budget-growth-fast {slow growth at a fast corner is not judged} -body {
-    ::gyrosize::design::broken [predictions ff_hot 0 growth 41e-9] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions ff_hot 0 growth 41e-9] $design $corners $reference 2.5e9 2.5e-3
 } -result {}
 
 test budget-ratio {a frequency ratio of 1.499 is refused} -body {
-    ::gyrosize::design::broken [predictions tt 7 f0 [expr {1.499 * 2.0e9}]] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions tt 7 f0 [expr {1.499 * 2.0e9}]] $design $corners $reference 2.5e9 2.5e-3
 } -result {{frequency ratio at tt: 1.499 from code 0 to code 7, less than 1.50}}
 
 test budget-ratio-inside {a frequency ratio of 1.501 is accepted} -body {
-    ::gyrosize::design::broken [predictions tt 7 f0 [expr {1.501 * 2.0e9}]] $design $corners $spreads 2.5e9 2.5e-3
+    ::gyrosize::design::broken [predictions tt 7 f0 [expr {1.501 * 2.0e9}]] $design $corners $reference 2.5e9 2.5e-3
 } -result {}
 
-# A code-7 side current that, with the buffer and reference, makes the given
-# supply current at tt
+# Return a design whose code-7 supply at tt is the given current, found by
+# bisection on the code-7 side current
 proc top_for {supply} {
-    expr {($supply - [::gyrosize::design::supply 0.0 7]) / 4.0}
+    set low 0.0
+    set high 1e-3
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set trial [dict replace $::template side_currents [::gyrosize::design::code_currents $middle 2.5]]
+        if {[::gyrosize::bias::supply $trial $::biasReference 7] > $supply} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    dict replace $::template side_currents [::gyrosize::design::code_currents $low 2.5]
 }
 
 test budget-current-251 {a corner-scaled code-7 current of 2.51 mA is refused} -body {
-    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.51e-3 / 1.2}]] 2.5]]
-    ::gyrosize::design::broken [predictions] $scaled $corners {tt 1.0 ss_cold 1.05 ff_hot 1.2} 2.5e9 2.5e-3
+    set scaled [top_for [expr {2.51e-3 / 1.2}]]
+    ::gyrosize::design::broken [predictions] $scaled $corners \
+        [dict replace $biasReference spreads {tt 1.0 ss_cold 1.05 ff_hot 1.2}] 2.5e9 2.5e-3
 } -result {{code-7 current times the reference spread at ff_hot: 2.510 mA, more than 2.300 mA}}
 
 test budget-current-just {a corner-scaled code-7 current of 2.301 mA is refused} -body {
-    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.301e-3 / 1.2}]] 2.5]]
-    ::gyrosize::design::broken [predictions] $scaled $corners $spreads 2.5e9 2.5e-3
+    set scaled [top_for [expr {2.301e-3 / 1.2}]]
+    ::gyrosize::design::broken [predictions] $scaled $corners $reference 2.5e9 2.5e-3
 } -result {{code-7 current times the reference spread at ff_hot: 2.301 mA, more than 2.300 mA}}
 
 test budget-current-inside {a corner-scaled code-7 current of 2.299 mA is accepted} -body {
-    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.299e-3 / 1.2}]] 2.5]]
-    ::gyrosize::design::broken [predictions] $scaled $corners $spreads 2.5e9 2.5e-3
+    set scaled [top_for [expr {2.299e-3 / 1.2}]]
+    ::gyrosize::design::broken [predictions] $scaled $corners $reference 2.5e9 2.5e-3
 } -result {}
 
 test budget-current-order {the spread of each corner is used, whatever the order} -body {
-    set scaled [dict create side_currents [::gyrosize::design::code_currents [top_for [expr {2.31e-3 / 1.2}]] 2.5]]
-    list [llength [::gyrosize::design::broken [predictions] $scaled $corners {tt 1.0 ss_cold 1.1 ff_hot 1.2} 2.5e9 2.5e-3]] \
-        [llength [::gyrosize::design::broken [predictions] $scaled $corners {ff_hot 1.2 ss_cold 1.1 tt 1.0} 2.5e9 2.5e-3]]
+    set scaled [top_for [expr {2.31e-3 / 1.2}]]
+    list [llength [::gyrosize::design::broken [predictions] $scaled $corners \
+            [dict replace $biasReference spreads {tt 1.0 ss_cold 1.1 ff_hot 1.2}] 2.5e9 2.5e-3]] \
+        [llength [::gyrosize::design::broken [predictions] $scaled $corners \
+            [dict replace $biasReference spreads {ff_hot 1.2 ss_cold 1.1 tt 1.0}] 2.5e9 2.5e-3]]
 } -result {1 1}
+
+# Bias settling on synthetic figures
+
+# Return settling figures of each base at ss_cold and ss_hot, one time changed
+proc settled {{cornerName {}} {base {}} {time {}}} {
+    set result [dict create]
+    foreach name {ss_cold ss_hot} {
+        foreach b {b y q} {
+            dict set result $name $b [dict create r 1e3 c 1e-12 v 1.0 t 5e-9]
+        }
+    }
+    if {$cornerName ne {}} {
+        dict set result $cornerName $base t $time
+    }
+    return $result
+}
+
+test settling-past {B settling in 10.01 ns at ss_cold is refused} -body {
+    ::gyrosize::design::broken [predictions] $design $corners $reference 2.5e9 2.5e-3 [settled ss_cold b 10.01e-9]
+} -result {{bias settling at ss_cold, B: 10.01 ns to 10 mV, more than 10 ns}}
+
+test settling-inside {B settling in 9.99 ns at ss_cold is accepted} -body {
+    ::gyrosize::design::broken [predictions] $design $corners $reference 2.5e9 2.5e-3 [settled ss_cold b 9.99e-9]
+} -result {}
+
+test settling-buffer {the buffer's base settling in 10.01 ns at ss_hot is refused} -body {
+    ::gyrosize::bias::settling_broken [settled ss_hot q 10.01e-9]
+} -result {{bias settling at ss_hot, the buffer's base: 10.01 ns to 10 mV, more than 10 ns}}
+
+test settling-y {Y settling in 10.01 ns is refused and 9.99 ns accepted} -body {
+    list [::gyrosize::bias::settling_broken [settled ss_cold y 10.01e-9]] \
+        [::gyrosize::bias::settling_broken [settled ss_cold y 9.99e-9]]
+} -result {{{bias settling at ss_cold, Y: 10.01 ns to 10 mV, more than 10 ns}} {}}
+
+test settling-slowest-orders {the slowest settling is found in both orders} -body {
+    set one [settled ss_hot y 8e-9]
+    dict set one ss_cold q t 6e-9
+    set two [dict create ss_hot [dict get $one ss_hot] ss_cold [dict get $one ss_cold]]
+    list [::gyrosize::bias::slowest $one] [::gyrosize::bias::slowest $two]
+} -result {{ss_hot y 8e-9} {ss_hot y 8e-9}}
+
+test settling-none {no slow corner to judge is refused} -body {
+    ::gyrosize::bias::slowest {}
+} -returnCodes error -result {gyrosize: no slow corner to judge the bias settling at}
+
+# Worked by hand with Rb in place of the switch: one rhigh segment of 54 kOhm,
+# Cc 1.0 pF and C1 85 fF, and vbq1 at 0.95 V give 54e3 x 1.085e-12 = 58.59 ns
+# times ln(0.95 / 0.01) = 4.5539, so 266.8 ns. Y with 1 kOhm on Cx of 0.5 pF
+# to 1.2 V gives 0.5 ns x ln(120) = 2.394 ns, and the buffer's base with 2 kOhm
+# on 0.16 pF 0.32 ns x 4.7875 = 1.532 ns.
+test settling-hand {the settling of each base against the hand figures} -body {
+    set data [dict create switches {r_b 54e3 r_y 1e3 r_q 2e3 vbq1 0.95} \
+        cmim_exact {25.0 1.0e-12 7.0 85e-15 18.0 0.5e-12 10.0 0.16e-12}]
+    set sized [dict create cc_side 25.0 c1_side 7.0 cx_side 18.0 buf_cin_side 10.0 wiring_table {}]
+    set found [::gyrosize::bias::settling [dict create ss_cold $data tt $data] $sized \
+        {{name tt process tt vdd 1.2} {name ss_cold process ss vdd 1.2}}]
+    list [dict keys $found] [near [dict get $found ss_cold b t] 266.8e-9 2e-4] \
+        [near [dict get $found ss_cold y t] 2.394e-9 2e-4] [near [dict get $found ss_cold q t] 1.532e-9 2e-4]
+} -result {ss_cold 1 1 1}
+
+test settling-wiring {wiring on the most loaded base is added to its capacitance} -body {
+    # 12 fF on ba to ground and 3 fF from ba to xa, 9 fF on bb: ba's 15 fF counts
+    set table {frequency 2.5e9 entries {{ba 0 1e-6 12e-15} {xa ba 0.5e-6 3e-15} {bb 0 1e-6 9e-15}}}
+    set reversed {frequency 2.5e9 entries {{bb 0 1e-6 9e-15} {xa ba 0.5e-6 3e-15} {ba 0 1e-6 12e-15}}}
+    list [near [::gyrosize::bias::wiring_capacitance $table {ba bb}] 15e-15 1e-12] \
+        [near [::gyrosize::bias::wiring_capacitance $reversed {bb ba}] 15e-15 1e-12] \
+        [::gyrosize::bias::wiring_capacitance {} {ba bb}]
+} -result {1 1 0.0}
+
+test settling-floor {a base whose final voltage is within 10 mV of zero has settled} -body {
+    ::gyrosize::bias::settling_time 1e3 1e-12 0.005
+} -result 0.0
+
+test settling-refused {a resistance that is not positive is refused} -body {
+    ::gyrosize::bias::settling_time 0.0 1e-12 1.0
+} -returnCodes error -result {gyrosize: settling needs a positive resistance and capacitance, not 0.0 and 1e-12}
+
+# The reference
+
+# The secant on 1/I against the length of R1: for I = 0.9 / (2e3 + 250 l), 1/I
+# is a straight line, so one step from 100 and 150 um lands on 20 uA at
+# l = (45e3 - 2e3) / 250 = 172 um
+test reference-secant {the secant reaches a straight 1/I in one step} -body {
+    set history {}
+    foreach length {100.0 150.0} {
+        lappend history [list $length [expr {0.9 / (2e3 + 250.0 * $length)}]]
+    }
+    near [::gyrosize::bias::secant_step $history 20e-6] 172.0 1e-9
+} -result 1
+
+test reference-secant-clamp {a secant step is held within half and twice the last length} -body {
+    list [::gyrosize::bias::secant_step {{20.0 30e-6} {30.0 29.9e-6}} 20e-6] \
+        [::gyrosize::bias::secant_step {{20.0 30e-6} {30.0 20.1e-6}} 60e-6]
+} -result {60.0 15.0}
+
+test reference-secant-flat {a current that does not follow the length is refused} -body {
+    ::gyrosize::bias::secant_step {{20.0 20e-6} {30.0 20e-6}} 20e-6
+} -returnCodes error -result {gyrosize: the reference current does not follow the length of R1}
+
+# VBE1 0.72 V over R2 60 kOhm is 12 uA, and vt ln 8 at 27 C, 53.77 mV over
+# R1 6.75 kOhm, 7.966 uA
+test reference-hand {the hand reference current} -body {
+    near [::gyrosize::bias::hand_current {vbe1 0.72 r1 6750.0 r2 60e3} 27 8] 19.966e-6 2e-4
+} -result 1
+
+set referenceLog "iref = 2e-05\ni_mr2 = 2e-05\ni_amp_tail = 2.5e-05\ni_amp_bias = 2.8e-05\ni_startup = 8e-06
+i_core = 0.0001\nvbe1 = 0.72\nv_rb = 0.73\nv_rc = 0.67\nr1 = 7000\nr2 = 63000"
+
+test reference-read {a full reference run is read} -body {
+    near [dict get [::gyrosize::bias::read_reference [dict create code 0 log $referenceLog messages ""] ref] iref] 2e-5 1e-12
+} -result 1
+
+test reference-missing {a reference run without its current fails} -body {
+    ::gyrosize::bias::read_reference [dict create code 0 log [string map {"iref = 2e-05\n" ""} $referenceLog] messages ""] ref
+} -returnCodes error -result "ref failed:\n  missing 1 figures, among them: iref"
+
+test reference-garbled {a garbled reference figure fails} -body {
+    ::gyrosize::bias::read_reference [dict create code 0 log [string map {"vbe1 = 0.72" "vbe1 = 0.72 V"} $referenceLog] messages ""] ref
+} -returnCodes error -match glob -result "*unparsed figure line 'vbe1 = 0.72 V'*"
+
+test reference-dead {a reference left in its zero-current state fails} -body {
+    ::gyrosize::bias::read_reference [dict create code 0 log [string map {"iref = 2e-05" "iref = 1e-11"} $referenceLog] messages ""] ref
+} -returnCodes error -result {gyrosize: ref: the reference did not start, 1e-11 A in a unit}
+
+test spreads-measured {the measured kind takes the reference's own spread} -body {
+    set bias {tt {r_ref 1e4 vbe_ref 0.75} ff_hot {r_ref 0.9e4 vbe_ref 0.6}}
+    set cornerList {{name tt temp 27} {name ff_hot temp 125}}
+    list [::gyrosize::design::spreads measured $bias $cornerList {tt 1.0 ff_hot 1.176}] \
+        [format %.4f [dict get [::gyrosize::design::spreads flat $bias $cornerList {}] ff_hot]]
+} -result {{tt 1.0 ff_hot 1.176} 1.1111}
+
+test spreads-unknown {an unknown reference kind is refused} -body {
+    ::gyrosize::design::spreads bandgap {} {} {}
+} -returnCodes error -result {gyrosize: reference bandgap is not one of measured, flat, vbe_r, delta_vbe}
+
+# The replica: VBE 0.75 V at 20 uA and a target of 0.95 V need 10 kOhm; with
+# 2 kOhm at 10 um and 10 kOhm at 50 um (200 Ohm/um) that is 50 um
+test replica-hand {the replica's resistor length against the hand figure} -body {
+    set found [::gyrosize::bias::replica_length {vbe 0.75 r0 2000.0 r1 10000.0} {10.0 50.0} 20e-6 0.95]
+    list [dict get $found length] [near [dict get $found resistance] 10e3 1e-9] [near [dict get $found per_length] 200.0 1e-9]
+} -result {50.0 1 1}
+
+test replica-low {a target below the replica's VBE is refused} -body {
+    ::gyrosize::bias::replica_length {vbe 0.75 r0 2000.0 r1 10000.0} {10.0 50.0} 20e-6 0.74
+} -returnCodes error -result {gyrosize: the vbq1 target 0.740 V leaves no room for the replica's resistor over VBE 0.750 V}
+
+# The buffer's input between characterised frequencies
+
+test buffer-input {the input capacitance is linear between two rows} -body {
+    set table {{2.5e9 4.0e-15 1e-6} {2.75e9 5.0e-15 -1e-6} {3.0e9 6.0e-15 -3e-6}}
+    lassign [::gyrosize::buffer::input_at $table 2.6e9] cin gin
+    list [near $cin 4.4e-15 1e-9] [near $gin 0.2e-6 1e-6]
+} -result {1 1}
+
+test buffer-outside {a frequency outside the characterised rows is refused} -body {
+    ::gyrosize::buffer::input_at {{1e9 4e-15 0.0} {6e9 5e-15 0.0}} 6.5e9
+} -returnCodes error -result {gyrosize: 6.500 GHz is outside the buffer's characterised 1.00 to 6.00 GHz}
+
+# Missing and garbled runs of the buffer and the switches
+
+set tt {name tt process tt vdd 1.2 temp 27 res typ cap typ hbt typ}
+
+# Return a run log that prints every figure of a deck as 1e-15, less one
+# figure or with one garbled
+proc fake_log {names {drop {}} {garble {}}} {
+    set lines {}
+    foreach name $names {
+        if {$name eq $drop} {
+            continue
+        }
+        lappend lines [expr {$name eq $garble ? "$name = 1e-15 F" : "$name = 1e-15"}]
+    }
+    join $lines \n
+}
+
+test buffer-read {a full buffer run is read into its table} -body {
+    lassign [::gyrosize::buffer::deck ihp-sg13g2 $tt $template] deck names
+    set found [::gyrosize::buffer::read_run [dict create code 0 log [fake_log $names] messages ""] $names buffer]
+    list [llength [dict get $found table]] [lindex [dict get $found table] 0]
+} -result {21 {1000000000.0 1e-15 1e-15}}
+
+test buffer-missing {a buffer run without one of its frequencies fails} -body {
+    lassign [::gyrosize::buffer::deck ihp-sg13g2 $tt $template] deck names
+    ::gyrosize::buffer::read_run [dict create code 0 log [fake_log $names cin_7] messages ""] $names buffer
+} -returnCodes error -result "buffer failed:\n  missing 1 figures, among them: cin_7"
+
+test buffer-garbled {a garbled buffer figure fails} -body {
+    lassign [::gyrosize::buffer::deck ihp-sg13g2 $tt $template] deck names
+    ::gyrosize::buffer::read_run [dict create code 0 log [fake_log $names {} gin_3] messages ""] $names buffer
+} -returnCodes error -match glob -result "*unparsed figure line 'gin_3 = 1e-15 F'*"
+
+set switchVolts {vb1 0.95 ib1 0.15e-6 vx 0.56 vg 0.4 vy 1.1}
+
+test switches-missing {a switch run without the on-resistance of pre_b fails} -body {
+    lassign [::gyrosize::devices::switch_deck ihp-sg13g2 $tt $template $switchVolts 2.75e9] deck names
+    ::gyrosize::spice::figures [dict create code 0 log [fake_log $names r_b] messages ""] $names switches
+} -returnCodes error -result "switches failed:\n  missing 1 figures, among them: r_b"
+
+test switches-garbled {a garbled switch capacitance fails} -body {
+    lassign [::gyrosize::devices::switch_deck ihp-sg13g2 $tt $template $switchVolts 2.75e9] deck names
+    ::gyrosize::spice::figures [dict create code 0 log [fake_log $names {} c_gc] messages ""] $names switches
+} -returnCodes error -match glob -result "*unparsed figure line 'c_gc = 1e-15 F'*"
+
+test replica-garbled {a garbled replica figure fails} -body {
+    lassign [::gyrosize::bias::replica_deck ihp-sg13g2 $tt $template 20e-6 {10.0 50.0}] deck names
+    ::gyrosize::spice::figures [dict create code 0 log [fake_log $names {} vbe] messages ""] $names replica
+} -returnCodes error -match glob -result "*unparsed figure line 'vbe = 1e-15 F'*"
+
+test replica-missing {a replica run without its second length fails} -body {
+    lassign [::gyrosize::bias::replica_deck ihp-sg13g2 $tt $template 20e-6 {10.0 50.0}] deck names
+    ::gyrosize::spice::figures [dict create code 0 log [fake_log $names r1] messages ""] $names replica
+} -returnCodes error -result "replica failed:\n  missing 1 figures, among them: r1"
+
+test buffer-edges {the buffer's top frequency is read and one just past it refused} -body {
+    set table {{1e9 4e-15 0.0} {6e9 5e-15 0.0}}
+    list [lindex [::gyrosize::buffer::input_at $table 6.0e9] 0] [catch {::gyrosize::buffer::input_at $table 6.001e9}]
+} -result {5e-15 1}
+
+test reference-start-edges {a unit current of 1.01 uA is read and 0.99 uA refused} -body {
+    set low [string map {"iref = 2e-05" "iref = 0.99e-6"} $referenceLog]
+    set high [string map {"iref = 2e-05" "iref = 1.01e-6"} $referenceLog]
+    list [catch {::gyrosize::bias::read_reference [dict create code 0 log $low messages ""] ref}] \
+        [catch {::gyrosize::bias::read_reference [dict create code 0 log $high messages ""] ref}]
+} -result {1 0}
+
+# A chain as a two-port
+
+test ladder-two-port {the two-port's Y11 is the grounded chain's input and its DC transfer 1/(n R)} -body {
+    set omega [expr {2 * $pi * 2.5e9}]
+    lassign [::gyrosize::tank::ladder_two_port 5 65e3 1e-15 $omega] y11 y12 y22
+    set grounded [::gyrosize::tank::ladder 5 65e3 1e-15 $omega]
+    lassign [::gyrosize::tank::ladder_two_port 5 65e3 1e-15 1.0] dc11 dc12 dc22
+    list [near [lindex $y11 0] [lindex $grounded 0] 1e-9] [near [lindex $y11 1] [lindex $grounded 1] 1e-9] \
+        [near [lindex $y22 0] [lindex $y11 0] 1e-9] [near [lindex $dc12 0] [expr {-1.0 / (5 * 65e3)}] 1e-9]
+} -result {1 1 1 1}
 
 # Report the totals
 # Large-signal budgets on synthetic lumped-model predictions

@@ -112,7 +112,9 @@ test run-error {a run whose netlist names an unknown model fails} -body {
 
 test gx-review {0.2 mS on X is reported as no start-up} -body {
     set predictions [::gyrosize::design::predict $data $design $corners {gx 0.2e-3}]
-    set problems [::gyrosize::design::broken $predictions $design $corners {tt 1.0 ss_cold 1.0 ff_hot 1.0} \
+    set reference {current 20e-6 amplifier_tail 25e-6 amplifier_bias 28e-6 startup 8e-6
+        spreads {tt 1.0 ss_cold 1.0 ff_hot 1.0}}
+    set problems [::gyrosize::design::broken $predictions $design $corners $reference \
         [dict get $predictions tt 4 f0] 2.5e-3]
     puts "  [llength [lsearch -all $problems {no start-up*}]] points without start-up"
     expr {[lsearch $problems {no start-up*}] >= 0}
@@ -147,26 +149,55 @@ test swapped-caps {swapped C1 and C3 give an identical tank impedance} -body {
 
 # Second simulations of the schematic at tt and code 4
 
-# Return the schematic netlist of the tank with the committed sizing
-proc schematic {} {
-    set folder [file join $::work schematic]
-    set path [file join $folder gyro_tank.spice]
+# Return the schematic netlist of a cell, with the committed sizing or with
+# the sizing file of a tag
+proc netlist {cell {tag committed} {sizing {}}} {
+    set folder [file join $::work schematic $tag]
+    set path [file join $folder $cell.spice]
     if {![file exists $path]} {
         if {[auto_execok xschem] eq ""} {
             error "xschem is not on the path"
         }
         file mkdir $folder [file join $::env(HOME) .xschem]
-        exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] \
-            --tcl {set top_is_subckt 1; set undo_type memory} \
-            -o $folder -N gyro_tank.spice [file join $::root xschem gyro_tank.sch] >& [file join $folder xschem.log]
+        set saved [expr {[info exists ::env(GYRO_SIZING)] ? $::env(GYRO_SIZING) : ""}]
+        set ::env(GYRO_SIZING) [expr {$sizing eq {} ? [file join $::root sizing gyro_osc.tcl] : $sizing}]
+        try {
+            exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] \
+                --tcl {set top_is_subckt 1; set undo_type memory} \
+                -o $folder -N $cell.spice [file join $::root xschem $cell.sch] >& [file join $folder xschem.log]
+        } finally {
+            set ::env(GYRO_SIZING) $saved
+        }
     }
     set channel [open $path]
-    set cell [read $channel]
+    set text [read $channel]
     close $channel
-    if {![regexp {(?n)^\.subckt gyro_tank } $cell]} {
-        error "the schematic netlist has no gyro_tank"
+    if {![regexp "(?n)^\\.subckt $cell " $text]} {
+        error "the schematic netlist has no $cell"
     }
-    return $cell
+    return $text
+}
+
+# Return the schematic netlist of the tank with the committed sizing
+proc schematic {} {
+    netlist gyro_tank
+}
+
+# Return device lines in one form: lower case, sizes without the unit, no
+# m=1 or b=0, and without the instance name unless kept
+proc normal_devices {lines {named 1}} {
+    set result {}
+    foreach line $lines {
+        set device [string tolower $line]
+        if {!$named} {
+            set device [lrange $device 1 end]
+        }
+        regsub -all {(w|l)=([0-9.]+)u} $device {\1=\2} device
+        regsub -all {(w|l)=([0-9]+)\.0\M} $device {\1=\2} device
+        regsub -all { (m=1|b=0)} $device {} device
+        lappend result $device
+    }
+    lsort $result
 }
 
 # Run a bench deck, or a body of the test's own, on the schematic at tt
@@ -177,11 +208,17 @@ proc schematic_run {name body names} {
     run_deck $name $deck $names
 }
 
-# Return a bench's deck without its title line
+# Return a bench's deck without its title line, with the tank instance
+# given the switch ports of the drawn tank (por and clamp low, porb high)
 proc bench_body {name} {
     set channel [open [file join $::root benches $name.sp]]
     set text [read $channel]
     close $channel
+    set instance "xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank"
+    regsub -line {^xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd gyro_tank$} $text $instance text
+    if {![regexp -line "^$instance\$" $text]} {
+        error "bench $name has no tank instance with the ports [lrange $instance 1 end-1]"
+    }
     join [lrange [split $text \n] 1 end] \n
 }
 
@@ -247,6 +284,239 @@ echo \"late_mv = \$&late_mv\"
     list [near $sigma [dict get $figures sigma] 0.25] [expr {[dict get $figures late_mv] < 20}]
 } -result {1 1}
 
+# The switches in the nodal solve
+
+test switch-nodes {each off switch's capacitance lands on its own node} -body {
+    set devices [::gyrosize::design::devices_at [dict get $data tt] $design [lindex [dict get $design side_currents] 4]]
+    set omega [expr {2 * $pi * $fref}]
+    set bare [::gyrosize::tank::model $design $devices]
+    set found {}
+    foreach {key node} {c_b B c_y Y c_gc G c_xx X} {
+        set more [dict replace $devices switches [dict replace [dict get $devices switches] $key \
+            [expr {[dict get $devices switches $key] + 1e-15}]]]
+        set model [::gyrosize::tank::model $design $more]
+        lappend found [near [expr {[::gyrosize::tank::node_capacitance $model $omega $node]
+            - [::gyrosize::tank::node_capacitance $bare $omega $node]}] 1e-15 1e-6]
+    }
+    return $found
+} -result {1 1 1 1}
+
+# The switches' pull on f0 against the schematic without them. The tank's
+# f0 falls by several percent with the few fF of the off switches, because
+# they load X, Y and G, whose capacitance sets the gyrator's inductance.
+test switch-shift {the switches' shift of f0 within 25% of the schematic's} -body {
+    set cell [schematic]
+    set bare [join [lsearch -all -inline -not -regexp [split $cell \n] {^XS[BYGC][AB] }] \n]
+    set corner [lsearch -inline -index 1 $corners tt]
+    set found {}
+    foreach {tag text} [list with $cell without $bare] {
+        set deck "* switch shift $tag\n[::gyrosize::kit::header $kit $corner]\n.param vdd=1.2\n$text\n"
+        append deck [string map [list {$ROOT} $root] [bench_body tank_ac]]
+        dict set found $tag [dict get [run_deck switch_$tag $deck {fres_ghz gres_ms}] fres_ghz]
+    }
+    set current [lindex [dict get $design side_currents] 4]
+    set with [dict get [::gyrosize::design::predict_point [dict get $data tt] $design $current] f0]
+    set open [dict get $data tt]
+    dict set open pass open
+    dict set open switches [dict map {key value} [dict get $open switches] {expr {[string match c_* $key] ? 0.0 : $value}}]
+    set without [dict get [::gyrosize::design::predict_point $open $design $current] f0]
+    set tool [expr {$without / $with - 1}]
+    set bench [expr {[dict get $found without] / [dict get $found with] - 1}]
+    puts [format "  without the switches f0 rises by %.2f%% in the tool and %.2f%% in the schematic's tank_ac" \
+        [expr {100 * $tool}] [expr {100 * $bench}]]
+    near $tool $bench 0.25
+} -result 1
+
+# The bias cell and the buffer against their schematics
+
+set ttCorner [lsearch -inline -index 1 $corners tt]
+set ffHot [lsearch -inline -index 1 $corners ff_hot]
+puts "tool.test: sizing the reference at tt and ff_hot"
+set reference [::gyrosize::bias::size_reference $kit [list $ttCorner $ffHot] $design $work 2]
+
+test reference-current {the reference carries its 20 uA a unit at tt with R1 and R2 on the grid} -body {
+    puts [format "  R1 %.1f um, R2 %.1f um, %.3f uA after %d runs" [dict get $reference r1_l] \
+        [dict get $reference r2_l] [expr {1e6 * [dict get $reference current]}] [dict get $reference runs]]
+    list [near [dict get $reference current] 20e-6 0.005] \
+        [near [expr {[dict get $reference r2_l] / [dict get $reference r1_l]}] [dict get $design ref_ratio] 0.005]
+} -result {1 1}
+
+# The amplifier's offset puts rb 7 to 18 mV above ra over the corners, so the
+# reference runs about 10% above the hand current VBE1 / R2 + vt ln(8) / R1
+# and its spread departs from the hand spread by up to 5%; ff_hot sets the
+# supply budget.
+test reference-spread-hand {the spread at ff_hot within 5% of the hand spread} -body {
+    set typical [::gyrosize::bias::hand_current [dict get $reference corners tt] [dict get $ttCorner temp] \
+        [dict get $design ref_nx]]
+    set hot [::gyrosize::bias::hand_current [dict get $reference corners ff_hot] [dict get $ffHot temp] \
+        [dict get $design ref_nx]]
+    set hand [expr {$hot / $typical}]
+    puts [format "  ff_hot: spread %.4f, by hand %.4f (%.2f and %.2f uA at tt)" [dict get $reference spreads ff_hot] \
+        $hand [expr {1e6 * [dict get $reference current]}] [expr {1e6 * $typical}]]
+    near [dict get $reference spreads ff_hot] $hand 0.05
+} -result 1
+
+test reference-netlist {the reference deck holds gyro_bias's reference core device by device} -body {
+    set names {xmr1 xmr2 xqr1 xqr2 xrr1 xrr2a xrr2b xma1 xma2 xma3 xma4 xma5 xma6 xra8 xmc1 xms1 xms2 xms3}
+    set drawn {}
+    foreach line [split [netlist gyro_bias] \n] {
+        if {[string tolower [lindex $line 0]] in $names} {
+            lappend drawn $line
+        }
+    }
+    set own [::gyrosize::bias::reference_lines $design [dict get $design ref_r1_l] [dict get $design ref_r2_l]]
+    puts "  [llength $own] devices in the deck, [llength $drawn] in the schematic"
+    expr {[normal_devices $own] eq [normal_devices $drawn]}
+} -result 1
+
+test buffer-netlist {the buffer deck holds one half of gyro_buffer device by device} -body {
+    set drawn {}
+    foreach line [split [netlist gyro_buffer] \n] {
+        if {[regexp {^X(CIP|CPP|RBP[0-9]+|SP|QP|MP) } $line]} {
+            lappend drawn $line
+        }
+    }
+    set own [::gyrosize::buffer::half_lines $design]
+    puts "  [llength $own] devices in the deck, [llength $drawn] in the schematic"
+    expr {[normal_devices $own] eq [normal_devices $drawn]}
+} -result 1
+
+set buffer [::gyrosize::buffer::characterise $kit $ttCorner $design $work]
+
+test buffer-schematic {the buffer's input capacitance within 5% of a .ac of gyro_buffer at 2.5 GHz} -body {
+    set n ::gyrosize::devices::num
+    set deck "* gyro_buffer input at tt
+[::gyrosize::kit::header $kit $ttCorner]
+[netlist gyro_buffer]
+vdd vdd 0 1.2
+vvss vss 0 0
+vin inp 0 dc [$n [dict get $design v_tank]] ac 1
+vinn inn 0 dc [$n [dict get $design v_tank]]
+idiode vdd vbnb [$n [::gyrosize::bias::diode_current $design]]
+xmd vbnb vbnb vss vss sg13_lv_nmos w=[$n [dict get $design buf_diode_w]]u l=[$n [dict get $design buf_sink_l]]u ng=1 m=1
+cloadp outp vss [$n [dict get $design buf_load]]
+cloadn outn vss [$n [dict get $design buf_load]]
+xbuffer vdd vss inp inn vbnb vdd vdd outp outn gyro_buffer
+.control
+set num_threads=1
+ac lin 1 2.5e9 2.5e9
+let cin = -imag(i(vin)) / (2 * pi * 2.5e9)
+echo \"cin = \$&cin\"
+.endc
+.end"
+    set figures [run_deck buffer_schematic $deck {cin}]
+    set tool [lindex [::gyrosize::buffer::input_at [dict get $buffer table] 2.5e9] 0]
+    puts [format "  tool %.3f fF, gyro_buffer %.3f fF at 2.5 GHz" [expr {1e15 * $tool}] [expr {1e15 * [dict get $figures cin]}]]
+    near $tool [dict get $figures cin] 0.05
+} -result 1
+
+test buffer-failed {a buffer run that ngspice refuses fails} -body {
+    ::gyrosize::buffer::characterise $kit $ttCorner [dict replace $design pre_q_l 0] [file join $work failed]
+} -returnCodes error -match glob -result {buffer half at tt*failed*}
+
+test reference-failed {a reference run that ngspice refuses fails} -body {
+    ::gyrosize::bias::run_reference $kit [list $ttCorner] [dict replace $design ref_p_l 0] 29.0 261.0 \
+        [file join $work failed reference] 1
+} -returnCodes error -match glob -result {reference at tt*failed*}
+
+# The bias cell drawn with the tool's sizes for the committed tank, at tt and
+# code 7: its reference, trim legs, replica and buffer bias against the tool
+puts "tool.test: gyro_bias with the tool's sizes at tt and code 7"
+set current [dict get $reference current]
+set sized [dict merge $design [::gyrosize::bias::widths $design $current] \
+    [dict create ref_r1_l [dict get $reference r1_l] ref_r2_l [dict get $reference r2_l]]]
+set vbq1 [dict get $data tt switches vbq1]
+set replica [::gyrosize::bias::replica $kit $ttCorner $sized $current $vbq1 [file join $work bias]]
+dict set sized re1_l [dict get $replica length]
+set sizing [file join $work bias sized.tcl]
+::gyrosize::output::write_sizing $sizing gyro_osc "tool.test" $sized
+set branches [::gyrosize::bias::branches $sized $reference 7]
+set cellCurrent 0.0
+foreach branch {reference amplifier start-up trim replica follower diode} {
+    set cellCurrent [expr {$cellCurrent + [dict get $branches $branch]}]
+}
+set deck "* gyro_bias at tt, code 7
+[::gyrosize::kit::header $kit $ttCorner]
+[netlist gyro_bias sized $sizing]
+vdd vdd 0 1.2
+vvss vss 0 0
+xbias vdd vss vdd vdd vdd vbn vbq1 vbnb por porb clamp gyro_bias
+.control
+set num_threads=1
+op
+"
+set cellFigures {iref ivbn idiode icell vbq1 por porb clamp}
+foreach {figure vector} {iref {abs(@n.xbias.xmr1.nsg13_lv_pmos[ids])} ivbn {abs(@n.xbias.xmn1.nsg13_lv_nmos[ids])}
+        idiode {abs(@n.xbias.xmb2.nsg13_lv_nmos[ids])} icell -i(vdd) vbq1 v(vbq1) por v(por) porb v(porb)
+        clamp v(clamp)} {
+    append deck "let $figure = $vector\necho \"$figure = \$&$figure\"\n"
+}
+append deck ".endc\n.end"
+set cell [run_deck bias_schematic $deck $cellFigures]
+set vbnWanted [expr {[lindex [dict get $design side_currents] 7] / [dict get $design vbn_divider]}]
+puts [format "  unit %.3f uA (tool %.3f), vbn diode %.2f uA (tool %.2f), buffer diode %.2f uA (tool %.2f)" \
+    [expr {1e6 * [dict get $cell iref]}] [expr {1e6 * $current}] [expr {1e6 * [dict get $cell ivbn]}] \
+    [expr {1e6 * $vbnWanted}] [expr {1e6 * [dict get $cell idiode]}] [expr {1e6 * [dict get $branches diode]}]]
+puts [format "  cell %.2f uA (tool %.2f), vbq1 %.4f V (target %.4f, replica resistor %.1f um)" \
+    [expr {1e6 * [dict get $cell icell]}] [expr {1e6 * $cellCurrent}] [dict get $cell vbq1] $vbq1 \
+    [dict get $replica length]]
+
+test bias-unit {gyro_bias's unit current within 0.5% of the tool's reference} -body {
+    near [dict get $cell iref] $current 0.005
+} -result 1
+
+test bias-supply {gyro_bias's supply current within 3% of the tool's branches at code 7} -body {
+    near [dict get $cell icell] $cellCurrent 0.03
+} -result 1
+
+test bias-vbn {the vbn diode's current within 3% of a quarter of the code-7 side current} -body {
+    near [dict get $cell ivbn] $vbnWanted 0.03
+} -result 1
+
+test bias-diode {the buffer's bias diode current within 3% of the tool's} -body {
+    near [dict get $cell idiode] [dict get $branches diode] 0.03
+} -result 1
+
+test bias-vbq1 {vbq1 within 10 mV of the pair's base voltage plus the drop on Rb} -body {
+    expr {abs([dict get $cell vbq1] - $vbq1) < 0.01}
+} -result 1
+
+test bias-por {por and clamp low and porb high once the delays have run} -body {
+    expr {[dict get $cell por] < 0.1 && [dict get $cell porb] > 1.1 && [dict get $cell clamp] < 0.1}
+} -result 1
+
+# The settling formula takes the switch's resistance at the end of the
+# charge, its least, while a PMOS precharge starts in saturation, so a
+# transient of the switch charging Cc + C1 takes longer.
+test settling-transient {B's settling at ss_cold against a transient of pre_b charging Cc + C1} -body {
+    set corner [lsearch -inline -index 1 $corners ss_cold]
+    set settling [::gyrosize::bias::settling $data $design $corners]
+    set figures [dict get $settling ss_cold b]
+    set n ::gyrosize::devices::num
+    set final [dict get $figures v]
+    set deck "* precharge of B at ss_cold
+[::gyrosize::kit::header $kit $corner]
+vdd vdd 0 [$n [dict get $corner vdd]]
+vq vbq1 0 [$n $final]
+xsb b 0 vbq1 vdd sg13_lv_pmos w=[$n [dict get $design pre_b_w]]u l=[$n [dict get $design pre_b_l]]u ng=1 m=1
+xcc b 0 cap_cmim w=[$n [dict get $design cc_side]]u l=[$n [dict get $design cc_side]]u m=1
+xc1 b 0 cap_cmim w=[$n [dict get $design c1_side]]u l=[$n [dict get $design c1_side]]u m=1
+.ic v(b)=0
+.control
+set num_threads=1
+tran 1p 30n uic
+meas tran settled when v(b)=[$n [expr {$final - 0.01}]] rise=1
+echo \"settled = \$&settled\"
+.endc
+.end"
+    set transient [dict get [run_deck settling_transient $deck {settled}] settled]
+    set ratio [expr {$transient / [dict get $figures t]}]
+    puts [format "  formula %.2f ns (%.0f Ohm, %.0f fF), transient %.2f ns, ratio %.2f" \
+        [expr {1e9 * [dict get $figures t]}] [dict get $figures r] [expr {1e15 * [dict get $figures c]}] \
+        [expr {1e9 * $transient}] $ratio]
+    expr {$ratio >= 1.0 && $ratio <= 1.6}
+} -result 1
+
 # Command line
 
 test cli-nokit {the command refuses the made-up kit nokit} -body {
@@ -262,6 +532,12 @@ test cli-help {the command prints its options for --help} -body {
 test cli-target {the command refuses a target past the f0 row before any run} -body {
     set status [catch {exec tclsh [file join $root tools gyrosize.tcl] --target 3.01 --work $work/cli 2>@1} output]
     list $status [string match "*refused, target 3.01 GHz*" $output] [file exists $work/cli]
+} -result {1 1 0}
+
+test cli-reference {the command refuses an unknown reference kind before any run} -body {
+    set status [catch {exec tclsh [file join $root tools gyrosize.tcl] --reference bandgap --work $work/cli 2>@1} output]
+    list $status [string match "*reference bandgap is not one of measured, flat, vbe_r, delta_vbe*" $output] \
+        [file exists $work/cli]
 } -result {1 1 0}
 
 file delete -force [file dirname $work]

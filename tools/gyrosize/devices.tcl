@@ -57,7 +57,8 @@ proc ::gyrosize::devices::bias_deck {kit corner designDict loads currents iref {
                 "ec1_$tag cc1_$tag 0 vol='max(v(x_$tag), [num [expr {$design(v_tail) + [dict get $::gyrosize::design::budgets vce_min]}]])'" \
                 "vm1_$tag cc1_$tag c1_$tag 0" \
                 "ve1_$tag e1_$tag 0 [num $design(v_tail)]" \
-                "eb1_$tag b1_$tag e1_$tag sw 0 1" \
+                "eb1_$tag bd1_$tag e1_$tag sw 0 1" \
+                "vib1_$tag bd1_$tag b1_$tag 0" \
                 "xq1_$tag c1_$tag b1_$tag e1_$tag 0 npn13G2 Nx=$design(q_nx)"
             foreach {figure vector} [list vx_$tag v(x_$tag) vg_$tag v(g_$tag) vc1_$tag v(c1_$tag) \
                     gl_$tag @n.xmp_$tag.nsg13_lv_pmos\[gds\]] {
@@ -66,8 +67,10 @@ proc ::gyrosize::devices::bias_deck {kit corner designDict loads currents iref {
             }
             lappend sweep "meas dc vb1_$tag find v(b1_$tag) when i(vm1_$tag)=[num $unit]" \
                 "meas dc dt1_$tag find v(xq1_$tag.t) when i(vm1_$tag)=[num $unit]" \
-                "echo \"vb1_$tag = \$&vb1_$tag\"" "echo \"dt1_$tag = \$&dt1_$tag\""
-            lappend names vb1_$tag dt1_$tag
+                "meas dc ib1_$tag find i(vib1_$tag) when i(vm1_$tag)=[num $unit]" \
+                "echo \"vb1_$tag = \$&vb1_$tag\"" "echo \"dt1_$tag = \$&dt1_$tag\"" \
+                "echo \"ib1_$tag = \$&ib1_$tag\""
+            lappend names vb1_$tag dt1_$tag ib1_$tag
         }
     }
 
@@ -168,23 +171,44 @@ proc ::gyrosize::devices::npn_copies {tag volts dtemp designDict} {
     list $lines $dc $ac $names
 }
 
-# Return the deck lines and figures of one MOS drain's copies
-proc ::gyrosize::devices::mos_copies {tag model source body volts sizes} {
+# Return the deck lines and figures of one MOS drain's copies, and with
+# gate set, of its gate too, so that the drain and the gate form a two-port
+proc ::gyrosize::devices::mos_copies {tag model source body volts sizes {gate 0}} {
     variable step
     set half [expr {$step / 2}]
     lassign $volts vd vg
-    set lines [list "vg_$tag g_$tag 0 dc [num $vg]"]
-    foreach {copy text} [list c "dc [num $vd]" p "dc [num [expr {$vd + $half}]]" \
-            m "dc [num [expr {$vd - $half}]]" a "dc [num $vd] ac 1"] {
-        lappend lines "vd_${tag}_$copy d_${tag}_$copy 0 $text" \
-            "x${tag}_$copy d_${tag}_$copy g_$tag $source $body $model $sizes m=1"
+    set copies [list c "dc [num $vd]" "dc [num $vg]" p "dc [num [expr {$vd + $half}]]" "dc [num $vg]" \
+        m "dc [num [expr {$vd - $half}]]" "dc [num $vg]" a "dc [num $vd] ac 1" "dc [num $vg]"]
+    if {$gate} {
+        lappend copies gp "dc [num $vd]" "dc [num [expr {$vg + $half}]]" \
+            gm "dc [num $vd]" "dc [num [expr {$vg - $half}]]" ag "dc [num $vd]" "dc [num $vg] ac 1"
+    }
+    set lines {}
+    foreach {copy drainText gateText} $copies {
+        lappend lines "vd_${tag}_$copy d_${tag}_$copy 0 $drainText" \
+            "vg_${tag}_$copy g_${tag}_$copy 0 $gateText" \
+            "x${tag}_$copy d_${tag}_$copy g_${tag}_$copy $source $body $model $sizes m=1"
     }
     set dc [list "let gd_$tag = (i(vd_${tag}_m) - i(vd_${tag}_p)) / [num $step]" \
         "echo \"gd_$tag = \$&gd_$tag\"" \
         "let id_$tag = -i(vd_${tag}_c)" "echo \"id_$tag = \$&id_$tag\""]
-    set ac [list "let yd_${tag}_re = -real(i(vd_${tag}_a))" "let yd_${tag}_im = -imag(i(vd_${tag}_a))" \
-        "echo \"yd_${tag}_re = \$&yd_${tag}_re\"" "echo \"yd_${tag}_im = \$&yd_${tag}_im\""]
-    list $lines $dc $ac [list gd_$tag id_$tag yd_${tag}_re yd_${tag}_im]
+    set ac {}
+    set names [list gd_$tag id_$tag]
+    set admittances [list yd vd a]
+    if {$gate} {
+        lappend dc "let gdg_$tag = (i(vd_${tag}_gm) - i(vd_${tag}_gp)) / [num $step]" \
+            "echo \"gdg_$tag = \$&gdg_$tag\""
+        lappend names gdg_$tag
+        lappend admittances ydg vd ag ygd vg a ygg vg ag
+    }
+    foreach {figure source copy} $admittances {
+        set vector "i(${source}_${tag}_$copy)"
+        lappend ac "let ${figure}_${tag}_re = -real($vector)" "let ${figure}_${tag}_im = -imag($vector)" \
+            "echo \"${figure}_${tag}_re = \$&${figure}_${tag}_re\"" \
+            "echo \"${figure}_${tag}_im = \$&${figure}_${tag}_im\""
+        lappend names ${figure}_${tag}_re ${figure}_${tag}_im
+    }
+    list $lines $dc $ac $names
 }
 
 # Write the small-signal deck: fixed terminal voltages, no self-heating, the
@@ -212,9 +236,9 @@ proc ::gyrosize::devices::signal_deck {kit corner designDict points passives fre
         }
         set loadSizes "w=[dict get $point load width]u l=$design(load_l)u ng=$design(load_ng)"
         set sinkSizes "w=$design(sink_w)u l=$design(sink_l)u ng=$design(sink_ng)"
-        foreach {role model source body sizes} [list load sg13_lv_pmos vdd vdd $loadSizes \
-                sink sg13_lv_nmos 0 0 $sinkSizes] {
-            lassign [mos_copies ${role}_$k $model $source $body [dict get $point $role volts] $sizes] \
+        foreach {role model source body sizes gate} [list load sg13_lv_pmos vdd vdd $loadSizes 1 \
+                sink sg13_lv_nmos 0 0 $sinkSizes 0] {
+            lassign [mos_copies ${role}_$k $model $source $body [dict get $point $role volts] $sizes $gate] \
                 deviceLines deviceDc deviceAc deviceNames
             lappend lines "* $role at point $k" {*}$deviceLines
             lappend dc {*}$deviceDc
@@ -272,9 +296,86 @@ proc ::gyrosize::devices::npn_data {figures tag omega} {
     dict create g $g y $y omega $omega ic [dict get $figures ic_$tag]
 }
 
-# Read one MOS drain's data
+# Read one MOS drain's data, and its two-port with the gate where the run has it
 proc ::gyrosize::devices::mos_data {figures tag omega} {
-    dict create g [dict get $figures gd_$tag] \
-        y [list [dict get $figures yd_${tag}_re] [dict get $figures yd_${tag}_im]] \
-        omega $omega id [dict get $figures id_$tag]
+    set y [list [dict get $figures yd_${tag}_re] [dict get $figures yd_${tag}_im]]
+    set result [dict create g [dict get $figures gd_$tag] y $y omega $omega id [dict get $figures id_$tag]]
+    if {[dict exists $figures gdg_$tag]} {
+        set pair {}
+        foreach figure {ydg ygd ygg} {
+            lappend pair [list [dict get $figures ${figure}_${tag}_re] [dict get $figures ${figure}_${tag}_im]]
+        }
+        lassign $pair ydg ygd ygg
+        dict set result two_port [dict create \
+            g [list [list [dict get $figures gd_$tag] [dict get $figures gdg_$tag]] {0.0 0.0}] \
+            y [list [list $y $ydg] [list $ygd $ygg]] omega $omega]
+    }
+    return $result
+}
+
+# Write the deck of the tank's precharge switches and the buffer's at one
+# corner: the capacitance of each off switch at the tank's bias and the
+# on-resistance of each precharging switch near the end of its charge
+# vbq1 is the base voltage plus the drop of the pair's base current on Rb.
+# Each copy's far terminals are ideal sources, so that no copy loads vbq1.
+proc ::gyrosize::devices::switch_deck {kit corner designDict volts fref} {
+    array set design $designDict
+    set vdd [dict get $corner vdd]
+    set drop 0.005
+    set pmos(b) "w=[num $design(pre_b_w)]u l=[num $design(pre_b_l)]u ng=1 m=1"
+    set pmos(y) "w=[num $design(pre_y_w)]u l=[num $design(pre_y_l)]u ng=1 m=1"
+    set pmos(q) "w=[num $design(pre_q_w)]u l=[num $design(pre_q_l)]u ng=1 m=1"
+    set nmos(g) "w=[num $design(pre_g_w)]u l=[num $design(pre_g_l)]u ng=1 m=1"
+    set nmos(c) "w=[num $design(pre_c_w)]u l=[num $design(pre_g_l)]u ng=1 m=1"
+    set base [expr {$design(q1_units) * [dict get $volts ib1]}]
+    set lines [list "* gyrosize precharge switches at [dict get $corner name]" \
+        [::gyrosize::kit::header $kit $corner] \
+        "vdd vdd 0 [num $vdd]" \
+        "* vbq1 from the base through Rb" \
+        "vbase bq 0 [num [dict get $volts vb1]]" "ibase 0 vbq1 [num $base]"]
+    lappend lines {*}[chain rbq vbq1 bq $design(rb_segments) $designDict]
+
+    # Off switches on B, Y and G, with their far terminals at AC ground
+    lappend lines "* off switches" \
+        "vsb_d sbd 0 dc [num [dict get $volts vb1]] ac 1" "esb_s sbs 0 vbq1 0 1" \
+        "xsb_off sbd vdd sbs vdd sg13_lv_pmos $pmos(b)" \
+        "vsy_d syd 0 dc [num [dict get $volts vy]] ac 1" \
+        "xsy_off syd vdd vdd vdd sg13_lv_pmos $pmos(y)"
+    foreach copy {d s} {
+        set onG "dc [num [dict get $volts vg]]"
+        set onX "dc [num [dict get $volts vx]]"
+        if {$copy eq "d"} {
+            append onG " ac 1"
+        } else {
+            append onX " ac 1"
+        }
+        lappend lines "vsg_${copy}g sg${copy}g 0 $onG" "vsg_${copy}x sg${copy}x 0 $onX" \
+            "xsg_$copy sg${copy}g 0 sg${copy}x 0 sg13_lv_nmos $nmos(g)"
+    }
+    lappend lines "vsc_d scd 0 dc [num [dict get $volts vg]] ac 1" \
+        "xsc_off scd 0 0 0 sg13_lv_nmos $nmos(c)"
+
+    # Precharging switches, gate low, drain a few mV short of the source
+    lappend lines "* on switches" \
+        "erb_s rbs 0 vbq1 0 1" "erb_d rbd 0 vol='v(vbq1) - [num $drop]'" \
+        "xrb rbm 0 rbs vdd sg13_lv_pmos $pmos(b)" "vmrb rbm rbd 0" \
+        "vry_d ryd 0 [num [expr {$vdd - $drop}]]" \
+        "xry rym 0 vdd vdd sg13_lv_pmos $pmos(y)" "vmry rym ryd 0" \
+        "vrq_d rqd 0 [num [expr {$vdd - $drop}]]" \
+        "xrq rqm 0 vdd vdd sg13_lv_pmos $pmos(q)" "vmrq rqm rqd 0"
+
+    set names {}
+    lappend lines ".control" "set num_threads=1" "op" "let vbq1 = v(vbq1)" {echo "vbq1 = $&vbq1"}
+    lappend names vbq1
+    foreach name {b y q} {
+        lappend lines "let r_$name = [num $drop] / i(vmr$name)" "echo \"r_$name = \$&r_$name\""
+        lappend names r_$name
+    }
+    lappend lines "ac lin 1 [num $fref] [num $fref]"
+    foreach {figure vector} {c_b vsb_d c_y vsy_d c_gg vsg_dg c_xg vsg_dx c_gx vsg_sg c_xx vsg_sx c_gc vsc_d} {
+        lappend lines "let $figure = -imag(i($vector)) / (2 * pi * [num $fref])" "echo \"$figure = \$&$figure\""
+        lappend names $figure
+    }
+    lappend lines ".endc" ".end"
+    list [join $lines \n] $names
 }

@@ -48,7 +48,7 @@ proc ::gyrosize::flow::bias_pass {kit corners design loads currents workdir work
                 set tag l0_[lsearch $currents $current]
                 lappend points [dict create vx [dict get $found vx_$tag] vg [dict get $found vg_$tag] \
                     vb1 [dict get $found vb1_$tag] vc1 [dict get $found vc1_$tag] dt1 [dict get $found dt1_$tag] \
-                    gl [dict get $found gl_$tag]]
+                    ib1 [dict get $found ib1_$tag] gl [dict get $found gl_$tag]]
             }
             dict set data loads $load $points
         }
@@ -172,6 +172,17 @@ proc ::gyrosize::flow::signal_pass {kit corners design bias load passives fref w
         lassign [::gyrosize::devices::signal_deck $kit $corner $design $points $passives $fref] deck names
         lappend jobs [list $name [file join $workdir $pass signal $name] $deck]
         dict set expected $name $names
+
+        # Switches at the bias of the middle current, code 4 in a final pass
+        set middle [expr {[llength $points] / 2}]
+        set point [lindex $points $middle]
+        set volts [dict create vb1 [lindex [dict get $point q1 volts] 0] \
+            ib1 [dict get [lindex [dict get $bias $name loads $load] $middle] ib1] \
+            vx [lindex [dict get $point load volts] 0] vg [lindex [dict get $point load volts] 1] \
+            vy [lindex [dict get $point q2 volts] 0]]
+        lassign [::gyrosize::devices::switch_deck $kit $corner $design $volts $fref] deck names
+        lappend jobs [list $name/switches [file join $workdir $pass switches $name] $deck]
+        dict set expected $name/switches $names
     }
     set runs [::gyrosize::spice::run $kit $jobs $workers]
 
@@ -184,6 +195,8 @@ proc ::gyrosize::flow::signal_pass {kit corners design bias load passives fref w
         set data [dict create name $name pass $pass vdd [dict get $corner vdd] temp [dict get $corner temp] \
             omega $omega currents [dict get $biasData currents] \
             vbe_ref [dict get $biasData vbe_ref] r_ref [dict get $biasData r_ref]]
+        dict set data switches [::gyrosize::spice::figures [dict get $runs $name/switches] \
+            [dict get $expected $name/switches] "switches at $name ([dict get $runs $name/switches folder])"]
 
         # Devices at each current, each checked against the current it was biased at
         set points {}
@@ -344,7 +357,7 @@ proc ::gyrosize::flow::screen {characterised design corners} {
 # Search the trim ratios, smallest first. At each, tune every candidate to the
 # small-signal target, keep those that break no small-signal budget by their
 # least swing rank, and let choose pick one of them; return the first choice.
-proc ::gyrosize::flow::search {characterised design corners spreads target budget top choose} {
+proc ::gyrosize::flow::search {characterised design corners reference target budget top choose} {
     set choices $::gyrosize::design::choices
     set closest {}
     set closestProblems {}
@@ -377,14 +390,18 @@ proc ::gyrosize::flow::search {characterised design corners spreads target budge
             continue
         }
         set tuned [lsort -real -decreasing -index 0 $tuned]
-        set screened [lrange $tuned 0 [expr {[dict get $choices screened] - 1}]]
 
-        # Predict the screened candidates at every corner and code
+        # Predict the candidates at every corner and code in the order of
+        # their rank, until enough keep every small-signal budget
         set feasible {}
-        foreach item $screened {
+        foreach item [lrange $tuned 0 [expr {[dict get $choices predicted] - 1}]] {
+            if {[llength $feasible] >= [dict get $choices screened]} {
+                break
+            }
             set candidate [lindex $item 1]
             set predictions [::gyrosize::design::predict $characterised $candidate $corners]
-            set problems [::gyrosize::design::broken $predictions $candidate $corners $spreads $target $budget]
+            set problems [::gyrosize::design::broken $predictions $candidate $corners $reference $target $budget \
+                [::gyrosize::bias::settling $characterised $candidate $corners]]
             if {![llength $problems]} {
                 lappend feasible [list [::gyrosize::design::least_swing $predictions] $candidate]
             } elseif {$closest eq {} || [llength $problems] < [llength $closestProblems]} {
@@ -447,6 +464,9 @@ proc ::gyrosize::flow::size {options} {
     set target [expr {[dict get $options target] * 1e9}]
     set budget [expr {[dict get $options budget] * 1e-3}]
     check_request $limits $target $budget
+    if {[dict get $options reference] ni $::gyrosize::design::references} {
+        error "gyrosize: reference [dict get $options reference] is not one of [join $::gyrosize::design::references {, }]"
+    }
     ::gyrosize::design::progress [format "target %.3f GHz, budget %.3f mA, kit %s, %d corners" \
         [expr {$target / 1e9}] [expr {$budget * 1e3}] $kit [llength $corners]]
 
@@ -464,98 +484,179 @@ proc ::gyrosize::flow::size {options} {
     # at full swing; the lumped model sets the final tank capacitance
     set targetSmall [expr {$target / [dict get $::gyrosize::design::budgets large_ratio]}]
 
+    # Size the reference and run it at every corner
+    set reference [::gyrosize::bias::size_reference $kit $corners $design $workdir $workers]
+    dict set design ref_r1_l [dict get $reference r1_l]
+    dict set design ref_r2_l [dict get $reference r2_l]
+    ::gyrosize::design::progress [format "reference: R1 %.1f um, R2 %.1f um, %.3f uA a unit at tt after %d runs" \
+        [dict get $reference r1_l] [dict get $reference r2_l] [expr {1e6 * [dict get $reference current]}] \
+        [dict get $reference runs]]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        ::gyrosize::design::progress [format "reference at %s: %.3f uA, spread %.3f" $name \
+            [expr {1e6 * [dict get $reference corners $name iref]}] [dict get $reference spreads $name]]
+    }
+
+    # Characterise the buffer's input at tt
+    set tt [corner_named $corners tt]
+    set buffer [::gyrosize::buffer::characterise $kit $tt $design $workdir]
+    lassign [::gyrosize::buffer::input_at [dict get $buffer table] $targetSmall] cin gin
+    dict set design buffer_cin $cin
+    ::gyrosize::design::progress [format "buffer: input %.2f fF and %+.2f uS at %.3f GHz, tt, the small-signal target" \
+        [expr {1e15 * $cin}] [expr {1e6 * $gin}] [expr {$targetSmall / 1e9}]]
+
+    # Keep a given tank and size only the bias cell and the buffer for it
+    set kept [expr {[dict exists $options tank] && [dict get $options tank] ne ""}]
+    if {$kept} {
+        set chosen [dict merge $design [::gyrosize::output::read_tank [dict get $options tank]]]
+        set fref $targetSmall
+        set kind [dict get $options reference]
+        set measured [dict get $reference spreads]
+        ::gyrosize::design::progress "tank: kept from [dict get $options tank]"
+    }
+
     # Bias every device at every characterised current
-    set loads {}
-    foreach width [dict get $choices load_w] {
-        foreach chain [dict get $choices chains] {
-            lappend loads [list $width {*}$chain]
-        }
-    }
-    set grid $::gyrosize::design::grid
-    ::gyrosize::design::progress "bias pass: [llength $grid] currents, [llength $loads] loads, [llength $corners] corners"
-    set bias [bias_pass $kit $corners $design $loads $grid $workdir $workers search]
-
-    # Set the code-7 current from the budget and the reference's spread
-    set spreads [::gyrosize::design::spreads [dict get $options reference] $bias $corners]
-    set spread [lindex [::gyrosize::design::worst_spread $spreads] 1]
-    set held [expr {[dict get $::gyrosize::design::budgets current_share] * $budget}]
-    set top [expr {floor(1e6 * ($held / $spread - [::gyrosize::design::supply 0.0 7]) / 4.0) / 1e6}]
-    ::gyrosize::design::progress [format "reference %s: spread up to %.3f, code-7 side current at most %.1f uA" \
-        [dict get $options reference] $spread [expr {$top * 1e6}]]
-    set lowest [expr {$top / [lindex [dict get $choices ratio] end]}]
-    if {$lowest < [lindex $grid 0]} {
-        error [format "gyrosize: refused, the budget of %.3f mA leaves %.1f uA a side at code 7, too little to size" \
-            [expr {$budget * 1e3}] [expr {$top * 1e6}]]
-    }
-    if {$top > [lindex $grid end]} {
-        set top [lindex $grid end]
-    }
-
-    # Try the largest code-7 currents first and, at each, the loads in the
-    # order of their margin with a reference candidate
-    set fref $targetSmall
-    set failures {}
-    set chosen {}
-    set tries 0
-    set signals [dict create]
-    foreach {current fitting} [dc_candidates $bias $loads $top $corners] {
-        set scored {}
-        foreach load $fitting {
-            lassign $load width sense divider
-            set trial [dict merge $design [dict create load_w $width rs_segments $sense rd_segments $divider]]
-            if {![dict exists $signals $load]} {
-                ::gyrosize::design::progress [format "small-signal pass: load %.0f um, chains of %d and %d segments" \
-                    $width $sense $divider]
-                set passiveList [passives $trial [dict get $choices rf_w] {2.0 8.0} {5.0 20.0}]
-                dict set signals $load [signal_pass $kit $corners $trial $bias $load $passiveList $fref \
-                    $workdir $workers search]
+    if {!$kept} {
+        set loads {}
+        foreach width [dict get $choices load_w] {
+            foreach chain [dict get $choices chains] {
+                lappend loads [list $width {*}$chain]
             }
-            set score [reference_score [dict get $signals $load] $trial $corners $current $targetSmall]
-            lappend scored [list $score $load $trial]
         }
-        foreach item [lsort -real -decreasing -index 0 $scored] {
-            lassign $item score load trial
-            if {$tries >= [dict get $choices tries] || $score == -Inf} {
+        set grid $::gyrosize::design::grid
+        ::gyrosize::design::progress "bias pass: [llength $grid] currents, [llength $loads] loads, [llength $corners] corners"
+        set bias [bias_pass $kit $corners $design $loads $grid $workdir $workers search]
+
+        # Set the code-7 current from the budget and the reference's spread
+        set measured [dict get $reference spreads]
+        set kinds [dict create]
+        foreach kind $::gyrosize::design::references {
+            dict set kinds $kind [::gyrosize::design::spreads $kind $bias $corners $measured]
+            lassign [::gyrosize::design::worst_spread [dict get $kinds $kind]] worstName worst
+            ::gyrosize::design::progress [format "reference spread, %s: up to %.3f at %s" $kind $worst $worstName]
+        }
+        set kind [dict get $options reference]
+        dict set reference spreads [dict get $kinds $kind]
+        set spread [lindex [::gyrosize::design::worst_spread [dict get $reference spreads]] 1]
+        set held [expr {[dict get $::gyrosize::design::budgets current_share] * $budget}]
+        set top [::gyrosize::bias::top_current $design $reference $held $spread]
+        ::gyrosize::design::progress [format "reference %s: spread up to %.3f, code-7 side current at most %.1f uA" \
+            $kind $spread [expr {$top * 1e6}]]
+        set lowest [expr {$top / [lindex [dict get $choices ratio] end]}]
+        if {$lowest < [lindex $grid 0]} {
+            error [format "gyrosize: refused, the budget of %.3f mA leaves %.1f uA a side at code 7, too little to size" \
+                [expr {$budget * 1e3}] [expr {$top * 1e6}]]
+        }
+        if {$top > [lindex $grid end]} {
+            set top [lindex $grid end]
+        }
+
+        # Try the largest code-7 currents first and, at each, the loads in the
+        # order of their margin with a reference candidate
+        set fref $targetSmall
+        set failures {}
+        set chosen {}
+        set tries 0
+        set signals [dict create]
+        foreach {current fitting} [dc_candidates $bias $loads $top $corners] {
+            set scored {}
+            foreach load $fitting {
+                lassign $load width sense divider
+                set trial [dict merge $design [dict create load_w $width rs_segments $sense rd_segments $divider]]
+                if {![dict exists $signals $load]} {
+                    ::gyrosize::design::progress [format "small-signal pass: load %.0f um, chains of %d and %d segments" \
+                        $width $sense $divider]
+                    set passiveList [passives $trial [dict get $choices rf_w] {2.0 8.0} {5.0 20.0}]
+                    dict set signals $load [signal_pass $kit $corners $trial $bias $load $passiveList $fref \
+                        $workdir $workers search]
+                }
+                set score [reference_score [dict get $signals $load] $trial $corners $current $targetSmall]
+                lappend scored [list $score $load $trial]
+            }
+            foreach item [lsort -real -decreasing -index 0 $scored] {
+                lassign $item score load trial
+                if {$tries >= [dict get $choices tries] || $score == -Inf} {
+                    break
+                }
+                incr tries
+                ::gyrosize::design::progress [format "search: load %.0f um, chains of %d and %d, code-7 side current %.1f uA, reference margin %.3f" \
+                    {*}$load [expr {1e6 * $current}] $score]
+                set choose [list large_choose $kit [dict get $signals $load] $corners $reference $target $budget \
+                    [file join $workdir large] $workers]
+                if {[catch {search [dict get $signals $load] $trial $corners $reference $targetSmall $budget $current $choose} found]} {
+                    if {![string match "gyrosize: *" $found]} {
+                        return -code error -errorinfo $::errorInfo $found
+                    }
+                    foreach line [lrange [split $found \n] 0 3] {
+                        ::gyrosize::design::progress "search: [string trim [string map {"gyrosize: " ""} $line]]"
+                    }
+                    lappend failures $found
+                    continue
+                }
+                set chosen $found
                 break
             }
-            incr tries
-            ::gyrosize::design::progress [format "search: load %.0f um, chains of %d and %d, code-7 side current %.1f uA, reference margin %.3f" \
-                {*}$load [expr {1e6 * $current}] $score]
-            set choose [list large_choose $kit [dict get $signals $load] $corners $spreads $target $budget \
-                [file join $workdir large] $workers]
-            if {[catch {search [dict get $signals $load] $trial $corners $spreads $targetSmall $budget $current $choose} found]} {
-                if {![string match "gyrosize: *" $found]} {
-                    return -code error -errorinfo $::errorInfo $found
-                }
-                foreach line [lrange [split $found \n] 0 3] {
-                    ::gyrosize::design::progress "search: [string trim [string map {"gyrosize: " ""} $line]]"
-                }
-                lappend failures $found
-                continue
+            if {$chosen ne {} || $tries >= [dict get $choices tries]} {
+                break
             }
-            set chosen $found
-            break
         }
-        if {$chosen ne {} || $tries >= [dict get $choices tries]} {
-            break
+        if {$chosen eq {}} {
+            if {![llength $failures]} {
+                error "gyrosize: refused, no load and current reach the target"
+            }
+            error [lindex $failures 0]
         }
-    }
-    if {$chosen eq {}} {
-        if {![llength $failures]} {
-            error "gyrosize: refused, no load and current reach the target"
-        }
-        error [lindex $failures 0]
+
     }
 
     # Characterise the chosen design at its own currents and sizes
     ::gyrosize::design::progress "final pass: the chosen sizes at their own currents"
     lassign [characterise_design $kit $corners $chosen $fref $workdir $workers final] finalBias final
-    set finalSpreads [::gyrosize::design::spreads [dict get $options reference] $finalBias $corners]
+    set finalKinds [dict create]
+    foreach other $::gyrosize::design::references {
+        dict set finalKinds $other [::gyrosize::design::spreads $other $finalBias $corners $measured]
+    }
+    dict set reference spreads [dict get $finalKinds $kind]
+
+    # Load each tank node with the buffer's input at the predicted f0
+    set f0 [nominal_f0 $final $chosen]
+    lassign [::gyrosize::buffer::input_at [dict get $buffer table] $f0] cin gin
+    dict set chosen buffer_cin $cin
+    ::gyrosize::design::progress [format "buffer: input %.2f fF and %+.2f uS at %.3f GHz, the predicted f0 at tt and code 4" \
+        [expr {1e15 * $cin}] [expr {1e6 * $gin}] [expr {$f0 / 1e9}]]
+
+    # Size the bias cell's mirrors and the vbq1 replica for the chosen tank
+    set chosen [dict merge $chosen [::gyrosize::bias::widths $chosen [dict get $reference current]]]
+    set vbq1 [dict get $final tt switches vbq1]
+    set replica [::gyrosize::bias::replica $kit $tt $chosen [dict get $reference current] $vbq1 $workdir]
+    dict set chosen re1_l [dict get $replica length]
+    ::gyrosize::design::progress [format "bias cell: trim legs %.2f and %.2f um, replica %.2f um over %.1f um of rppd for vbq1 %.3f V, buffer bias %.2f um" \
+        [dict get $chosen trim_w0] [dict get $chosen trim_w1] [dict get $chosen rep_p_w] \
+        [dict get $chosen re1_l] $vbq1 [dict get $chosen buf_bias_p_w]]
 
     # Predict and hold every budget on the final data
     ::gyrosize::design::progress "predictions: [llength $corners] corners, 8 codes"
     set predictions [::gyrosize::design::predict $final $chosen $corners]
-    set problems [::gyrosize::design::broken $predictions $chosen $corners $finalSpreads $target $budget]
+    set settling [::gyrosize::bias::settling $final $chosen $corners]
+    set problems [::gyrosize::design::broken $predictions $chosen $corners $reference $target $budget $settling]
+    dict for {name bases} $settling {
+        set parts {}
+        dict for {base figures} $bases {
+            lappend parts [format "%s %.2f ns (%.0f Ohm, %.0f fF, %.3f V)" [::gyrosize::bias::base_name $base] \
+                [expr {1e9 * [dict get $figures t]}] [dict get $figures r] [expr {1e15 * [dict get $figures c]}] \
+                [dict get $figures v]]
+        }
+        ::gyrosize::design::progress "bias settling at $name: [join $parts {, }]"
+    }
+    set branches [::gyrosize::bias::branches $chosen $reference 7]
+    set parts {}
+    dict for {branch value} $branches {
+        lappend parts [format "%s %.1f" $branch [expr {1e6 * $value}]]
+    }
+    set supply [::gyrosize::bias::supply $chosen $reference 7]
+    lassign [::gyrosize::design::worst_spread [dict get $reference spreads]] worstName worst
+    ::gyrosize::design::progress [format "code-7 supply at tt: %.3f mA (%s uA), %.3f mA with the spread at %s" \
+        [expr {1e3 * $supply}] [join $parts {, }] [expr {1e3 * $supply * $worst}] $worstName]
 
     # Settled amplitude and large-signal f0 from the lumped model
     ::gyrosize::design::progress "large signal: [llength $corners] corners, 8 codes"
@@ -568,8 +669,9 @@ proc ::gyrosize::flow::size {options} {
     foreach line [large_short $large $corners] {
         ::gyrosize::design::progress "reported, not held: $line"
     }
-    dict create design $chosen predictions $predictions large $large spreads $finalSpreads corners $corners \
-        target $target budget $budget characterised $final
+    dict create design $chosen predictions $predictions large $large spreads [dict get $reference spreads] \
+        corners $corners target $target budget $budget characterised $final reference $reference \
+        kinds $finalKinds buffer $buffer buffer_frequency $f0 settling $settling replica $replica vbq1 $vbq1
 }
 
 # Characterise a design at its own currents and sizes; return bias and data
@@ -578,7 +680,7 @@ proc ::gyrosize::flow::characterise_design {kit corners design fref workdir work
     set currents [dict get $design side_currents]
     set bias [bias_pass $kit $corners $design [list $load] $currents $workdir $workers $pass]
     set sides {5.0 20.0}
-    foreach cap {c1 ct cc cx c3} {
+    foreach cap {c1 ct cc cx c3 buf_cin} {
         if {[dict get $design ${cap}_side] > 0} {
             lappend sides [dict get $design ${cap}_side]
         }
@@ -757,7 +859,7 @@ proc ::gyrosize::flow::large_short {large corners} {
 
 # Choose among small-signal candidates by the lumped model: tune each to the
 # target, then keep the one with the greatest least amplitude at codes 0 and 4
-proc ::gyrosize::flow::large_choose {kit characterised corners spreads target budget workdir workers candidates} {
+proc ::gyrosize::flow::large_choose {kit characterised corners reference target budget workdir workers candidates} {
     set budgets $::gyrosize::design::budgets
     set tuned [large_tune $kit $characterised $candidates $corners $target $workdir $workers]
     set scored {}
@@ -767,7 +869,8 @@ proc ::gyrosize::flow::large_choose {kit characterised corners spreads target bu
     set kept {}
     foreach candidate $tuned {
         set predictions [::gyrosize::design::predict $characterised $candidate $corners]
-        set problems [::gyrosize::design::broken $predictions $candidate $corners $spreads $target $budget]
+        set problems [::gyrosize::design::broken $predictions $candidate $corners $reference $target $budget \
+            [::gyrosize::bias::settling $characterised $candidate $corners]]
         if {[llength $problems]} {
             ::gyrosize::design::progress "large signal: a tuned candidate breaks [lindex $problems 0]"
             if {$closest eq {}} {

@@ -35,7 +35,7 @@ proc ::gyrosize::large::tank_lines {design} {
     if {[dict get $design c3_side] > 0} {
         error "gyrosize: the lumped model has no capacitor on X, which the schematic does not draw"
     }
-    set lines [list ".subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2"]
+    set lines [list ".subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2 por porb clamp"]
     foreach half {a b} t {tp tn} {
         set x x$half
         set b b$half
@@ -57,8 +57,16 @@ proc ::gyrosize::large::tank_lines {design} {
         lappend lines {*}[chain rd$half $g vss [dict get $design rd_segments] $design]
         lappend lines \
             "xmp$half $x $g vdd vdd sg13_lv_pmos w=[$n [dict get $design load_w]]u l=[$n [dict get $design load_l]]u ng=[dict get $design load_ng] m=1" \
-            "xmh$half vdd $g vdd vdd sg13_lv_pmos w=[$n [dict get $design hold_w]]u l=[$n [dict get $design hold_l]]u ng=[dict get $design hold_ng] m=1" \
             "xmn$half $t vbn vss vss sg13_lv_nmos w=[$n [dict get $design sink_w]]u l=[$n [dict get $design sink_l]]u ng=[dict get $design sink_ng] m=1"
+
+        # Precharge and clamp switches, off in operation
+        foreach {name drain gate source body model width length} [list \
+                sb $b porb vbq1 vdd sg13_lv_pmos pre_b_w pre_b_l \
+                sy $y porb vbq2 vdd sg13_lv_pmos pre_y_w pre_y_l \
+                sg $g por $x vss sg13_lv_nmos pre_g_w pre_g_l \
+                sc $g clamp vss vss sg13_lv_nmos pre_c_w pre_g_l] {
+            lappend lines "x$name$half $drain $gate $source $body $model w=[$n [dict get $design $width]]u l=[$n [dict get $design $length]]u ng=1 m=1"
+        }
     }
     if {[dict get $design ct_side] > 0} {
         set side [$n [dict get $design ct_side]]
@@ -146,9 +154,9 @@ proc ::gyrosize::large::deck {kit corner design code wiring f0} {
         lappend lines [string map {" vss rhigh" " 0 rhigh"} $line]
     }
     set kick [$n [dict get $run kick]]
-    lappend lines "" "* supply, tank, buffer load and a differential kick" \
+    lappend lines "" "* supply, tank with its switches off, buffer load and a differential kick" \
         "vsup vdd 0 [$n [dict get $corner vdd]]" "vgnd vss 0 0" \
-        "xdut vdd vss tp tn vbn vbq1 vbq2 gyro_tank" \
+        "xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank" \
         "cbufp tp 0 [$n [dict get $design buffer_cin]]" \
         "cbufn tn 0 [$n [dict get $design buffer_cin]]" \
         "ikick tn tp dc 0 pwl(0 0 0.2n 0 0.25n $kick 0.35n $kick 0.4n 0)" \

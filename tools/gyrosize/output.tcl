@@ -8,11 +8,68 @@ namespace eval ::gyrosize::output {
         cc_side c1_side cx_side ct_side
         rhigh_w rhigh_l rb_segments ry_segments rs_segments rd_segments
         load_w load_l load_ng
-        hold_w hold_l hold_ng
         sink_w sink_l sink_ng
         i_tail i_follower i_follower_code0 i_follower_step trim_ratio
         v_tail v_tank
+        pre_b_w pre_b_l pre_y_w pre_y_l pre_g_w pre_g_l pre_c_w
+        ref_p_w ref_p_l ref_r_w ref_r1_l ref_r2_l ref_nx
+        trim_w0 trim_w1 trim_w2 trim_w4
+        vbn_w vbn_ng
+        rep_p_w fvf_w fvf_l fvf_sink_w fvf_pull_w fvf_pull_l re1_l
+        buf_cin_side buf_pad_side buf_nx buf_sink_w buf_sink_l buf_sink_ng buf_diode_w buf_bias_p_w
+        pre_q_w pre_q_l
+        por_p_w por_c_side clamp_c_side
     }
+}
+
+# Keys of the tank that a kept sizing brings
+namespace eval ::gyrosize::output {
+    variable tankKeys {
+        q_nx rf_w rf_l cc_side c1_side cx_side ct_side
+        rhigh_w rhigh_l rb_segments ry_segments rs_segments rd_segments
+        load_w load_l load_ng sink_w sink_l sink_ng trim_ratio v_tail v_tank
+    }
+}
+
+# Return the tank of a sizing file, with its side currents
+proc ::gyrosize::output::read_tank {path} {
+    variable tankKeys
+    if {![file readable $path]} {
+        error "gyrosize: sizing file $path cannot be read"
+    }
+    set reader [interp create -safe]
+    try {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[catch {$reader eval $text} message]} {
+            error "gyrosize: sizing file $path cannot be read: $message"
+        }
+        if {![$reader eval {array exists gyro}]} {
+            error "gyrosize: sizing file $path sets no array gyro"
+        }
+        set values [$reader eval {array get gyro}]
+    } finally {
+        interp delete $reader
+    }
+    set tank [dict create]
+    foreach key [concat $tankKeys i_follower_code0 i_follower_step] {
+        if {![dict exists $values $key]} {
+            error "gyrosize: sizing file $path has no $key"
+        }
+        if {![string is double -strict [dict get $values $key]]} {
+            error "gyrosize: sizing file $path gives $key as '[dict get $values $key]', not a number"
+        }
+    }
+    foreach key $tankKeys {
+        dict set tank $key [dict get $values $key]
+    }
+    set currents {}
+    foreach code $::gyrosize::design::codes {
+        lappend currents [expr {1e-6 * ([dict get $values i_follower_code0] + $code * [dict get $values i_follower_step])}]
+    }
+    dict set tank side_currents $currents
+    return $tank
 }
 
 # Return a number as the files write it
@@ -44,7 +101,8 @@ proc ::gyrosize::output::write_sizing {path name command design} {
         "#   $command" \
         "# Lengths and widths are in um, capacitors are square cap_cmim plates of the" \
         "# given side in um, currents are in uA at trim code 4. A follower carries" \
-        "# i_follower_code0 + code * i_follower_step at each trim code." \
+        "# i_follower_code0 + code * i_follower_step at each trim code. The bias" \
+        "# cell's mirrors draw ceil(w / 8) fingers." \
         "" "array set gyro \{"]
     foreach key $sizingKeys {
         if {![dict exists $values $key]} {
@@ -76,7 +134,12 @@ proc ::gyrosize::output::write_param {path name command result} {
         "* lsf0 from code 0 to code 7 by corner; tran_step_cN, the largest step in s" \
         "* of a free-running transient at code N, 60 points a cycle at the highest" \
         "* lsf0 of that code. buffer_cin is the buffer's input capacitance in F that" \
-        "* the tool loads each tank node with." ""]
+        "* the tool loads each tank node with, at the predicted f0 at tt and code 4," \
+        "* and buffer_gin its input conductance in S there. Bias cell: vbq1, the" \
+        "* replica's target in V; per corner iref, the reference current of a unit" \
+        "* in uA, and ref_spread, the chosen reference's spread against tt; per slow" \
+        "* corner settle_b, settle_y and settle_q, the time in ns for B, Y and the" \
+        "* buffer's base to settle within 10 mV from the power-on precharge." ""]
 
     # Sizes and currents
     lappend lines "* sizes and currents"
@@ -87,7 +150,24 @@ proc ::gyrosize::output::write_param {path name command result} {
     foreach key {i_tail i_follower i_follower_code0 i_follower_step} {
         lappend lines ".param $key = [number [expr {1e-6 * [dict get $values $key]}]]"
     }
-    lappend lines ".param buffer_cin = [number [dict get $design buffer_cin]]" ""
+    lappend lines ".param buffer_cin = [number [dict get $design buffer_cin]]"
+    lassign [::gyrosize::buffer::input_at [dict get $result buffer table] [dict get $result buffer_frequency]] cin gin
+    lappend lines ".param buffer_gin = [number $gin]" ""
+
+    # Bias cell
+    set reference [dict get $result reference]
+    lappend lines "* bias cell" ".param pred_vbq1 = [number [dict get $result vbq1]]"
+    foreach corner [dict get $result corners] {
+        set cornerName [dict get $corner name]
+        lappend lines ".param pred_iref_$cornerName = [number [expr {1e6 * [dict get $reference corners $cornerName iref]}]]" \
+            ".param pred_ref_spread_$cornerName = [number [dict get $reference spreads $cornerName]]"
+    }
+    dict for {cornerName bases} [dict get $result settling] {
+        dict for {base figures} $bases {
+            lappend lines ".param pred_settle_${base}_$cornerName = [number [expr {1e9 * [dict get $figures t]}]]"
+        }
+    }
+    lappend lines ""
 
     # Largest transient step of each code
     set large [dict get $result large]
@@ -131,8 +211,8 @@ proc ::gyrosize::output::write_param {path name command result} {
         set lsratio [expr {$lumpedLow > 0 ? [dict get $large $cornerName 7 frequency] / $lumpedLow : 0.0}]
         lappend lines ".param pred_lsratio_$cornerName = [number $lsratio]"
         set ratio [expr {[dict get $predictions $cornerName 7 f0] / [dict get $predictions $cornerName 0 f0]}]
-        set supply [expr {1e3 * [::gyrosize::design::supply [lindex [dict get $design side_currents] 7] 7]
-            * [dict get $result spreads $cornerName]}]
+        set supply [expr {1e3 * [::gyrosize::bias::supply $design $reference 7]
+            * [dict get $reference spreads $cornerName]}]
         set low [dict get $predictions $cornerName 0]
         set high [dict get $predictions $cornerName 7]
         set exponent [expr {log($ratio) / log(sqrt([dict get $high gm1] * [dict get $high gm2]

@@ -11,9 +11,17 @@ namespace eval ::gyrosize::design {
         rhigh_w 0.5 rhigh_l 20.0
         rb_segments 1 ry_segments 3 rs_segments 5 rd_segments 12
         load_l 1.5 load_ng 2
-        hold_w 20.0 hold_l 10.0 hold_ng 2
         sink_w 40.0 sink_l 1.0 sink_ng 8
         v_tail 0.15 v_tank 0.25
+        pre_b_w 4.0 pre_b_l 0.13 pre_y_w 2.0 pre_y_l 0.13
+        pre_g_w 2.0 pre_g_l 0.13 pre_c_w 2.0
+        ref_p_w 8.0 ref_p_l 0.5 ref_r_w 1.0 ref_nx 8 ref_ratio 9.0
+        vbn_divider 4
+        fvf_w 30.0 fvf_l 0.5 fvf_sink_w 2.0 fvf_pull_w 4.0 fvf_pull_l 0.25
+        buf_cin_side 10.0 buf_pad_side 3.2 buf_nx 1 buf_sink_w 25.0 buf_sink_l 1.0 buf_sink_ng 4
+        buf_diode_w 2.5 buf_current 250e-6 buf_segments 2 buf_load 100e-15
+        pre_q_w 1.0 pre_q_l 0.13
+        por_p_w 8.0 por_c_side 18.5 clamp_c_side 13.7
         buffer_cin 20e-15
         wiring_table {}
         ref_w 1.0 ref_l 8.0 ref_current 20e-6
@@ -32,6 +40,7 @@ namespace eval ::gyrosize::design {
         ct_high 40.0
         ratio {2.0 2.25 2.5 2.75 3.0 3.25 3.5}
         screened 6
+        predicted 6
         large_candidates 4
     }
 
@@ -40,10 +49,6 @@ namespace eval ::gyrosize::design {
     for {set k 0} {$k < 16} {incr k} {
         lappend grid [expr {30e-6 * 1.2 ** $k}]
     }
-
-    # Currents of the branches that are not drawn yet, in A: buffer followers,
-    # and reference, trim mirrors and servos (0.20 mA at code 0 to 0.24 at code 7)
-    variable overhead {buffer 0.40e-3 reference 0.20e-3 reference_step 0.005e-3}
 
     # Budgets
     variable budgets {
@@ -66,10 +71,11 @@ namespace eval ::gyrosize::design {
         large_ratio 0.8
         amplitude_min 0.20
         amplitude_codes {0 4}
+        settling_max 10e-9
     }
 
-    # Reference currents and the way they follow a corner
-    variable references {flat vbe_r delta_vbe}
+    # Reference currents: the drawn reference as measured, and three models
+    variable references {measured flat vbe_r delta_vbe}
     variable codes {0 1 2 3 4 5 6 7}
 }
 
@@ -190,15 +196,9 @@ proc ::gyrosize::design::code_currents {top ratio} {
     return $currents
 }
 
-# Return the supply current of a trim code at the typical corner
-proc ::gyrosize::design::supply {side code} {
-    variable overhead
-    expr {4.0 * $side + [dict get $overhead buffer] + [dict get $overhead reference]
-        + $code * [dict get $overhead reference_step]}
-}
-
-# Return the spread of a reference current at each corner, against tt
-proc ::gyrosize::design::spreads {reference bias corners} {
+# Return the spread of a reference current at each corner, against tt: the
+# drawn reference as measured, or a model from the bias pass's rppd and diode
+proc ::gyrosize::design::spreads {reference bias corners measured} {
     variable references
     if {$reference ni $references} {
         error "gyrosize: reference $reference is not one of [join $references {, }]"
@@ -210,6 +210,7 @@ proc ::gyrosize::design::spreads {reference bias corners} {
         set data [dict get $bias $name]
         set resistance [expr {[dict get $typical r_ref] / [dict get $data r_ref]}]
         switch -- $reference {
+            measured { set spread [dict get $measured $name] }
             flat { set spread $resistance }
             vbe_r { set spread [expr {$resistance * [dict get $data vbe_ref] / [dict get $typical vbe_ref]}] }
             delta_vbe {
@@ -292,6 +293,7 @@ proc ::gyrosize::design::devices_at {data design current} {
         dict set result $cap [cmim $data [dict get $design ${cap}_side]]
     }
     dict set result segment [dict get $data segment]
+    dict set result switches [dict get $data switches]
     return $result
 }
 
@@ -308,7 +310,7 @@ proc ::gyrosize::design::hand_check {devices design omega} {
     # C3 is every capacitance on X to AC ground
     set load [dict get $devices load]
     set c3 [expr {([lindex [dict get $load y] 1] + $units * [lindex [dict get $q1 y] 1 1 1]) / $omegaRef
-        + [dict get $devices c3]}]
+        + [dict get $devices c3] + [dict get $devices switches c_xx]}]
 
     # gm is the geometric mean of the sensing pair and the follower
     set gm1 [expr {$units * [lindex [dict get $q1 g] 1 0]}]
@@ -407,8 +409,10 @@ proc ::gyrosize::design::predict {characterised design corners {extra {}}} {
     return $result
 }
 
-# Return every budget that a prediction breaks, each naming its budget
-proc ::gyrosize::design::broken {predictions design corners spreads target budget} {
+# Return every budget that a prediction breaks, each naming its budget;
+# reference holds the unit current, the bias cell's own currents and the
+# spread of each corner, and settling the precharge of each slow corner
+proc ::gyrosize::design::broken {predictions design corners reference target budget {settling {}}} {
     variable budgets
     variable codes
     set problems {}
@@ -466,13 +470,14 @@ proc ::gyrosize::design::broken {predictions design corners spreads target budge
         }
 
         # Code-7 supply current with the reference's spread
-        set current [expr {[supply [lindex [dict get $design side_currents] 7] 7] * [dict get $spreads $name]}]
+        set current [expr {[::gyrosize::bias::supply $design $reference 7] * [dict get $reference spreads $name]}]
         set held [expr {[dict get $budgets current_share] * $budget}]
         if {$current > $held * (1 + 1e-9)} {
             lappend problems [format "code-7 current times the reference spread at %s: %.3f mA, more than %.3f mA" \
                 $name [expr {1e3 * $current}] [expr {1e3 * $held}]]
         }
     }
+    lappend problems {*}[::gyrosize::bias::settling_broken $settling]
     return $problems
 }
 

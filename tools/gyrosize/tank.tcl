@@ -1,9 +1,9 @@
 # Half-tank model: core relation and nodal solve
 
 namespace eval ::gyrosize::tank {
-    # Nodes of the differential half circuit; the tail, the load gate and the
-    # supplies are AC ground
-    variable nodes {T M B X Y}
+    # Nodes of the differential half circuit; the tail and the supplies are
+    # AC ground
+    variable nodes {T M B X Y G}
     variable pi [expr {acos(-1)}]
 }
 
@@ -52,7 +52,18 @@ proc ::gyrosize::tank::index {name} {
 }
 
 # Return the input admittance of an rhigh chain whose far end is AC ground
+# The resonance scan evaluates the chains on the same frequencies for every
+# candidate of a corner, so results are kept, up to a bound on memory.
 proc ::gyrosize::tank::ladder {count r c omega} {
+    variable ladders
+    set key [list $count $r $c $omega]
+    if {[info exists ladders($key)]} {
+        return $ladders($key)
+    }
+    if {[array size ladders] > 20000} {
+        array unset ladders
+    }
+
     # Each segment is the kit's pi: r in series, c/2 at each end
     set half [list 0.0 [expr {$omega * $c / 2.0}]]
     set y [list [expr {1.0 / $r}] 0.0]
@@ -62,13 +73,49 @@ proc ::gyrosize::tank::ladder {count r c omega} {
         set series [::gyrosize::cx::inv [::gyrosize::cx::add [list $r 0.0] [::gyrosize::cx::inv $node]]]
         set y [::gyrosize::cx::add $series $half]
     }
-    return $y
+    set ladders($key) $y
 }
+
+# Return the two-port admittances {y11 y12 y22} of an rhigh chain from
+# the ABCD product of its segments, each the kit's pi
+proc ::gyrosize::tank::ladder_two_port {count r c omega} {
+    variable ports
+    set key [list $count $r $c $omega]
+    if {[info exists ports($key)]} {
+        return $ports($key)
+    }
+    if {[array size ports] > 20000} {
+        array unset ports
+    }
+    set shunt [list 0.0 [expr {$omega * $c / 2.0}]]
+    set product {{1.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}
+    set segment [list {1.0 0.0} [list $r 0.0] {0.0 0.0} {1.0 0.0}]
+    set segment [abcd [list {1.0 0.0} {0.0 0.0} $shunt {1.0 0.0}] $segment]
+    set segment [abcd $segment [list {1.0 0.0} {0.0 0.0} $shunt {1.0 0.0}]]
+    for {set k 0} {$k < $count} {incr k} {
+        set product [abcd $product $segment]
+    }
+    lassign $product a b cc d
+    set y12 [::gyrosize::cx::sub {0.0 0.0} [::gyrosize::cx::inv $b]]
+    set ports($key) [list [::gyrosize::cx::div $d $b] $y12 [::gyrosize::cx::div $a $b]]
+}
+
+# Return the product of two ABCD matrices, each {A B C D}
+proc ::gyrosize::tank::abcd {first second} {
+    lassign $first a1 b1 c1 d1
+    lassign $second a2 b2 c2 d2
+    set mul ::gyrosize::cx::mul
+    set add ::gyrosize::cx::add
+    list [$add [$mul $a1 $a2] [$mul $b1 $c2]] [$add [$mul $a1 $b2] [$mul $b1 $d2]] \
+        [$add [$mul $c1 $a2] [$mul $d1 $c2]] [$add [$mul $c1 $b2] [$mul $d1 $d2]]
+}
+
 # Build the half-tank model of a design from its device data at one corner and code
 # The model holds real matrices g, d, b and c, so that
 # Y(w) = g + s^2 d + j (s b + w c) with s = w / w_ref, and the chains by node.
 proc ::gyrosize::tank::model {design devices {extra {}}} {
-    set n 5
+    variable nodes
+    set n [llength $nodes]
     set g [zeros $n]
     set d [zeros $n]
     set b [zeros $n]
@@ -79,6 +126,7 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
     set B [index B]
     set X [index X]
     set Y [index Y]
+    set G [index G]
 
     # Feedback resistor Rf from T to M
     set rf [dict get $devices rf]
@@ -94,34 +142,49 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
     stamp c $X $X [dict get $devices c3]
     stamp c $T $T [dict get $design buffer_cin]
 
-    # Transistors: two sensing units and the follower
+    # Transistors: two sensing units and the follower, and the load's drain
+    # and gate, each a full admittance matrix
     set units [dict get $design q1_units]
-    foreach {name nodes scale} [list q1 [list $B $X -1] $units q2 [list $Y -1 $T] 1] {
-        set device [dict get $devices $name]
+    set load [dict get $devices load]
+    set ports [list \
+        [list [dict get $devices q1] [list $B $X -1] $units] \
+        [list [dict get $devices q2] [list $Y -1 $T] 1] \
+        [list [dict get $load two_port] [list $X $G] 1]]
+    foreach port $ports {
+        lassign $port device portNodes scale
         set omegaDevice [dict get $device omega]
-        foreach i {0 1 2} {
-            foreach j {0 1 2} {
+        set size [llength $portNodes]
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
                 set gij [lindex [dict get $device g] $i $j]
                 lassign [lindex [dict get $device y] $i $j] re im
-                set row [lindex $nodes $i]
-                set col [lindex $nodes $j]
+                set row [lindex $portNodes $i]
+                set col [lindex $portNodes $j]
                 stamp g $row $col [expr {$scale * $gij}]
                 stamp d $row $col [expr {$scale * ($re - $gij) * ($omegaRef / $omegaDevice) ** 2}]
                 stamp b $row $col [expr {$scale * $im * $omegaRef / $omegaDevice}]
             }
         }
     }
+    set omegaLoad [dict get $load omega]
+    set loadExcess [expr {([lindex [dict get $load y] 0] - [dict get $load g]) * ($omegaRef / $omegaLoad) ** 2}]
 
-    # One-port MOS drains: the load on X and the sink on T
-    foreach {name node} [list load $X sink $T] {
-        set device [dict get $devices $name]
-        set omegaDevice [dict get $device omega]
-        lassign [dict get $device y] re im
-        set excess($name) [expr {($re - [dict get $device g]) * ($omegaRef / $omegaDevice) ** 2}]
-        stamp g $node $node [dict get $device g]
-        stamp d $node $node $excess($name)
-        stamp b $node $node [expr {$im * $omegaRef / $omegaDevice}]
-    }
+    # The sink's drain on T
+    set sink [dict get $devices sink]
+    set omegaSink [dict get $sink omega]
+    lassign [dict get $sink y] re im
+    stamp g $T $T [dict get $sink g]
+    stamp d $T $T [expr {($re - [dict get $sink g]) * ($omegaRef / $omegaSink) ** 2}]
+    stamp b $T $T [expr {$im * $omegaRef / $omegaSink}]
+
+    # Off precharge switches on B, Y, X and G
+    set switches [dict get $devices switches]
+    stamp c $B $B [dict get $switches c_b]
+    stamp c $Y $Y [dict get $switches c_y]
+    stamp c $G $G [expr {[dict get $switches c_gg] + [dict get $switches c_gc]}]
+    stamp c $G $X [dict get $switches c_gx]
+    stamp c $X $G [dict get $switches c_xg]
+    stamp c $X $X [dict get $switches c_xx]
 
     # Extra conductance on X, for the review's cases
     if {[dict exists $extra gx]} {
@@ -150,16 +213,18 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
         }
     }
 
-    # Resistor chains by node: Rb on B, the sense chain on X, the bias chain on Y
+    # Resistor chains, each from a node to another or to AC ground (-1): Rb
+    # on B, the sense chain from X to G, the divider from G and the bias chain on Y
     set segment [dict get $devices segment]
     set chains [list \
-        [list $B [dict get $design rb_segments]] \
-        [list $X [dict get $design rs_segments]] \
-        [list $Y [dict get $design ry_segments]]]
+        [list $B -1 [dict get $design rb_segments]] \
+        [list $X $G [dict get $design rs_segments]] \
+        [list $G -1 [dict get $design rd_segments]] \
+        [list $Y -1 [dict get $design ry_segments]]]
 
     dict create g $g d $d b $b c $c omega_ref $omegaRef chains $chains \
         segment_r [dict get $segment r] segment_c [dict get $segment c] \
-        load_g [dict get $devices load g] load_d $excess(load) wiring_gx $wiringGx
+        load_g [dict get $load g] load_d $loadExcess wiring_gx $wiringGx
 }
 
 # Return the complex nodal matrix at omega
@@ -176,18 +241,28 @@ proc ::gyrosize::tank::matrix {model omega} {
         lappend y $row
     }
     foreach chain [dict get $model chains] {
-        lassign $chain node count
-        if {$count > 0} {
+        lassign $chain node other count
+        if {$count <= 0} {
+            continue
+        }
+        if {$other < 0} {
             set yin [ladder $count [dict get $model segment_r] [dict get $model segment_c] $omega]
             lset y $node $node [::gyrosize::cx::add [lindex $y $node $node] $yin]
+            continue
         }
+        lassign [ladder_two_port $count [dict get $model segment_r] [dict get $model segment_c] $omega] y11 y12 y22
+        lset y $node $node [::gyrosize::cx::add [lindex $y $node $node] $y11]
+        lset y $other $other [::gyrosize::cx::add [lindex $y $other $other] $y22]
+        lset y $node $other [::gyrosize::cx::add [lindex $y $node $other] $y12]
+        lset y $other $node [::gyrosize::cx::add [lindex $y $other $node] $y12]
     }
     return $y
 }
 
 # Return the admittance of the half tank at T
 proc ::gyrosize::tank::admittance {model omega} {
-    set rhs [lrepeat 5 {0.0 0.0}]
+    variable nodes
+    set rhs [lrepeat [llength $nodes] {0.0 0.0}]
     lset rhs [index T] {1.0 0.0}
     set v [::gyrosize::cx::solve [matrix $model $omega] $rhs]
     ::gyrosize::cx::inv [lindex $v [index T]]
@@ -199,8 +274,9 @@ proc ::gyrosize::tank::node_capacitance {model omega name} {
     expr {[lindex [matrix $model $omega] $i $i 1] / $omega}
 }
 
-# Return the budgeted conductance on X: the load, the servo's sense chain, the
-# follower's bias chain seen through Cx and the real part of the wiring on X
+# Return the budgeted conductance on X: the load, the servo's sense chain with
+# its far end held, the follower's bias chain seen through Cx and the real
+# part of the wiring on X
 proc ::gyrosize::tank::x_conductance {model omega} {
     set X [index X]
     set Y [index Y]
@@ -208,7 +284,7 @@ proc ::gyrosize::tank::x_conductance {model omega} {
     set s [expr {$omega / [dict get $model omega_ref]}]
     set total [expr {$total + $s * $s * [dict get $model load_d]}]
     foreach chain [dict get $model chains] {
-        lassign $chain node count
+        lassign $chain node other count
         if {($node == $X || $node == $Y) && $count > 0} {
             set total [expr {$total + [lindex [ladder $count [dict get $model segment_r] \
                 [dict get $model segment_c] $omega] 0]}]

@@ -473,7 +473,7 @@ proc ::gyrosize::wiring::read {path} {
 # and c in F
 proc ::gyrosize::wiring::half {table} {
     variable halves
-    set nodes $::gyrosize::tank::nodes
+    set nodes [lrange $::gyrosize::tank::nodes 0 [expr {[llength [dict get $halves a]] - 1}]]
     set tank [tank_nets]
     set count [llength $tank]
 

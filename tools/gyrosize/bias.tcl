@@ -1,0 +1,389 @@
+# Bias cell: reference, trim legs, replica, supply and settling
+
+namespace eval ::gyrosize::bias {
+    # Amplifier, start-up and compensation of the reference, as gyro_bias draws them
+    variable amplifier {
+        "xma1 vpr ra rt vss sg13_lv_nmos w=2u l=1u ng=1 m=1"
+        "xma2 rd rb rt vss sg13_lv_nmos w=2u l=1u ng=1 m=1"
+        "xma3 vpr rd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1"
+        "xma4 rd rd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1"
+        "xma5 rt rn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1"
+        "xma6 rn rn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1"
+        "xra8 vdd rn vss rhigh w=0.5u l=10u m=1 b=0"
+        "xmc1 vdd vpr vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1"
+        "xms1 vpr rs vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1"
+        "xms2 rs vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1"
+        "xms3 rs rb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1"
+    }
+
+    # Reference figures read from each operating point
+    variable figures {iref i_mr2 i_amp_tail i_amp_bias i_startup i_core vbe1 v_rb v_rc r1 r2}
+
+    # A precharged base has settled within 10 mV of its final voltage
+    variable floor 0.01
+
+    # Widths and lengths are written on a 10 nm and a 100 nm grid
+    variable width_grid 0.01
+    variable length_grid 0.1
+
+    # Lengths of R1 that start the secant, in um
+    variable starts {20.0 30.0}
+}
+
+# Return the finger count of a mirror device: the PMOS model clips a finger
+# wider than about 10 um, so no finger is drawn wider than 8 um
+proc ::gyrosize::bias::fingers {width} {
+    expr {max(1, int(ceil($width / 8.0 - 1e-9)))}
+}
+
+# Return a value on a grid
+proc ::gyrosize::bias::on_grid {value grid} {
+    expr {round($value / $grid) * $grid}
+}
+
+# Return the reference core's lines with R1 and R2 of the given lengths
+proc ::gyrosize::bias::reference_lines {design r1 r2} {
+    variable amplifier
+    set n ::gyrosize::devices::num
+    set width [dict get $design ref_p_w]
+    set unit "w=[$n $width]u l=[$n [dict get $design ref_p_l]]u ng=[fingers $width] m=1"
+    set rppd "w=[$n [dict get $design ref_r_w]]u"
+    list \
+        "xmr1 ra vpr vdd vdd sg13_lv_pmos $unit" \
+        "xmr2 rb vpr vdd vdd sg13_lv_pmos $unit" \
+        "xqr1 ra ra vss vss npn13G2 Nx=1" \
+        "xrr2a ra vss vss rppd $rppd l=[$n $r2]u m=1 b=0" \
+        "xrr1 rb rc vss rppd $rppd l=[$n $r1]u m=1 b=0" \
+        "xqr2 rc rc vss vss npn13G2 Nx=[dict get $design ref_nx]" \
+        "xrr2b rb vss vss rppd $rppd l=[$n $r2]u m=1 b=0" \
+        {*}$amplifier
+}
+
+# Write the deck of the reference core at one corner
+# The currents are read from the devices themselves, so that the core is
+# netlisted exactly as drawn; copies of R1 and R2 give the kit's resistance.
+proc ::gyrosize::bias::reference_deck {kit corner design r1 r2} {
+    set n ::gyrosize::devices::num
+    set rppd "w=[$n [dict get $design ref_r_w]]u"
+    set lines [list "* gyrosize reference at [dict get $corner name]" \
+        [::gyrosize::kit::header $kit $corner] \
+        "vdd vdd 0 [$n [dict get $corner vdd]]" "vvss vss 0 0" \
+        {*}[reference_lines $design $r1 $r2] \
+        "* copies of R1 and R2 for the hand check" \
+        "vr1 r1c 0 0.1" "xr1c r1c 0 0 rppd $rppd l=[$n $r1]u m=1 b=0" \
+        "vr2 r2c 0 0.1" "xr2c r2c 0 0 rppd $rppd l=[$n $r2]u m=1 b=0" \
+        ".control" "set num_threads=1" "op"]
+    foreach {figure vector} {
+            iref {abs(@n.xmr1.nsg13_lv_pmos[ids])}
+            i_mr2 {abs(@n.xmr2.nsg13_lv_pmos[ids])}
+            i_amp_tail {abs(@n.xma5.nsg13_lv_nmos[ids])}
+            i_amp_bias {abs(@n.xma6.nsg13_lv_nmos[ids])}
+            i_startup {abs(@n.xms2.nsg13_lv_pmos[ids])}
+            i_core {-i(vdd)}
+            vbe1 v(ra) v_rb v(rb) v_rc v(rc)
+            r1 {0.1 / -i(vr1)} r2 {0.1 / -i(vr2)}} {
+        lappend lines "let $figure = $vector" "echo \"$figure = \$&$figure\""
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Read a reference run; refuse one whose reference did not start
+proc ::gyrosize::bias::read_reference {run what} {
+    variable figures
+    set found [::gyrosize::spice::figures $run $figures $what]
+    if {[dict get $found iref] < 1e-6} {
+        error [format "gyrosize: %s: the reference did not start, %.3g A in a unit" $what [dict get $found iref]]
+    }
+    return $found
+}
+
+# Run the reference at some corners with R1 and R2 of the given lengths
+proc ::gyrosize::bias::run_reference {kit corners design r1 r2 folder workers} {
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [list [dict get $corner name] [file join $folder [dict get $corner name]] \
+            [reference_deck $kit $corner $design $r1 $r2]]
+    }
+    set runs [::gyrosize::spice::run $kit $jobs $workers]
+    set result [dict create]
+    foreach job $jobs {
+        lassign $job name path
+        dict set result $name [read_reference [dict get $runs $name] "reference at $name ($path)"]
+    }
+    return $result
+}
+
+# Return the next length of R1 by a secant on 1/I, which is nearly a
+# straight line in the length; history holds {length current} pairs
+proc ::gyrosize::bias::secant_step {history target} {
+    lassign [lindex $history end-1] l0 i0
+    lassign [lindex $history end] l1 i1
+    set y0 [expr {1.0 / $i0}]
+    set y1 [expr {1.0 / $i1}]
+    if {$y1 == $y0} {
+        error "gyrosize: the reference current does not follow the length of R1"
+    }
+    set next [expr {$l1 + (1.0 / $target - $y1) * ($l1 - $l0) / ($y1 - $y0)}]
+    expr {min(max($next, 0.5 * $l1), 2.0 * $l1)}
+}
+
+# Size R1 and R2 so that a unit carries the reference current at tt, then
+# run the reference at every corner; return its lengths and its figures
+proc ::gyrosize::bias::size_reference {kit corners design workdir workers} {
+    variable starts
+    variable length_grid
+    set target [dict get $design ref_current]
+    set ratio [dict get $design ref_ratio]
+    set tt [::gyrosize::flow::corner_named $corners tt]
+
+    # Find the length of R1 at tt
+    set history {}
+    set runs 0
+    set length [lindex $starts 0]
+    while 1 {
+        incr runs
+        set found [run_reference $kit [list $tt] $design $length [expr {$ratio * $length}] \
+            [file join $workdir reference step$runs] 1]
+        lappend history [list $length [dict get $found tt iref]]
+        if {[llength $history] >= 2 && abs([dict get $found tt iref] - $target) <= 1e-4 * $target} {
+            break
+        }
+        if {$runs >= 12} {
+            error [format "gyrosize: the reference did not reach %.2f uA at tt in %d runs" [expr {1e6 * $target}] $runs]
+        }
+        set length [expr {[llength $history] < 2 ? [lindex $starts 1] : [secant_step $history $target]}]
+    }
+
+    # Put both lengths on the grid and run every corner
+    set r1 [on_grid $length $length_grid]
+    set r2 [on_grid [expr {$ratio * $length}] $length_grid]
+    set found [run_reference $kit $corners $design $r1 $r2 [file join $workdir reference corners] $workers]
+    set current [dict get $found tt iref]
+    set spreads [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set spreads $name [expr {[dict get $found $name iref] / $current}]
+    }
+    dict create r1_l $r1 r2_l $r2 current $current runs $runs corners $found spreads $spreads \
+        amplifier_tail [dict get $found tt i_amp_tail] amplifier_bias [dict get $found tt i_amp_bias] \
+        startup [dict get $found tt i_startup]
+}
+
+# Return the reference current by hand, I = VBE1 / R2 + vt ln(ref_nx) / R1,
+# from a corner's figures
+proc ::gyrosize::bias::hand_current {figures temp nx} {
+    set vt [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    expr {[dict get $figures vbe1] / [dict get $figures r2] + $vt * log($nx) / [dict get $figures r1]}
+}
+
+# Write the deck of the vbq1 replica's diode and resistor at tt
+proc ::gyrosize::bias::replica_deck {kit corner design current lengths} {
+    set n ::gyrosize::devices::num
+    set lines [list "* gyrosize vbq1 replica at [dict get $corner name]" \
+        [::gyrosize::kit::header $kit $corner] "vvss vss 0 0" \
+        "iq 0 qd [$n $current]" "xqd qd qd 0 vss npn13G2 Nx=1"]
+    set names {vbe}
+    set k 0
+    foreach length $lengths {
+        lappend lines "vr$k r$k 0 0.1" \
+            "xr$k r$k 0 0 rppd w=[$n [dict get $design ref_r_w]]u l=[$n $length]u m=1 b=0"
+        lappend names r$k
+        incr k
+    }
+    lappend lines ".control" "set num_threads=1" "op" "let vbe = v(qd)" {echo "vbe = $&vbe"}
+    for {set k 0} {$k < [llength $lengths]} {incr k} {
+        lappend lines "let r$k = 0.1 / -i(vr$k)" "echo \"r$k = \$&r$k\""
+    }
+    lappend lines ".endc" ".end"
+    list [join $lines \n] $names
+}
+
+# Return the length of the replica's resistor that puts the replica node at
+# the target: R_e = (V_target - VBE) / I_ref, with R(l) a straight line
+# through two characterised lengths
+proc ::gyrosize::bias::replica_length {figures lengths current target} {
+    variable length_grid
+    lassign $lengths l0 l1
+    set r0 [dict get $figures r0]
+    set r1 [dict get $figures r1]
+    set resistance [expr {($target - [dict get $figures vbe]) / $current}]
+    set perLength [expr {($r1 - $r0) / ($l1 - $l0)}]
+    set length [expr {$l0 + ($resistance - $r0) / $perLength}]
+    if {$resistance <= 0 || $length < 0.5} {
+        error [format "gyrosize: the vbq1 target %.3f V leaves no room for the replica's resistor over VBE %.3f V" \
+            $target [dict get $figures vbe]]
+    }
+    dict create length [on_grid $length $length_grid] resistance $resistance vbe [dict get $figures vbe] \
+        per_length $perLength
+}
+
+# Size the vbq1 replica's resistor at tt by one run
+proc ::gyrosize::bias::replica {kit corner design current target workdir} {
+    set lengths {10.0 50.0}
+    lassign [replica_deck $kit $corner $design $current $lengths] deck names
+    set folder [file join $workdir replica]
+    set runs [::gyrosize::spice::run $kit [list [list replica $folder $deck]] 1]
+    set figures [::gyrosize::spice::figures [dict get $runs replica] $names "vbq1 replica ($folder)"]
+    replica_length $figures $lengths $current $target
+}
+
+# Return the bias cell's widths for a design and the reference current of a unit
+proc ::gyrosize::bias::widths {design current} {
+    variable width_grid
+    set unit [dict get $design ref_p_w]
+    set divider [dict get $design vbn_divider]
+    set currents [dict get $design side_currents]
+    set step [expr {[lindex $currents 1] - [lindex $currents 0]}]
+    set diode [diode_current $design]
+    set follower [expr {[dict get $design fvf_sink_w] / [dict get $design buf_diode_w] * $diode}]
+    set w1 [on_grid [expr {$unit * $step / $divider / $current}] $width_grid]
+    dict create \
+        trim_w0 [on_grid [expr {$unit * [lindex $currents 0] / $divider / $current}] $width_grid] \
+        trim_w1 $w1 trim_w2 [expr {2 * $w1}] trim_w4 [expr {4 * $w1}] \
+        vbn_w [expr {[dict get $design sink_w] / $divider}] \
+        vbn_ng [expr {[dict get $design sink_ng] / $divider}] \
+        rep_p_w [on_grid [expr {$unit * ($current + $follower) / $current}] $width_grid] \
+        buf_bias_p_w [on_grid [expr {$unit * $diode / $current}] $width_grid]
+}
+
+# Return the current of the buffer's bias diode
+proc ::gyrosize::bias::diode_current {design} {
+    expr {[dict get $design buf_current] * [dict get $design buf_diode_w] / [dict get $design buf_sink_w]}
+}
+
+# Return every supply branch at a trim code at tt, computed from the sizes;
+# reference holds the unit current and the amplifier's and start-up's
+# currents from the operating point at tt
+proc ::gyrosize::bias::branches {design reference code} {
+    set current [dict get $reference current]
+    set sizes [dict merge $design [widths $design $current]]
+    set unit [dict get $sizes ref_p_w]
+    set side [lindex [dict get $design side_currents] $code]
+    set mirror [expr {$current / $unit}]
+    set diode [expr {[dict get $sizes buf_bias_p_w] * $mirror}]
+    dict create \
+        tank [expr {4.0 * $side}] \
+        buffer [expr {2.0 * [dict get $design buf_current]}] \
+        reference [expr {2.0 * $current}] \
+        amplifier [expr {[dict get $reference amplifier_tail] + [dict get $reference amplifier_bias]}] \
+        start-up [dict get $reference startup] \
+        trim [expr {([dict get $sizes trim_w0] + $code * [dict get $sizes trim_w1]) * $mirror}] \
+        replica [expr {[dict get $sizes rep_p_w] * $mirror}] \
+        follower [expr {[dict get $design fvf_sink_w] / [dict get $design buf_diode_w] * $diode}] \
+        diode $diode
+}
+
+# Return the supply current at a trim code at tt
+proc ::gyrosize::bias::supply {design reference code} {
+    set total 0.0
+    dict for {name value} [branches $design $reference $code] {
+        set total [expr {$total + $value}]
+    }
+    return $total
+}
+
+# Return the largest code-7 side current whose supply times a spread stays
+# under a held current
+# The supply is a straight line in the side current but for the grid of the
+# trim legs, which the last 0.01% of the held current covers.
+proc ::gyrosize::bias::top_current {design reference held spread} {
+    set divider [dict get $design vbn_divider]
+    dict set design side_currents [lrepeat 8 0.0]
+    set fixed [supply $design $reference 7]
+    set slope [expr {4.0 + 1.0 / $divider}]
+    expr {floor(1e7 * ($held * (1 - 1e-4) / $spread - $fixed) / $slope) / 1e7}
+}
+
+# Return the time for a precharged base to settle within 10 mV of its final voltage
+proc ::gyrosize::bias::settling_time {resistance capacitance final} {
+    variable floor
+    if {$resistance <= 0 || $capacitance <= 0} {
+        error "gyrosize: settling needs a positive resistance and capacitance, not $resistance and $capacitance"
+    }
+    if {$final <= $floor} {
+        return 0.0
+    }
+    expr {$resistance * $capacitance * log($final / $floor)}
+}
+
+# Return the wiring capacitance of the most loaded of some nets
+proc ::gyrosize::bias::wiring_capacitance {table nets} {
+    if {$table eq {}} {
+        return 0.0
+    }
+    set most 0.0
+    foreach net $nets {
+        set sum 0.0
+        foreach entry [dict get $table entries] {
+            lassign $entry first second g c
+            if {$first eq $net || $second eq $net} {
+                set sum [expr {$sum + max($c, 0.0)}]
+            }
+        }
+        set most [expr {max($most, $sum)}]
+    }
+    return $most
+}
+
+# Return the settling of each precharged base at every slow corner:
+# B from vbq1 through pre_b, Y from vdd through pre_y and the buffer's base
+# from vdd through pre_q
+proc ::gyrosize::bias::settling {characterised design corners} {
+    set table [dict get $design wiring_table]
+    set result [dict create]
+    foreach corner $corners {
+        if {[dict get $corner process] ne "ss"} {
+            continue
+        }
+        set name [dict get $corner name]
+        set data [dict get $characterised $name]
+        set switches [dict get $data switches]
+        set vdd [dict get $corner vdd]
+        set bases [list \
+            b [dict get $switches r_b] [expr {[::gyrosize::design::cmim $data [dict get $design cc_side]]
+                + [::gyrosize::design::cmim $data [dict get $design c1_side]]
+                + [wiring_capacitance $table {ba bb}]}] [dict get $switches vbq1] \
+            y [dict get $switches r_y] [expr {[::gyrosize::design::cmim $data [dict get $design cx_side]]
+                + [wiring_capacitance $table {ya yb}]}] $vdd \
+            q [dict get $switches r_q] [::gyrosize::design::cmim $data [dict get $design buf_cin_side]] $vdd]
+        foreach {base r c v} $bases {
+            dict set result $name $base [dict create r $r c $c v $v t [settling_time $r $c $v]]
+        }
+    }
+    return $result
+}
+
+# Return the name of a precharged base for messages
+proc ::gyrosize::bias::base_name {base} {
+    dict get {b B y Y q {the buffer's base}} $base
+}
+
+# Return every settling that breaks the budget
+proc ::gyrosize::bias::settling_broken {settling} {
+    set most [dict get $::gyrosize::design::budgets settling_max]
+    set problems {}
+    dict for {name bases} $settling {
+        dict for {base figures} $bases {
+            if {[dict get $figures t] > $most} {
+                lappend problems [format "bias settling at %s, %s: %.2f ns to 10 mV, more than %.0f ns" \
+                    $name [base_name $base] [expr {1e9 * [dict get $figures t]}] [expr {1e9 * $most}]]
+            }
+        }
+    }
+    return $problems
+}
+
+# Return the slowest settling: corner, base and time
+proc ::gyrosize::bias::slowest {settling} {
+    set items {}
+    dict for {name bases} $settling {
+        dict for {base figures} $bases {
+            lappend items [list $name $base [dict get $figures t]]
+        }
+    }
+    if {![llength $items]} {
+        error "gyrosize: no slow corner to judge the bias settling at"
+    }
+    ::gyrosize::design::greatest $items {apply {{item} {lindex $item 2}}}
+}

@@ -14,8 +14,11 @@ The sizes in this datasheet are those of sizing/gyro_osc.tcl, which the sizing t
 | `vbn` | input | gate bias of the NMOS tail and sinks |
 | `vbq1` | input | base bias of the sensing pair, through Rb |
 | `vbq2` | input | base bias of the followers, through Ry |
+| `por` | input | high during the power-on pulse, joins each load gate G to its collector node X |
+| `porb` | input | low during the power-on pulse, joins each base to its bias |
+| `clamp` | input | high during the first part of the power-on pulse, pulls each G to vss |
 
-The ports `vbp` and `por` of the architecture's port list are not present yet. The servo biases each load from its own X, and the power-on precharge switches come with the start-up bench, so neither port has a use in this cell today.
+The port `vbp` of the architecture's list is not present, because the servo biases each load from its own X. `por`, `porb` and `clamp` come from gyro_bias (doc/gyro_bias.md), and gyro_osc ties `vbq2` to the supply (doc/gyro_osc.md).
 
 ## Devices
 
@@ -34,7 +37,10 @@ Each half (a and b) holds the devices below. A follower carries 106.3 uA at trim
 | MPa | sg13_lv_pmos | 40 / 1.5 um, ng=2 | load on X, gate G |
 | RSa1 to RSa5 | rhigh | 5 x (0.5 x 20 um) | sense, X to G |
 | RDa1 to RDa12 | rhigh | 12 x (0.5 x 20 um) | divider, G to vss |
-| MHa | sg13_lv_pmos | 20 / 10 um, ng=2 | hold capacitor on G |
+| SBa | sg13_lv_pmos | 4 / 0.13 um | precharge, vbq1 to B, gate porb |
+| SYa | sg13_lv_pmos | 2 / 0.13 um | precharge, vbq2 to Y, gate porb |
+| SGa | sg13_lv_nmos | 2 / 0.13 um | X to G, gate por |
+| SCa | sg13_lv_nmos | 2 / 0.13 um | G to vss, gate clamp |
 | MNa | sg13_lv_nmos | 40 / 1 um, ng=8 | sink on T |
 
 No cap_cmim is added on X. C3 is the load's drain, the collectors of the sensing pair and the wiring, which already exceed what the margin allows.
@@ -43,7 +49,7 @@ Shared by both halves are the tail (MT1 and MT2, each 40 / 1 um, ng=8) and the t
 
 ### DC servo
 
-Each load is held by its own servo. The load's gate G sits on a divider from X, 5 rhigh segments (about 300 kOhm) above 12 segments below, so G is 12/17 of X. The MOS hold capacitor on G (about 2.3 pF with the load's own gate) and the 210 kOhm seen from G set a pole near 330 kHz by hand, so the servo acts only far below the tank frequency and G is an AC ground at the tank frequency. At DC the load is then close to diode-connected, which fixes X near 1.2 V minus the load's VSG divided by 12/17, whatever the collector current of Q1 is. Mismatch in Q1 moves X by only a few tens of millivolts, as the Monte Carlo below shows.
+Each load is held by its own servo. The load's gate G sits on a divider from X, 5 rhigh segments above 12 segments below, so G is 12/17 of X. The load's own gate capacitance (about 0.5 pF) and the resistance seen from G set a pole near 1.4 MHz by hand, so the servo acts only far below the tank frequency. An earlier sizing added a MOS hold capacitor on G (20 / 10 um, about 2.3 pF with the load's gate), which put the pole near 330 kHz. It was removed, because after power-up it held X hundreds of millivolts away from its operating point for longer than the start-up window, and the core stopped oscillating at several corners (doc/gyro_osc.md). Without it G follows X a little at the tank frequency through the load's gate-drain capacitance, which raises the tank's resonance and leaves its negative conductance about as it was (doc/design_review.rst, finding 18). At DC the load is then close to diode-connected, which fixes X near 1.2 V minus the load's VSG divided by 12/17, whatever the collector current of Q1 is. Mismatch in Q1 moves X by only a few tens of millivolts, as the Monte Carlo below shows.
 
 ## Hand calculation
 

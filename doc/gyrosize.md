@@ -1,6 +1,6 @@
 # gyrosize
 
-`gyrosize` sizes the gyrator tank of `gyro_tank` for a target frequency and a power budget. It characterises the kit's devices in ngspice at every corner of the locked limits file, solves the half tank's nodal equations with those device data and the wiring of the drawn tank, runs a short transient of its own lumped model of the tank for the settled amplitude and frequency, searches the sizes that it chooses for the design with the largest settled amplitude that keeps every budget, and writes two files: `sizing/NAME.tcl`, which xschem and the Magic layout script read, and `sizing/NAME.param`, which the benches include. Beside them lies `sizing/NAME.wiring`, the admittance of the drawn tank's wiring that the sizing was made with. You never edit any of these files. To retarget a chip you run the tool again with a new target.
+`gyrosize` sizes the gyrator tank of `gyro_tank` for a target frequency and a power budget, and the bias cell `gyro_bias` that feeds it. It characterises the kit's devices in ngspice at every corner of the locked limits file, solves the half tank's nodal equations with those device data and the wiring of the drawn tank, runs a short transient of its own lumped model of the tank for the settled amplitude and frequency, searches the sizes that it chooses for the design with the largest settled amplitude that keeps every budget, and writes two files: `sizing/NAME.tcl`, which xschem and the Magic layout script read, and `sizing/NAME.param`, which the benches include. Beside them lies `sizing/NAME.wiring`, the admittance of the drawn tank's wiring that the sizing was made with. You never edit any of these files. To retarget a chip you run the tool again with a new target.
 
 ## Running it
 
@@ -30,7 +30,7 @@ The tool can also be called directly with these options:
 | `--budget` | 2.5 | total supply current at 1.2 V in mA, at most the specification's supply_current row |
 | `--name` | gyro_osc | name of the sizing files |
 | `--kit` | ihp-sg13g2 | process kit; the tool knows no other |
-| `--reference` | vbe_r | reference current whose corner spread scales the supply: `flat`, `vbe_r` or `delta_vbe` |
+| `--reference` | measured | reference spread that scales the supply: `measured` (the drawn reference in ngspice), or the models `flat`, `vbe_r` or `delta_vbe` |
 | `--limits` | signoff/gyro_osc.limits.toml | locked limits file, for its corners and its f0 and supply rows |
 | `--outdir` | sizing | folder of the two files |
 | `--work` | build/gyrosize | folder of the ngspice runs, one folder a run |
@@ -42,24 +42,42 @@ The tool can also be called directly with these options:
 
 ## What it does
 
-1. **Bias pass.** At every corner, every candidate load and sixteen side currents from 30 to 462 uA, ngspice finds the operating point of each device as the tank biases it: a sensing unit (npn13G2, Nx=1) with its emitter at the tail voltage and its collector at the X that the load and its servo chains settle to, a follower with its emitter at the tank voltage, and a sink. The base and gate voltages are read where a swept source gives the wanted current, so that no servo loop has to be solved, and each HBT's temperature rise from self-heating is read from its thermal node.
-2. **Reference and current.** The reference's spread at each corner follows from an rppd reference resistor and, for `vbe_r`, a diode-connected unit at 20 uA. The code-7 side current is set so that the code-7 supply current times the largest spread stays at 0.92 of the budget (2.3 mA of 2.5 mA). The buffer (0.40 mA) and the reference, trim and servos (0.20 mA plus 5 uA a code) are counted at the architecture's figures, since those cells are not drawn yet.
-3. **Small-signal pass.** Each device is held at its bias voltages with self-heating off and its temperature raised by the bias pass's rise, because at GHz the thermal node does not follow the signal. Two operating points 1 mV apart at each external terminal give the terminal conductances (gm, r_pi, output conductance) and one .ac point at the small-signal target (the target over 0.8) gives the terminal admittances, so that re and rb are in every figure. rppd, rhigh and cap_cmim are characterised the same way.
-4. **Load and search.** Loads that keep X at least 0.2 V above the tail at every corner, and whose own output conductance leaves room on X, are ranked by the margin of a reference candidate, and the code-7 current is stepped down by 4% at a time from the budget's largest until a load fits. For each load the tool tries trim ratios from 2.0 upwards. For each ratio it tunes every candidate Rf (rppd width and length) and C1 by the tank capacitor's side to a small-signal f0 of the target over 0.8, the usual fall of f0 at full swing. It screens them by a rank of their settled amplitude, predicts the best at every corner and code, and keeps those that break no small-signal budget.
-5. **Large signal.** The four best kept candidates go to the lumped model. Each is retuned until the model's settled frequency at tt and code 4 lies within 2% of the target: the first step scales the small-signal target by the ratio of the two frequencies, later steps take a secant on 1/f0^2 against the tank capacitance. The tuned candidates that still keep every small-signal budget run the model at every corner at codes 0, 4 and 7, and the one with the greatest least amplitude at codes 0 and 4, and a large-signal frequency ratio of at least 1.4 from code 0 to code 7, is chosen.
-6. **Final pass.** The chosen sizes are characterised again at their own eight code currents and their own resistor and capacitor sizes, the predictions and budgets are taken from that pass, and the lumped model runs at every corner and code.
+1. **Reference.** The tool runs an operating point of the reference core as `gyro_bias` draws it (the PMOS mirror unit, both npn13G2 diodes, R1 and R2 of rppd, the amplifier, its bias resistor, the start-up and the compensation device) and reads the unit's drain current from the device. R2 is held at 9 times R1 (`ref_ratio`, the ratio of the drawn cell), and a secant on 1/I against the length of R1 sets the unit current at tt to 20 uA. Both lengths are put on a 0.1 um grid, and the core is run again at every corner. The ratio of each corner's current to tt's is the measured spread.
+2. **Buffer input.** One half of `gyro_buffer` (the coupling cap, the two rhigh segments to vbq3, the off precharge switch, the follower and its sink biased by a diode of its own at 25 uA, with 100 fF on the output and vbq3 and porb at vdd) is run as an .ac at tt from 1 to 6 GHz. Its input capacitance at the small-signal target loads the tank nodes during the search.
+3. **Bias pass.** At every corner, every candidate load and sixteen side currents from 30 to 462 uA, ngspice finds the operating point of each device as the tank biases it: a sensing unit (npn13G2, Nx=1) with its emitter at the tail voltage and its collector at the X that the load and its servo chains settle to, a follower with its emitter at the tank voltage, and a sink. The base and gate voltages and the sensing unit's base current are read where a swept source gives the wanted current, so that no servo loop has to be solved, and each HBT's temperature rise from self-heating is read from its thermal node.
+4. **Supply.** The code-7 side current is set so that the code-7 supply current times the largest spread of the chosen reference stays at 0.92 of the budget (2.3 mA of 2.5 mA). The supply counts the tank, the buffer and every branch of the bias cell (see Budgets). The spreads of the three models (`flat`, `vbe_r` and `delta_vbe`, from an rppd resistor and a diode at 20 uA in the bias pass) are printed beside the measured one.
+5. **Small-signal pass.** Each device is held at its bias voltages with self-heating off and its temperature raised by the bias pass's rise, because at GHz the thermal node does not follow the signal. Two operating points 1 mV apart at each external terminal give the terminal conductances (gm, r_pi, output conductance) and one .ac point at the small-signal target (the target over 0.8) gives the terminal admittances, so that re and rb are in every figure. The load is characterised as a two-port of its drain and gate. rppd, rhigh and cap_cmim are characterised the same way. A deck of its own at each corner gives the capacitance of each off precharge switch at the tank's bias and the on-resistance of each precharging switch with its gate low and 5 mV across it.
+6. **Load and search.** Loads that keep X at least 0.2 V above the tail at every corner, and whose own output conductance leaves room on X, are ranked by the margin of a reference candidate, and the code-7 current is stepped down by 4% at a time from the budget's largest until a load fits. For each load the tool tries trim ratios from 2.0 upwards. For each ratio it tunes every candidate Rf (rppd width and length) and C1 by the tank capacitor's side to a small-signal f0 of the target over 0.8, the usual fall of f0 at full swing. It ranks them by their settled amplitude and predicts them at every corner and code in that order, until six keep every small-signal budget or eighteen have been tried, because the best ranked often break the start-up margin at ff_hot.
+7. **Large signal.** The four best kept candidates go to the lumped model. Each is retuned until the model's settled frequency at tt and code 4 lies within 2% of the target: the first step scales the small-signal target by the ratio of the two frequencies, later steps take a secant on 1/f0^2 against the tank capacitance. The tuned candidates that still keep every small-signal budget run the model at every corner at codes 0, 4 and 7, and the one with the greatest least amplitude at codes 0 and 4, and a large-signal frequency ratio of at least 1.4 from code 0 to code 7, is chosen.
+8. **Final pass.** The chosen sizes are characterised again at their own eight code currents and their own resistor and capacitor sizes. The buffer's input capacitance is taken again at the predicted f0 at tt and code 4. The bias cell is sized for the chosen tank (see below), the predictions and budgets are taken from that pass, and the lumped model runs at every corner and code.
 
 The rank of the settled amplitude that orders candidates before the model runs is the lesser of two closed forms, both kept as hand checks of the model. The pair's describing function (for I = I0 tanh(v / 2 vt)) gives the amplitude at which the pair keeps 1 / (1 + margin) of its gm, reached through the Rf-C1 divider (x = w C1 Rf). The follower's sink limit gives I_sink / (w C_T) a side. In the lumped model each side swung 1.1 to 1.5 times that limit at the large-signal f0, so the rank takes 1.75 times it at the small-signal f0.
 
+### Bias cell
+
+Every mirror leg of `gyro_bias` copies the reference unit (`ref_p_w` by `ref_p_l`) by its width, with I_ref the unit current at tt. Widths are put on a 10 nm grid.
+
+| Size | Rule |
+|---|---|
+| `trim_w0` | ref_p_w x (i_follower_code0 / 4) / I_ref, into the vbn diode, a quarter of one sink |
+| `trim_w1`, `trim_w2`, `trim_w4` | ref_p_w x (i_follower_step / 4) / I_ref, and twice and four times that |
+| `buf_bias_p_w` | ref_p_w x I_diode / I_ref, with I_diode = 200 uA x buf_diode_w / buf_sink_w |
+| `rep_p_w` | ref_p_w x (I_ref + I_fvf) / I_ref, with I_fvf = fvf_sink_w / buf_diode_w x I_diode |
+| `re1_l` | R_e = (V_target - VBE) / I_ref over the rppd's resistance per um |
+
+V_target is vbq1 as the tank needs it at tt and code 4: the sensing unit's base voltage from the final bias pass plus the drop of both units' base current on Rb. VBE (npn13G2, Nx=1, at I_ref) and the resistance of rppd at two lengths come from one operating point at tt. The delay capacitors (`por_c_side`, `clamp_c_side`) and the fixed devices are written as the template holds them.
+
+The precharge settling of each AC-coupled base is t = R_on C ln(V_final / 10 mV) at every corner whose process is ss. B charges from vbq1 through `pre_b` onto Cc + C1 and the wiring on ba or bb, Y from vdd through `pre_y` onto Cx and the wiring on ya or yb, and the buffer's base from vdd through `pre_q` onto its coupling cap. R_on is the switch's on-resistance at the end of the charge, its least, so the formula is a lower bound. A transient of `pre_b` charging Cc + C1 at ss_cold took 1.48 times the formula's 3.75 ns for the committed tank (test settling-transient).
+
 ### Lumped model
 
-The lumped model is a deck of the tool's own: the tank with every device of the schematic at the chosen sizes (the kit's npn13G2, MOS, rppd, rhigh and cap_cmim), the wiring table as one resistor in series with one capacitor for each entry (the same admittance at the table's frequency and no path at DC, so that the wiring's real part does not load the bias), the buffer's assumed input capacitance (20 fF) on each tank node, the replica bias of the benches at the code's currents, and a differential kick of 50 uA for 0.1 ns. Each replica amplifier drives its bias through a filter of 1 ms, because without it the vbq2 servo broke into oscillation between the rails during a transient. It runs 30 ns with gear integration and a largest step of 60 points a cycle at the small-signal f0, and reads the last 8 ns with the measurement of the bench `tank_tran` (tools/gyrosize/waveform.tcl): the smallest cycle-to-cycle peak-to-peak differential amplitude at T and the frequency from the rising crossings, with at least five cycles of 10 mV or more. At tt and code 4 on an earlier sizing, 60 points a cycle gave 182.0 mV and 250 points 182.6 mV, and a 40 ns run agreed with the 30 ns run within 1%.
+The lumped model is a deck of the tool's own: the tank with every device of the schematic at the chosen sizes (the kit's npn13G2, MOS, rppd, rhigh and cap_cmim, and the eight precharge and clamp switches held off with por and clamp low and porb high), the wiring table as one resistor in series with one capacitor for each entry (the same admittance at the table's frequency and no path at DC, so that the wiring's real part does not load the bias), the buffer's input capacitance on each tank node, the replica bias of the benches at the code's currents, and a differential kick of 50 uA for 0.1 ns. The replica servo sets vbq2 as in the benches, where `gyro_osc` ties vbq2 to vdd. Each replica amplifier drives its bias through a filter of 1 ms, because without it the vbq2 servo broke into oscillation between the rails during a transient. It runs 30 ns with gear integration and a largest step of 60 points a cycle at the small-signal f0, and reads the last 8 ns with the measurement of the bench `tank_tran` (tools/gyrosize/waveform.tcl): the smallest cycle-to-cycle peak-to-peak differential amplitude at T and the frequency from the rising crossings, with at least five cycles of 10 mV or more. At tt and code 4 on an earlier sizing, 60 points a cycle gave 182.0 mV and 250 points 182.6 mV, and a 40 ns run agreed with the 30 ns run within 1%.
 
 ### Wiring
 
 The wiring table holds the admittance of the drawn tank's wiring between the ten gyrator nets (tp, tn and ma, mb, ba, bb, xa, xb, ya, yb) and from each to ground, at the predicted small-signal f0. The tool reads it from the extracted netlist that `signoff extract` writes: it keeps the wiring resistors and capacitors only, drives each net's main node in turn with 1 V at that frequency in one ngspice .ac run while the other tank nets are held at 0 V and every other net at ground, and takes the conductance and the capacitance of each entry from the admittance matrix. In the nodal solve the table is folded into the differential half circuit (Y_aa - Y_ab, averaged over both halves, so that a capacitance C from tp to tn counts as 2C on T). The budget of 0.05 mS on X counts the real part of every wiring entry on X.
 
-The nodal solve holds five nodes of the differential half circuit (T, M between Rf and Cc, the pair's base B, X and the follower's base Y), with the tail, the load gate and the supplies at AC ground. It carries both sensing units and the follower as full three-terminal admittance matrices, the load and the sink as drain admittances, Rf and each rhigh segment as the kit's pi, Cc, C1, Cx and the tank capacitors, and the sense and bias chains as ladders of segments. Each device's admittance is carried to other frequencies with its conductance from the DC pair, its susceptance proportional to frequency and the rest of its real part growing with the square of frequency. The resonance is the first rise of Im Y(T) through zero above 0.5 GHz, as `tank_ac` reads it.
+The nodal solve holds six nodes of the differential half circuit (T, M between Rf and Cc, the pair's base B, X, the follower's base Y and the load's gate G), with the tail and the supplies at AC ground. G is a node of its own, because no hold capacitor holds it. The solve carries both sensing units and the follower as full three-terminal admittance matrices, the load as a two-port of its drain and gate, the sink as a drain admittance, Rf and each rhigh segment as the kit's pi, Cc, C1, Cx, the tank capacitors and the buffer's input capacitance, the capacitance of each off switch on B, Y, X and G, and the chains as ladders of segments (Rb on B, the sense chain from X to G, the divider from G and the bias chain on Y). The off switches lower f0 at tt and code 4 by about 5% for the committed tank, because they load X, Y and G. Each device's admittance is carried to other frequencies with its conductance from the DC pair, its susceptance proportional to frequency and the rest of its real part growing with the square of frequency. The resonance is the first rise of Im Y(T) through zero above 0.5 GHz, as `tank_ac` reads it.
 
 The core relation, Zin = (-w^2 C1 C3 R2 + jw (C1 + C3)) / gm^2 (Negative resistance generation in degenerated gyrator, Section II, equation 3), is kept as a hand check. At every corner and code the tool evaluates it with C1 as the MIM and the pair's base-emitter capacitance in series with Cc, C3 as every capacitance on X, R2 as Rf and gm as the geometric mean of the pair's and the follower's terminal gm, and a tank that the nodal solve shows starting must agree with it in sign.
 
@@ -78,17 +96,20 @@ The tool refuses a sizing that breaks any of these, naming the budget, the corne
 | large-signal oscillation | the lumped model oscillates | every corner at codes 0, 4 and 7 |
 | large-signal frequency ratio | settled f0 at code 7 over code 0 at least 1.4, the specification's tuning_ratio | every corner |
 | supply | code-7 supply current times the reference's spread at most 0.92 of the budget | every corner |
+| bias settling | each AC-coupled base within 10 mV of its final voltage in at most 10 ns after the precharge | every corner whose process is ss |
 | sensing pair's range | X at least 0.2 V above the tail, where the characterised data hold | every corner and code |
 
-The settled amplitude is predicted at every corner and code and reported where it falls under the architecture's 200 mV at codes 0 and 4, but it is not held: candidates are ranked by it, and the tool writes the best it finds. The default sizing falls short of 200 mV (see A worked run).
+The code-7 supply counts the tank (the tail and both followers, four side currents), the buffer (twice 200 uA) and the bias cell's branches at tt: both reference branches, the amplifier's tail and its bias resistor and the start-up branch from the reference's operating point, and from the sizes the trim legs at code 7 (which are also the vbn diode's current), the replica (which carries the follower's first sink), the follower's second sink and the buffer's bias diode. The sum is scaled by the chosen reference's spread at each corner.
 
-Two budgets of the architecture are reported but not held in this release. The operating-point budget at -40 C, the slow corner and code 7 (at most 0.5 V forward on the pair's base-collector junction and at least 0.30 V across the load) is written into the parameter file as `pred_vbc_*` and `pred_vsd_*`. The default sizing breaks it at ss_cold and code 7 with 0.581 V forward. A sizing that the tool found while it held that budget (load 60 um, code-4 current 141.5 uA, Rf 1 x 6 um, C1 7 um, CT 7.5 um, 0.483 V forward) kept every other budget on the schematic but lost its start-up after extraction: `tank_ac` on its extracted layout gave +0.099, +0.018 and +0.300 mS at tt, ss_cold and ff_hot. That conflict belongs to the tank's servo and is the open finding T1 of the design review. The bias settling budget (under 10 ns at the slow corners) needs the power-on precharge switches, which are not drawn yet, so the tool does not judge it.
+The settled amplitude is predicted at every corner and code and reported where it falls under the architecture's 200 mV at codes 0 and 4, but it is not held: candidates are ranked by it, and the tool writes the best it finds.
+
+One budget of the architecture is reported but not held in this release. The operating-point budget at -40 C, the slow corner and code 7 (at most 0.5 V forward on the pair's base-collector junction and at least 0.30 V across the load) is written into the parameter file as `pred_vbc_*` and `pred_vsd_*`. The default sizing breaks it at ss_cold and code 7 with 0.581 V forward. A sizing that the tool found while it held that budget (load 60 um, code-4 current 141.5 uA, Rf 1 x 6 um, C1 7 um, CT 7.5 um, 0.483 V forward) kept every other budget on the schematic but lost its start-up after extraction: `tank_ac` on its extracted layout gave +0.099, +0.018 and +0.300 mS at tt, ss_cold and ff_hot. That conflict belongs to the tank's servo and is the open finding T1 of the design review.
 
 ## Output
 
-`sizing/NAME.tcl` sets the array `gyro` with every size of the tank (lengths and widths in um, capacitors as square plate sides in um) and the currents in uA: `i_follower` and `i_tail` at code 4, and `i_follower_code0` and `i_follower_step`, so that a follower carries `i_follower_code0 + code * i_follower_step`. Its first lines say that the tool generated it and with which command.
+`sizing/NAME.tcl` sets the array `gyro` with every size of the tank, the bias cell and the buffer (lengths and widths in um, capacitors as square plate sides in um) and the currents in uA: `i_follower` and `i_tail` at code 4, and `i_follower_code0` and `i_follower_step`, so that a follower carries `i_follower_code0 + code * i_follower_step`. The bias cell's mirror devices draw ceil(w / 8) fingers. Its first lines say that the tool generated it and with which command.
 
-`sizing/NAME.param` holds the same sizes and currents as `.param` lines for the benches, and the predictions at every corner and code under the names `pred_FIGURE_CORNER_cCODE`:
+`sizing/NAME.param` holds the tank's sizes and currents as `.param` lines for the benches, and the predictions at every corner and code under the names `pred_FIGURE_CORNER_cCODE`:
 
 | Figure | Unit | Meaning |
 |---|---|---|
@@ -99,69 +120,82 @@ Two budgets of the architecture are reported but not held in this release. The o
 | `g_x` | uS | budgeted conductance on X at f0 |
 | `growth` | ns | growth time from kT/C to 150 mV |
 | `vsd`, `vbc` | V | across the load, and forward on the pair's base-collector junction |
-
 | `lsf0` | GHz | the lumped model's settled frequency |
 | `vpp` | mV | the lumped model's settled peak-to-peak differential amplitude at T |
 
-Per corner it also gives `pred_ratio_CORNER` (f0 from code 0 to code 7), `pred_lsratio_CORNER` (the same for the settled frequency), `pred_exponent_CORNER` (the power of the terminal gm that f0 follows over that span) and `pred_idd7_CORNER` (code-7 supply current in mA with the reference's spread). `buffer_cin` is the buffer's input capacitance that the tool assumed on each tank node, and `tran_step_cN` the largest step of a free-running transient at code N, 60 points a cycle of the highest settled frequency of that code, which the bench `tank_tran` uses.
+Per corner it also gives these figures under `pred_FIGURE_CORNER`:
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `ratio` | | f0 from code 0 to code 7 |
+| `lsratio` | | the settled frequency from code 0 to code 7 |
+| `exponent` | | the power of the terminal gm that f0 follows over that span |
+| `idd7` | mA | code-7 supply current with the reference's spread |
+| `iref` | uA | the reference's unit current |
+| `ref_spread` | | the chosen reference's spread against tt |
+| `settle_b`, `settle_y`, `settle_q` | ns | precharge settling of B, Y and the buffer's base, at the slow corners only |
+
+`buffer_cin` and `buffer_gin` are the buffer's input capacitance and conductance at the predicted f0 at tt and code 4, `pred_vbq1` the replica's target in V, and `tran_step_cN` the largest step of a free-running transient at code N, 60 points a cycle of the highest settled frequency of that code, which the bench `tank_tran` uses.
 
 `sizing/NAME.wiring` gives the frequency of its reading and one line for each entry, the net, the other net or 0 for ground, the conductance in uS and the capacitance in fF. Its first lines name the pass and the sizing whose layout it was read from.
 
 ## A worked run
 
-`make size` on this machine (8 cores, with other runs going) started from a wiring table read from the layout of an earlier pass at 2.3 GHz, and printed among its lines:
+The tool was called directly on this machine (8 cores) with the committed wiring table, `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --outdir /tmp/wt_tool_sized --work /tmp/wt_tool_work --wiring sizing/gyro_osc.wiring`. It ran for 24 minutes and printed among its lines:
 
 ```
-gyrosize: target 2.200 GHz, budget 2.500 mA, kit ihp-sg13g2, 9 corners
-gyrosize: wiring: sizing/gyro_osc.wiring
-gyrosize: reference vbe_r: spread up to 1.217, code-7 side current at most 313.0 uA
-gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 288.4 uA, reference margin 0.132
-gyrosize: search: start-up margin at ff_hot, code 4: 0.270 of the follower conductance, less than 0.333
-gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 276.9 uA, reference margin 0.136
-gyrosize: search: frequency ratio at ss_cold: 1.490 from code 0 to code 7, less than 1.50
-gyrosize: search: load 40 um, chains of 5 and 12, code-7 side current 265.8 uA, reference margin 0.116
-gyrosize: large signal: candidate with Rf 2.0 x 8.0 um, C1 7.0 um, CT 7.20 um: least amplitude 33 mV, least ratio 1.463
-gyrosize: reported, not held: settled amplitude at tt, code 0: 142 mV, less than 200 mV
-gyrosize: reported, not held: settled amplitude at ff_hot, code 0: 33 mV, less than 200 mV
-gyrosize: pass 1: f0 2.917 GHz as sized, 2.968 GHz with its own wiring, moved 1.75%
-gyrosize: settled in 1 passes
+gyrosize: reference: R1 29.0 um, R2 261.2 um, 20.005 uA a unit at tt after 3 runs
+gyrosize: reference at ss_cold: 17.097 uA, spread 0.855
+gyrosize: reference at ff_hot: 23.527 uA, spread 1.176
+gyrosize: buffer: input 4.41 fF and -6.60 uS at 2.750 GHz, tt, the small-signal target
+gyrosize: reference spread, measured: up to 1.176 at ff_hot
+gyrosize: reference spread, flat: up to 1.115 at ff_cold
+gyrosize: reference spread, vbe_r: up to 1.217 at ff_cold
+gyrosize: reference spread, delta_vbe: up to 1.445 at ff_hot
+gyrosize: reference measured: spread up to 1.176, code-7 side current at most 312.4 uA
+gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 287.9 uA, reference margin 0.119
+gyrosize: large signal: a tuned candidate breaks start-up margin at ff_hot, code 4: 0.265 of the follower conductance, less than 0.333
+gyrosize: search: load 40 um, chains of 5 and 12, code-7 side current 265.3 uA, reference margin 0.108
+gyrosize: large signal: a tuned candidate breaks start-up margin at ff_hot, code 4: 0.302 of the follower conductance, less than 0.333
+gyrosize: large signal: a tuned candidate breaks no start-up at ff_hot, code 0: net conductance +0.084 mS
+gyrosize: refused, no tuned candidate meets every budget; the first breaks:
+  no start-up at ff_hot, code 0: net conductance +0.144 mS
+  start-up margin at ff_hot, code 4: 0.236 of the follower conductance, less than 0.333
 ```
 
-The sizing settled in the first pass: the drawn tank's own wiring moved the predicted small-signal f0 by 1.75%. The chosen tank uses load 40 um, Rf 2 x 8 um, C1 7 um, CT 7.2 um and 197.5 uA in each follower at code 4. Some of the predictions in its parameter file:
+The target of 2.2 GHz was refused. In each of the four tries (load 60 um at 287.9, 276.3 and 265.3 uA, and load 40 um at 265.3 uA) candidates kept every small-signal budget at the small-signal target, but once the lumped model had tuned them to a settled 2.2 GHz their small-signal f0 rose to about 3.0 GHz, where they broke the start-up margin at ff_hot and code 4 or started no more at ff_hot and code 0. The committed sizing, predicted with these models at its own currents, keeps a margin of 0.342 at ff_hot and code 4 with the earlier assumption of 20 fF of buffer input, and 0.321 with the measured 4.41 fF. The hot fast corner remains the weakest point of every sizing tried, because the tank's currents do not follow temperature in these benches while the terminal gm falls by about a quarter from 27 to 125 C.
 
-| Figure | Value | Where |
-|---|---|---|
-| settled frequency | 1.644, 2.202 and 2.660 GHz | tt, codes 0, 4 and 7 |
-| small-signal f0 | 2.062, 2.917 and 3.389 GHz | tt, codes 0, 4 and 7 |
-| settled amplitude | 142, 211 and 238 mV | tt, codes 0, 4 and 7 |
-| least settled amplitude at codes 0 and 4 | 33 mV | ff_hot, code 0 |
-| start-up margin at code 4 | 0.54, 0.63 and 0.34 | tt, ss_cold and ff_hot |
-| least start-up margin | 0.033 | ff_hot, code 0 |
-| greatest conductance on X | 48.8 uS | ff_hot, code 7 |
-| least frequency ratio, small-signal and settled | 1.570 (ss_cold), 1.463 (ff_cold) | |
-| greatest code-7 supply with spread | 2.067 mA | ff_cold |
-
-The targets of 2.5 and 2.3 GHz were refused with this layout: every candidate that the lumped model tuned to them broke the start-up margin at ff_hot and code 4, or started no more at ff_hot and code 0. The hot fast corner at code 0 is the weakest point of every sizing tried, because the tank's currents do not follow temperature in these benches while the terminal gm falls by about a quarter from 27 to 125 C.
+For the committed tank, the bias cell that the tool sizes has R1 29.0 um, R2 261.2 um, trim legs of 10.63 and 2.28 um, a replica of 24.0 um over 40.8 um of rppd for a vbq1 of 0.956 V, and a buffer bias leg of 10.0 um. Its code-7 supply is 1.757 mA at tt (tank 1.063, buffer 0.400, bias cell 0.294 mA), and 2.067 mA with the spread at ff_hot.
 
 ## Checks of the tool
 
-`make test-gyrosize` runs the tool's tests. Those that compare it with a second simulation run the committed sizing at tt, ss_cold and ff_hot. In the run of the committed sizing they gave:
+`make test-gyrosize` runs the tool's tests. Those that compare it with a second simulation run the committed sizing at tt, ss_cold and ff_hot, and the schematic netlists that xschem writes from it (the benches' tank instance is given the drawn tank's switch ports, por and clamp low and porb high). In the run of the committed sizing they gave:
 
 | Figure | Tool | Second simulation | Where |
 |---|---|---|---|
 | follower terminal gm against single-device .ac at f0 | 5.777, 6.589, 4.697 mS | 5.777, 6.605, 4.688 mS | tt, ss_cold, ff_hot |
 | sensing unit terminal gm | 3.257 mS | 3.257 mS | tt |
-| f0, half tank without wiring, against the schematic's `tank_ac` | 3.774 GHz | 3.912 GHz | tt, code 4 |
-| Re Zin, differential, without wiring | -477.8 Ohm | -505.6 Ohm | tt, code 4 |
-| conductance on X at 1 kHz against `tank_gx`'s operating-point sum | 18.55 uS | 18.48 uS | tt, code 4 |
-| X and forward bias against `tank_dc` on the schematic | 0.563 V, 0.377 V | 0.568 V, 0.364 V | tt, code 4 |
-| lumped model's swing a side against the follower's sink limit | 52.6 mV | 37.3 mV by hand | tt, code 4 |
-| share of the pair's gm at the lumped model's swing, against the share that settles the pair alone | 0.711 | 0.650 by hand | tt, code 4 |
+| f0, half tank without wiring, against the schematic's `tank_ac` | 3.893 GHz | 3.978 GHz | tt, code 4 |
+| Re Zin, differential, without wiring | -494.6 Ohm | -524.5 Ohm | tt, code 4 |
+| rise of f0 without the off switches, against `tank_ac` on the schematic without them | 5.09% | 5.01% | tt, code 4 |
+| conductance on X at 1 kHz against `tank_gx`'s operating-point sum | 18.55 uS | 18.51 uS | tt, code 4 |
+| X and forward bias against `tank_dc` on the schematic | 0.563 V, 0.377 V | 0.569 V, 0.363 V | tt, code 4 |
+| lumped model's swing a side against the follower's sink limit | 53.2 mV | 37.0 mV by hand | tt, code 4 |
+| share of the pair's gm at the lumped model's swing, against the share that settles the pair alone | 0.709 | 0.659 by hand | tt, code 4 |
+| reference spread against VBE1 / R2 + vt ln(8) / R1 with the run's VBE1 and R | 1.176 | 1.125 by hand | ff_hot |
+| buffer input capacitance against a .ac of `gyro_buffer` | 4.383 fF | 4.370 fF | tt, 2.5 GHz |
+| unit current of `gyro_bias` drawn with the tool's sizes | 20.005 uA | 20.005 uA | tt |
+| supply current of that `gyro_bias` | 294.3 uA | 302.5 uA | tt, code 7 |
+| B's precharge at ss_cold against a transient of `pre_b` charging Cc + C1 | 3.75 ns | 5.55 ns | ss_cold |
 
-After extraction (doc/gyro_tank.md) the tool's settled frequency lies within 4.3% of `tank_tran` wherever the tank runs, and its small-signal f0 with the wiring table within 1.3% of the extracted `tank_ac` at tt and code 4.
+The reference runs about 10% above its hand current at every corner, because the amplifier's offset puts rb 7 to 18 mV above ra, and its spread departs from the hand spread by up to 5% (ss_cold and ff_hot). The reference deck and the buffer deck are also held to the schematics device by device.
 
-The other tests hold the core relation and the pair's describing function to hand calculations, the budgets and the settling of the closed sizing to cases just past and just inside each limit, every pick of a worst or best value to both orders of unequal inputs, the wiring reader to a small netlist worked by hand and the lumped wiring to the admittance it stands for, the lumped model's tank to the schematic netlist device by device, and the kit name `nokit`, a missing, empty or garbled netlist, wiring table, waveform or ngspice run and a garbled limits file to a refusal. Two tests fail and are listed in tests/misses with their reasons: swapped C1 and C3 do not give the same tank impedance, because the tank is not symmetric in them as the core relation is, and the default sizing does not keep the operating-point budget above. The planted fault `sign_flip` flips the sign of the core relation's negative term, and sign-off holds that the tool's tests catch it.
+After extraction (doc/gyro_tank.md) the tool's settled frequency lies within 4.3% of `tank_tran` wherever the tank runs, and its small-signal f0 with the wiring table within 1.3% of the extracted `tank_ac` at tt and code 4. Those figures were taken with the tool as it was before the switches and the bias cell.
+
+The other tests hold the core relation, the pair's describing function, the supply's branches, the bias cell's widths, the replica's length and the settling formula (with Rb in place of the switch) to hand calculations, the budgets and the settling of the closed sizing to cases just past and just inside each limit, every pick of a worst or best value to both orders of unequal inputs, the wiring reader to a small netlist worked by hand and the lumped wiring to the admittance it stands for, the lumped model's tank to the schematic netlist device by device, and the kit name `nokit`, a missing, empty or garbled netlist, wiring table, waveform or ngspice run (of the reference, the replica, the buffer and the switches among them) and a garbled limits file to a refusal.
+
+Five tests fail and are listed in tests/misses with their reasons. Swapped C1 and C3 do not give the same tank impedance, because the tank is not symmetric in them as the core relation is, and the default sizing does not keep the operating-point budget above. In `gyro_bias` drawn with the tool's sizes, the trim legs and the buffer's bias leg carry 4.3% and 4.6% more than their width ratios give, because their drains sit lower than the unit's, and vbq1 sits 55 mV under the pair's base voltage, because the replica's diode carries the small difference of two larger mirrored currents (14.6 uA where R_e is sized for 20 uA). The planted fault `sign_flip` flips the sign of the core relation's negative term, and sign-off holds that the tool's tests catch it.
 
 ## Limits
 
-The settled amplitude is predicted but not held. The default sizing reaches 200 mV at code 4 at seven of the nine corners and at no corner at code 0 in the lumped model. The linearisation study of the tank (doc/gyro_tank.md) shows that the followers, which pull T down only with their sink current, set the amplitude and most of the fall of the frequency. A run of the lumped model with an ideal source adding 50% to each follower's sink current raised the amplitude at tt and code 4 from 179 to 227 mV and the frequency from 2.30 to 2.54 GHz (an earlier sizing at 2.3 GHz), so a follower current above the pair's is the next lever, but it stopped the tank at ff_hot and code 0. The bias, buffer and reference currents other than the tank's are the architecture's estimates, and the reference spread assumes that the reference is built from rppd.
+The settled amplitude is predicted but not held. The default sizing reaches 200 mV at code 4 at seven of the nine corners and at no corner at code 0 in the lumped model. The linearisation study of the tank (doc/gyro_tank.md) shows that the followers, which pull T down only with their sink current, set the amplitude and most of the fall of the frequency. A run of the lumped model with an ideal source adding 50% to each follower's sink current raised the amplitude at tt and code 4 from 179 to 227 mV and the frequency from 2.30 to 2.54 GHz (an earlier sizing at 2.3 GHz), so a follower current above the pair's is the next lever, but it stopped the tank at ff_hot and code 0. The bias cell's mirror legs are sized by their width ratios alone, and the drawn cell departs from them as the listed misses above give, so the supply and vbq1 of the drawn cell differ from the tool's figures. R2 is held at 9 times R1 as drawn, and at that ratio the unit current at tt rises from 19.09 uA at -40 C to 20.58 uA at 125 C. In a scan of R2 with R1 at 26 um, the current at tt was flattest near a ratio of 6.5 (26.19, 26.73 and 26.58 uA at -40, 27 and 125 C), and the worst spread over the corners fell from 1.175 to 1.159. The precharge delays' capacitors are written as the template holds them and are not sized by the tool.
