@@ -56,9 +56,19 @@ Findings of the first review
      - A power-on pulse closes precharge switches from each replica to its
        base. The start-up bench drives a repeatable noise current for the
        whole run and counts t150 from the ramp.
-     - Not built yet: the precharge switches, the start-up bench and the
-       sizing tool's settling budget and test come with later cells. The
-       sizing tool does not judge bias settling yet (doc/gyrosize.md).
+     - The tank and the buffer have precharge switches from ``vbq1`` and
+       the supply to every AC-coupled base, closed by ``porb`` from
+       gyro_bias, and the load gates are clamped and then diode-connected
+       during the pulse (doc/gyro_bias.md). The sizing tool holds the
+       precharge R_on C ln(V / 10 mV) under 10 ns at ss_cold, ss_hot and
+       ss_room (at most 5.71 ns, B at ss_hot, for the committed sizing), and
+       its test holds the formula against Rb (Cc + C1) ln(V / 10 mV) worked
+       by hand with Rb in place of the switch, and against a transient of
+       the switch charging Cc + C1 (3.75 against 5.55 ns at ss_cold). The
+       start-up bench counts t150 from the ramp with a repeatable noise
+       current for the whole run and prints ``tbase_ns`` beside it, 58.8 to
+       67.1 ns, because the bases' averages move with the growing amplitude
+       (doc/gyro_osc.md).
    * - 4
      - Without amplitude control the tank grows to about 0.9 V peak-to-peak
        and runs 54% below its small-signal frequency.
@@ -98,12 +108,19 @@ Findings of the first review
      - high
      - The reference is chosen first, and the tool holds the code-7 total
        times the reference spread to 2.3 mA.
-     - The sizing tool takes the spread of the chosen reference at each
-       corner from its own rppd and diode runs and holds the code-7 supply
+     - The sizing tool runs the drawn reference at every corner, counts
+       every branch of the drawn bias cell and the buffer, and holds the code-7 supply
        times that spread to 0.92 of the budget, 2.3 mA of 2.5 mA, with tests
        at 2.301 and 2.51 mA that must be refused. The committed sizing, with
-       a VBE/R reference, predicts at most 2.075 mA (ff_cold). The supply
-       bench and the reference are not built yet.
+       the drawn current-mode bandgap, whose spread the tool measures at
+       every corner (at most 1.183, ff_hot), predicts 1.804 mA at tt and
+       2.134 mA with the spread. The reference was chosen by its spread
+       (1.16 against 1.25 for VBE/R and 1.49 for delta-VBE in
+       ``make study-reference``, doc/gyro_bias.md). ``supply`` on the
+       schematic of the whole core gives at most 2.108 mA (ff_hot, code 7),
+       so the row is met on the schematic, and one start-up transient at tt
+       and code 4 drew 4.5% more than the operating point
+       (doc/gyro_osc.md).
    * - 8
      - A current ratio of 1.6 gives only 1.2 in frequency.
      - medium
@@ -114,7 +131,10 @@ Findings of the first review
        2.5 and predicts at least 1.570 (ss_cold), with exponents of 0.64 to
        0.71. It also holds the settled frequency's ratio to the
        specification's 1.4 in its lumped model, and predicts at least 1.463
-       (ff_cold). The tuning bench is not built yet.
+       (ff_cold). The trim is drawn in gyro_bias as a base leg and binary
+       legs of one, two and four steps into the vbn diode, sized by the tool
+       from the tank's currents. The tuning bench is not built yet, so the
+       ratio of the drawn core is not judged.
    * - 9
      - A short of Rf drawn only in the schematic never reaches the extracted
        netlist, so ``short_feedback`` would not be caught.
@@ -284,12 +304,14 @@ checked with the shortest run that shows it.
      - The start-up bench names no trim code, so the slowest code (0) is
        never judged, and the tuning bench accepts a code that never reaches
        150 mV.
-     - Holds for the plan as written. No run is possible before the trimmed
-       bias and the start-up bench exist.
-     - Not built yet. The start-up bench must run codes 0, 4 and 7 and print
-       ``vpp_mv`` and ``t150_ns`` for each, and the tuning bench must fail
-       when a code does not reach 150 mV. The rules stand in the pending rows
-       of both benches.
+     - Closed for the start-up bench. Each run is one trim code, which the
+       locked rows set to 0, 4 and 7 (and 0 for the Monte Carlo).
+     - The start-up bench prints ``vpp_mv`` and ``t150_ns`` for each code,
+       and code 0 is judged: it misses 150 mV at every corner (94.8 to
+       125.3 mV, doc/gyro_osc.md), which stands on the pending rows of
+       ``startup_vpp``, ``startup_time`` and ``startup_mc``. The tuning
+       bench is not built yet and must still fail a code that does not
+       reach 150 mV.
    * - 3
      - An oscillation that passes 150 mV and then collapses under a late
        amplitude loop passes every row, because ``t150_ns`` is a first
@@ -298,12 +320,15 @@ checked with the shortest run that shows it.
        schematic tank at tt grows to about 0.16 V peak-to-peak at the tank
        within 60 ns and runs at 1.73 GHz against 2.77 GHz small-signal, so the
        loop will act hard.
-     - Not built yet for the start-up bench. ``tank_tran`` already reads
-       its amplitude as the least cycle-to-cycle peak-to-peak in a final
-       window of at least five cycles and gives no frequency for a tank that
-       is not alive, with tests on a dying and a dead waveform
-       (tests/benches/tran.test). The start-up bench must print ``vpp_mv``
-       by 50 ns and again in a final window after the amplitude has settled.
+     - Closed for the start-up bench. It prints ``vpp_mv`` as the least
+       cycle peak-to-peak over the last five cycles that end by 50 ns and
+       again over the last five cycles of the run, and ``t150_ns`` as the
+       start of the first cycle from which every cycle holds 150 mV (1000
+       when none does). Its tests (tests/benches/startup.test) hold a dying
+       oscillation that passes 150 mV once and falls under it, one that dips
+       and recovers, an output that never starts, one that stops, cases just
+       past and just inside each limit, and garbled, short and missing
+       files.
 
 Review of the whole core
 ------------------------
@@ -332,7 +357,11 @@ reviewer's case and what the project's own runs show.
      - high
      - Raise the code-0 current or the tank's loop gain at code 0 until the
        settled amplitude at T clears 150 mV over the buffer's gain.
-     - Holds. STATUS_16
+     - Holds. In the project's start-up bench on the schematic, code 0
+       reaches 94.8 to 125.3 mV at the buffer output at every corner, and
+       112.0 to 126.1 mV over 30 mismatch samples at tt (doc/gyro_osc.md).
+       The tank's own row ``tank_amplitude`` is out of reach after three
+       recorded attempts, and the pending rows carry the misses.
    * - 17
      - The settled frequency ratio from code 0 to code 7 was 1.32 to 1.38 at
        three corners in the reviewer's copy, under the tuning row's 1.4.
@@ -355,9 +384,11 @@ reviewer's case and what the project's own runs show.
        ff_hot and ss_cold without the hold capacitor against -1.88, -1.05
        and -2.39 mS with it, and the resonance rose by 6%. On the extracted
        tank, ``tank_ac`` gave -1.43 mS at tt and -0.69 mS at ff_hot. The
-       sizing tool now models G as a node of its own. The hold capacitor was
-       tried back in the core and the oscillation stopped at five of the
-       fifteen corner and code points run, so it stays out.
+       sizing tool now models G as a node of its own. With the hold
+       capacitor, a transient of the core from the ramp at tt, ss_cold,
+       ff_hot, ss_hot and ff_cold and codes 0, 4 and 7 (an earlier form of
+       the start-up deck, not committed) stopped oscillating at seven of the
+       fifteen points, against none without it, so it stays out.
    * - 19
      - The precharge targets are not the operating point. X = G leaves X 0.15
        to 0.25 V low at release, Y is precharged to vdd above its operating
@@ -378,7 +409,11 @@ reviewer's case and what the project's own runs show.
      - high
      - Run the replica at a current that follows the trim code and copy the
        Rb drop.
-     - Holds. ``core_dc`` gives STATUS_20
+     - Holds. ``core_dc`` gives a tail of 0.116 V at ss_cold and code 7
+       and under 0.15 V at codes 4 and 7 at every corner run but ff_hot,
+       with at most 0.439 V forward on the base-collector junction
+       (doc/gyro_osc.md). The tank's own row ``tank_headroom`` (0.10 V,
+       judged on the tank's bench) is met. Not changed in this step.
    * - 21
      - The tail and the sinks do not carry the mirrored currents: the tail
        carries 63 to 83% at its 0.15 V drain voltage.
@@ -403,9 +438,10 @@ reviewer's case and what the project's own runs show.
      - low
      - State the ramp and reference start-up times and budget them with the
        longest pulse.
-     - Holds. The pulse ends from about 14 ns (ff_cold) to about 27 ns
-       (ss_hot) after the ramp in the project's runs, which leaves the hot
-       corners the least time to grow (doc/gyro_osc.md).
+     - Holds. The delays are mirrored reference currents into cap_cmim
+       squares that the sizing tool writes as fixed values, and no bench
+       prints the time at which ``por`` falls yet. The hot corners start
+       last in the start-up bench (doc/gyro_osc.md).
    * - 24
      - Some of the plan's figures were off: an rhigh segment of 0.5 x 20 um
        is 65.1 kOhm at tt (not 54), the servo's Thevenin resistance is about

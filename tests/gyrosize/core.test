@@ -854,6 +854,45 @@ test settle-count {a pass count of zero is refused} -body {
     ::gyrosize::flow::settle 0 0.02 [list mover {0.0}] start
 } -returnCodes error -result {gyrosize: the pass count 0 is not a positive count}
 
+# Kept tank of a sizing file
+set tankScratch [makeDirectory tank_scratch]
+proc tank_file {name text} {
+    set path [file join $::tankScratch $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+set tankText {array set gyro {
+    q_nx 1 rf_w 2 rf_l 8 cc_side 25 c1_side 7 cx_side 18 ct_side 7.2
+    rhigh_w 0.5 rhigh_l 20 rb_segments 1 ry_segments 3 rs_segments 5 rd_segments 12
+    load_w 40 load_l 1.5 load_ng 2 sink_w 40 sink_l 1 sink_ng 8 trim_ratio 2.5
+    v_tail 0.15 v_tank 0.25 i_follower_code0 100 i_follower_step 20
+}}
+
+test tank-kept {a kept tank brings its sizes and the side current of every code} -body {
+    set tank [::gyrosize::output::read_tank [tank_file kept.tcl $tankText]]
+    list [dict get $tank ct_side] [dict get $tank load_w] \
+        [lmap current [dict get $tank side_currents] {format %.1f [expr {1e6 * $current}]}]
+} -result {7.2 40 {100.0 120.0 140.0 160.0 180.0 200.0 220.0 240.0}}
+
+test tank-missing {a kept tank without one of its sizes is refused} -body {
+    ::gyrosize::output::read_tank [tank_file missing.tcl [string map {"ct_side 7.2" ""} $tankText]]
+} -returnCodes error -match glob -result {*has no ct_side*}
+
+test tank-garbled {a kept tank with a size that is not a number is refused} -body {
+    ::gyrosize::output::read_tank [tank_file garbled.tcl [string map {"ct_side 7.2" "ct_side seven"} $tankText]]
+} -returnCodes error -match glob -result {*ct_side as 'seven', not a number*}
+
+test tank-unreadable {a kept tank that cannot be read is refused} -body {
+    ::gyrosize::output::read_tank [file join $tankScratch absent.tcl]
+} -returnCodes error -match glob -result {*cannot be read*}
+
+test tank-close {the tool refuses to close a kept tank through the layout} -body {
+    set status [catch {exec tclsh [file join $root tools gyrosize.tcl] --tank [file join $root sizing gyro_osc.tcl] --close 2 2>@1} message]
+    list $status [string match "*--tank keeps the tank*" $message]
+} -result {1 1}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

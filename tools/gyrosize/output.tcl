@@ -31,9 +31,8 @@ namespace eval ::gyrosize::output {
     }
 }
 
-# Return the tank of a sizing file, with its side currents
-proc ::gyrosize::output::read_tank {path} {
-    variable tankKeys
+# Return the array gyro of a sizing file, read in a safe interpreter
+proc ::gyrosize::output::read_array {path} {
     if {![file readable $path]} {
         error "gyrosize: sizing file $path cannot be read"
     }
@@ -48,10 +47,16 @@ proc ::gyrosize::output::read_tank {path} {
         if {![$reader eval {array exists gyro}]} {
             error "gyrosize: sizing file $path sets no array gyro"
         }
-        set values [$reader eval {array get gyro}]
+        return [$reader eval {array get gyro}]
     } finally {
         interp delete $reader
     }
+}
+
+# Return the tank of a sizing file, with its side currents
+proc ::gyrosize::output::read_tank {path} {
+    variable tankKeys
+    set values [read_array $path]
     set tank [dict create]
     foreach key [concat $tankKeys i_follower_code0 i_follower_step] {
         if {![dict exists $values $key]} {
@@ -236,24 +241,7 @@ proc ::gyrosize::output::write_file {path text} {
 # Read a sizing file back into a design
 proc ::gyrosize::output::read_sizing {path} {
     variable sizingKeys
-    if {![file readable $path]} {
-        error "gyrosize: sizing file $path cannot be read"
-    }
-    set reader [interp create -safe]
-    try {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        if {[catch {$reader eval $text} message]} {
-            error "gyrosize: sizing file $path cannot be read: $message"
-        }
-        if {![$reader eval {array exists gyro}]} {
-            error "gyrosize: sizing file $path sets no array gyro"
-        }
-        set values [$reader eval {array get gyro}]
-    } finally {
-        interp delete $reader
-    }
+    set values [read_array $path]
     set design [dict merge $::gyrosize::design::template $values]
     foreach key $sizingKeys {
         if {![dict exists $values $key]} {

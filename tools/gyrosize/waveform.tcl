@@ -14,17 +14,22 @@ namespace eval ::gyrosize::waveform {
     variable stall 2
 }
 
-# Read a time and value pair a line, as ngspice's wrdata writes them
-proc ::gyrosize::waveform::read_pairs {path} {
+# Return the lines of a waveform file
+proc ::gyrosize::waveform::read_lines {path} {
     if {![file readable $path]} {
         error "waveform: cannot read $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    split [string trim $text] \n
+}
+
+# Read a time and value pair a line, as ngspice's wrdata writes them
+proc ::gyrosize::waveform::read_pairs {path} {
+    set lines [read_lines $path]
 
     # Skip the header of vector names
-    set lines [split [string trim $text] \n]
     if {[regexp {^\s*time\s+\S+\s*$} [lindex $lines 0]]} {
         set lines [lrange $lines 1 end]
     }
@@ -121,15 +126,9 @@ proc ::gyrosize::waveform::measure {times values} {
 # Read named columns of a wrdata file whose header line names its vectors
 # Return a dictionary of the time column and each named column, in V or s.
 proc ::gyrosize::waveform::read_columns {path names} {
-    if {![file readable $path]} {
-        error "waveform: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set lines [read_lines $path]
 
     # Find each column by its name in the header
-    set lines [split [string trim $text] \n]
     set header [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
     if {![llength $header]} {
         error "waveform: $path has no header line"

@@ -2,7 +2,7 @@
 
 pipgyrosize is a compact GHz current-controlled oscillator and on-die temperature and process monitor for the IHP SG13G2 process. Its tank is an active inductor with no spiral, a degenerated gyrator on npn13G2 with sg13_lv CMOS bias at 1.2 V. The frequency follows the bias current, which a 3-bit trim sets.
 
-The first cell is `gyro_tank`, the quasi-differential tank. Its sizes come from the sizing tool `gyrosize`, which turns a target frequency and a power budget into a sizing file (doc/gyrosize.md). The tank's design, operating point and measured results are in doc/gyro_tank.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+The core `gyro_osc` holds the quasi-differential tank `gyro_tank`, the output buffer `gyro_buffer` and the bias cell `gyro_bias` with its reference, 3-bit trim and power-on pulses. Their sizes come from the sizing tool `gyrosize`, which turns a target frequency and a power budget into a sizing file (doc/gyrosize.md). The tank is drawn and laid out; the buffer, the bias cell and the top cell are drawn in xschem and judged on their schematic until they are laid out. Each cell's design and measured results are in its datasheet under doc/, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Requirements
 
@@ -17,11 +17,11 @@ make          # size the default chip, netlist every cell, draw every layout, ru
 make test     # run the tests
 ```
 
-`make size` sizes the default chip (a settled tank frequency of 2.2 GHz at the typical corner and nominal trim, and a 2.5 mA supply budget), draws and extracts the tank, and sizes it again with the wiring of the drawn tank until its frequency settles. It writes sizing/gyro_osc.tcl, sizing/gyro_osc.param and sizing/gyro_osc.wiring, and `make size TARGET_GHZ=2.0 NAME=other` sizes another chip. `make` sizes into build/sizing/ with the committed wiring table, and sign-off holds that sizing equal to the committed one. A test that fails for a known reason is listed in tests/misses and reported without failing the run.
+`make` keeps the committed tank and sizes the bias cell and the buffer for it. `make size` sizes the default chip (a settled tank frequency of 2.2 GHz at the typical corner and nominal trim, and a 2.5 mA supply budget), draws and extracts the tank, and sizes it again with the wiring of the drawn tank until its frequency settles. It writes sizing/gyro_osc.tcl, sizing/gyro_osc.param and sizing/gyro_osc.wiring, and `make size TARGET_GHZ=2.0 NAME=other` sizes another chip. `make` sizes into build/sizing/ with the committed wiring table, and sign-off holds that sizing equal to the committed one. A test that fails for a known reason is listed in tests/misses and reported without failing the run.
 
-`make study-linear` runs the tank's linearisation study (doc/gyro_tank.md).
+`make study-linear` runs the tank's linearisation study (doc/gyro_tank.md), and `make study-reference` runs the three reference cores compared in doc/gyro_bias.md.
 
-`make sim` runs the tank benches on the extracted tank at the corners named in doc/gyro_tank.md.
+`make sim` runs the tank benches on the extracted tank at the corners named in doc/gyro_tank.md. The benches of the whole core (`startup`, `supply`, `core_dc` and `buffer_ac`) run with `signoff sim signoff/gyro_osc.toml BENCH --schematic --corner C`, as doc/gyro_osc.md gives them.
 
 ## Layout
 

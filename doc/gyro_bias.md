@@ -21,9 +21,9 @@ The architecture's port list had `vbp`, `vbq2` and `vbq3`. The tank's loads are 
 
 ## Reference
 
-The reference is a current-mode bandgap. A PMOS pair (MR1, MR2, each 8 / 0.5 um) feeds two nodes held equal by a five-transistor amplifier: node ra, a diode-connected npn13G2 (Nx=1) with R2 (rppd 1 x 235 um) across it, and node rb, R1 (rppd 1 x 26 um) in series with a diode of eight emitters (Nx=8) and another R2 across both. Each branch then carries VBE / R2 + vt ln 8 / R1, about 21 uA at tt, which is flat to a few percent over temperature. The amplifier's tail is biased through an rhigh resistor from vdd, so it does not depend on the loop that it closes. A start-up NMOS pulls the mirror gate down while rb is low and lets go once the loop carries current.
+The reference is a current-mode bandgap. A PMOS pair (MR1, MR2, each 8 / 0.5 um) feeds two nodes held equal by a five-transistor amplifier: node ra, a diode-connected npn13G2 (Nx=1) with R2 (rppd 1 x 253.4 um) across it, and node rb, R1 (rppd 1 x 28.2 um) in series with a diode of eight emitters (Nx=8) and another R2 across both. Each branch then carries VBE / R2 + vt ln 8 / R1. The sizing tool sets both lengths, R2 at nine times R1, for 20 uA at tt (19.99 uA), and the current is flat to a few percent over temperature. The amplifier's tail is biased through an rhigh resistor from vdd, so it does not depend on the loop that it closes. A start-up NMOS pulls the mirror gate down while rb is low and lets go once the loop carries current.
 
-Three kinds of reference were compared with the same PMOS units and a current of about 20 uA: this bandgap, a VBE / R source (an amplifier holding a resistor at one diode's voltage) and a delta-VBE source (two diodes of one and eight emitters with a PMOS mirror and no amplifier). Their currents against tt at every corner are below.
+Three kinds of reference were compared with the same PMOS units and a current of about 20 uA (the bandgap here with R1 26 um and R2 235 um, an earlier draft of the drawn sizes): this bandgap, a VBE / R source (an amplifier holding a resistor at one diode's voltage) and a delta-VBE source (two diodes of one and eight emitters with a PMOS mirror and no amplifier). Their currents against tt at every corner are below.
 
 Command: `make study-reference` (benches/study_reference.tcl, which runs benches/study_reference.sp at every corner of the specification).
 
@@ -39,19 +39,19 @@ Command: `make study-reference` (benches/study_reference.tcl, which runs benches
 | ss_room | 0.900 | 0.914 | 0.903 |
 | ff_room | 1.135 | 1.111 | 1.117 |
 
-The greatest spread is 1.16 for the bandgap, 1.25 for VBE / R and 1.49 for delta-VBE. The sizing tool holds the code-7 supply current times the spread to 2.3 mA, and the tank loses most of its start-up margin at the hot corners. VBE / R takes a quarter of the current away at ss_hot, and delta-VBE takes 30% away at ss_cold and raises the code-7 supply by half at ff_hot. The bandgap keeps both ends within 16%, which drove the choice.
+The greatest spread is 1.16 for the bandgap, 1.25 for VBE / R and 1.49 for delta-VBE. The sizing tool runs the drawn reference at every corner and finds a greatest spread of 1.183, at ff_hot (doc/gyrosize.md). The sizing tool holds the code-7 supply current times the spread to 2.3 mA, and the tank loses most of its start-up margin at the hot corners. VBE / R takes a quarter of the current away at ss_hot, and delta-VBE takes 30% away at ss_cold and raises the code-7 supply by half at ff_hot. The bandgap keeps both ends within 16%, which drove the choice.
 
 ## Trim
 
-The mirror gate drives a base leg (MK0) for code 0 and three binary legs (MK1, MK2, MK4 for one, two and four steps) into `vbn`, a diode-connected NMOS of a quarter of one tank sink (10 / 1 um, ng=2). Each step leg has a PMOS switch (2 / 0.13 um) whose gate is the inverted trim bit, so a high bit adds its leg. The tank's tail and sinks mirror `vbn`, so the follower current is a quarter of the leg current times four: 106.3 uA at code 0 and 22.8 uA more for each code.
+The mirror gate drives a base leg (MK0) for code 0 and three binary legs (MK1, MK2, MK4 for one, two and four steps) into `vbn`, a diode-connected NMOS of a quarter of one tank sink (10 / 1 um, ng=2). Each step leg has a PMOS switch (2 / 0.13 um) whose gate is the inverted trim bit, so a high bit adds its leg. The tank's tail and sinks mirror `vbn`. The legs are 10.64 um (base) and 2.28, 4.56 and 9.12 um (steps) at 0.5 um, so that a follower carries four times the diode current, 106.3 uA at code 0 and 22.8 uA more for each code, by their width ratios. The drawn legs carry about 4% more than their ratios, because their drains sit at vbn while the reference unit's sits at ra (doc/gyrosize.md).
 
 ## Sensing-pair base bias
 
-`vbq1` must put the tail of the sensing pair near 0.15 V at every corner, and it must charge about 2 pF of base and coupling capacitance within a few nanoseconds at power-up. A replica of one sensing unit (QQ1, npn13G2 Nx=1, at the reference current) over an rppd emitter resistor (RE1, 1 x 39.4 um) sets the voltage, which follows the base-emitter voltage with temperature. A PMOS flipped voltage follower copies it to `vbq1`. Its level-shift and output PMOS (MQ2, MQ4, 30 / 0.5 um) are equal, carry the same sink current and each has its bulk at its own source, so the copy holds within a few millivolts. Its pull-up (MQ6, 4 / 0.25 um) sources the charging current.
+`vbq1` must put the tail of the sensing pair near 0.15 V at every corner, and it must charge about 2 pF of base and coupling capacitance within a few nanoseconds at power-up. A replica of one sensing unit (QQ1, npn13G2 Nx=1, at the reference current) over an rppd emitter resistor (RE1, 1 x 40.9 um) sets the voltage, which follows the base-emitter voltage with temperature. A PMOS flipped voltage follower copies it to `vbq1`. Its level-shift and output PMOS (MQ2, MQ4, 30 / 0.5 um) are equal, carry the same sink current (20 uA, from the buffer's bias) and each has its bulk at its own source, so the copy holds within a few millivolts (`core_dc` below). Its pull-up (MQ6, 4 / 0.25 um) sources the charging current.
 
 ## Power-on pulses
 
-Two mirror legs charge a cap_cmim each from zero, and three inverters square each ramp. `clamp` falls when the first capacitor (13.7 um square) reaches the inverter threshold, about 10 ns after the reference is up, and `por` falls about 7 ns later (18.5 um square). The tank and the buffer use them as follows.
+Two mirror legs charge a cap_cmim each from zero, and three inverters square each ramp. `clamp` falls when the first capacitor (13.7 um square) reaches the inverter threshold, and `por` when the second (18.5 um square) does. The sizing tool writes both sides as fixed values. The tank and the buffer use them as follows.
 
 | Phase | Pulses | Tank and buffer |
 |---|---|---|

@@ -51,6 +51,18 @@ Shared by both halves are the tail (MT1 and MT2, each 40 / 1 um, ng=8) and the t
 
 Each load is held by its own servo. The load's gate G sits on a divider from X, 5 rhigh segments above 12 segments below, so G is 12/17 of X. The load's own gate capacitance (about 0.5 pF) and the resistance seen from G set a pole near 1.4 MHz by hand, so the servo acts only far below the tank frequency. An earlier sizing added a MOS hold capacitor on G (20 / 10 um, about 2.3 pF with the load's gate), which put the pole near 330 kHz. It was removed, because after power-up it held X hundreds of millivolts away from its operating point for longer than the start-up window, and the core stopped oscillating at several corners (doc/gyro_osc.md). Without it G follows X a little at the tank frequency through the load's gate-drain capacitance, which raises the tank's resonance and leaves its negative conductance about as it was (doc/design_review.rst, finding 18). At DC the load is then close to diode-connected, which fixes X near 1.2 V minus the load's VSG divided by 12/17, whatever the collector current of Q1 is. Mismatch in Q1 moves X by only a few tens of millivolts, as the Monte Carlo below shows.
 
+## Figures of the current layout
+
+The tank's sizes are unchanged from the sizing that the tool closed through the layout, but its layout has since lost the hold capacitors on G and gained the precharge and clamp switches. The sections below that name a run were taken before that change, unless they say otherwise. The tank's own rows on the current extracted tank, from `signoff run signoff/gyro_osc.toml`, are:
+
+| Row | Figure |
+|---|---|
+| `tank_negative_conductance` | 1.431, 1.887 and 0.694 mS at tt, ss_cold and ff_hot (1.40, 1.89 and 0.62 mS before) |
+| `tank_headroom` | least 0.136 V over 30 samples (ss_cold, sample 1) |
+| `tank_frequency` | 2.236 GHz at tt and code 4 (2.261 GHz before) |
+| `tank_prediction` | 0.27% and 0.55% at tt, codes 0 and 4 |
+| `tank_amplitude` | 198.8 to 223.1 mV at code 4, 126.3 to 150.8 mV at code 0 and 66.6 mV at ff_hot and code 0; missed and out of reach, as before |
+
 ## Hand calculation
 
 In its admittance form at T, with the follower included and the tail at virtual ground, the core relation (Negative resistance generation in degenerated gyrator, Section II, equation 3) gives for one half

@@ -20,7 +20,7 @@ make size TARGET_GHZ=2.0 NAME=other
 
 This writes `sizing/other.tcl`, `sizing/other.param` and `sizing/other.wiring`. `make netlist layout NAME=other` then builds the tank from them, because the Makefile passes the file to xschem and Magic through `GYRO_SIZING`.
 
-`make` itself sizes the default chip into `build/sizing/`, and `signoff run` holds those files equal to the committed ones, so a change to the tool that moves the sizing fails sign-off until you run `make size` and commit the result.
+`make` itself (through `make sized`) keeps the committed tank, sizes the bias cell and the buffer for it into `build/sizing/` and holds every budget, and `signoff run` holds those files equal to the committed ones, so a change to the tool that moves the sizing fails sign-off until you commit the result. With the models of this release a full search at 2.2 GHz is refused at the start-up margin of ff_hot (see A worked run), so `make size` does not give a new tank at the default target.
 
 The tool can also be called directly with these options:
 
@@ -36,7 +36,8 @@ The tool can also be called directly with these options:
 | `--work` | build/gyrosize | folder of the ngspice runs, one folder a run |
 | `--jobs` | the core count | ngspice runs at a time, each on one thread |
 | `--wiring` | none | wiring table to add to the nodal solve and the lumped model |
-| `--close` | 0 | close the sizing through the layout in at most this many passes (`make size` gives 4) |
+| `--tank` | none | keep the tank of this sizing file and size only the bias cell and the buffer for it, holding every budget (`make sized` gives the committed sizing) |
+| `--close` | 0 | close the sizing through the layout in at most this many passes (`make size` gives 4); not with `--tank` |
 
 `--help` prints the same list. A target or budget outside the specification, an unknown kit (such as `nokit`) or a sizing that breaks a budget ends the tool with exit code 1 and a message that names the reason, and nothing is written.
 
@@ -47,7 +48,7 @@ The tool can also be called directly with these options:
 3. **Bias pass.** At every corner, every candidate load and sixteen side currents from 30 to 462 uA, ngspice finds the operating point of each device as the tank biases it: a sensing unit (npn13G2, Nx=1) with its emitter at the tail voltage and its collector at the X that the load and its servo chains settle to, a follower with its emitter at the tank voltage, and a sink. The base and gate voltages and the sensing unit's base current are read where a swept source gives the wanted current, so that no servo loop has to be solved, and each HBT's temperature rise from self-heating is read from its thermal node.
 4. **Supply.** The code-7 side current is set so that the code-7 supply current times the largest spread of the chosen reference stays at 0.92 of the budget (2.3 mA of 2.5 mA). The supply counts the tank, the buffer and every branch of the bias cell (see Budgets). The spreads of the three models (`flat`, `vbe_r` and `delta_vbe`, from an rppd resistor and a diode at 20 uA in the bias pass) are printed beside the measured one.
 5. **Small-signal pass.** Each device is held at its bias voltages with self-heating off and its temperature raised by the bias pass's rise, because at GHz the thermal node does not follow the signal. Two operating points 1 mV apart at each external terminal give the terminal conductances (gm, r_pi, output conductance) and one .ac point at the small-signal target (the target over 0.8) gives the terminal admittances, so that re and rb are in every figure. The load is characterised as a two-port of its drain and gate. rppd, rhigh and cap_cmim are characterised the same way. A deck of its own at each corner gives the capacitance of each off precharge switch at the tank's bias and the on-resistance of each precharging switch with its gate low and 5 mV across it.
-6. **Load and search.** Loads that keep X at least 0.2 V above the tail at every corner, and whose own output conductance leaves room on X, are ranked by the margin of a reference candidate, and the code-7 current is stepped down by 4% at a time from the budget's largest until a load fits. For each load the tool tries trim ratios from 2.0 upwards. For each ratio it tunes every candidate Rf (rppd width and length) and C1 by the tank capacitor's side to a small-signal f0 of the target over 0.8, the usual fall of f0 at full swing. It ranks them by their settled amplitude and predicts them at every corner and code in that order, until six keep every small-signal budget or eighteen have been tried, because the best ranked often break the start-up margin at ff_hot.
+6. **Load and search.** Loads that keep X at least 0.2 V above the tail at every corner, and whose own output conductance leaves room on X, are ranked by the margin of a reference candidate, and the code-7 current is stepped down by 4% at a time from the budget's largest until a load fits. For each load the tool tries trim ratios from 2.0 upwards. For each ratio it tunes every candidate Rf (rppd width and length) and C1 by the tank capacitor's side to a small-signal f0 of the target over 0.8, the usual fall of f0 at full swing. It screens them by a rank of their settled amplitude, predicts the best six at every corner and code, and keeps those that break no small-signal budget.
 7. **Large signal.** The four best kept candidates go to the lumped model. Each is retuned until the model's settled frequency at tt and code 4 lies within 2% of the target: the first step scales the small-signal target by the ratio of the two frequencies, later steps take a secant on 1/f0^2 against the tank capacitance. The tuned candidates that still keep every small-signal budget run the model at every corner at codes 0, 4 and 7, and the one with the greatest least amplitude at codes 0 and 4, and a large-signal frequency ratio of at least 1.4 from code 0 to code 7, is chosen.
 8. **Final pass.** The chosen sizes are characterised again at their own eight code currents and their own resistor and capacitor sizes. The buffer's input capacitance is taken again at the predicted f0 at tt and code 4. The bias cell is sized for the chosen tank (see below), the predictions and budgets are taken from that pass, and the lumped model runs at every corner and code.
 
@@ -61,7 +62,7 @@ Every mirror leg of `gyro_bias` copies the reference unit (`ref_p_w` by `ref_p_l
 |---|---|
 | `trim_w0` | ref_p_w x (i_follower_code0 / 4) / I_ref, into the vbn diode, a quarter of one sink |
 | `trim_w1`, `trim_w2`, `trim_w4` | ref_p_w x (i_follower_step / 4) / I_ref, and twice and four times that |
-| `buf_bias_p_w` | ref_p_w x I_diode / I_ref, with I_diode = 200 uA x buf_diode_w / buf_sink_w |
+| `buf_bias_p_w` | ref_p_w x I_diode / I_ref, with I_diode = 250 uA x buf_diode_w / buf_sink_w |
 | `rep_p_w` | ref_p_w x (I_ref + I_fvf) / I_ref, with I_fvf = fvf_sink_w / buf_diode_w x I_diode |
 | `re1_l` | R_e = (V_target - VBE) / I_ref over the rppd's resistance per um |
 
@@ -99,7 +100,7 @@ The tool refuses a sizing that breaks any of these, naming the budget, the corne
 | bias settling | each AC-coupled base within 10 mV of its final voltage in at most 10 ns after the precharge | every corner whose process is ss |
 | sensing pair's range | X at least 0.2 V above the tail, where the characterised data hold | every corner and code |
 
-The code-7 supply counts the tank (the tail and both followers, four side currents), the buffer (twice 200 uA) and the bias cell's branches at tt: both reference branches, the amplifier's tail and its bias resistor and the start-up branch from the reference's operating point, and from the sizes the trim legs at code 7 (which are also the vbn diode's current), the replica (which carries the follower's first sink), the follower's second sink and the buffer's bias diode. The sum is scaled by the chosen reference's spread at each corner.
+The code-7 supply counts the tank (the tail and both followers, four side currents), the buffer (twice 250 uA) and the bias cell's branches at tt: both reference branches, the amplifier's tail and its bias resistor and the start-up branch from the reference's operating point, and from the sizes the trim legs at code 7 (which are also the vbn diode's current), the replica (which carries the follower's first sink), the follower's second sink and the buffer's bias diode. The sum is scaled by the chosen reference's spread at each corner.
 
 The settled amplitude is predicted at every corner and code and reported where it falls under the architecture's 200 mV at codes 0 and 4, but it is not held: candidates are ranked by it, and the tool writes the best it finds.
 
@@ -141,31 +142,29 @@ Per corner it also gives these figures under `pred_FIGURE_CORNER`:
 
 ## A worked run
 
-The tool was called directly on this machine (8 cores) with the committed wiring table, `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --outdir /tmp/wt_tool_sized --work /tmp/wt_tool_work --wiring sizing/gyro_osc.wiring`. It ran for 24 minutes and printed among its lines:
+The committed tank was sized and closed through its layout by the earlier tool, with a buffer assumed at 20 fF on each tank node and a hold capacitor on each load gate. The tool was then called on this machine (8 cores) for a full search at the default target with the committed wiring table, `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --outdir /tmp/w/sized --work /tmp/w/sizework --wiring sizing/gyro_osc.wiring`, with the buffer at 250 uA and its input padded to 20 fF (doc/gyro_buffer.md). It was stopped after 14 minutes, when every try had been refused, and printed among its lines:
 
 ```
-gyrosize: reference: R1 29.0 um, R2 261.2 um, 20.005 uA a unit at tt after 3 runs
-gyrosize: reference at ss_cold: 17.097 uA, spread 0.855
-gyrosize: reference at ff_hot: 23.527 uA, spread 1.176
-gyrosize: buffer: input 4.41 fF and -6.60 uS at 2.750 GHz, tt, the small-signal target
-gyrosize: reference spread, measured: up to 1.176 at ff_hot
-gyrosize: reference spread, flat: up to 1.115 at ff_cold
-gyrosize: reference spread, vbe_r: up to 1.217 at ff_cold
-gyrosize: reference spread, delta_vbe: up to 1.445 at ff_hot
-gyrosize: reference measured: spread up to 1.176, code-7 side current at most 312.4 uA
-gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 287.9 uA, reference margin 0.119
-gyrosize: large signal: a tuned candidate breaks start-up margin at ff_hot, code 4: 0.265 of the follower conductance, less than 0.333
-gyrosize: search: load 40 um, chains of 5 and 12, code-7 side current 265.3 uA, reference margin 0.108
-gyrosize: large signal: a tuned candidate breaks start-up margin at ff_hot, code 4: 0.302 of the follower conductance, less than 0.333
-gyrosize: large signal: a tuned candidate breaks no start-up at ff_hot, code 0: net conductance +0.084 mS
-gyrosize: refused, no tuned candidate meets every budget; the first breaks:
-  no start-up at ff_hot, code 0: net conductance +0.144 mS
-  start-up margin at ff_hot, code 4: 0.236 of the follower conductance, less than 0.333
+gyrosize: reference: R1 28.2 um, R2 253.4 um, 19.986 uA a unit at tt after 3 runs
+gyrosize: reference measured: spread up to 1.183, code-7 side current at most 298.7 uA
+gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 286.7 uA, reference margin 0.119
+gyrosize: search: start-up margin at ff_hot, code 4: 0.268 of the follower conductance, less than 0.333
+gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 275.2 uA, reference margin 0.123
+gyrosize: large signal: a tuned candidate breaks start-up margin at ff_hot, code 4: 0.277 of the follower conductance, less than 0.333
 ```
 
-The target of 2.2 GHz was refused. In each of the four tries (load 60 um at 287.9, 276.3 and 265.3 uA, and load 40 um at 265.3 uA) candidates kept every small-signal budget at the small-signal target, but once the lumped model had tuned them to a settled 2.2 GHz their small-signal f0 rose to about 3.0 GHz, where they broke the start-up margin at ff_hot and code 4 or started no more at ff_hot and code 0. The committed sizing, predicted with these models at its own currents, keeps a margin of 0.342 at ff_hot and code 4 with the earlier assumption of 20 fF of buffer input, and 0.321 with the measured 4.41 fF. The hot fast corner remains the weakest point of every sizing tried, because the tank's currents do not follow temperature in these benches while the terminal gm falls by about a quarter from 27 to 125 C.
+An earlier call of the same search with the buffer's own 4.41 fF (the buffer before its padding) ran 24 minutes and refused every try the same way. Candidates keep every small-signal budget at the small-signal target, but once the lumped model has tuned them to a settled 2.2 GHz their small-signal f0 rises to about 3.0 GHz, where they break the start-up margin at ff_hot and code 4 or start no more at ff_hot and code 0. The hot fast corner remains the weakest point of every sizing tried. A new tank is therefore not sized in this release. `make sized` keeps the committed tank (`--tank sizing/gyro_osc.tcl`), sizes the bias cell and the buffer for it, predicts it with the new models and holds every budget, and sign-off holds the result equal to the committed sizing. On 8 cores that run took 51 s and printed among its lines:
 
-For the committed tank, the bias cell that the tool sizes has R1 29.0 um, R2 261.2 um, trim legs of 10.63 and 2.28 um, a replica of 24.0 um over 40.8 um of rppd for a vbq1 of 0.956 V, and a buffer bias leg of 10.0 um. Its code-7 supply is 1.757 mA at tt (tank 1.063, buffer 0.400, bias cell 0.294 mA), and 2.067 mA with the spread at ff_hot.
+```
+gyrosize: buffer: input 20.26 fF and -7.46 uS at 2.976 GHz, the predicted f0 at tt and code 4
+gyrosize: bias cell: trim legs 10.64 and 2.28 um, replica 16.01 um over 40.9 um of rppd for vbq1 0.956 V, buffer bias 10.01 um
+gyrosize: bias settling at ss_cold: B 3.82 ns (724 Ohm, 1137 fF, 1.033 V), Y 2.75 ns (1049 Ohm, 548 fF, 1.200 V), the buffer's base 1.63 ns (2046 Ohm, 167 fF, 1.200 V)
+gyrosize: bias settling at ss_hot: B 5.71 ns (1117 Ohm, 1138 fF, 0.899 V), Y 3.29 ns (1256 Ohm, 548 fF, 1.200 V), the buffer's base 1.95 ns (2446 Ohm, 167 fF, 1.200 V)
+gyrosize: code-7 supply at tt: 1.804 mA (tank 1063.2, buffer 500.0, reference 40.0, amplifier 41.1, start-up 8.3, trim 66.5, replica 40.0, follower 20.0, diode 25.0 uA), 2.134 mA with the spread at ff_hot
+gyrosize: reported, not held: settled amplitude at ff_hot, code 0: 23 mV, less than 200 mV
+```
+
+The slowest precharge is B at ss_hot, 5.71 ns by the formula, under the 10 ns budget, and the code-7 supply times the spread is 2.134 mA, under 2.3 mA. The wiring table is the one read from the tank's layout before the switches were added and the hold capacitors removed, so the predictions do not carry the switches' wiring.
 
 ## Checks of the tool
 
@@ -182,19 +181,19 @@ For the committed tank, the bias cell that the tool sizes has R1 29.0 um, R2 261
 | X and forward bias against `tank_dc` on the schematic | 0.563 V, 0.377 V | 0.569 V, 0.363 V | tt, code 4 |
 | lumped model's swing a side against the follower's sink limit | 53.2 mV | 37.0 mV by hand | tt, code 4 |
 | share of the pair's gm at the lumped model's swing, against the share that settles the pair alone | 0.709 | 0.659 by hand | tt, code 4 |
-| reference spread against VBE1 / R2 + vt ln(8) / R1 with the run's VBE1 and R | 1.176 | 1.125 by hand | ff_hot |
-| buffer input capacitance against a .ac of `gyro_buffer` | 4.383 fF | 4.370 fF | tt, 2.5 GHz |
-| unit current of `gyro_bias` drawn with the tool's sizes | 20.005 uA | 20.005 uA | tt |
-| supply current of that `gyro_bias` | 294.3 uA | 302.5 uA | tt, code 7 |
+| reference spread against VBE1 / R2 + vt ln(8) / R1 with the run's VBE1 and R | 1.183 | 1.125 by hand | ff_hot |
+| buffer input capacitance against a .ac of `gyro_buffer` | 20.215 fF | 20.197 fF | tt, 2.5 GHz |
+| unit current of `gyro_bias` drawn with the tool's sizes | 19.986 uA | 19.986 uA | tt |
+| supply current of that `gyro_bias` | 240.81 uA | 244.55 uA | tt, code 7 |
 | B's precharge at ss_cold against a transient of `pre_b` charging Cc + C1 | 3.75 ns | 5.55 ns | ss_cold |
 
-The reference runs about 10% above its hand current at every corner, because the amplifier's offset puts rb 7 to 18 mV above ra, and its spread departs from the hand spread by up to 5% (ss_cold and ff_hot). The reference deck and the buffer deck are also held to the schematics device by device.
+The reference runs about 10% above its hand current at every corner, because the amplifier's offset puts rb 7 to 18 mV above ra, and its spread departs from the hand spread by 5.1% at ff_hot, just past the test's 5%, so that test is a listed miss. The reference deck and the buffer deck are also held to the schematics device by device.
 
 After extraction (doc/gyro_tank.md) the tool's settled frequency lies within 4.3% of `tank_tran` wherever the tank runs, and its small-signal f0 with the wiring table within 1.3% of the extracted `tank_ac` at tt and code 4. Those figures were taken with the tool as it was before the switches and the bias cell.
 
 The other tests hold the core relation, the pair's describing function, the supply's branches, the bias cell's widths, the replica's length and the settling formula (with Rb in place of the switch) to hand calculations, the budgets and the settling of the closed sizing to cases just past and just inside each limit, every pick of a worst or best value to both orders of unequal inputs, the wiring reader to a small netlist worked by hand and the lumped wiring to the admittance it stands for, the lumped model's tank to the schematic netlist device by device, and the kit name `nokit`, a missing, empty or garbled netlist, wiring table, waveform or ngspice run (of the reference, the replica, the buffer and the switches among them) and a garbled limits file to a refusal.
 
-Five tests fail and are listed in tests/misses with their reasons. Swapped C1 and C3 do not give the same tank impedance, because the tank is not symmetric in them as the core relation is, and the default sizing does not keep the operating-point budget above. In `gyro_bias` drawn with the tool's sizes, the trim legs and the buffer's bias leg carry 4.3% and 4.6% more than their width ratios give, because their drains sit lower than the unit's, and vbq1 sits 55 mV under the pair's base voltage, because the replica's diode carries the small difference of two larger mirrored currents (14.6 uA where R_e is sized for 20 uA). The planted fault `sign_flip` flips the sign of the core relation's negative term, and sign-off holds that the tool's tests catch it.
+Six tests fail and are listed in tests/misses with their reasons. The reference's spread at ff_hot departs from the hand spread by 5.1%, as above. Swapped C1 and C3 do not give the same tank impedance, because the tank is not symmetric in them as the core relation is, and the default sizing does not keep the operating-point budget above. In `gyro_bias` drawn with the tool's sizes, the trim legs and the buffer's bias leg carry 4.3% and 4.6% more than their width ratios give, because their drains sit lower than the unit's, and vbq1 sits 18 mV under the pair's base voltage (0.9385 against 0.9564 V at tt), because the replica's diode carries the difference of two larger mirrored currents. The planted fault `sign_flip` flips the sign of the core relation's negative term, and sign-off holds that the tool's tests catch it.
 
 ## Limits
 
