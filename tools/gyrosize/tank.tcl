@@ -55,15 +55,23 @@ proc ::gyrosize::tank::index {name} {
 # The resonance scan evaluates the chains on the same frequencies for every
 # candidate of a corner, so results are kept, up to a bound on memory.
 proc ::gyrosize::tank::ladder {count r c omega} {
-    variable ladders
-    set key [list $count $r $c $omega]
-    if {[info exists ladders($key)]} {
-        return $ladders($key)
-    }
-    if {[array size ladders] > 20000} {
-        array unset ladders
-    }
+    cached ladders [list $count $r $c $omega] [list ::gyrosize::tank::ladder_input $count $r $c $omega]
+}
 
+# Return a result kept in a namespace array under a key, or compute and keep it
+proc ::gyrosize::tank::cached {table key command} {
+    upvar #0 ::gyrosize::tank::$table store
+    if {[info exists store($key)]} {
+        return $store($key)
+    }
+    if {[array exists store] && [array size store] > 20000} {
+        array unset store
+    }
+    set store($key) [{*}$command]
+}
+
+# Return the input admittance of an rhigh chain, computed
+proc ::gyrosize::tank::ladder_input {count r c omega} {
     # Each segment is the kit's pi: r in series, c/2 at each end
     set half [list 0.0 [expr {$omega * $c / 2.0}]]
     set y [list [expr {1.0 / $r}] 0.0]
@@ -73,20 +81,17 @@ proc ::gyrosize::tank::ladder {count r c omega} {
         set series [::gyrosize::cx::inv [::gyrosize::cx::add [list $r 0.0] [::gyrosize::cx::inv $node]]]
         set y [::gyrosize::cx::add $series $half]
     }
-    set ladders($key) $y
+    return $y
 }
 
 # Return the two-port admittances {y11 y12 y22} of an rhigh chain from
 # the ABCD product of its segments, each the kit's pi
 proc ::gyrosize::tank::ladder_two_port {count r c omega} {
-    variable ports
-    set key [list $count $r $c $omega]
-    if {[info exists ports($key)]} {
-        return $ports($key)
-    }
-    if {[array size ports] > 20000} {
-        array unset ports
-    }
+    cached ports [list $count $r $c $omega] [list ::gyrosize::tank::two_port_input $count $r $c $omega]
+}
+
+# Return the two-port admittances of an rhigh chain, computed
+proc ::gyrosize::tank::two_port_input {count r c omega} {
     set shunt [list 0.0 [expr {$omega * $c / 2.0}]]
     set product {{1.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}
     set segment [list {1.0 0.0} [list $r 0.0] {0.0 0.0} {1.0 0.0}]
@@ -97,7 +102,7 @@ proc ::gyrosize::tank::ladder_two_port {count r c omega} {
     }
     lassign $product a b cc d
     set y12 [::gyrosize::cx::sub {0.0 0.0} [::gyrosize::cx::inv $b]]
-    set ports($key) [list [::gyrosize::cx::div $d $b] $y12 [::gyrosize::cx::div $a $b]]
+    list [::gyrosize::cx::div $d $b] $y12 [::gyrosize::cx::div $a $b]
 }
 
 # Return the product of two ABCD matrices, each {A B C D}
