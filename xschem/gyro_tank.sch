@@ -49,8 +49,8 @@ N 560 -430 560 -450 {lab=vdd}
 C {devices/lab_pin.sym} 560 -450 1 0 {name=l48 sig_type=std_logic lab=vdd}
 N 520 -400 500 -400 {lab=ya}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l50 sig_type=std_logic lab=ya}
-N 560 -370 560 -350 {lab=tp}
-C {devices/lab_pin.sym} 560 -350 3 0 {name=l52 sig_type=std_logic lab=tp}
+N 560 -370 560 -350 {lab=ea}
+C {devices/lab_pin.sym} 560 -350 3 0 {name=l52 sig_type=std_logic lab=ea}
 N 560 -400 580 -400 {lab=vss}
 C {devices/lab_pin.sym} 580 -400 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 660 -400 0 0 {name=RFA model=rppd body=vss spiceprefix=X w="tcleval($gyro(rf_w)u)" l="tcleval($gyro(rf_l)u)" m=1 b=0}
@@ -190,8 +190,8 @@ C {devices/lab_pin.sym} 1500 -950 3 0 {name=l197 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MNA model=sg13_lv_nmos spiceprefix=X w="tcleval($gyro(sink_w)u)" l="tcleval($gyro(sink_l)u)" ng=tcleval($gyro(sink_ng)) m=1}
 N 320 -180 320 -200 {lab=tp}
 C {devices/lab_pin.sym} 320 -200 1 0 {name=l200 sig_type=std_logic lab=tp}
-N 280 -150 260 -150 {lab=vbn}
-C {devices/lab_pin.sym} 260 -150 0 0 {name=l202 sig_type=std_logic lab=vbn}
+N 280 -150 260 -150 {lab=vbs}
+C {devices/lab_pin.sym} 260 -150 0 0 {name=l202 sig_type=std_logic lab=vbs}
 N 320 -120 320 -100 {lab=vss}
 C {devices/lab_pin.sym} 320 -100 3 0 {name=l204 sig_type=std_logic lab=vss}
 N 320 -150 340 -150 {lab=vss}
@@ -219,8 +219,8 @@ N 2160 -430 2160 -450 {lab=vdd}
 C {devices/lab_pin.sym} 2160 -450 1 0 {name=l227 sig_type=std_logic lab=vdd}
 N 2120 -400 2100 -400 {lab=yb}
 C {devices/lab_pin.sym} 2100 -400 0 0 {name=l229 sig_type=std_logic lab=yb}
-N 2160 -370 2160 -350 {lab=tn}
-C {devices/lab_pin.sym} 2160 -350 3 0 {name=l231 sig_type=std_logic lab=tn}
+N 2160 -370 2160 -350 {lab=eb}
+C {devices/lab_pin.sym} 2160 -350 3 0 {name=l231 sig_type=std_logic lab=eb}
 N 2160 -400 2180 -400 {lab=vss}
 C {devices/lab_pin.sym} 2180 -400 0 1 {name=l233 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2260 -400 0 0 {name=RFB model=rppd body=vss spiceprefix=X w="tcleval($gyro(rf_w)u)" l="tcleval($gyro(rf_l)u)" m=1 b=0}
@@ -360,8 +360,8 @@ C {devices/lab_pin.sym} 3100 -950 3 0 {name=l376 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -150 0 0 {name=MNB model=sg13_lv_nmos spiceprefix=X w="tcleval($gyro(sink_w)u)" l="tcleval($gyro(sink_l)u)" ng=tcleval($gyro(sink_ng)) m=1}
 N 1920 -180 1920 -200 {lab=tn}
 C {devices/lab_pin.sym} 1920 -200 1 0 {name=l379 sig_type=std_logic lab=tn}
-N 1880 -150 1860 -150 {lab=vbn}
-C {devices/lab_pin.sym} 1860 -150 0 0 {name=l381 sig_type=std_logic lab=vbn}
+N 1880 -150 1860 -150 {lab=vbs}
+C {devices/lab_pin.sym} 1860 -150 0 0 {name=l381 sig_type=std_logic lab=vbs}
 N 1920 -120 1920 -100 {lab=vss}
 C {devices/lab_pin.sym} 1920 -100 3 0 {name=l383 sig_type=std_logic lab=vss}
 N 1920 -150 1940 -150 {lab=vss}
@@ -477,3 +477,16 @@ N 1620 -1370 1620 -1350 {lab=vss}
 C {devices/lab_pin.sym} 1620 -1350 3 0 {name=lq34 sig_type=std_logic lab=vss}
 N 1620 -1400 1640 -1400 {lab=vss}
 C {devices/lab_pin.sym} 1640 -1400 0 1 {name=lq35 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} -300 -1100 0 0 {name=p11 lab=vbs}
+N -300 -1100 -260 -1100 {lab=vbs}
+C {devices/lab_pin.sym} -260 -1100 0 1 {name=lv1 sig_type=std_logic lab=vbs}
+C {sg13g2_pr/rppd.sym} 200 -1650 0 0 {name=REA model=rppd body=vss spiceprefix=X w="tcleval($gyro(re_w)u)" l="tcleval($gyro(re_l)u)" m=1 b=0}
+N 200 -1680 200 -1700 {lab=ea}
+C {devices/lab_pin.sym} 200 -1700 1 0 {name=lv2 sig_type=std_logic lab=ea}
+N 200 -1620 200 -1600 {lab=tp}
+C {devices/lab_pin.sym} 200 -1600 3 0 {name=lv3 sig_type=std_logic lab=tp}
+C {sg13g2_pr/rppd.sym} 400 -1650 0 0 {name=REB model=rppd body=vss spiceprefix=X w="tcleval($gyro(re_w)u)" l="tcleval($gyro(re_l)u)" m=1 b=0}
+N 400 -1680 400 -1700 {lab=eb}
+C {devices/lab_pin.sym} 400 -1700 1 0 {name=lv5 sig_type=std_logic lab=eb}
+N 400 -1620 400 -1600 {lab=tn}
+C {devices/lab_pin.sym} 400 -1600 3 0 {name=lv6 sig_type=std_logic lab=tn}
