@@ -37,7 +37,8 @@ N 200 -1130 200 -1150 {lab=inp}
 C {devices/lab_pin.sym} 200 -1150 1 0 {name=l10 sig_type=std_logic lab=inp}
 N 200 -1070 200 -1050 {lab=qp}
 C {devices/lab_pin.sym} 200 -1050 3 0 {name=l11 sig_type=std_logic lab=qp}
-C {sg13g2_pr/cap_cmim.sym} 400 -1100 0 0 {name=CPP model=cap_cmim spiceprefix=X w="tcleval($gyro(buf_pad_side)u)" l="tcleval($gyro(buf_pad_side)u)" m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 -1100 0 0 {name=CPP model=cap_cmim spiceprefix=X w="tcleval($gyro(buf_pad_side)u)" l="tcleval($gyro(buf_pad_side)u)" m=1
+spice_ignore="tcleval([expr $gyro(buf_pad_side) <= 0])"}
 N 400 -1130 400 -1150 {lab=inp}
 C {devices/lab_pin.sym} 400 -1150 1 0 {name=l12 sig_type=std_logic lab=inp}
 N 400 -1070 400 -1050 {lab=vss}
@@ -84,7 +85,8 @@ N 1600 -1130 1600 -1150 {lab=inn}
 C {devices/lab_pin.sym} 1600 -1150 1 0 {name=l30 sig_type=std_logic lab=inn}
 N 1600 -1070 1600 -1050 {lab=qn}
 C {devices/lab_pin.sym} 1600 -1050 3 0 {name=l31 sig_type=std_logic lab=qn}
-C {sg13g2_pr/cap_cmim.sym} 1800 -1100 0 0 {name=CPN model=cap_cmim spiceprefix=X w="tcleval($gyro(buf_pad_side)u)" l="tcleval($gyro(buf_pad_side)u)" m=1}
+C {sg13g2_pr/cap_cmim.sym} 1800 -1100 0 0 {name=CPN model=cap_cmim spiceprefix=X w="tcleval($gyro(buf_pad_side)u)" l="tcleval($gyro(buf_pad_side)u)" m=1
+spice_ignore="tcleval([expr $gyro(buf_pad_side) <= 0])"}
 N 1800 -1130 1800 -1150 {lab=inn}
 C {devices/lab_pin.sym} 1800 -1150 1 0 {name=l32 sig_type=std_logic lab=inn}
 N 1800 -1070 1800 -1050 {lab=vss}
