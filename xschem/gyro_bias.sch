@@ -532,3 +532,114 @@ N 2020 -70 2020 -50 {lab=vss}
 C {devices/lab_pin.sym} 2020 -50 3 0 {name=l228 sig_type=std_logic lab=vss}
 N 2020 -100 2040 -100 {lab=vss}
 C {devices/lab_pin.sym} 2040 -100 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 0 -1060 0 0 {name=p12 lab=vbs}
+N 0 -1060 40 -1060 {lab=vbs}
+C {devices/lab_pin.sym} 40 -1060 0 1 {name=l230 sig_type=std_logic lab=vbs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MF0 model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(fol_w0)u)" l="tcleval($gyro(ref_p_l)u)" ng="tcleval([expr int(ceil($gyro(fol_w0)/8.0))])" m=1}
+N 220 120 220 100 {lab=vdd}
+C {devices/lab_pin.sym} 220 100 1 0 {name=l231 sig_type=std_logic lab=vdd}
+N 180 150 160 150 {lab=vpr}
+C {devices/lab_pin.sym} 160 150 0 0 {name=l232 sig_type=std_logic lab=vpr}
+N 220 180 220 200 {lab=vbs}
+C {devices/lab_pin.sym} 220 200 3 0 {name=l233 sig_type=std_logic lab=vbs}
+N 220 150 240 150 {lab=vdd}
+C {devices/lab_pin.sym} 240 150 0 1 {name=l234 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MF1 model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(fol_w1)u)" l="tcleval($gyro(ref_p_l)u)" ng="tcleval([expr int(ceil($gyro(fol_w1)/8.0))])" m=1}
+N 420 120 420 100 {lab=vdd}
+C {devices/lab_pin.sym} 420 100 1 0 {name=l235 sig_type=std_logic lab=vdd}
+N 380 150 360 150 {lab=vpr}
+C {devices/lab_pin.sym} 360 150 0 0 {name=l236 sig_type=std_logic lab=vpr}
+N 420 180 420 200 {lab=f1}
+C {devices/lab_pin.sym} 420 200 3 0 {name=l237 sig_type=std_logic lab=f1}
+N 420 150 440 150 {lab=vdd}
+C {devices/lab_pin.sym} 440 150 0 1 {name=l238 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MTF1 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+N 620 120 620 100 {lab=f1}
+C {devices/lab_pin.sym} 620 100 1 0 {name=l239 sig_type=std_logic lab=f1}
+N 580 150 560 150 {lab=tb0}
+C {devices/lab_pin.sym} 560 150 0 0 {name=l240 sig_type=std_logic lab=tb0}
+N 620 180 620 200 {lab=vbs}
+C {devices/lab_pin.sym} 620 200 3 0 {name=l241 sig_type=std_logic lab=vbs}
+N 620 150 640 150 {lab=vdd}
+C {devices/lab_pin.sym} 640 150 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=MF2 model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(fol_w2)u)" l="tcleval($gyro(ref_p_l)u)" ng="tcleval([expr int(ceil($gyro(fol_w2)/8.0))])" m=1}
+N 820 120 820 100 {lab=vdd}
+C {devices/lab_pin.sym} 820 100 1 0 {name=l243 sig_type=std_logic lab=vdd}
+N 780 150 760 150 {lab=vpr}
+C {devices/lab_pin.sym} 760 150 0 0 {name=l244 sig_type=std_logic lab=vpr}
+N 820 180 820 200 {lab=f2}
+C {devices/lab_pin.sym} 820 200 3 0 {name=l245 sig_type=std_logic lab=f2}
+N 820 150 840 150 {lab=vdd}
+C {devices/lab_pin.sym} 840 150 0 1 {name=l246 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=MTF2 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+N 1020 120 1020 100 {lab=f2}
+C {devices/lab_pin.sym} 1020 100 1 0 {name=l247 sig_type=std_logic lab=f2}
+N 980 150 960 150 {lab=tb1}
+C {devices/lab_pin.sym} 960 150 0 0 {name=l248 sig_type=std_logic lab=tb1}
+N 1020 180 1020 200 {lab=vbs}
+C {devices/lab_pin.sym} 1020 200 3 0 {name=l249 sig_type=std_logic lab=vbs}
+N 1020 150 1040 150 {lab=vdd}
+C {devices/lab_pin.sym} 1040 150 0 1 {name=l250 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MF4 model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(fol_w4)u)" l="tcleval($gyro(ref_p_l)u)" ng="tcleval([expr int(ceil($gyro(fol_w4)/8.0))])" m=1}
+N 1220 120 1220 100 {lab=vdd}
+C {devices/lab_pin.sym} 1220 100 1 0 {name=l251 sig_type=std_logic lab=vdd}
+N 1180 150 1160 150 {lab=vpr}
+C {devices/lab_pin.sym} 1160 150 0 0 {name=l252 sig_type=std_logic lab=vpr}
+N 1220 180 1220 200 {lab=f4}
+C {devices/lab_pin.sym} 1220 200 3 0 {name=l253 sig_type=std_logic lab=f4}
+N 1220 150 1240 150 {lab=vdd}
+C {devices/lab_pin.sym} 1240 150 0 1 {name=l254 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 150 0 0 {name=MTF4 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+N 1420 120 1420 100 {lab=f4}
+C {devices/lab_pin.sym} 1420 100 1 0 {name=l255 sig_type=std_logic lab=f4}
+N 1380 150 1360 150 {lab=tb2}
+C {devices/lab_pin.sym} 1360 150 0 0 {name=l256 sig_type=std_logic lab=tb2}
+N 1420 180 1420 200 {lab=vbs}
+C {devices/lab_pin.sym} 1420 200 3 0 {name=l257 sig_type=std_logic lab=vbs}
+N 1420 150 1440 150 {lab=vdd}
+C {devices/lab_pin.sym} 1440 150 0 1 {name=l258 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MNS model=sg13_lv_nmos spiceprefix=X w="tcleval($gyro(vbs_w)u)" l="tcleval($gyro(sink_l)u)" ng="tcleval($gyro(vbs_ng))" m=1}
+N 1620 120 1620 100 {lab=vbs}
+C {devices/lab_pin.sym} 1620 100 1 0 {name=l259 sig_type=std_logic lab=vbs}
+N 1580 150 1560 150 {lab=vbs}
+C {devices/lab_pin.sym} 1560 150 0 0 {name=l260 sig_type=std_logic lab=vbs}
+N 1620 180 1620 200 {lab=vss}
+C {devices/lab_pin.sym} 1620 200 3 0 {name=l261 sig_type=std_logic lab=vss}
+N 1620 150 1640 150 {lab=vss}
+C {devices/lab_pin.sym} 1640 150 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 150 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(ptat_s_w)u)" l="tcleval($gyro(ref_p_l)u)" ng="tcleval([expr int(ceil($gyro(ptat_s_w)/8.0))])" m=1}
+N 1820 120 1820 100 {lab=vdd}
+C {devices/lab_pin.sym} 1820 100 1 0 {name=l263 sig_type=std_logic lab=vdd}
+N 1780 150 1760 150 {lab=vpt}
+C {devices/lab_pin.sym} 1760 150 0 0 {name=l264 sig_type=std_logic lab=vpt}
+N 1820 180 1820 200 {lab=vbs}
+C {devices/lab_pin.sym} 1820 200 3 0 {name=l265 sig_type=std_logic lab=vbs}
+N 1820 150 1840 150 {lab=vdd}
+C {devices/lab_pin.sym} 1840 150 0 1 {name=l266 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 150 0 0 {name=MKP model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(ptat_n_w)u)" l="tcleval($gyro(ref_p_l)u)" ng="tcleval([expr int(ceil($gyro(ptat_n_w)/8.0))])" m=1}
+N 2020 120 2020 100 {lab=vdd}
+C {devices/lab_pin.sym} 2020 100 1 0 {name=l267 sig_type=std_logic lab=vdd}
+N 1980 150 1960 150 {lab=vpt}
+C {devices/lab_pin.sym} 1960 150 0 0 {name=l268 sig_type=std_logic lab=vpt}
+N 2020 180 2020 200 {lab=vbn}
+C {devices/lab_pin.sym} 2020 200 3 0 {name=l269 sig_type=std_logic lab=vbn}
+N 2020 150 2040 150 {lab=vdd}
+C {devices/lab_pin.sym} 2040 150 0 1 {name=l270 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=QPT model=npn13G2 spiceprefix=X Nx=1}
+N 220 370 220 350 {lab=vpt}
+C {devices/lab_pin.sym} 220 350 1 0 {name=l271 sig_type=std_logic lab=vpt}
+N 180 400 160 400 {lab=ra}
+C {devices/lab_pin.sym} 160 400 0 0 {name=l272 sig_type=std_logic lab=ra}
+N 220 430 220 450 {lab=vss}
+C {devices/lab_pin.sym} 220 450 3 0 {name=l273 sig_type=std_logic lab=vss}
+N 220 400 240 400 {lab=vss}
+C {devices/lab_pin.sym} 240 400 0 1 {name=l274 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPT model=sg13_lv_pmos spiceprefix=X w="tcleval($gyro(ptat_p_w)u)" l="tcleval($gyro(ref_p_l)u)" ng="tcleval([expr int(ceil($gyro(ptat_p_w)/8.0))])" m=1}
+N 420 370 420 350 {lab=vdd}
+C {devices/lab_pin.sym} 420 350 1 0 {name=l275 sig_type=std_logic lab=vdd}
+N 380 400 360 400 {lab=vpt}
+C {devices/lab_pin.sym} 360 400 0 0 {name=l276 sig_type=std_logic lab=vpt}
+N 420 430 420 450 {lab=vpt}
+C {devices/lab_pin.sym} 420 450 3 0 {name=l277 sig_type=std_logic lab=vpt}
+N 420 400 440 400 {lab=vdd}
+C {devices/lab_pin.sym} 440 400 0 1 {name=l278 sig_type=std_logic lab=vdd}
