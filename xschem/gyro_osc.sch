@@ -79,13 +79,17 @@ N 100 -920 80 -920 {lab=trim2}
 C {devices/lab_pin.sym} 80 -920 0 0 {name=l31 sig_type=std_logic lab=trim2}
 N 300 -980 320 -980 {lab=vbn}
 C {devices/lab_pin.sym} 320 -980 0 1 {name=l32 sig_type=std_logic lab=vbn}
-N 300 -950 320 -950 {lab=vbq1}
-C {devices/lab_pin.sym} 320 -950 0 1 {name=l33 sig_type=std_logic lab=vbq1}
-N 300 -920 320 -920 {lab=vbnb}
-C {devices/lab_pin.sym} 320 -920 0 1 {name=l34 sig_type=std_logic lab=vbnb}
-N 300 -890 320 -890 {lab=por}
-C {devices/lab_pin.sym} 320 -890 0 1 {name=l35 sig_type=std_logic lab=por}
-N 300 -860 320 -860 {lab=porb}
-C {devices/lab_pin.sym} 320 -860 0 1 {name=l36 sig_type=std_logic lab=porb}
-N 300 -830 320 -830 {lab=clamp}
-C {devices/lab_pin.sym} 320 -830 0 1 {name=l37 sig_type=std_logic lab=clamp}
+N 300 -950 320 -950 {lab=vbs}
+C {devices/lab_pin.sym} 320 -950 0 1 {name=l33 sig_type=std_logic lab=vbs}
+N 300 -920 320 -920 {lab=vbq1}
+C {devices/lab_pin.sym} 320 -920 0 1 {name=l34 sig_type=std_logic lab=vbq1}
+N 300 -890 320 -890 {lab=vbnb}
+C {devices/lab_pin.sym} 320 -890 0 1 {name=l35 sig_type=std_logic lab=vbnb}
+N 300 -860 320 -860 {lab=por}
+C {devices/lab_pin.sym} 320 -860 0 1 {name=l36 sig_type=std_logic lab=por}
+N 300 -830 320 -830 {lab=porb}
+C {devices/lab_pin.sym} 320 -830 0 1 {name=l37 sig_type=std_logic lab=porb}
+N 300 -800 320 -800 {lab=clamp}
+C {devices/lab_pin.sym} 320 -800 0 1 {name=l38 sig_type=std_logic lab=clamp}
+N 700 -750 720 -750 {lab=vbs}
+C {devices/lab_pin.sym} 720 -750 0 1 {name=l39 sig_type=std_logic lab=vbs}
