@@ -6,8 +6,10 @@ study_shunt: amplitude control by a shunt across Rf or across the tank
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* tank
-xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank
+* tank with vbq2 on vdd, as in gyro_osc
+* Hold por and clamp low and porb high, switches open, because the bench
+* starts from the operating point, after the power-on pulses.
+xdut vdd vss tp tn vbn vbs vbq1 vdd vss vdd vss gyro_tank
 
 * stand-ins for the two placements of the amplitude control device
 .param rrf=1e12 rtank=1e12

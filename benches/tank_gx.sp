@@ -1,4 +1,5 @@
 tank_gx: conductance on the collector nodes of gyro_tank
+.include $ROOT/sizing/gyro_osc.param
 .param bias_code = 4
 .include $ROOT/benches/tank_bias.inc
 
@@ -6,8 +7,11 @@ tank_gx: conductance on the collector nodes of gyro_tank
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* tank with its tank nodes, follower bases and sensing bases held at AC ground
-xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank
+* tank with vbq2 on vdd, as in gyro_osc, and its tank nodes, follower bases
+* and sensing bases held at AC ground
+* Hold por and clamp low and porb high, switches open, because the bench
+* starts from the operating point, after the power-on pulses.
+xdut vdd vss tp tn vbn vbs vbq1 vdd vss vdd vss gyro_tank
 cholp tp 0 1u
 choln tn 0 1u
 choly xdut.ya 0 1u

@@ -1,4 +1,5 @@
 tank_tran: free-running gyro_tank for 60 ns
+.include $ROOT/sizing/gyro_osc.param
 .param code = 4
 .param bias_code = {code}
 .include $ROOT/benches/tank_bias.inc
@@ -14,8 +15,10 @@ tank_tran: free-running gyro_tank for 60 ns
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* tank
-xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank
+* tank with vbq2 on vdd, as in gyro_osc
+* Hold por and clamp low and porb high, switches open, because the bench
+* starts from the operating point, after the power-on pulses.
+xdut vdd vss tp tn vbn vbs vbq1 vdd vss vdd vss gyro_tank
 
 * buffer input on each tank node
 cbufp tp vss {buffer_cin}

@@ -32,8 +32,8 @@ proc bench::header {title} {
     return [join $lines \n]
 }
 
-# Compose header, cell and bench
-proc bench::compose {name cell} {
+# Compose header, cells and bench
+proc bench::compose {name cell {bias bias_code.sp}} {
     # Read the bench
     set channel [open [file join $::root benches $name.sp]]
     set text [read $channel]
@@ -45,6 +45,9 @@ proc bench::compose {name cell} {
     # Put the cell and the repository path in
     set deck [header "$name on $cell"]
     append deck "\n.include [file join $::cases $cell]\n"
+    if {$bias ne ""} {
+        append deck ".include [file join $::cases $bias]\n"
+    }
     append deck [string map [list {$ROOT} $::root] $body]
     return $deck
 }
@@ -162,10 +165,11 @@ proc bench::check {run names} {
     return $figures
 }
 
-# Measure one bench on one cell, with extra deck lines and a post script
-proc bench::measure {name cell names {extra {}} {post {}}} {
+# Measure one bench on one cell, with extra deck lines, a post script and a
+# stand-in of the bias cell
+proc bench::measure {name cell names {extra {}} {post {}} {bias bias_code.sp}} {
     puts "  ngspice: $name with $cell"
-    set deck [compose $name $cell]
+    set deck [compose $name $cell $bias]
     if {$extra ne ""} {
         regsub {\n\.end\s*$} $deck "\n$extra\n.end\n" deck
     }
@@ -372,43 +376,66 @@ test gx-renamed "a cell without xmpa fails the run" -body {
 } -returnCodes error -match glob -result {*no such device*unparsed figure line 'gload_us = '*}
 
 # Bench bias
-# The replicas carry i_follower_code0 + code * i_follower_step in the
-# follower and twice that in the tail, a quarter of it in a sensing unit.
+# The stand-in of gyro_bias in bias_code.sp reads its trim inputs back as a
+# code and puts 0.1 V a step on vbn and vbs, with offsets of 10 and 20 mV.
+# The stand-in tank in tank_dc_wiring.sp shows vbn and vbs on tp and tn,
+# vbq1 on the tail, vbq2 on xa, porb on xb, por on ba and clamp on bb.
+# signoff sets the code with a .param line after the deck's own, as here.
 
-test bias-code "the replicas carry the currents of codes 0 and 7" -body {
-    set channel [open [file join $root sizing gyro_osc.param]]
-    set text [read $channel]
-    close $channel
-    regexp -line {^\.param i_follower_code0 = (\S+)$} $text -> base
-    regexp -line {^\.param i_follower_step = (\S+)$} $text -> step
+set wiringFigures {vt_a_v vt_b_v vtail_v vx_a_v vx_b_v vbase_a_v vbase_b_v}
+
+# Run tank_dc on the wiring stand-in at a trim code
+proc wiringRun {code} {
+    bench::measure tank_dc tank_dc_wiring.sp $::wiringFigures ".param bias_code = $code"
+}
+
+test bias-code "the trim bits follow the code from 0 to 7, so 1 and 4, 3 and 6 differ" -body {
     set problems {}
-    foreach code {0 7} {
-        set deck "[bench::header "bias at code $code"]
-.param bias_code = $code
-.include [file join $root benches tank_bias.inc]
-vsup vdd 0 1.2
-vgnd vss 0 0
-.control
-set num_threads=1
-op
-let follower_ua = @irep2\[current\]*1e6
-let unit_ua = @irep1\[current\]*1e6
-let tail_ua = 2*@irefn\[current\]*1e6
-echo \"follower_ua = \$&follower_ua\"
-echo \"unit_ua = \$&unit_ua\"
-echo \"tail_ua = \$&tail_ua\"
-.endc
-.end"
-        puts "  ngspice: bias at code $code"
-        set figures [bench::check [bench::run $deck] {follower_ua unit_ua tail_ua}]
-        set side [expr {1e6 * ($base + $code * $step)}]
-        puts "    follower_ua = [dict get $figures follower_ua], expected $side"
-        lappend problems {*}[expectRelative $figures follower_ua $side 1e-4] \
-            {*}[expectRelative $figures unit_ua [expr {$side / 2}] 1e-4] \
-            {*}[expectRelative $figures tail_ua [expr {2 * $side}] 1e-4]
+    foreach code {0 1 2 3 4 5 6 7} {
+        set figures [wiringRun $code]
+        lappend problems {*}[expectAbsolute $figures vt_a_v [expr {0.1 * $code + 0.01}] 1e-6] \
+            {*}[expectAbsolute $figures vt_b_v [expr {0.1 * $code + 0.02}] 1e-6]
     }
     set problems
 } -result {}
+
+test bias-ties "vbq1 comes from the bias cell, vbq2 is vdd and the power-on switches are open" -body {
+    set figures [wiringRun 4]
+    concat \
+        [expectAbsolute $figures vtail_v 0.93 1e-6] \
+        [expectAbsolute $figures vx_a_v 1.2 1e-6] \
+        [expectAbsolute $figures vx_b_v 1.2 1e-6] \
+        [expectAbsolute $figures vbase_a_v 0 1e-6] \
+        [expectAbsolute $figures vbase_b_v 0 1e-6]
+} -result {}
+
+# Run tank_dc at a code that must be refused, and return whether the run
+# failed, and whether its log names the check of the code
+proc refusedRun {code} {
+    set failed [catch {wiringRun $code} message]
+    puts "    [lindex [split $message \n] 0]"
+    list $failed [regexp {rbias_code_not_0_to_7 .*\minf\M} [dict get $::lastRun log]]
+}
+
+test bias-code-over "a code of 8 fails the run at the check of the code" -body {
+    refusedRun 8
+} -result {1 1}
+
+test bias-code-under "a code of -1 fails the run at the check of the code" -body {
+    refusedRun -1
+} -result {1 1}
+
+test bias-code-fraction "a code of 3.5 fails the run at the check of the code" -body {
+    refusedRun 3.5
+} -result {1 1}
+
+test bias-code-garbled "a code that is no number fails the run" -body {
+    lindex [refusedRun four] 0
+} -result 1
+
+test bias-cell-missing "a bench without a gyro_bias cell fails the run" -body {
+    bench::measure tank_dc tank_dc_wiring.sp $wiringFigures {} {} {}
+} -returnCodes error -match glob -result {*ngspice exit code 1*gyro_bias*}
 
 # tank_tran
 # v(tp) - v(tn) = 2 A sin(2 pi f t) after 45 ns with A = 85 mV and

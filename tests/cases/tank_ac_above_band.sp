@@ -1,6 +1,6 @@
 * Tank resonating above the sweep
 
-.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2 por porb clamp
+.subckt gyro_tank vdd vss tp tn vbn vbs vbq1 vbq2 por porb clamp
 
 * inductance of 0.2 nH in two halves
 la tp cm 0.1n

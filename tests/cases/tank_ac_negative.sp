@@ -1,6 +1,6 @@
 * Negative-conductance RLC tank
 
-.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2 por porb clamp
+.subckt gyro_tank vdd vss tp tn vbn vbs vbq1 vbq2 por porb clamp
 
 * inductance of 2 nH in two halves
 * The centre tap gives the tank nodes a DC path; the differential test current

@@ -1,6 +1,6 @@
 * Operating point just over 0.10 V
 
-.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2 por porb clamp
+.subckt gyro_tank vdd vss tp tn vbn vbs vbq1 vbq2 por porb clamp
 
 * collector nodes
 vxa xa vss 1.099

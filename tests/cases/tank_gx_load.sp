@@ -1,6 +1,6 @@
 * Collector node with a kit load device
 
-.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2 por porb clamp
+.subckt gyro_tank vdd vss tp tn vbn vbs vbq1 vbq2 por porb clamp
 
 * load device under the bench's probe
 xmpa xa ga vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1

@@ -1,6 +1,6 @@
 * Differential sine on the tank nodes
 
-.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2 por porb clamp
+.subckt gyro_tank vdd vss tp tn vbn vbs vbq1 vbq2 por porb clamp
 
 * sine of 1 GHz and 0.3 V a side before 45 ns
 * After 45 ns the sine is 2.2 GHz and 0.085 V a side, so only a bench that
