@@ -4,6 +4,10 @@ namespace eval ::study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit ihp-sg13g2
 
+    # Netlist of the bias cell, which is simulated from its schematic as
+    # sign-off does until it has a layout
+    variable biasNetlist [file join $root build netlist gyro_bias.spice]
+
     # Copies of the tank, each with one element made linear or ideal
     variable copies {
         reference {}
@@ -79,6 +83,11 @@ proc ::study::subckt {lines {name gyro_tank}} {
     error "study: no complete .subckt $name in the netlist"
 }
 
+# Write a subcircuit back as lines
+proc ::study::cell_lines {name cell} {
+    list ".subckt $name [dict get $cell ports]" {*}[dict get $cell body] ".ends $name"
+}
+
 # Strip the extractor's suffix from a net name
 proc ::study::net_base {net} {
     regsub {__.*$} [string tolower $net] {} base
@@ -103,6 +112,8 @@ proc ::study::instance {line} {
 }
 
 # Find the sensing units, the followers and the AC-coupled bases
+# Each follower's emitter reaches its tank node through an emitter resistor,
+# from ea to tp and from eb to tn.
 proc ::study::find_devices {body} {
     set units {}
     set followers [dict create]
@@ -131,8 +142,8 @@ proc ::study::find_devices {body} {
             dict set device side $side
             dict set device role q1
             lappend units $device
-        } elseif {$emitter in {tp tn}} {
-            set side [expr {$emitter eq "tp" ? "a" : "b"}]
+        } elseif {$emitter in {ea eb}} {
+            set side [string index $emitter end]
             if {$collector ne "vdd" || $base ne "y$side"} {
                 error "study: follower [dict get $device name] is not on vdd and y$side"
             }
@@ -152,7 +163,7 @@ proc ::study::find_devices {body} {
             error "study: no sensing unit with its collector on x$side"
         }
         if {![dict exists $followers $side]} {
-            error "study: no follower with its emitter on t[expr {$side eq "a" ? "p" : "n"}]"
+            error "study: no follower with its emitter on e$side"
         }
     }
     set devices [concat $units [list [dict get $followers a] [dict get $followers b]]]
@@ -821,6 +832,7 @@ proc ::study::row {label result} {
 # Run the study on one netlist
 proc ::study::main {arguments} {
     variable root
+    variable biasNetlist
     variable copies
     variable labels
     variable kit
@@ -874,6 +886,12 @@ proc ::study::main {arguments} {
     }
     puts "study: $which netlist $netlist, $corner, $stopNs ns, $jobs runs at a time"
 
+    # Read the bias cell
+    if {![file readable $biasNetlist]} {
+        error "study: no netlist $biasNetlist; build it with `make netlist`"
+    }
+    set biasLines [cell_lines gyro_bias [subckt [read_lines $biasNetlist] gyro_bias]]
+
     # Find the devices and the bench
     set tank [subckt [read_lines $netlist]]
     set found [find_devices [dict get $tank body]]
@@ -896,7 +914,7 @@ proc ::study::main {arguments} {
     }
     set folder [file join $base op]
     prepare $folder [op_deck "study_linear: operating point of the tank as drawn" $bench $nodes $corner] \
-        [list ".subckt gyro_tank [dict get $tank ports]" {*}[dict get $tank body] ".ends gyro_tank"]
+        [concat [cell_lines gyro_tank $tank] $biasLines]
     set codes [run_folders [list $folder] 1]
     set log [log $folder]
     if {[dict get $codes $folder] != 0 || [failure $log] ne ""} {
@@ -917,7 +935,7 @@ proc ::study::main {arguments} {
             }
         }
     } else {
-        lassign [fit_and_run $base $found $tank $bench $operating $chosen $which $corner $jobs] codes again
+        lassign [fit_and_run $base $found $tank $biasLines $bench $operating $chosen $which $corner $jobs] codes again
     }
 
     # Measure and print the table
@@ -957,7 +975,7 @@ proc ::study::main {arguments} {
 }
 
 # Fit the equivalents, run every copy and return the exit codes and the reruns
-proc ::study::fit_and_run {base found tank bench operating chosen which corner jobs} {
+proc ::study::fit_and_run {base found tank biasLines bench operating chosen which corner jobs} {
     variable labels
 
     # Fit each transistor's small-signal equivalent alone at its operating point
@@ -993,7 +1011,7 @@ proc ::study::fit_and_run {base found tank bench operating chosen which corner j
     foreach {copy change} $chosen {
         set folder [file join $base $copy]
         prepare $folder [run_deck "study_linear: [dict get $labels $copy] on the $which netlist" $bench $found $corner 0] \
-            [copy_cells $tank $found $change $operating $models]
+            [concat [copy_cells $tank $found $change $operating $models] $biasLines]
         lappend folders $folder
     }
     set codes [run_folders $folders $jobs]

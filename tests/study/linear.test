@@ -202,15 +202,27 @@ test usage-netlist "a missing netlist is refused with the command that builds it
     ::study::main [list schematic [file join $scratch none.spice]]
 } -returnCodes error -match glob -result {study: no netlist *make netlist layout*}
 
+test usage-bias "a missing netlist of the bias cell is refused with the command that builds it" -body {
+    set kept $::study::biasNetlist
+    set ::study::biasNetlist [file join $scratch none_bias.spice]
+    try {
+        ::study::main [list schematic [scratch tank_only.spice ".subckt gyro_tank vdd vss\n.ends\n"]]
+    } finally {
+        set ::study::biasNetlist $kept
+    }
+} -returnCodes error -match glob -result {study: no netlist *none_bias.spice; build it with `make netlist`}
+
 # Netlists
 
-set schematicTank {.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2
+set schematicTank {.subckt gyro_tank vdd vss tp tn vbn vbs vbq1 vbq2 por porb clamp
 XQ1A1 xa ba tail vss npn13G2 Nx=1
 XQ1A2 xa ba tail vss
 + npn13G2 Nx=1
 XQ1B1 xb bb tail vss npn13G2 Nx=1
-XQ2A vdd ya tp vss npn13G2 Nx=1
-XQ2B vdd yb tn vss npn13G2 Nx=1
+XQ2A vdd ya ea vss npn13G2 Nx=1
+XQ2B vdd yb eb vss npn13G2 Nx=1
+XREA ea tp vss rppd w=1u l=2u m=1 b=0
+XREB eb tn vss rppd w=1u l=2u m=1 b=0
 XCXA xa ya cap_cmim w=18u l=18u m=1
 .ends
 }
@@ -228,19 +240,23 @@ test netlist-schematic "the schematic's devices are found, with a continued line
 } -result {{{XQ1A1 q1} {XQ1A2 q1} {XQ1B1 q1} {XQ2A q2a} {XQ2B q2b}} {ba ba bb bb ya ya yb yb} {xa xa tail tail xb xb}}
 
 test netlist-extracted "renumbered devices on suffixed nets are found by their pins" -body {
-    found {.subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2
+    found {.subckt gyro_tank vdd vss tp tn vbn vbs vbq1 vbq2 por porb clamp
 X92 xa__a_1 ba tail vss npn13g2 nx=1
 X98 xb bb__w_2 tail__emitter1 vss npn13g2 nx=1
 X96 vss vss vss vss npn13g2 nx=1
-XQ2B vdd yb tn__label5 vss npn13g2 nx=1
-X7 vdd ya tp vss npn13g2 nx=1
+XQ2B vdd yb eb__label5 vss npn13g2 nx=1
+X7 vdd ya ea vss npn13g2 nx=1
 .ends gyro_tank
 }
 } -result {{{X92 q1} {X98 q1} {X7 q2a} {XQ2B q2b}} {ba ba bb bb__w_2 ya ya yb yb} {xa xa__a_1 tail tail__emitter1 xb xb}}
 
 test netlist-no-follower "a half without its follower fails" -body {
-    found [string map {"XQ2B vdd yb tn vss npn13G2 Nx=1\n" ""} $schematicTank]
-} -returnCodes error -result {study: no follower with its emitter on tn}
+    found [string map {"XQ2B vdd yb eb vss npn13G2 Nx=1\n" ""} $schematicTank]
+} -returnCodes error -result {study: no follower with its emitter on eb}
+
+test netlist-no-resistor "a follower whose emitter is on its tank node is not taken" -body {
+    found [string map {"XQ2A vdd ya ea" "XQ2A vdd ya tp"} $schematicTank]
+} -returnCodes error -result {study: no follower with its emitter on ea}
 
 test netlist-no-unit "a half without a sensing unit fails" -body {
     found [string map {"XQ1B1 xb bb tail vss npn13G2 Nx=1\n" ""} $schematicTank]
@@ -251,8 +267,17 @@ test netlist-crossed-base "a sensing unit with its base on the other half fails"
 } -returnCodes error -result {study: sensing unit XQ1B1 has its base on ba, not bb}
 
 test netlist-two-followers "two followers on one tank node fail" -body {
-    found [string map {"XQ2B vdd yb tn" "XQ2B vdd ya tp"} $schematicTank]
-} -returnCodes error -result {study: two followers on tp}
+    found [string map {"XQ2B vdd yb eb" "XQ2B vdd ya ea"} $schematicTank]
+} -returnCodes error -result {study: two followers on ea}
+
+test netlist-no-bias "a netlist without the bias cell fails" -body {
+    ::study::subckt [::study::read_lines [scratch bias.spice ".subckt gyro_buffer vdd vss\n.ends\n"]] gyro_bias
+} -returnCodes error -result {study: no complete .subckt gyro_bias in the netlist}
+
+test cell-lines "a subcircuit is written back with its ports and body" -body {
+    ::study::cell_lines gyro_bias [::study::subckt [::study::read_lines \
+        [scratch bias.spice ".subckt gyro_bias vdd vss vbn\nXMN1 vbn vbn vss vss sg13_lv_nmos w=10u\n+ l=1u\n.ends\n"]] gyro_bias]
+} -result {{.subckt gyro_bias vdd vss vbn} {XMN1 vbn vbn vss vss sg13_lv_nmos w=10u  l=1u} {.ends gyro_bias}}
 
 test netlist-no-subckt "a netlist without the tank fails" -body {
     found [string map {.ends "* end"} $schematicTank]
