@@ -22,6 +22,12 @@ set options [list \
     {wiring.arg "" "wiring table of an extracted tank to add to the nodal solve and the lumped model"} \
     {tank.arg "" "sizing file whose tank is kept: size only the bias cell and the buffer for it, and hold every budget"} \
     {close.arg 0 "close the sizing through the layout in at most this many passes of sizing, drawing and extraction"} \
+    {follower.arg 0.0 "share of the pair's code-0 current that each follower carries on top of it at code 0"} \
+    {ptat.arg 0.0 "share of each line's code-0 current that the PTAT legs give at tt"} \
+    {degeneration.arg 0.0 "resistance of each follower's emitter resistor at tt, in Ohm"} \
+    {load-length.arg 1.5 "length of each load in um"} \
+    {buffer-pad.arg 3.2 "side of the buffer's input padding capacitor in um, 0 for none"} \
+    {all-codes "run the lumped model at every trim code, not only at the held codes 0, 4 and 7"} \
     [list jobs.arg [::gyrosize::spice::cores] "ngspice runs at a time"] \
 ]
 
@@ -65,10 +71,14 @@ if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $parsed name]]} {
 # Size, then write both files
 set name [dict get $parsed name]
 set command "tclsh tools/gyrosize.tcl --target [dict get $parsed target] --budget [dict get $parsed budget] --name $name"
-foreach key {kit reference} default {ihp-sg13g2 measured} {
+foreach key {kit reference follower ptat degeneration load-length buffer-pad} \
+        default {ihp-sg13g2 measured 0.0 0.0 0.0 1.5 3.2} {
     if {[dict get $parsed $key] ne $default} {
         append command " --$key [dict get $parsed $key]"
     }
+}
+if {[dict get $parsed all-codes]} {
+    append command " --all-codes"
 }
 if {[dict get $parsed tank] ne ""} {
     append command " --tank [dict get $parsed tank]"
@@ -106,8 +116,7 @@ proc close_pass {parsed command number wiring} {
     set design [dict get $result design]
     dict set design wiring_table $table
     dict set design wiring_half [::gyrosize::wiring::half $table]
-    set point [::gyrosize::design::predict_point [dict get $result characterised tt] $design \
-        [lindex [dict get $design side_currents] 4]]
+    set point [::gyrosize::design::predict_point [dict get $result characterised tt] $design 4]
     dict create sized $sized own [dict get $point f0] wiring $own result $result folder $folder
 }
 

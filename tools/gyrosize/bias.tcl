@@ -17,7 +17,7 @@ namespace eval ::gyrosize::bias {
     }
 
     # Reference figures read from each operating point
-    variable figures {iref i_mr2 i_amp_tail i_amp_bias i_startup i_core vbe1 v_rb v_rc r1 r2}
+    variable figures {iref i_mr2 i_amp_tail i_amp_bias i_startup i_core i_ptat vbe1 v_rb v_rc r1 r2}
 
     # A precharged base has settled within 10 mV of its final voltage
     variable floor 0.01
@@ -69,6 +69,9 @@ proc ::gyrosize::bias::reference_deck {kit corner design r1 r2} {
         [::gyrosize::kit::header $kit $corner] \
         "vdd vdd 0 [$n [dict get $corner vdd]]" "vvss vss 0 0" \
         {*}[reference_lines $design $r1 $r2] \
+        "* PTAT source as drawn" \
+        "xqpt vpt ra vss vss npn13G2 Nx=1" \
+        {*}[::gyrosize::cells::mirror mpt vpt vpt [dict get $design ptat_p_w] $design] \
         "* copies of R1 and R2 for the hand check" \
         "vr1 r1c 0 0.1" "xr1c r1c 0 0 rppd $rppd l=[$n $r1]u m=1 b=0" \
         "vr2 r2c 0 0.1" "xr2c r2c 0 0 rppd $rppd l=[$n $r2]u m=1 b=0" \
@@ -80,6 +83,7 @@ proc ::gyrosize::bias::reference_deck {kit corner design r1 r2} {
             i_amp_bias {abs(@n.xma6.nsg13_lv_nmos[ids])}
             i_startup {abs(@n.xms2.nsg13_lv_pmos[ids])}
             i_core {-i(vdd)}
+            i_ptat {abs(@n.xmpt.nsg13_lv_pmos[ids])}
             vbe1 v(ra) v_rb v(rb) v_rc v(rc)
             r1 {0.1 / -i(vr1)} r2 {0.1 / -i(vr2)}} {
         lappend lines "let $figure = $vector" "echo \"$figure = \$&$figure\""
@@ -160,12 +164,16 @@ proc ::gyrosize::bias::size_reference {kit corners design workdir workers} {
     set r2 [on_grid [expr {$ratio * $length}] $length_grid]
     set found [run_reference $kit $corners $design $r1 $r2 [file join $workdir reference corners] $workers]
     set current [dict get $found tt iref]
+    set ptat [dict get $found tt i_ptat]
     set spreads [dict create]
+    set ptatSpreads [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
         dict set spreads $name [expr {[dict get $found $name iref] / $current}]
+        dict set ptatSpreads $name [expr {[dict get $found $name i_ptat] / $ptat}]
     }
-    dict create r1_l $r1 r2_l $r2 current $current runs $runs corners $found spreads $spreads \
+    dict create r1_l $r1 r2_l $r2 current $current ptat $ptat runs $runs corners $found spreads $spreads \
+        ptat_spreads $ptatSpreads \
         amplifier_tail [dict get $found tt i_amp_tail] amplifier_bias [dict get $found tt i_amp_bias] \
         startup [dict get $found tt i_startup]
 }
@@ -228,23 +236,37 @@ proc ::gyrosize::bias::replica {kit corner design current target workdir} {
     replica_length $figures $lengths $current $target
 }
 
-# Return the bias cell's widths for a design and the reference current of a unit
-proc ::gyrosize::bias::widths {design current} {
+# Return the bias cell's widths for a design, the reference current of a
+# unit and the PTAT source's current, each leg by its width ratio: the pair's
+# legs into the vbn diode, a quarter of one tail device's share, and the
+# follower's into the vbs diode, a quarter of one sink; the PTAT legs carry
+# each line's PTAT part
+proc ::gyrosize::bias::widths {design current ptat} {
     variable width_grid
     set unit [dict get $design ref_p_w]
     set divider [dict get $design vbn_divider]
-    set currents [dict get $design side_currents]
-    set step [expr {[lindex $currents 1] - [lindex $currents 0]}]
+    set share [dict get $design ptat_share]
     set diode [diode_current $design]
     set follower [expr {[dict get $design fvf_sink_w] / [dict get $design buf_diode_w] * $diode}]
-    set w1 [on_grid [expr {$unit * $step / $divider / $current}] $width_grid]
-    dict create \
-        trim_w0 [on_grid [expr {$unit * [lindex $currents 0] / $divider / $current}] $width_grid] \
-        trim_w1 $w1 trim_w2 [expr {2 * $w1}] trim_w4 [expr {4 * $w1}] \
+    set result [dict create \
         vbn_w [expr {[dict get $design sink_w] / $divider}] \
-        vbn_ng [expr {[dict get $design sink_ng] / $divider}] \
+        vbn_ng [expr {max(1, [dict get $design sink_ng] / $divider)}] \
+        vbs_w [expr {[dict get $design sink_w] / $divider}] \
+        vbs_ng [expr {max(1, [dict get $design sink_ng] / $divider)}] \
         rep_p_w [on_grid [expr {$unit * ($current + $follower) / $current}] $width_grid] \
-        buf_bias_p_w [on_grid [expr {$unit * $diode / $current}] $width_grid]
+        buf_bias_p_w [on_grid [expr {$unit * $diode / $current}] $width_grid]]
+    foreach {prefix key ptatKey} {trim_w side_currents ptat_n_w fol_w follower_currents ptat_s_w} {
+        set currents [dict get $design $key]
+        set part [::gyrosize::design::ptat_part $currents $share]
+        set step [expr {([lindex $currents 7] - [lindex $currents 0]) / 7.0}]
+        set w1 [on_grid [expr {$unit * $step / $divider / $current}] $width_grid]
+        dict set result ${prefix}0 [on_grid [expr {$unit * ([lindex $currents 0] - $part) / $divider / $current}] $width_grid]
+        dict set result ${prefix}1 $w1
+        dict set result ${prefix}2 [expr {2 * $w1}]
+        dict set result ${prefix}4 [expr {4 * $w1}]
+        dict set result $ptatKey [on_grid [expr {[dict get $design ptat_p_w] * $part / $divider / $ptat}] $width_grid]
+    }
+    return $result
 }
 
 # Return the current of the buffer's bias diode
@@ -252,47 +274,59 @@ proc ::gyrosize::bias::diode_current {design} {
     expr {[dict get $design buf_current] * [dict get $design buf_diode_w] / [dict get $design buf_sink_w]}
 }
 
-# Return every supply branch at a trim code at tt, computed from the sizes;
-# reference holds the unit current and the amplifier's and start-up's
-# currents from the operating point at tt
-proc ::gyrosize::bias::branches {design reference code} {
+# Return every supply branch at a trim code and a corner: the tank's and the
+# trim diodes' from the corner's currents, the reference's as run at the
+# corner, and every other branch of the bias cell and the buffer from its
+# value at tt times the reference's spread there
+proc ::gyrosize::bias::branches {design reference code {name tt}} {
+    set spread [dict get $reference spreads $name]
+    set ptat [expr {[dict get $reference ptat] * [dict get $reference ptat_spreads $name]}]
+    lassign [::gyrosize::design::currents_at $design $name $code] pair follower
+    set divider [dict get $design vbn_divider]
+    set diode [diode_current $design]
+    set fvf [expr {[dict get $design fvf_sink_w] / [dict get $design buf_diode_w] * $diode}]
     set current [dict get $reference current]
-    set sizes [dict merge $design [widths $design $current]]
-    set unit [dict get $sizes ref_p_w]
-    set side [lindex [dict get $design side_currents] $code]
-    set mirror [expr {$current / $unit}]
-    set diode [expr {[dict get $sizes buf_bias_p_w] * $mirror}]
     dict create \
-        tank [expr {4.0 * $side}] \
-        buffer [expr {2.0 * [dict get $design buf_current]}] \
-        reference [expr {2.0 * $current}] \
-        amplifier [expr {[dict get $reference amplifier_tail] + [dict get $reference amplifier_bias]}] \
-        start-up [dict get $reference startup] \
-        trim [expr {([dict get $sizes trim_w0] + $code * [dict get $sizes trim_w1]) * $mirror}] \
-        replica [expr {[dict get $sizes rep_p_w] * $mirror}] \
-        follower [expr {[dict get $design fvf_sink_w] / [dict get $design buf_diode_w] * $diode}] \
-        diode $diode
+        tank [expr {2.0 * $pair + 2.0 * $follower}] \
+        buffer [expr {2.0 * [dict get $design buf_current] * $spread}] \
+        reference [expr {2.0 * [dict get $reference corners $name iref]}] \
+        amplifier [expr {([dict get $reference amplifier_tail] + [dict get $reference amplifier_bias]) * $spread}] \
+        start-up [expr {[dict get $reference startup] * $spread}] \
+        ptat $ptat \
+        trim [expr {$pair / $divider}] \
+        follower_trim [expr {$follower / $divider}] \
+        replica [expr {($current + $fvf) * $spread}] \
+        follower [expr {$fvf * $spread}] \
+        diode [expr {$diode * $spread}]
 }
 
-# Return the supply current at a trim code at tt
-proc ::gyrosize::bias::supply {design reference code} {
+# Return the supply current at a trim code and a corner
+proc ::gyrosize::bias::supply {design reference code {name tt}} {
     set total 0.0
-    dict for {name value} [branches $design $reference $code] {
+    dict for {branch value} [branches $design $reference $code $name] {
         set total [expr {$total + $value}]
     }
     return $total
 }
 
-# Return the largest code-7 side current whose supply times a spread stays
-# under a held current
-# The supply is a straight line in the side current but for the grid of the
-# trim legs, which the last 0.01% of the held current covers.
-proc ::gyrosize::bias::top_current {design reference held spread} {
-    set divider [dict get $design vbn_divider]
-    dict set design side_currents [lrepeat 8 0.0]
-    set fixed [supply $design $reference 7]
-    set slope [expr {4.0 + 1.0 / $divider}]
-    expr {floor(1e7 * ($held * (1 - 1e-4) / $spread - $fixed) / $slope) / 1e7}
+# Return the largest code-7 side current of the pair whose supply keeps a held
+# current at every corner, for a trim ratio
+# The supply is a straight line in that current at each corner, so two points
+# give it.
+proc ::gyrosize::bias::top_current {design reference held ratio corners} {
+    set most inf
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set values {}
+        foreach top {0.0 1e-4} {
+            set trial [::gyrosize::design::with_currents $design [::gyrosize::design::code_currents $top $ratio]]
+            lappend values [supply $trial $reference 7 $name]
+        }
+        lassign $values fixed at
+        set slope [expr {($at - $fixed) / 1e-4}]
+        set most [expr {min($most, ($held * (1 - 1e-4) - $fixed) / $slope)}]
+    }
+    expr {floor(1e7 * $most) / 1e7}
 }
 
 # Return the time for a precharged base to settle within 10 mV of its final voltage
@@ -387,3 +421,118 @@ proc ::gyrosize::bias::slowest {settling} {
     }
     ::gyrosize::design::greatest $items {apply {{item} {lindex $item 2}}}
 }
+
+# Return the widths of a line's legs that give a code-0 and a code-7 diode
+# current, with its PTAT part kept
+proc ::gyrosize::bias::leg_widths {prefix low high part unit current} {
+    variable width_grid
+    set w1 [on_grid [expr {$unit * ($high - $low) / 7.0 / $current}] $width_grid]
+    dict create ${prefix}0 [on_grid [expr {$unit * ($low - $part) / $current}] $width_grid] \
+        ${prefix}1 $w1 ${prefix}2 [expr {2 * $w1}] ${prefix}4 [expr {4 * $w1}]
+}
+
+# Size the bias cell for a design by its ratios, then correct the legs, the
+# replica and the buffer's diode from the drawn core's operating point at tt,
+# so that the tail and the sinks carry the design's currents at codes 0 and 7,
+# the replica's diode the reference current, the buffer's diode its own
+# current, and the tail sits at v_tail at code 4
+# A mirror leg whose drain sits far from the unit's carries more than its
+# width ratio gives, and the tail carries less than the mirror's ratio near
+# the edge of saturation, so the ratios alone miss by several percent.
+proc ::gyrosize::bias::size_cell {kit corner design reference perLength workdir {rounds 8}} {
+    variable width_grid
+    variable length_grid
+    set current [dict get $reference current]
+    set ptat [dict get $reference ptat]
+    set unit [dict get $design ref_p_w]
+    set divider [dict get $design vbn_divider]
+    set design [dict merge $design [widths $design $current $ptat]]
+    set diode [diode_current $design]
+    set fvf [expr {[dict get $design fvf_sink_w] / [dict get $design buf_diode_w] * $diode}]
+    set share [dict get $design ptat_share]
+    set codes {0 4 7}
+    set history {}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set found [::gyrosize::large::operating_points $kit [list $corner] $design $codes \
+            [file join $workdir bias round$round] 1]
+        set points [dict get $found [dict get $corner name]]
+
+        # Scale each line's diode currents by the gain that the core shows
+        foreach {prefix key measure count} {trim_w side_currents i_tail 2.0 fol_w follower_currents i_sink 1.0} {
+            set wanted [dict get $design $key]
+            set part [::gyrosize::design::ptat_part $wanted $share]
+            set diodes {}
+            foreach code {0 7} {
+                set legs [expr {[dict get $design ${prefix}0] + $code * [dict get $design ${prefix}1]}]
+                set flat [expr {$legs * $current / $unit}]
+                set designed [expr {$flat + $part / $divider}]
+                set gain [expr {[dict get $points $code $measure] / $count / $designed}]
+                lappend diodes [expr {[lindex $wanted $code] / $gain}]
+            }
+            lassign $diodes low high
+            set design [dict merge $design [leg_widths $prefix $low $high [expr {$part / $divider}] $unit $current]]
+        }
+
+        # Replica, buffer diode and the tail's voltage
+        set point [dict get $points 4]
+        set replica [dict get $point i_replica]
+        dict set design rep_p_w [on_grid [expr {[dict get $design rep_p_w] * ($current + $fvf) / ($replica + $fvf)}] $width_grid]
+        dict set design buf_bias_p_w [on_grid [expr {[dict get $design buf_bias_p_w] * $diode / [dict get $point i_diode]}] $width_grid]
+        set miss [expr {[dict get $design v_tail] - [dict get $point ve1]}]
+        lappend history [format "round %d: tail %.4f V, side %.2f and %.2f uA, follower %.2f and %.2f uA" $round \
+            [dict get $point ve1] [expr {0.5e6 * [dict get $points 0 i_tail]}] [expr {0.5e6 * [dict get $points 7 i_tail]}] \
+            [expr {1e6 * [dict get $points 0 i_sink]}] [expr {1e6 * [dict get $points 7 i_sink]}]]
+        set close 1
+        foreach code {0 7} {
+            foreach {measure count key} {i_tail 2.0 side_currents i_sink 1.0 follower_currents} {
+                set wanted [lindex [dict get $design $key] $code]
+                if {abs([dict get $points $code $measure] / $count - $wanted) > 0.005 * $wanted} {
+                    set close 0
+                }
+            }
+        }
+        if {$close && abs($miss) < 0.002} {
+            break
+        }
+        dict set design re1_l [on_grid [expr {[dict get $design re1_l] + 0.7 * $miss / ($current * $perLength)}] $length_grid]
+    }
+    list $design $history
+}
+
+# Return the emitter resistor's width and length for a resistance at tt: an
+# rppd at re_w whose length a straight line through two lengths gives
+proc ::gyrosize::bias::emitter_size {kit corner design resistance workdir} {
+    variable length_grid
+    if {$resistance <= 0} {
+        return [dict create re_l 0.0]
+    }
+    set n ::gyrosize::devices::num
+    set width [dict get $design re_w]
+    set lengths {1.0 10.0}
+    set lines [list "* gyrosize emitter resistor at [dict get $corner name]" [::gyrosize::kit::header $kit $corner]]
+    set names {}
+    set k 0
+    foreach length $lengths {
+        lappend lines "vr$k r$k 0 0.1" "xr$k r$k 0 0 rppd w=[$n $width]u l=[$n $length]u m=1 b=0"
+        lappend names r$k
+        incr k
+    }
+    lappend lines ".control" "set num_threads=1" "op"
+    for {set k 0} {$k < [llength $lengths]} {incr k} {
+        lappend lines "let r$k = 0.1 / -i(vr$k)" "echo \"r$k = \$&r$k\""
+    }
+    lappend lines ".endc" ".end"
+    set folder [file join $workdir emitter]
+    set runs [::gyrosize::spice::run $kit [list [list emitter $folder [join $lines \n]]] 1]
+    set figures [::gyrosize::spice::figures [dict get $runs emitter] $names "the emitter resistor at [dict get $corner name]"]
+    lassign $lengths l0 l1
+    set r0 [dict get $figures r0]
+    set r1 [dict get $figures r1]
+    set length [on_grid [expr {$l0 + ($resistance - $r0) * ($l1 - $l0) / ($r1 - $r0)}] $length_grid]
+    if {$length < 0.5} {
+        error [format "gyrosize: refused, an emitter resistor of %.0f Ohm is shorter than 0.5 um at %.1f um of rppd" \
+            $resistance $width]
+    }
+    dict create re_l $length
+}
+

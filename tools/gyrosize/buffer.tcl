@@ -12,22 +12,7 @@ namespace eval ::gyrosize::buffer {
 
 # Return one half of the buffer as gyro_buffer draws it, with inp its input
 proc ::gyrosize::buffer::half_lines {design} {
-    set n ::gyrosize::devices::num
-    set side [$n [dict get $design buf_cin_side]]
-    set rhigh "w=[$n [dict get $design rhigh_w]]u l=[$n [dict get $design rhigh_l]]u m=1 b=0"
-    set pad [$n [dict get $design buf_pad_side]]
-    set lines [list "xcip inp qp cap_cmim w=${side}u l=${side}u m=1" "xcpp inp vss cap_cmim w=${pad}u l=${pad}u m=1"]
-    set count [dict get $design buf_segments]
-    set from vbq3
-    for {set k 1} {$k <= $count} {incr k} {
-        set to [expr {$k == $count ? "qp" : "rp[expr {$k == 1 ? {} : $k}]"}]
-        lappend lines "xrbp$k $from $to vss rhigh $rhigh"
-        set from $to
-    }
-    lappend lines \
-        "xsp qp porb vbq3 vdd sg13_lv_pmos w=[$n [dict get $design pre_q_w]]u l=[$n [dict get $design pre_q_l]]u ng=1 m=1" \
-        "xqp vdd qp outp vss npn13G2 Nx=[dict get $design buf_nx]" \
-        "xmp outp vbnb vss vss sg13_lv_nmos w=[$n [dict get $design buf_sink_w]]u l=[$n [dict get $design buf_sink_l]]u ng=[dict get $design buf_sink_ng] m=1"
+    ::gyrosize::cells::buffer_half $design p
 }
 
 # Write the deck of one buffer half at a corner: its input at the tank's

@@ -74,24 +74,33 @@ proc ::gyrosize::devices::bias_deck {kit corner designDict loads currents iref {
         }
     }
 
-    # Followers and sinks
+    # Followers as gyro_osc biases them: the base from the supply through the
+    # bias chain, the emitter current forced through the emitter resistor onto
+    # T; each sink is then swept at its drain on that T, or at the sink's
+    # headroom budget where T falls under it, because no sizing may use such a
+    # point and the sink could not carry its current there
     foreach current [expr {"followers" in $parts ? $currents : {}}] {
         set tag [lsearch $currents $current]
-        lappend lines "* follower and sink at [num $current] A" \
-            "vm2_$tag vdd c2_$tag 0" \
-            "ve2_$tag e2_$tag 0 [num $design(v_tank)]" \
-            "eb2_$tag b2_$tag e2_$tag sw 0 1" \
-            "xq2_$tag c2_$tag b2_$tag e2_$tag 0 npn13G2 Nx=$design(q_nx)" \
+        lappend lines "* follower and sink at [num $current] A"
+        lappend lines {*}[chain ry_$tag vdd y2_$tag $design(ry_segments) $designDict]
+        lappend lines "xq2_$tag vdd y2_$tag e2_$tag 0 npn13G2 Nx=$design(q_nx)"
+        if {$design(re_l) > 0} {
+            lappend lines "xre_$tag e2_$tag t2_$tag 0 rppd w=[num $design(re_w)]u l=[num $design(re_l)]u m=1 b=0"
+        } else {
+            lappend lines "vre_$tag e2_$tag t2_$tag 0"
+        }
+        lappend lines "it2_$tag t2_$tag 0 [num $current]" \
             "vmn_$tag dn0_$tag dn_$tag 0" \
-            "vdn_$tag dn0_$tag 0 [num $design(v_tank)]" \
+            "edn_$tag dn0_$tag 0 vol='max(v(t2_$tag), [num [dict get $::gyrosize::design::budgets vt_min]])'" \
             "egn_$tag gn_$tag 0 sn 0 1" \
             "xmn_$tag dn_$tag gn_$tag 0 0 sg13_lv_nmos w=$design(sink_w)u l=$design(sink_l)u ng=$design(sink_ng) m=1"
-        lappend sweep "meas dc vb2_$tag find v(b2_$tag) when i(vm2_$tag)=[num $current]" \
-            "meas dc dt2_$tag find v(xq2_$tag.t) when i(vm2_$tag)=[num $current]" \
-            "echo \"vb2_$tag = \$&vb2_$tag\"" "echo \"dt2_$tag = \$&dt2_$tag\""
+        foreach {figure vector} [list vb2_$tag v(y2_$tag) ve2_$tag v(e2_$tag) vt2_$tag v(t2_$tag) dt2_$tag v(xq2_$tag.t)] {
+            lappend op "let $figure = $vector" "echo \"$figure = \$&$figure\""
+            lappend names $figure
+        }
         lappend gates "meas dc vgn_$tag find v(gn_$tag) when i(vmn_$tag)=[num $current]" \
             "echo \"vgn_$tag = \$&vgn_$tag\""
-        lappend names vb2_$tag dt2_$tag vgn_$tag
+        lappend names vgn_$tag
     }
 
     # Diode-connected unit and resistor of a reference current

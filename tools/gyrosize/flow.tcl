@@ -56,7 +56,8 @@ proc ::gyrosize::flow::bias_pass {kit corners design loads currents workdir work
         foreach current $currents {
             set k [lsearch $currents $current]
             lappend points [dict create vb2 [dict get $common vb2_$k] vc2 [dict get $corner vdd] \
-                dt2 [dict get $common dt2_$k] vgn [dict get $common vgn_$k] vdn [dict get $design v_tank]]
+                ve2 [dict get $common ve2_$k] dt2 [dict get $common dt2_$k] vgn [dict get $common vgn_$k] \
+                vdn [dict get $common vt2_$k]]
         }
         dict set data followers $points
         dict set result $name $data
@@ -135,7 +136,7 @@ proc ::gyrosize::flow::dc_candidates {bias loads top corners} {
 proc ::gyrosize::flow::reference_score {characterised design corners top target} {
     set choices $::gyrosize::design::choices
     set reference [dict merge $design [dict get $choices reference]]
-    dict set reference side_currents [::gyrosize::design::code_currents $top [dict get $reference trim_ratio]]
+    set reference [::gyrosize::design::with_currents $reference [::gyrosize::design::code_currents $top [dict get $reference trim_ratio]]]
     set tuned [tune $characterised $reference $target]
     if {$tuned eq {}} {
         return -Inf
@@ -143,44 +144,78 @@ proc ::gyrosize::flow::reference_score {characterised design corners top target}
     screen $characterised $tuned $corners
 }
 
-# Return the points of the small-signal pass from the bias pass of one corner
-proc ::gyrosize::flow::signal_points {data design load} {
+# Return the small-signal pass's set of one corner from the bias pass: a point
+# at each characterised current, with the switches at the middle one
+proc ::gyrosize::flow::grid_set {data design load} {
     set points {}
     foreach current [dict get $data currents] loadOp [dict get $data loads $load] \
             follower [dict get $data followers] {
         set k [llength $points]
         lappend points [dict create index $k \
             q1 [dict create volts [list [dict get $loadOp vb1] [dict get $loadOp vc1] [dict get $design v_tail]] \
-                dtemp [dict get $loadOp dt1]] \
-            q2 [dict create volts [list [dict get $follower vb2] [dict get $follower vc2] [dict get $design v_tank]] \
-                dtemp [dict get $follower dt2]] \
+                dtemp [dict get $loadOp dt1] current [expr {$current / [dict get $design q1_units]}]] \
+            q2 [dict create volts [list [dict get $follower vb2] [dict get $follower vc2] [dict get $follower ve2]] \
+                dtemp [dict get $follower dt2] current $current] \
             load [dict create width [lindex $load 0] volts [list [dict get $loadOp vx] [dict get $loadOp vg]]] \
-            sink [dict create volts [list [dict get $follower vdn] [dict get $follower vgn]]]]
+            sink [dict create volts [list [expr {max([dict get $follower vdn], [dict get $::gyrosize::design::budgets vt_min])}] \
+                [dict get $follower vgn]]] \
+            op [dict create vx [dict get $loadOp vx] vb1 [dict get $loadOp vb1] vg [dict get $loadOp vg] \
+                vtail [dict get $design v_tail] vt [dict get $follower vdn]]]
     }
-    return $points
+    set middle [expr {[llength $points] / 2}]
+    set point [lindex $points $middle]
+    set switch [dict create vb1 [lindex [dict get $point q1 volts] 0] \
+        ib1 [dict get [lindex [dict get $data loads $load] $middle] ib1] \
+        vx [lindex [dict get $point load volts] 0] vg [lindex [dict get $point load volts] 1] \
+        vy [lindex [dict get $point q2 volts] 0]]
+    dict create currents [dict get $data currents] points $points switch $switch \
+        vbe_ref [dict get $data vbe_ref] r_ref [dict get $data r_ref]
 }
 
-# Run the small-signal pass and return the characterised data by corner
-proc ::gyrosize::flow::signal_pass {kit corners design bias load passives fref workdir workers pass} {
+# Return the small-signal pass's set of one corner from the core's operating
+# point at every code: each code a point of its own, at the terminal
+# voltages, temperature rises and currents of the core, with the switches at
+# code 4
+proc ::gyrosize::flow::core_set {ops corner design} {
+    set points {}
+    set vdd [dict get $corner vdd]
+    set units [dict get $design q1_units]
+    foreach code $::gyrosize::design::codes {
+        set op [dict get $ops $code]
+        set pair [expr {[dict get $op i_tail] / 2.0}]
+        lappend points [dict create index $code \
+            q1 [dict create volts [list [dict get $op vb1] [dict get $op vc1] [dict get $op ve1]] \
+                dtemp [dict get $op dt1] current [expr {$pair / $units}]] \
+            q2 [dict create volts [list [dict get $op vb2] $vdd [dict get $op ve2]] \
+                dtemp [dict get $op dt2] current [dict get $op i_sink]] \
+            load [dict create width [dict get $design load_w] volts [list [dict get $op vc1] [dict get $op vg]]] \
+            sink [dict create volts [list [dict get $op vt] [dict get $op vbs]]] \
+            op [dict create vx [dict get $op vc1] vb1 [dict get $op vb1] vg [dict get $op vg] \
+                vtail [dict get $op ve1] vt [dict get $op vt]] \
+            pair_current $pair follower_current [dict get $op i_sink]]
+    }
+    set op [dict get $ops 4]
+    set switch [dict create vb1 [dict get $op vb1] \
+        ib1 [expr {([dict get $op vbq1] - [dict get $op vb1]) / ([dict get $design rb_segments] * [dict get $op r_rb]) / $units}] \
+        vx [dict get $op vc1] vg [dict get $op vg] vy [dict get $op vb2]]
+    dict create currents {} points $points switch $switch by_code 1
+}
+
+# Run the small-signal pass on a set of points at each corner and return the
+# characterised data by corner; each copy must carry the current of its point
+# within 2%, the base current that a collector copy leaves out
+proc ::gyrosize::flow::signal_pass {kit corners design sets passives fref workdir workers pass} {
     variable pi
     set omega [expr {2 * $pi * $fref}]
     set jobs {}
     set expected [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        set points [signal_points [dict get $bias $name] $design $load]
-        lassign [::gyrosize::devices::signal_deck $kit $corner $design $points $passives $fref] deck names
+        set set [dict get $sets $name]
+        lassign [::gyrosize::devices::signal_deck $kit $corner $design [dict get $set points] $passives $fref] deck names
         lappend jobs [list $name [file join $workdir $pass signal $name] $deck]
         dict set expected $name $names
-
-        # Switches at the bias of the middle current, code 4 in a final pass
-        set middle [expr {[llength $points] / 2}]
-        set point [lindex $points $middle]
-        set volts [dict create vb1 [lindex [dict get $point q1 volts] 0] \
-            ib1 [dict get [lindex [dict get $bias $name loads $load] $middle] ib1] \
-            vx [lindex [dict get $point load volts] 0] vg [lindex [dict get $point load volts] 1] \
-            vy [lindex [dict get $point q2 volts] 0]]
-        lassign [::gyrosize::devices::switch_deck $kit $corner $design $volts $fref] deck names
+        lassign [::gyrosize::devices::switch_deck $kit $corner $design [dict get $set switch] $fref] deck names
         lappend jobs [list $name/switches [file join $workdir $pass switches $name] $deck]
         dict set expected $name/switches $names
     }
@@ -189,32 +224,42 @@ proc ::gyrosize::flow::signal_pass {kit corners design bias load passives fref w
     set result [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
+        set set [dict get $sets $name]
         set figures [::gyrosize::spice::figures [dict get $runs $name] [dict get $expected $name] \
-            "small-signal pass at $name ([dict get $runs $name folder])"]
-        set biasData [dict get $bias $name]
+            "the small-signal pass at $name"]
         set data [dict create name $name pass $pass vdd [dict get $corner vdd] temp [dict get $corner temp] \
-            omega $omega currents [dict get $biasData currents] \
-            vbe_ref [dict get $biasData vbe_ref] r_ref [dict get $biasData r_ref]]
+            omega $omega currents [dict get $set currents]]
+        foreach key {vbe_ref r_ref by_code} {
+            if {[dict exists $set $key]} {
+                dict set data $key [dict get $set $key]
+            }
+        }
         dict set data switches [::gyrosize::spice::figures [dict get $runs $name/switches] \
-            [dict get $expected $name/switches] "switches at $name ([dict get $runs $name/switches folder])"]
+            [dict get $expected $name/switches] "the switches at $name"]
 
-        # Devices at each current, each checked against the current it was biased at
+        # Devices at each point, each checked against the current it was biased at
         set points {}
-        foreach current [dict get $biasData currents] loadOp [dict get $biasData loads $load] {
-            set k [llength $points]
+        foreach point [dict get $set points] {
+            set k [dict get $point index]
             set q1 [::gyrosize::devices::npn_data $figures q1_$k $omega]
             set q2 [::gyrosize::devices::npn_data $figures q2_$k $omega]
-            set unit [expr {$current / [dict get $design q1_units]}]
-            foreach {role device wanted} [list q1 $q1 $unit q2 $q2 $current] {
-                if {abs([dict get $device ic] - $wanted) > 0.01 * $wanted} {
-                    error [format "gyrosize: at %s the %s copy carries %.2f uA, not the %.2f uA of the bias pass" \
+            foreach {role device} [list q1 $q1 q2 $q2] {
+                set wanted [dict get $point $role current]
+                if {abs([dict get $device ic] - $wanted) > 0.02 * $wanted} {
+                    error [format "gyrosize: at %s the %s copy carries %.2f uA, not the %.2f uA of its operating point" \
                         $name $role [expr {1e6 * [dict get $device ic]}] [expr {1e6 * $wanted}]]
                 }
             }
-            lappend points [dict create q1 $q1 q2 $q2 \
+            set entry [dict create q1 $q1 q2 $q2 \
                 load [::gyrosize::devices::mos_data $figures load_$k $omega] \
                 sink [::gyrosize::devices::mos_data $figures sink_$k $omega] \
-                op [dict create vx [dict get $loadOp vx] vb1 [dict get $loadOp vb1] vg [dict get $loadOp vg]]]
+                op [dict get $point op]]
+            foreach key {pair_current follower_current} {
+                if {[dict exists $point $key]} {
+                    dict set entry $key [dict get $point $key]
+                }
+            }
+            lappend points $entry
         }
         dict set data points $points
 
@@ -274,8 +319,7 @@ proc ::gyrosize::flow::passives {design widths lengths sides} {
 # Return f0 at tt and code 4
 proc ::gyrosize::flow::nominal_f0 {characterised design} {
     set data [dict get $characterised tt]
-    set current [lindex [dict get $design side_currents] 4]
-    set devices [::gyrosize::design::devices_at $data $design $current]
+    set devices [::gyrosize::design::devices_at $data $design 4]
     set model [::gyrosize::tank::model $design $devices]
     dict get [::gyrosize::tank::resonance $model] f0
 }
@@ -337,15 +381,14 @@ proc ::gyrosize::flow::tune {characterised design target} {
 # Return a candidate's screening score: its least swing rank at tt and code 4
 # and at every corner at code 0, or -Inf where one of them does not start
 proc ::gyrosize::flow::screen {characterised design corners} {
-    set currents [dict get $design side_currents]
-    set points [list [list tt [lindex $currents 4]]]
+    set points [list [list tt 4]]
     foreach corner $corners {
-        lappend points [list [dict get $corner name] [lindex $currents 0]]
+        lappend points [list [dict get $corner name] 0]
     }
     set least inf
     foreach point $points {
-        lassign $point name current
-        set found [::gyrosize::design::predict_point [dict get $characterised $name] $design $current]
+        lassign $point name code
+        set found [::gyrosize::design::predict_point [dict get $characterised $name] $design $code]
         if {![dict exists $found swing] || [dict get $found margin] <= 0} {
             return -Inf
         }
@@ -364,7 +407,7 @@ proc ::gyrosize::flow::search {characterised design corners reference target bud
     set refusals {}
     foreach ratio [dict get $choices ratio] {
         dict set design trim_ratio $ratio
-        dict set design side_currents [::gyrosize::design::code_currents $top $ratio]
+        set design [::gyrosize::design::with_currents $design [::gyrosize::design::code_currents $top $ratio]]
         ::gyrosize::design::progress [format "search: trim ratio %.2f, code-4 side current %.1f uA" \
             $ratio [expr {1e6 * [lindex [dict get $design side_currents] 4]}]]
 
@@ -444,6 +487,7 @@ proc ::gyrosize::flow::search {characterised design corners reference target bud
 proc ::gyrosize::flow::size {options} {
     set design $::gyrosize::design::template
     set choices $::gyrosize::design::choices
+    set budgets $::gyrosize::design::budgets
     set kit [::gyrosize::kit::check [dict get $options kit]]
     set workdir [dict get $options work]
     set workers [dict get $options jobs]
@@ -461,6 +505,7 @@ proc ::gyrosize::flow::size {options} {
     if {"tt" ni $names} {
         error "gyrosize: the limits file has no corner tt"
     }
+    set tuning [tuning_corners $limits $names]
     set target [expr {[dict get $options target] * 1e9}]
     set budget [expr {[dict get $options budget] * 1e-3}]
     check_request $limits $target $budget
@@ -480,43 +525,61 @@ proc ::gyrosize::flow::size {options} {
         ::gyrosize::design::progress "wiring: none, the tank is sized as drawn in the schematic"
     }
 
+    # Keep a given tank and size only the bias cell and the buffer for it
+    set kept [expr {[dict exists $options tank] && [dict get $options tank] ne ""}]
+    if {$kept} {
+        set design [dict merge $design [::gyrosize::output::read_tank [dict get $options tank]]]
+        ::gyrosize::design::progress "tank: kept from [dict get $options tank]"
+    } else {
+        set design [dict merge $design [levers $options]]
+    }
+    ::gyrosize::design::progress [format "levers: follower share %.2f, PTAT share %.2f, emitter resistor %.0f Ohm, load length %.2f um, buffer padding %.1f um" \
+        [dict get $design follower_share] [dict get $design ptat_share] [dict get $design degeneration] \
+        [dict get $design load_l] [dict get $design buf_pad_side]]
+
     # Aim the small-signal search above the target by the usual fall of f0
     # at full swing; the lumped model sets the final tank capacitance
-    set targetSmall [expr {$target / [dict get $::gyrosize::design::budgets large_ratio]}]
+    set targetSmall [expr {$target / [dict get $budgets large_ratio]}]
 
     # Size the reference and run it at every corner
     set reference [::gyrosize::bias::size_reference $kit $corners $design $workdir $workers]
     dict set design ref_r1_l [dict get $reference r1_l]
     dict set design ref_r2_l [dict get $reference r2_l]
-    ::gyrosize::design::progress [format "reference: R1 %.1f um, R2 %.1f um, %.3f uA a unit at tt after %d runs" \
+    ::gyrosize::design::progress [format "reference: R1 %.1f um, R2 %.1f um, %.3f uA a unit and %.3f uA of PTAT current at tt after %d runs" \
         [dict get $reference r1_l] [dict get $reference r2_l] [expr {1e6 * [dict get $reference current]}] \
-        [dict get $reference runs]]
+        [expr {1e6 * [dict get $reference ptat]}] [dict get $reference runs]]
     foreach corner $corners {
         set name [dict get $corner name]
-        ::gyrosize::design::progress [format "reference at %s: %.3f uA, spread %.3f" $name \
-            [expr {1e6 * [dict get $reference corners $name iref]}] [dict get $reference spreads $name]]
+        ::gyrosize::design::progress [format "reference at %s: %.3f uA, spread %.3f, PTAT spread %.3f" $name \
+            [expr {1e6 * [dict get $reference corners $name iref]}] [dict get $reference spreads $name] \
+            [dict get $reference ptat_spreads $name]]
+    }
+
+    # Size the emitter resistor at tt
+    set tt [corner_named $corners tt]
+    if {!$kept} {
+        set design [dict merge $design [::gyrosize::bias::emitter_size $kit $tt $design [dict get $design degeneration] $workdir]]
     }
 
     # Characterise the buffer's input at tt
-    set tt [corner_named $corners tt]
     set buffer [::gyrosize::buffer::characterise $kit $tt $design $workdir]
     lassign [::gyrosize::buffer::input_at [dict get $buffer table] $targetSmall] cin gin
     dict set design buffer_cin $cin
     ::gyrosize::design::progress [format "buffer: input %.2f fF and %+.2f uS at %.3f GHz, tt, the small-signal target" \
         [expr {1e15 * $cin}] [expr {1e6 * $gin}] [expr {$targetSmall / 1e9}]]
 
-    # Keep a given tank and size only the bias cell and the buffer for it
-    set kept [expr {[dict exists $options tank] && [dict get $options tank] ne ""}]
-    if {$kept} {
-        set chosen [dict merge $design [::gyrosize::output::read_tank [dict get $options tank]]]
-        set fref $targetSmall
-        set kind [dict get $options reference]
-        set measured [dict get $reference spreads]
-        ::gyrosize::design::progress "tank: kept from [dict get $options tank]"
-    }
+    # Spreads of the flat and the PTAT parts of every current
+    set kind [dict get $options reference]
+    set measured [dict get $reference spreads]
+    dict set design spread_ptat [dict get $reference ptat_spreads]
 
-    # Bias every device at every characterised current
-    if {!$kept} {
+    if {$kept} {
+        dict set design spread_flat $measured
+        set chosen $design
+        set fref $targetSmall
+        set f0 $targetSmall
+    } else {
+        # Bias every device at every characterised current
         set loads {}
         foreach width [dict get $choices load_w] {
             foreach chain [dict get $choices chains] {
@@ -528,27 +591,33 @@ proc ::gyrosize::flow::size {options} {
         set bias [bias_pass $kit $corners $design $loads $grid $workdir $workers search]
 
         # Set the code-7 current from the budget and the reference's spread
-        set measured [dict get $reference spreads]
         set kinds [dict create]
-        foreach kind $::gyrosize::design::references {
-            dict set kinds $kind [::gyrosize::design::spreads $kind $bias $corners $measured]
-            lassign [::gyrosize::design::worst_spread [dict get $kinds $kind]] worstName worst
-            ::gyrosize::design::progress [format "reference spread, %s: up to %.3f at %s" $kind $worst $worstName]
+        foreach other $::gyrosize::design::references {
+            dict set kinds $other [::gyrosize::design::spreads $other $bias $corners $measured]
+            lassign [::gyrosize::design::worst_spread [dict get $kinds $other]] worstName worst
+            ::gyrosize::design::progress [format "reference spread, %s: up to %.3f at %s" $other $worst $worstName]
         }
-        set kind [dict get $options reference]
         dict set reference spreads [dict get $kinds $kind]
-        set spread [lindex [::gyrosize::design::worst_spread [dict get $reference spreads]] 1]
-        set held [expr {[dict get $::gyrosize::design::budgets current_share] * $budget}]
-        set top [::gyrosize::bias::top_current $design $reference $held $spread]
-        ::gyrosize::design::progress [format "reference %s: spread up to %.3f, code-7 side current at most %.1f uA" \
-            $kind $spread [expr {$top * 1e6}]]
+        dict set design spread_flat [dict get $kinds $kind]
+        set held [expr {[dict get $budgets current_share] * $budget}]
+        set ratio [lindex [dict get $choices ratio] 0]
+        set top [::gyrosize::bias::top_current $design $reference $held $ratio $corners]
+        ::gyrosize::design::progress [format "reference %s: code-7 side current at most %.1f uA" $kind [expr {$top * 1e6}]]
         set lowest [expr {$top / [lindex [dict get $choices ratio] end]}]
         if {$lowest < [lindex $grid 0]} {
             error [format "gyrosize: refused, the budget of %.3f mA leaves %.1f uA a side at code 7, too little to size" \
                 [expr {$budget * 1e3}] [expr {$top * 1e6}]]
         }
-        if {$top > [lindex $grid end]} {
-            set top [lindex $grid end]
+
+        # Keep the follower's largest current at the hottest corner inside the grid
+        set most 1.0
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set most [expr {max($most, [dict get $design spread_flat $name], [dict get $design spread_ptat $name])}]
+        }
+        set ceiling [expr {[lindex $grid end] / $most / (1.0 + [dict get $design follower_share])}]
+        if {$top > $ceiling} {
+            set top $ceiling
         }
 
         # Try the largest code-7 currents first and, at each, the loads in the
@@ -566,8 +635,18 @@ proc ::gyrosize::flow::size {options} {
                 if {![dict exists $signals $load]} {
                     ::gyrosize::design::progress [format "small-signal pass: load %.0f um, chains of %d and %d segments" \
                         $width $sense $divider]
-                    set passiveList [passives $trial [dict get $choices rf_w] {2.0 8.0} {5.0 20.0}]
-                    dict set signals $load [signal_pass $kit $corners $trial $bias $load $passiveList $fref \
+                    set widths [lsort -unique -real [concat [dict get $choices rf_w] [dict get $design re_w]]]
+                    set lengths {2.0 8.0}
+                    if {[dict get $design re_l] > 0} {
+                        lappend lengths [dict get $design re_l]
+                    }
+                    set passiveList [passives $trial $widths $lengths {5.0 20.0}]
+                    set sets [dict create]
+                    foreach corner $corners {
+                        set name [dict get $corner name]
+                        dict set sets $name [grid_set [dict get $bias $name] $trial $load]
+                    }
+                    dict set signals $load [signal_pass $kit $corners $trial $sets $passiveList $fref \
                         $workdir $workers search]
                 }
                 set score [reference_score [dict get $signals $load] $trial $corners $current $targetSmall]
@@ -581,8 +660,8 @@ proc ::gyrosize::flow::size {options} {
                 incr tries
                 ::gyrosize::design::progress [format "search: load %.0f um, chains of %d and %d, code-7 side current %.1f uA, reference margin %.3f" \
                     {*}$load [expr {1e6 * $current}] $score]
-                set choose [list large_choose $kit [dict get $signals $load] $corners $reference $target $budget \
-                    [file join $workdir large] $workers]
+                set choose [list large_choose $kit [dict get $signals $load] $corners $tuning $reference $target \
+                    $budget [file join $workdir large] $workers]
                 if {[catch {search [dict get $signals $load] $trial $corners $reference $targetSmall $budget $current $choose} found]} {
                     if {![string match "gyrosize: *" $found]} {
                         return -code error -errorinfo $::errorInfo $found
@@ -594,6 +673,7 @@ proc ::gyrosize::flow::size {options} {
                     continue
                 }
                 set chosen $found
+                set f0 [nominal_f0 [dict get $signals $load] $chosen]
                 break
             }
             if {$chosen ne {} || $tries >= [dict get $choices tries]} {
@@ -606,33 +686,77 @@ proc ::gyrosize::flow::size {options} {
             }
             error [lindex $failures 0]
         }
-
     }
-
-    # Characterise the chosen design at its own currents and sizes
-    ::gyrosize::design::progress "final pass: the chosen sizes at their own currents"
-    lassign [characterise_design $kit $corners $chosen $fref $workdir $workers final] finalBias final
-    set finalKinds [dict create]
-    foreach other $::gyrosize::design::references {
-        dict set finalKinds $other [::gyrosize::design::spreads $other $finalBias $corners $measured]
-    }
-    dict set reference spreads [dict get $finalKinds $kind]
 
     # Load each tank node with the buffer's input at the predicted f0
-    set f0 [nominal_f0 $final $chosen]
-    lassign [::gyrosize::buffer::input_at [dict get $buffer table] $f0] cin gin
+    lassign [::gyrosize::buffer::input_at [dict get $buffer table] [clip_frequency $buffer $f0]] cin gin
     dict set chosen buffer_cin $cin
-    ::gyrosize::design::progress [format "buffer: input %.2f fF and %+.2f uS at %.3f GHz, the predicted f0 at tt and code 4" \
-        [expr {1e15 * $cin}] [expr {1e6 * $gin}] [expr {$f0 / 1e9}]]
 
-    # Size the bias cell's mirrors and the vbq1 replica for the chosen tank
-    set chosen [dict merge $chosen [::gyrosize::bias::widths $chosen [dict get $reference current]]]
-    set vbq1 [dict get $final tt switches vbq1]
-    set replica [::gyrosize::bias::replica $kit $tt $chosen [dict get $reference current] $vbq1 $workdir]
-    dict set chosen re1_l [dict get $replica length]
-    ::gyrosize::design::progress [format "bias cell: trim legs %.2f and %.2f um, replica %.2f um over %.1f um of rppd for vbq1 %.3f V, buffer bias %.2f um" \
-        [dict get $chosen trim_w0] [dict get $chosen trim_w1] [dict get $chosen rep_p_w] \
-        [dict get $chosen re1_l] $vbq1 [dict get $chosen buf_bias_p_w]]
+    # Size the bias cell, characterise the core and hold every budget
+    set final [finish $kit $corners $chosen $reference $target $budget $tuning $fref $workdir $workers \
+        [dict get $options all-codes]]
+    dict set final buffer $buffer
+    return $final
+}
+
+# Return the lever settings of the options
+proc ::gyrosize::flow::levers {options} {
+    set result [dict create]
+    foreach {key option low high} {
+            follower_share follower 0.0 1.0
+            ptat_share ptat 0.0 0.9
+            degeneration degeneration 0.0 1000.0
+            load_l load-length 0.5 4.0
+            buf_pad_side buffer-pad 0.0 10.0} {
+        set value [dict get $options $option]
+        if {![string is double -strict $value] || $value < $low || $value > $high} {
+            error "gyrosize: --$option $value is not a number from $low to $high"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# Return the corners of the tuning row, which the settled ratio is held at
+proc ::gyrosize::flow::tuning_corners {limits names} {
+    set row [::gyrosize::limits::row $limits tuning_ratio]
+    if {![dict exists $row corners]} {
+        return $names
+    }
+    foreach name [dict get $row corners] {
+        if {$name ni $names} {
+            error "gyrosize: the tuning row names corner $name, which the limits file does not define"
+        }
+    }
+    dict get $row corners
+}
+
+# Return a frequency kept inside the buffer's characterised range
+proc ::gyrosize::flow::clip_frequency {buffer frequency} {
+    set table [dict get $buffer table]
+    expr {min(max($frequency, [lindex $table 0 0]), [lindex $table end 0])}
+}
+
+# Size the bias cell for a chosen tank, characterise the core at its own
+# operating points, predict it and run its lumped model, and refuse a sizing
+# that breaks a budget
+proc ::gyrosize::flow::finish {kit corners chosen reference target budget tuning fref workdir workers allCodes} {
+    set budgets $::gyrosize::design::budgets
+    set tt [corner_named $corners tt]
+
+    # Size the bias cell by its ratios and correct it from the core
+    lassign [prepare $kit $tt $chosen $reference [file join $workdir cell final]] chosen history
+    foreach line $history {
+        ::gyrosize::design::progress "bias cell: $line"
+    }
+    ::gyrosize::design::progress [format "bias cell: pair legs %.2f and %.2f um, follower legs %.2f and %.2f um, PTAT legs %.2f and %.2f um, replica %.2f um over %.1f um of rppd, buffer bias %.2f um" \
+        [dict get $chosen trim_w0] [dict get $chosen trim_w1] [dict get $chosen fol_w0] [dict get $chosen fol_w1] \
+        [dict get $chosen ptat_n_w] [dict get $chosen ptat_s_w] [dict get $chosen rep_p_w] \
+        [dict get $chosen re1_l] [dict get $chosen buf_bias_p_w]]
+
+    # Characterise the core at its own operating points
+    ::gyrosize::design::progress "final pass: the core's operating point at every corner and code"
+    lassign [characterise_design $kit $corners $chosen $fref $workdir $workers final] ops final
 
     # Predict and hold every budget on the final data
     ::gyrosize::design::progress "predictions: [llength $corners] corners, 8 codes"
@@ -648,47 +772,96 @@ proc ::gyrosize::flow::size {options} {
         }
         ::gyrosize::design::progress "bias settling at $name: [join $parts {, }]"
     }
-    set branches [::gyrosize::bias::branches $chosen $reference 7]
-    set parts {}
-    dict for {branch value} $branches {
-        lappend parts [format "%s %.1f" $branch [expr {1e6 * $value}]]
-    }
-    set supply [::gyrosize::bias::supply $chosen $reference 7]
-    lassign [::gyrosize::design::worst_spread [dict get $reference spreads]] worstName worst
-    ::gyrosize::design::progress [format "code-7 supply at tt: %.3f mA (%s uA), %.3f mA with the spread at %s" \
-        [expr {1e3 * $supply}] [join $parts {, }] [expr {1e3 * $supply * $worst}] $worstName]
 
-    # Settled amplitude and large-signal f0 from the lumped model
-    ::gyrosize::design::progress "large signal: [llength $corners] corners, 8 codes"
-    set large [::gyrosize::large::predict $kit $corners $chosen $::gyrosize::design::codes \
+    # Settled amplitude, start-up, frequency and supply from the lumped model
+    set codes [expr {$allCodes ? $::gyrosize::design::codes : [dict get $budgets large_codes]}]
+    ::gyrosize::design::progress "large signal: [llength $corners] corners, codes [join $codes {, }]"
+    set large [::gyrosize::large::predict $kit $corners $chosen $codes \
         [dict get $chosen wiring_table] $predictions [file join $workdir final large] $workers]
-    lappend problems {*}[large_broken $large $corners $target]
+    lappend problems {*}[large_broken $large $corners $tuning $target $budget]
+    report $predictions $large $corners
     if {[llength $problems]} {
         error "gyrosize: refused, the chosen sizing breaks:\n  [join $problems "\n  "]"
     }
-    foreach line [large_short $large $corners] {
-        ::gyrosize::design::progress "reported, not held: $line"
-    }
     dict create design $chosen predictions $predictions large $large spreads [dict get $reference spreads] \
         corners $corners target $target budget $budget characterised $final reference $reference \
-        kinds $finalKinds buffer $buffer buffer_frequency $f0 settling $settling replica $replica vbq1 $vbq1
+        buffer_frequency [nominal_f0 $final $chosen] settling $settling ops $ops \
+        vbq1 [dict get $ops tt 4 vbq1] large_codes $codes
 }
 
-# Characterise a design at its own currents and sizes; return bias and data
+# Print the figures that the lever studies tabulate: the least settled
+# amplitude at T and at the output, the least margin, the least settled
+# ratio, the latest start-up and the greatest code-7 supply
+proc ::gyrosize::flow::report {predictions large corners} {
+    set summary [summary $predictions $large]
+    set t150 [dict get $summary t150 value]
+    ::gyrosize::design::progress [format "summary: least amplitude at T %.1f mV (%s), least output %.1f mV (%s), least margin %.3f (%s), least settled ratio %.3f (%s), latest start-up %s (%s), greatest code-7 supply %.3f mA (%s)" \
+        [expr {1e3 * [dict get $summary vpp value]}] [dict get $summary vpp where] \
+        [expr {1e3 * [dict get $summary out value]}] [dict get $summary out where] \
+        [dict get $summary margin value] [dict get $summary margin where] \
+        [dict get $summary ratio value] [dict get $summary ratio where] \
+        [expr {$t150 < 1 ? [format "%.1f ns" [expr {1e9 * $t150}]] : "never"}] [dict get $summary t150 where] \
+        [expr {1e3 * [dict get $summary idd value]}] [dict get $summary idd where]]
+}
+
+# Return the study's figures of a prediction, each with where it falls
+proc ::gyrosize::flow::summary {predictions large} {
+    set items [dict create vpp {} out {} margin {} ratio {} t150 {} idd {}]
+    dict for {name codes} $predictions {
+        dict for {code point} $codes {
+            dict lappend items margin [list [dict get $point margin] "$name, code $code"]
+        }
+    }
+    dict for {name codes} $large {
+        dict for {code point} $codes {
+            foreach figure {vpp out t150} {
+                dict lappend items $figure [list [dict get $point $figure] "$name, code $code"]
+            }
+            if {$code == 7} {
+                dict lappend items idd [list [dict get $point idd] "$name, code 7"]
+            }
+        }
+        if {[dict exists $codes 0] && [dict exists $codes 7]} {
+            set low [dict get $codes 0 frequency]
+            dict lappend items ratio [list [expr {$low > 0 ? [dict get $codes 7 frequency] / $low : 0.0}] $name]
+        }
+    }
+    set result [dict create]
+    dict for {figure list} $items {
+        set pick [expr {$figure in {t150 idd} ? "greatest" : "least"}]
+        set item [::gyrosize::design::$pick $list {apply {{item} {lindex $item 0}}}]
+        if {$item eq {}} {
+            set item [list 0.0 none]
+        }
+        dict set result $figure [dict create value [lindex $item 0] where [lindex $item 1]]
+    }
+    return $result
+}
+
+# Characterise a design at the core's own operating points at every corner
+# and code; return the operating points and the data by corner
 proc ::gyrosize::flow::characterise_design {kit corners design fref workdir workers pass} {
-    set load [list [dict get $design load_w] [dict get $design rs_segments] [dict get $design rd_segments]]
-    set currents [dict get $design side_currents]
-    set bias [bias_pass $kit $corners $design [list $load] $currents $workdir $workers $pass]
+    set ops [::gyrosize::large::operating_points $kit $corners $design $::gyrosize::design::codes \
+        [file join $workdir $pass op] $workers]
+    set sets [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set sets $name [core_set [dict get $ops $name] $corner $design]
+    }
     set sides {5.0 20.0}
     foreach cap {c1 ct cc cx c3 buf_cin} {
         if {[dict get $design ${cap}_side] > 0} {
             lappend sides [dict get $design ${cap}_side]
         }
     }
-    set lengths [lsort -unique -real [list 2.0 8.0 [dict get $design rf_l]]]
-    set passiveList [passives $design [list [dict get $design rf_w]] $lengths [lsort -unique -real $sides]]
-    set data [signal_pass $kit $corners $design $bias $load $passiveList $fref $workdir $workers $pass]
-    list $bias $data
+    set widths [lsort -unique -real [list [dict get $design rf_w] [dict get $design re_w]]]
+    set lengths [list 2.0 8.0 [dict get $design rf_l]]
+    if {[dict get $design re_l] > 0} {
+        lappend lengths [dict get $design re_l]
+    }
+    set passiveList [passives $design $widths [lsort -unique -real $lengths] [lsort -unique -real $sides]]
+    set data [signal_pass $kit $corners $design $sets $passiveList $fref $workdir $workers $pass]
+    list $ops $data
 }
 
 # Refuse a target or a budget outside the specification
@@ -792,7 +965,7 @@ proc ::gyrosize::flow::large_tune {kit characterised candidates corners target w
     return $reached
 }
 
-# Return the least amplitude of a large-signal prediction at the held codes
+# Return the least amplitude at T of a large-signal prediction at the held codes
 proc ::gyrosize::flow::least_amplitude {large} {
     set least inf
     dict for {name codes} $large {
@@ -805,8 +978,12 @@ proc ::gyrosize::flow::least_amplitude {large} {
     return $least
 }
 
-# Return every large-signal budget that a prediction breaks
-proc ::gyrosize::flow::large_broken {large corners target} {
+# Return every large-signal budget that a prediction breaks: the settled
+# frequency at tt and code 4, and at every corner at the held codes the
+# oscillation, the settled amplitude at T and at the output, and the start-up
+# time; the settled ratio at the tuning corners and the oscillating core's
+# code-7 supply where the prediction holds those codes
+proc ::gyrosize::flow::large_broken {large corners tuning target budget} {
     set budgets $::gyrosize::design::budgets
     set problems {}
     set code [dict get $budgets nominal_code]
@@ -817,56 +994,77 @@ proc ::gyrosize::flow::large_broken {large corners target} {
         lappend problems [format "large-signal frequency: %.3f GHz at tt, code %d, against %.3f GHz" \
             [expr {[dict get $point frequency] / 1e9}] $code [expr {$target / 1e9}]]
     }
+    set held [expr {[dict get $budgets current_share] * $budget}]
     foreach corner $corners {
         set name [dict get $corner name]
-        set low [dict get $large $name 0]
-        set high [dict get $large $name 7]
-        if {![dict get $low alive] || ![dict get $high alive]} {
-            lappend problems "no large-signal oscillation at $name, code [expr {[dict get $low alive] ? 7 : 0}]"
-        } elseif {[dict get $high frequency] < [dict get $budgets large_ratio_min] * [dict get $low frequency]} {
-            lappend problems [format "large-signal frequency ratio at %s: %.3f from code 0 to code 7, less than %.2f" \
-                $name [expr {[dict get $high frequency] / [dict get $low frequency]}] [dict get $budgets large_ratio_min]]
-        }
         dict for {code point} [dict get $large $name] {
-            if {$code ni [dict get $budgets amplitude_codes]} {
-                continue
+            if {$code in [dict get $budgets amplitude_codes]} {
+                set where "at $name, code $code"
+                if {![dict get $point alive]} {
+                    lappend problems "no large-signal oscillation $where"
+                    continue
+                }
+                foreach {figure least label} [list vpp [dict get $budgets amplitude_min] "settled amplitude at T" \
+                        out [dict get $budgets output_min] "settled amplitude at the output"] {
+                    if {[dict get $point $figure] < $least} {
+                        lappend problems [format "%s %s: %.1f mV, less than %.0f mV" $label $where \
+                            [expr {1e3 * [dict get $point $figure]}] [expr {1e3 * $least}]]
+                    }
+                }
+                if {[dict get $point t150] > [dict get $budgets startup_max]} {
+                    lappend problems [format "start-up time %s: %s, more than %.0f ns" $where \
+                        [expr {[dict get $point t150] < 1 ? [format "%.1f ns" [expr {1e9 * [dict get $point t150]}]] : "never"}] \
+                        [expr {1e9 * [dict get $budgets startup_max]}]]
+                }
             }
-            if {![dict get $point alive]} {
-                lappend problems "no large-signal oscillation at $name, code $code"
+            if {$code == 7 && [dict get $point idd] > $held * (1 + 1e-9)} {
+                lappend problems [format "supply of the oscillating core at %s, code 7: %.3f mA, more than %.3f mA" \
+                    $name [expr {1e3 * [dict get $point idd]}] [expr {1e3 * $held}]]
+            }
+        }
+        if {$name in $tuning && [dict exists $large $name 0] && [dict exists $large $name 7]} {
+            set low [dict get $large $name 0]
+            set high [dict get $large $name 7]
+            if {[dict get $low alive] && [dict get $high alive]
+                    && [dict get $high frequency] < [dict get $budgets large_ratio_min] * [dict get $low frequency]} {
+                lappend problems [format "settled frequency ratio at %s: %.3f from code 0 to code 7, less than %.2f" \
+                    $name [expr {[dict get $high frequency] / [dict get $low frequency]}] [dict get $budgets large_ratio_min]]
             }
         }
     }
-    return [lsort -unique $problems]
+    return $problems
 }
 
-# Return the points at the held codes whose settled amplitude falls short of
-# the architecture's figure; the tool reports them and ranks designs by them
-proc ::gyrosize::flow::large_short {large corners} {
-    set budgets $::gyrosize::design::budgets
-    set short {}
-    foreach corner $corners {
-        set name [dict get $corner name]
-        foreach code [dict get $budgets amplitude_codes] {
-            set point [dict get $large $name $code]
-            if {[dict get $point vpp] < [dict get $budgets amplitude_min]} {
-                lappend short [format "settled amplitude at %s, code %d: %.0f mV, less than %.0f mV" \
-                    $name $code [expr {1e3 * [dict get $point vpp]}] [expr {1e3 * [dict get $budgets amplitude_min]}]]
-            }
-        }
-    }
-    return $short
+# Return a candidate with its bias cell sized for it, as the core draws it
+proc ::gyrosize::flow::prepare {kit corner candidate reference workdir} {
+    set current [dict get $reference current]
+    set candidate [dict merge $candidate [::gyrosize::bias::widths $candidate $current [dict get $reference ptat]]]
+    set start [::gyrosize::bias::replica $kit $corner $candidate $current \
+        [expr {[dict get $candidate v_tail] + 0.8}] $workdir]
+    dict set candidate re1_l [dict get $start length]
+    ::gyrosize::bias::size_cell $kit $corner $candidate $reference [dict get $start per_length] $workdir
 }
 
-# Choose among small-signal candidates by the lumped model: tune each to the
-# target, then keep the one with the greatest least amplitude at codes 0 and 4
-proc ::gyrosize::flow::large_choose {kit characterised corners reference target budget workdir workers candidates} {
+# Choose among small-signal candidates by the lumped model: size each one's
+# bias cell, tune it to the target, run it at every corner at the held codes,
+# and keep the one with the greatest least output among those that break no
+# budget; with none, refuse with the figures and the budgets of the candidate
+# that breaks the fewest
+proc ::gyrosize::flow::large_choose {kit characterised corners tuning reference target budget workdir workers candidates} {
     set budgets $::gyrosize::design::budgets
-    set tuned [large_tune $kit $characterised $candidates $corners $target $workdir $workers]
-    set scored {}
-    set closest {}
+    set tt [corner_named $corners tt]
+    set prepared {}
     set index 0
+    foreach candidate $candidates {
+        lassign [prepare $kit $tt $candidate $reference [file join $workdir cell k$index]] candidate history
+        lappend prepared $candidate
+        incr index
+    }
+    set tuned [large_tune $kit $characterised $prepared $corners $target $workdir $workers]
+    set closest {}
     set points {}
     set kept {}
+    set index 0
     foreach candidate $tuned {
         set predictions [::gyrosize::design::predict $characterised $candidate $corners]
         set problems [::gyrosize::design::broken $predictions $candidate $corners $reference $target $budget \
@@ -880,12 +1078,12 @@ proc ::gyrosize::flow::large_choose {kit characterised corners reference target 
         }
         foreach corner $corners {
             set name [dict get $corner name]
-            foreach code [lsort -unique -integer [concat [dict get $budgets amplitude_codes] 0 7]] {
+            foreach code [dict get $budgets large_codes] {
                 lappend points [list amplitude/k$index/$name/c$code $corner $candidate $code \
                     [dict get $candidate wiring_table] [dict get $predictions $name $code f0]]
             }
         }
-        lappend kept $index $candidate
+        lappend kept $index $candidate $predictions
         incr index
     }
     if {![llength $kept]} {
@@ -896,58 +1094,54 @@ proc ::gyrosize::flow::large_choose {kit characterised corners reference target 
     }
     set measured [::gyrosize::large::run_points $kit $points $workdir $workers]
     set scored {}
-    foreach {index candidate} $kept {
+    foreach {index candidate predictions} $kept {
         set large [dict create]
         foreach corner $corners {
             set name [dict get $corner name]
-            foreach code [lsort -unique -integer [concat [dict get $budgets amplitude_codes] 0 7]] {
+            foreach code [dict get $budgets large_codes] {
                 dict set large $name $code [dict get $measured amplitude/k$index/$name/c$code]
             }
         }
-        set least [least_amplitude $large]
-        set ratio [least_ratio $large]
-        ::gyrosize::design::progress [format "large signal: candidate with Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um: least amplitude %.0f mV, least ratio %.3f" \
+        set problems [large_broken $large $corners $tuning $target $budget]
+        set least [least_output $large]
+        ::gyrosize::design::progress [format "large signal: candidate with Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um: least output %.0f mV, %d budgets broken" \
             [dict get $candidate rf_w] [dict get $candidate rf_l] [dict get $candidate c1_side] \
-            [dict get $candidate ct_side] [expr {1e3 * $least}] $ratio]
-        lappend scored [list $least $ratio $candidate]
+            [dict get $candidate ct_side] [expr {1e3 * $least}] [llength $problems]]
+        lappend scored [list [llength $problems] $least $candidate $problems $predictions $large]
     }
-    large_pick $scored
+    large_pick $scored $corners
 }
 
-# Return the least large-signal frequency ratio from code 0 to code 7, or 0
-# where either code does not oscillate
-proc ::gyrosize::flow::least_ratio {large} {
+# Return the least settled output of a large-signal prediction at the held codes
+proc ::gyrosize::flow::least_output {large} {
     set least inf
     dict for {name codes} $large {
-        set low [dict get $codes 0]
-        set high [dict get $codes 7]
-        set ratio [expr {[dict get $low alive] && [dict get $high alive]
-            ? [dict get $high frequency] / [dict get $low frequency] : 0.0}]
-        set least [expr {min($least, $ratio)}]
+        dict for {code point} $codes {
+            if {$code in [dict get $::gyrosize::design::budgets amplitude_codes]} {
+                set least [expr {min($least, [dict get $point out])}]
+            }
+        }
     }
     return $least
 }
 
-# Pick, of candidates scored {least_amplitude least_ratio candidate}, the one
-# with the greatest least amplitude among those that keep the ratio budget
-proc ::gyrosize::flow::large_pick {scored} {
-    set budgets $::gyrosize::design::budgets
+# Pick, of candidates scored {broken least_output candidate problems
+# predictions large}, the one with the greatest least output among those that
+# break no budget; with none, refuse with the one that breaks the fewest
+proc ::gyrosize::flow::large_pick {scored corners} {
     set kept {}
     foreach item $scored {
-        if {[lindex $item 1] >= [dict get $budgets large_ratio_min]} {
+        if {[lindex $item 0] == 0} {
             lappend kept $item
         }
     }
-    if {![llength $kept]} {
-        error [format "gyrosize: refused, no tuned candidate keeps a large-signal frequency ratio of %.2f from code 0 to code 7" \
-            [dict get $budgets large_ratio_min]]
+    if {[llength $kept]} {
+        return [lindex [::gyrosize::design::greatest $kept {apply {{item} {lindex $item 1}}}] 2]
     }
-    set best [::gyrosize::design::greatest $kept {apply {{item} {lindex $item 0}}}]
-    if {[lindex $best 0] <= 0.01} {
-        error [format "gyrosize: refused, no tuned candidate oscillates at every corner at codes %s" \
-            [join [dict get $budgets amplitude_codes] " and "]]
-    }
-    lindex $best 2
+    set fewest [::gyrosize::design::least $scored {apply {{item} {expr {[lindex $item 0] - 1e-6 * [lindex $item 1]}}}}]
+    lassign $fewest count least candidate problems predictions large
+    report $predictions $large $corners
+    error "gyrosize: refused, no tuned candidate meets every budget; the closest breaks:\n  [join [lrange $problems 0 7] "\n  "]"
 }
 
 # Repeat passes until the small-signal f0 of a pass's sizing, predicted with the

@@ -1,82 +1,126 @@
-# Large-signal model of the tank
+# Large-signal model of the core
 
 namespace eval ::gyrosize::large {
     variable pi [expr {acos(-1)}]
 
-    # Transient of the lumped model: length, final window, points a cycle of
-    # the small-signal f0 and the differential kick that starts it
+    # Transient of the lumped model from the supply ramp: length, the time by
+    # which the start-up is judged, the cycles of a window, the output load,
+    # and the noise current across the tank that the start-up bench drives
     variable run {
-        stop 30e-9
-        window 8e-9
-        kick 50e-6
+        stop 70e-9
+        check 50e-9
+        cycles 5
+        load 100e-15
+        noise 0.4e-6
+        ramp 1e-9
+        mean 10e-9
     }
     variable points 60
 
-    # Numerical settings shared with the tank's free-running bench
-    variable options "option method=gear rshunt=1e9"
+    # Numerical settings shared with the core's start-up bench
+    variable options "option method=gear"
 }
 
-# Return the deck lines of an rhigh chain from node a to node b
-proc ::gyrosize::large::chain {prefix a b count design} {
+# Return the lines of the core's three cells, the tank with its lumped wiring
+proc ::gyrosize::large::core_lines {design wiring} {
+    concat [::gyrosize::cells::tank $design $wiring] [::gyrosize::cells::buffer $design] \
+        [::gyrosize::cells::bias $design]
+}
+
+# Return the trim sources of a code, static levels that follow the supply;
+# a copy's suffix names its sources and nets apart
+proc ::gyrosize::large::trim_lines {code {copy ""}} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+        error "gyrosize: trim code $code is not one of 0 to 7"
+    }
     set lines {}
-    set from $a
-    for {set i 1} {$i <= $count} {incr i} {
-        set to [expr {$i == $count ? $b : "${prefix}$i"}]
-        lappend lines [format "x%s%d %s %s vss rhigh w=%su l=%su m=1 b=0" $prefix $i $from $to \
-            [dict get $design rhigh_w] [dict get $design rhigh_l]]
-        set from $to
+    foreach bit {0 1 2} {
+        lappend lines "etrim$bit$copy trim$bit$copy 0 vdd 0 [expr {($code >> $bit) & 1}]"
     }
     return $lines
 }
 
-# Return the tank as the schematic draws it, with the sizes of a design
-proc ::gyrosize::large::tank_lines {design} {
-    set n ::gyrosize::devices::num
-    if {[dict get $design c3_side] > 0} {
-        error "gyrosize: the lumped model has no capacitor on X, which the schematic does not draw"
+# Return the instances of the core as gyro_osc wires them, with its output
+# loads; a copy's suffix names its instances and nets apart
+proc ::gyrosize::large::instance_lines {{copy ""}} {
+    variable run
+    set load [::gyrosize::devices::num [dict get $run load]]
+    set lines [list \
+        "xtank vdd vss tp tn vbn vbs vbq1 vdd por porb clamp gyro_tank" \
+        "xbuffer vdd vss tp tn vbnb vdd porb outp outn gyro_buffer" \
+        "xbias vdd vss trim0 trim1 trim2 vbn vbs vbq1 vbnb por porb clamp gyro_bias" \
+        "coutp outp vss $load" "coutn outn vss $load"]
+    set result {}
+    foreach line $lines {
+        set words [split $line]
+        set renamed [list [lindex $words 0]$copy]
+        foreach word [lrange $words 1 end] {
+            lappend renamed [expr {$word in [list vdd vss gyro_tank gyro_buffer gyro_bias $load] ? $word : "$word$copy"}]
+        }
+        lappend result [join $renamed]
     }
-    set lines [list ".subckt gyro_tank vdd vss tp tn vbn vbq1 vbq2 por porb clamp"]
-    foreach half {a b} t {tp tn} {
-        set x x$half
-        set b b$half
-        set m m$half
-        set y y$half
-        set g g$half
-        for {set k 1} {$k <= [dict get $design q1_units]} {incr k} {
-            lappend lines "xq1$half$k $x $b tail vss npn13G2 Nx=[dict get $design q_nx]"
-        }
-        lappend lines "xq2$half vdd $y $t vss npn13G2 Nx=[dict get $design q_nx]" \
-            "xrf$half $t $m vss rppd w=[$n [dict get $design rf_w]]u l=[$n [dict get $design rf_l]]u m=1 b=0"
-        foreach {name from to side} [list cc $m $b cc_side c1 $b tail c1_side cx $x $y cx_side] {
-            set value [$n [dict get $design $side]]
-            lappend lines "x$name$half $from $to cap_cmim w=${value}u l=${value}u m=1"
-        }
-        lappend lines {*}[chain rb$half vbq1 $b [dict get $design rb_segments] $design]
-        lappend lines {*}[chain ry$half vbq2 $y [dict get $design ry_segments] $design]
-        lappend lines {*}[chain rs$half $x $g [dict get $design rs_segments] $design]
-        lappend lines {*}[chain rd$half $g vss [dict get $design rd_segments] $design]
-        lappend lines \
-            "xmp$half $x $g vdd vdd sg13_lv_pmos w=[$n [dict get $design load_w]]u l=[$n [dict get $design load_l]]u ng=[dict get $design load_ng] m=1" \
-            "xmn$half $t vbn vss vss sg13_lv_nmos w=[$n [dict get $design sink_w]]u l=[$n [dict get $design sink_l]]u ng=[dict get $design sink_ng] m=1"
+    return $result
+}
 
-        # Precharge and clamp switches, off in operation
-        foreach {name drain gate source body model width length} [list \
-                sb $b porb vbq1 vdd sg13_lv_pmos pre_b_w pre_b_l \
-                sy $y porb vbq2 vdd sg13_lv_pmos pre_y_w pre_y_l \
-                sg $g por $x vss sg13_lv_nmos pre_g_w pre_g_l \
-                sc $g clamp vss vss sg13_lv_nmos pre_c_w pre_g_l] {
-            lappend lines "x$name$half $drain $gate $source $body $model w=[$n [dict get $design $width]]u l=[$n [dict get $design $length]]u ng=1 m=1"
+# Write the transient deck of one corner and code: the core from the supply
+# ramp with its own power-on pulses, the noise current of the start-up bench
+# across the tank, and each output into its load
+proc ::gyrosize::large::deck {kit corner design code wiring f0} {
+    variable run
+    variable points
+    variable options
+    set n ::gyrosize::devices::num
+    set step [expr {1.0 / ($points * $f0)}]
+    set lines [list "* gyrosize lumped model at [dict get $corner name], code $code" \
+        [::gyrosize::kit::header $kit $corner] ".option seed=1" ""]
+    lappend lines {*}[core_lines $design $wiring] ""
+    lappend lines "* supply ramp, trim, core, loads and noise" \
+        "vsup vdd 0 pwl(0 0 [$n [dict get $run ramp]] [$n [dict get $corner vdd]])" "vgnd vss 0 0" \
+        {*}[trim_lines $code] {*}[instance_lines] \
+        "inoise tp tn dc 0 trrandom(2 10p 0 [$n [dict get $run noise]] 0)" \
+        "" ".control" "set num_threads=1" $options \
+        "tran [$n $step] [$n [dict get $run stop]] 0 [$n $step]" \
+        "let vout = v(outp) - v(outn)" \
+        "let vt = v(tp) - v(tn)" \
+        "let idd = -i(vsup)" \
+        "set wr_singlescale" "set wr_vecnames" "set numdgt = 8" \
+        "wrdata core.txt vout vt idd" \
+        "echo \"lumped_done = 1\"" ".endc" ".end"
+    join $lines \n
+}
+
+# Measure a lumped run as the start-up bench measures the core: the least
+# output swing of the last cycles by the check time and at the end, the time
+# from which every output cycle holds the start-up level, the least swing
+# and the frequency of the last cycles at T, and the mean supply current of
+# the last stretch
+proc ::gyrosize::large::measure {path} {
+    variable run
+    set level [dict get $::gyrosize::design::budgets startup_level]
+    set count [dict get $run cycles]
+    set columns [::gyrosize::waveform::read_columns $path {vout vt idd}]
+    set times [dict get $columns time]
+    set stop [lindex $times end]
+    if {$stop < [dict get $run check]} {
+        error "gyrosize: $path ends at [format %.3f [expr {1e9 * $stop}]] ns, before the check time"
+    }
+    set output [::gyrosize::waveform::spans $times [dict get $columns vout]]
+    set early [::gyrosize::waveform::last_cycles $output [dict get $run check] $count]
+    set late [::gyrosize::waveform::last_cycles $output $stop $count]
+    set tank [::gyrosize::waveform::last_cycles [::gyrosize::waveform::spans $times [dict get $columns vt]] $stop $count]
+
+    # Walk back from the last output cycle while every cycle holds the level
+    set start inf
+    if {[dict get $late live]} {
+        for {set k [expr {[llength $output] - 1}]} {$k >= 0 && [lindex $output $k 2] >= $level} {incr k -1} {
+            set start [lindex $output $k 0]
         }
     }
-    if {[dict get $design ct_side] > 0} {
-        set side [$n [dict get $design ct_side]]
-        lappend lines "xcta tp tn cap_cmim w=${side}u l=${side}u m=1" \
-            "xctb tn tp cap_cmim w=${side}u l=${side}u m=1"
-    }
-    foreach k {1 2} {
-        lappend lines "xmt$k tail vbn vss vss sg13_lv_nmos w=[$n [dict get $design sink_w]]u l=[$n [dict get $design sink_l]]u ng=[dict get $design sink_ng] m=1"
-    }
-    return $lines
+    set alive [expr {[dict get $tank live] && [dict get $tank vpp] >= $::gyrosize::waveform::floor}]
+    set frequency [expr {$alive ? 1.0 / [dict get $tank period] : 0.0}]
+    set idd [::gyrosize::waveform::mean $times [dict get $columns idd] [expr {$stop - [dict get $run mean]}] $stop]
+    dict create alive $alive frequency $frequency vpp [dict get $tank vpp] \
+        out_early [dict get $early vpp] out [dict get $late vpp] t150 $start idd $idd
 }
 
 # Return the lumped wiring of a table as deck lines inside the tank
@@ -85,12 +129,18 @@ proc ::gyrosize::large::tank_lines {design} {
 # conductance at DC, because the wiring's real part comes from its resistance
 # in series with its capacitance and must not load the bias. An entry without
 # a positive capacitance is left out.
-proc ::gyrosize::large::wiring_lines {table} {
+proc ::gyrosize::large::wiring_lines {table {merged {}}} {
     set omega [expr {2.0 * acos(-1) * [dict get $table frequency]}]
     set lines {}
     set k 0
     foreach entry [dict get $table entries] {
         lassign $entry net other g c
+        if {[dict exists $merged $net]} {
+            set net [dict get $merged $net]
+        }
+        if {[dict exists $merged $other]} {
+            set other [dict get $merged $other]
+        }
         incr k
         if {$c <= 0} {
             continue
@@ -111,67 +161,13 @@ proc ::gyrosize::large::wiring_lines {table} {
     return $lines
 }
 
-# Write the deck of one corner and code
-# The replica bias is the bench's: ideal amplifiers set vbn, vbq1 and vbq2 so
-# that the tail sits at v_tail and each tank node at v_tank. Each amplifier
-# drives its bias through a filter of 1 ms, which holds the bias through the
-# transient; without it the servo of vbq2, a gain of 1000 around the replica's
-# rhigh chain, broke into oscillation between the rails.
-proc ::gyrosize::large::deck {kit corner design code wiring f0} {
-    variable run
-    variable points
-    variable options
-    set n ::gyrosize::devices::num
-    set side [lindex [dict get $design side_currents] $code]
-    set step [expr {1.0 / ($points * $f0)}]
-    set stop [dict get $run stop]
-    set start [expr {$stop - [dict get $run window]}]
-    set sink "w=[$n [dict get $design sink_w]]u l=[$n [dict get $design sink_l]]u ng=[dict get $design sink_ng] m=1"
-    set rhigh "w=[dict get $design rhigh_w]u l=[dict get $design rhigh_l]u m=1 b=0"
-    set lines [list "* gyrosize large-signal model at [dict get $corner name], code $code" \
-        [::gyrosize::kit::header $kit $corner] ""]
-    lappend lines {*}[tank_lines $design]
-    if {$wiring ne {}} {
-        lappend lines "* extracted wiring" {*}[wiring_lines $wiring]
-    }
-    lappend lines ".ends" ""
-    set replica [list "* replica bias"]
-    lappend replica "irefn vdd dtail [$n $side]" \
-        "xmbias dtail vbn 0 0 sg13_lv_nmos $sink" \
-        "evbn vbnx 0 vol='min(max(0.5 + 100*(v(dtail) - [$n [dict get $design v_tail]]), 0), 1.2)'"
-    lappend replica {*}[chain rbrep vbq1 brep [dict get $design rb_segments] $design]
-    lappend replica "xq1rep vdd brep erep1 0 npn13G2 Nx=[dict get $design q_nx]" \
-        "irep1 erep1 0 [$n [expr {$side / [dict get $design q1_units]}]]" \
-        "eq1 vbq1x 0 vol='min(max(1.2 + 1000*([$n [dict get $design v_tail]] - v(erep1)), 0), 1.2)'"
-    lappend replica {*}[chain ryrep vbq2 yrep [dict get $design ry_segments] $design]
-    lappend replica "xq2rep vdd yrep erep2 0 npn13G2 Nx=[dict get $design q_nx]" \
-        "irep2 erep2 0 [$n $side]" \
-        "eq2 vbq2x 0 vol='min(max(1.2 + 1000*([$n [dict get $design v_tank]] - v(erep2)), 0), 1.2)'"
-    foreach node {vbn vbq1 vbq2} {
-        lappend replica "r$node ${node}x $node 1k" "c$node $node 0 1u"
-    }
-    foreach line $replica {
-        lappend lines [string map {" vss rhigh" " 0 rhigh"} $line]
-    }
-    set kick [$n [dict get $run kick]]
-    lappend lines "" "* supply, tank with its switches off, buffer load and a differential kick" \
-        "vsup vdd 0 [$n [dict get $corner vdd]]" "vgnd vss 0 0" \
-        "xdut vdd vss tp tn vbn vbq1 vbq2 vss vdd vss gyro_tank" \
-        "cbufp tp 0 [$n [dict get $design buffer_cin]]" \
-        "cbufn tn 0 [$n [dict get $design buffer_cin]]" \
-        "ikick tn tp dc 0 pwl(0 0 0.2n 0 0.25n $kick 0.35n $kick 0.4n 0)" \
-        "" ".control" "set num_threads=1" $options \
-        "tran [$n [expr {$step / 4}]] [$n $stop] [$n $start] [$n $step]" \
-        "let vdiff = v(tp) - v(tn)" \
-        "wrdata final.txt vdiff" \
-        "echo \"lumped_done = 1\"" ".endc" ".end"
-    join $lines \n
-}
-
 # Run the lumped model at a list of points and return the measurement of each
 # Each point is {key corner design code wiring f0}; f0 sets the largest step.
+# A run that fails twice, the second time with gmin and source stepping,
+# stops the tool with a line that names it.
 proc ::gyrosize::large::run_points {kit points workdir workers} {
     set jobs {}
+    set names [dict create]
     foreach point $points {
         lassign $point key corner design code wiring f0
         if {![string is double -strict $f0] || $f0 <= 0} {
@@ -179,20 +175,23 @@ proc ::gyrosize::large::run_points {kit points workdir workers} {
         }
         lappend jobs [list $key [file join $workdir {*}[split $key /]] \
             [deck $kit $corner $design $code $wiring $f0]]
+        dict set names $key "the lumped model at [dict get $corner name], code $code"
     }
     set runs [::gyrosize::spice::run $kit $jobs $workers]
     set result [dict create]
     foreach job $jobs {
         lassign $job key folder
-        ::gyrosize::spice::figures [dict get $runs $key] {lumped_done} "large-signal run $key ($folder)"
-        lassign [::gyrosize::waveform::read_pairs [file join $folder final.txt]] times values
-        dict set result $key [::gyrosize::waveform::measure $times $values]
+        ::gyrosize::spice::figures [dict get $runs $key] {lumped_done} [dict get $names $key]
+        if {[catch {measure [file join $folder core.txt]} found]} {
+            error "gyrosize: [dict get $names $key] gave no waveform to measure ($folder): [lindex [split $found \n] 0]"
+        }
+        dict set result $key $found
     }
     return $result
 }
 
-# Run the lumped model of one design at every corner and code and return its
-# amplitude and frequency by corner and code
+# Run the lumped model of one design at every corner and at some codes and
+# return its figures by corner and code
 proc ::gyrosize::large::predict {kit corners design codes wiring predictions workdir workers} {
     set points {}
     foreach corner $corners {
@@ -208,6 +207,70 @@ proc ::gyrosize::large::predict {kit corners design codes wiring predictions wor
         set name [dict get $corner name]
         foreach code $codes {
             dict set result $name $code [dict get $measured $name/c$code]
+        }
+    }
+    return $result
+}
+
+# Write the operating-point deck of the core at one corner and some codes:
+# a copy of the core for each code, each with its own trim, on one DC supply
+proc ::gyrosize::large::op_deck {kit corner design codes} {
+    set n ::gyrosize::devices::num
+    set lines [list "* gyrosize operating point of the core at [dict get $corner name]" \
+        [::gyrosize::kit::header $kit $corner] ""]
+    lappend lines {*}[core_lines $design {}] ""
+    lappend lines "vsup vdd 0 [$n [dict get $corner vdd]]" "vgnd vss 0 0" \
+        "* a copy of one Rb segment, for the base current" \
+        "vrb rbc 0 0.1" "xrbc rbc 0 0 rhigh w=[dict get $design rhigh_w]u l=[dict get $design rhigh_l]u m=1 b=0"
+    set figures {}
+    set names {}
+    foreach code $codes {
+        lappend lines {*}[trim_lines $code _$code] {*}[instance_lines _$code]
+        set tank "xtank_$code"
+        set emitter [expr {[dict get $design re_l] > 0 ? "$tank.ea" : "tp_$code"}]
+        foreach {figure vector} [list \
+                vb1 v($tank.ba) vc1 v($tank.xa) ve1 v($tank.tail) dt1 v($tank.xq1a1.t) \
+                vb2 v($tank.ya) ve2 v($emitter) dt2 v($tank.xq2a.t) vt v(tp_$code) vg v($tank.ga) \
+                vbn v(vbn_$code) vbs v(vbs_$code) vbq1 v(vbq1_$code) \
+                i_tail "abs(@n.$tank.xmt1.nsg13_lv_nmos\[ids\]) + abs(@n.$tank.xmt2.nsg13_lv_nmos\[ids\])" \
+                i_sink "abs(@n.$tank.xmna.nsg13_lv_nmos\[ids\])" \
+                i_load "abs(@n.$tank.xmpa.nsg13_lv_pmos\[ids\])" \
+                i_replica "abs(@n.xbias_$code.xmq1.nsg13_lv_pmos\[ids\]) - abs(@n.xbias_$code.xmq3.nsg13_lv_nmos\[ids\])" \
+                i_diode "abs(@n.xbias_$code.xmb1.nsg13_lv_pmos\[ids\])"] {
+            lappend figures "let ${figure}_$code = $vector" "echo \"${figure}_$code = \$&${figure}_$code\""
+            lappend names ${figure}_$code
+        }
+    }
+    lappend lines "" ".control" "set num_threads=1" "op" {*}$figures \
+        "let r_rb = 0.1 / -i(vrb)" {echo "r_rb = $&r_rb"} ".endc" ".end"
+    lappend names r_rb
+    list [join $lines \n] $names
+}
+
+# Run the core's operating point at every corner and some codes and return,
+# by corner, each code's terminal voltages, temperature rises and currents
+proc ::gyrosize::large::operating_points {kit corners design codes workdir workers} {
+    set jobs {}
+    set expected [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lassign [op_deck $kit $corner $design $codes] deck names
+        lappend jobs [list $name [file join $workdir $name] $deck]
+        dict set expected $name $names
+    }
+    set runs [::gyrosize::spice::run $kit $jobs $workers]
+    set result [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set figures [::gyrosize::spice::figures [dict get $runs $name] [dict get $expected $name] \
+            "the core's operating point at $name"]
+        foreach code $codes {
+            set point [dict create]
+            foreach figure {vb1 vc1 ve1 dt1 vb2 ve2 dt2 vt vg vbn vbs vbq1 i_tail i_sink i_load i_replica i_diode} {
+                dict set point $figure [dict get $figures ${figure}_$code]
+            }
+            dict set point r_rb [dict get $figures r_rb]
+            dict set result $name $code $point
         }
     }
     return $result
@@ -230,11 +293,12 @@ proc ::gyrosize::large::pair_share {amplitude vt} {
 }
 
 # Return the hand checks of a settled point: the amplitude a side that the
-# follower's sink allows, I_sink / (w C_T), and the pair's describing function
-# at the amplitude that reaches its bases through the Rf-C1 divider
+# follower's sink allows, I_sink / (w C_T), the pair's describing function at
+# the amplitude that reaches its bases through the Rf-C1 divider, and the
+# relation A M = (I_s / gm2) x with the nodal solve's own x, M and gm2
 proc ::gyrosize::large::hand {data design code settled} {
-    set current [lindex [dict get $design side_currents] $code]
-    set devices [::gyrosize::design::devices_at $data $design $current]
+    set devices [::gyrosize::design::devices_at $data $design $code]
+    set current [lindex [dict get $devices currents] 1]
     set model [::gyrosize::tank::model $design $devices]
     set omega [expr {2.0 * acos(-1) * [dict get $settled frequency]}]
     set ct [::gyrosize::tank::node_capacitance $model $omega T]
@@ -243,8 +307,13 @@ proc ::gyrosize::large::hand {data design code settled} {
     set x [expr {$omega * [dict get $hand c1] * [dict get $devices rf r]}]
     set base [expr {2.0 * $side / sqrt(1.0 + $x * $x)}]
     set vt [expr {1.380649e-23 * ([dict get $data temp] + 273.15) / 1.602176634e-19}]
+    set point [::gyrosize::design::predict_point $data $design $code]
+    set gm2 [dict get $point gm2]
+    set ratio [expr {1.0 + [dict get $point margin]}]
     dict create ct $ct sink [expr {$current / ($omega * $ct)}] side $side \
-        base $base pair [pair_share $base $vt]
+        base $base pair [pair_share $base $vt] \
+        x [dict get $point x] ratio $ratio follower_ratio [expr {$current / $gm2}] \
+        relation [expr {$current / $gm2 * [dict get $point x] / $ratio}]
 }
 
 # Return the differential amplitude at which the pair keeps a share of its gm

@@ -8,6 +8,7 @@ namespace eval ::gyrosize::design {
     variable template {
         q_nx 1 q1_units 2
         cc_side 25.0 cx_side 18.0 c3_side 0
+        re_w 2.0 re_l 0.0
         rhigh_w 0.5 rhigh_l 20.0
         rb_segments 1 ry_segments 3 rs_segments 5 rd_segments 12
         load_l 1.5 load_ng 2
@@ -25,6 +26,8 @@ namespace eval ::gyrosize::design {
         buffer_cin 20e-15
         wiring_table {}
         ref_w 1.0 ref_l 8.0 ref_current 20e-6
+        ptat_p_w 4.0
+        follower_share 0.0 ptat_share 0.0 degeneration 0.0
     }
 
     # Candidates of the parts that it chooses
@@ -44,9 +47,9 @@ namespace eval ::gyrosize::design {
         large_candidates 4
     }
 
-    # Characterised side currents: 30 uA to about 460 uA in steps of 1.2
+    # Characterised side currents: 30 uA to about 660 uA in steps of 1.2
     variable grid {}
-    for {set k 0} {$k < 16} {incr k} {
+    for {set k 0} {$k < 18} {incr k} {
         lappend grid [expr {30e-6 * 1.2 ** $k}]
     }
 
@@ -55,6 +58,7 @@ namespace eval ::gyrosize::design {
         gx_max 0.05e-3
         margin_min 0.3333333333
         margin_corners {tt ss_cold ff_hot}
+        margin_floor 0.2
         nominal_code 4
         growth_max 40e-9
         growth_amplitude 0.150
@@ -62,6 +66,7 @@ namespace eval ::gyrosize::design {
         large_ratio_min 1.4
         current_share 0.92
         vce_min 0.20
+        vt_min 0.20
         vsd_min 0.30
         vbc_max 0.50
         load_share 0.8
@@ -70,7 +75,11 @@ namespace eval ::gyrosize::design {
         large_rounds 4
         large_ratio 0.8
         amplitude_min 0.20
-        amplitude_codes {0 4}
+        output_min 0.17
+        startup_max 40e-9
+        startup_level 0.150
+        large_codes {0 4 7}
+        amplitude_codes {0 4 7}
         settling_max 10e-9
     }
 
@@ -196,6 +205,60 @@ proc ::gyrosize::design::code_currents {top ratio} {
     return $currents
 }
 
+# Return the follower's current of each trim code from the pair's side
+# currents: equal at code 7 and a share more at code 0, in seven equal steps,
+# as a binary trim gives them
+proc ::gyrosize::design::follower_currents {pair share} {
+    variable codes
+    if {$share < 0} {
+        error "gyrosize: the follower's share $share is negative"
+    }
+    set low [expr {[lindex $pair 0] * (1.0 + $share)}]
+    set step [expr {([lindex $pair 7] - $low) / 7.0}]
+    set currents {}
+    foreach code $codes {
+        lappend currents [expr {$low + $code * $step}]
+    }
+    return $currents
+}
+
+# Return a design with its pair's side currents and the follower's currents
+# that these give
+proc ::gyrosize::design::with_currents {design pair} {
+    dict set design side_currents $pair
+    dict set design follower_currents [follower_currents $pair [dict get $design follower_share]]
+    return $design
+}
+
+# Return the PTAT part of a line's currents at tt: a share of its code-0 current
+proc ::gyrosize::design::ptat_part {currents share} {
+    if {$share < 0 || $share >= 1} {
+        error "gyrosize: the PTAT share $share is not from 0 up to 1"
+    }
+    expr {$share * [lindex $currents 0]}
+}
+
+# Return the pair's side current and the follower's current of a code at a
+# corner: the flat part scaled by the reference's spread and the PTAT part by
+# the PTAT current's
+proc ::gyrosize::design::currents_at {design name code} {
+    foreach key {spread_flat spread_ptat} {
+        if {![dict exists $design $key $name]} {
+            error "gyrosize: the design has no $key at $name"
+        }
+    }
+    set flat [dict get $design spread_flat $name]
+    set ptat [dict get $design spread_ptat $name]
+    set share [dict get $design ptat_share]
+    set result {}
+    foreach key {side_currents follower_currents} {
+        set currents [dict get $design $key]
+        set part [ptat_part $currents $share]
+        lappend result [expr {([lindex $currents $code] - $part) * $flat + $part * $ptat}]
+    }
+    return $result
+}
+
 # Return the spread of a reference current at each corner, against tt: the
 # drawn reference as measured, or a model from the bias pass's rppd and diode
 proc ::gyrosize::design::spreads {reference bias corners measured} {
@@ -275,26 +338,53 @@ proc ::gyrosize::design::rppd {data width length} {
     dict create r [expr {$r1 + $share * ($r2 - $r1)}] c [expr {$c1 + $share * ($c2 - $c1)}]
 }
 
-# Return the devices of the half tank at one corner and side current
-proc ::gyrosize::design::devices_at {data design current} {
+# Return the devices of the half tank at one corner and code: the sensing
+# units and the load at the pair's side current, the follower and the sink at
+# the follower's, each interpolated in the characterised data or, where the
+# data were taken at the design's own operating points, that code's point
+proc ::gyrosize::design::devices_at {data design code} {
     variable cache
-    set key [list [dict get $data name] [dict get $data pass] $current]
-    if {![info exists cache($key)]} {
-        set cache($key) [interpolate [dict get $data currents] [dict get $data points] $current]
+    if {[dict exists $data by_code]} {
+        set pairPoint [lindex [dict get $data points] $code]
+        set followerPoint $pairPoint
+        set currents [list [dict get $pairPoint pair_current] [dict get $pairPoint follower_current]]
+    } else {
+        set currents [currents_at $design [dict get $data name] $code]
+        set points {}
+        foreach current $currents {
+            set key [list [dict get $data name] [dict get $data pass] $current]
+            if {![info exists cache($key)]} {
+                set cache($key) [interpolate [dict get $data currents] [dict get $data points] $current]
+            }
+            lappend points $cache($key)
+        }
+        lassign $points pairPoint followerPoint
     }
-    set point $cache($key)
-    set result [dict create omega_ref [dict get $data omega]]
-    foreach role {q1 q2 load sink} {
-        dict set result $role [dict get $point $role]
+    set result [dict create omega_ref [dict get $data omega] currents $currents]
+    foreach role {q1 load} {
+        dict set result $role [dict get $pairPoint $role]
     }
-    dict set result op [dict get $point op]
+    foreach role {q2 sink} {
+        dict set result $role [dict get $followerPoint $role]
+    }
+    dict set result op [dict merge [dict get $pairPoint op] [dict create vt [dict get $followerPoint op vt]]]
     dict set result rf [rppd $data [dict get $design rf_w] [dict get $design rf_l]]
+    if {[dict get $design re_l] > 0} {
+        dict set result re [rppd $data [dict get $design re_w] [dict get $design re_l]]
+    } else {
+        dict set result re [dict create r 0.0 c 0.0]
+    }
     foreach cap {cc c1 cx ct c3} {
         dict set result $cap [cmim $data [dict get $design ${cap}_side]]
     }
     dict set result segment [dict get $data segment]
     dict set result switches [dict get $data switches]
     return $result
+}
+
+# Return a transconductance degenerated by a resistance in its emitter
+proc ::gyrosize::design::degenerated {gm resistance} {
+    expr {$gm / (1.0 + $gm * $resistance)}
 }
 
 # Return the hand check of the core relation at a corner
@@ -312,31 +402,34 @@ proc ::gyrosize::design::hand_check {devices design omega} {
     set c3 [expr {([lindex [dict get $load y] 1] + $units * [lindex [dict get $q1 y] 1 1 1]) / $omegaRef
         + [dict get $devices c3] + [dict get $devices switches c_xx]}]
 
-    # gm is the geometric mean of the sensing pair and the follower
+    # gm is the geometric mean of the sensing pair and the follower, whose
+    # emitter resistor degenerates it
     set gm1 [expr {$units * [lindex [dict get $q1 g] 1 0]}]
-    set gm2 [lindex [dict get [dict get $devices q2] g] 1 0]
+    set gm2 [degenerated [lindex [dict get [dict get $devices q2] g] 1 0] [dict get $devices re r]]
     set gm [expr {sqrt($gm1 * $gm2)}]
     set zin [::gyrosize::tank::core_zin $omega $c1 $c3 [dict get $devices rf r] $gm]
     dict create c1 $c1 c3 $c3 gm $gm re [lindex $zin 0] im [lindex $zin 1]
 }
 
 # Predict one corner and code
-proc ::gyrosize::design::predict_point {data design current {extra {}}} {
+proc ::gyrosize::design::predict_point {data design code {extra {}}} {
     variable pi
     variable boltzmann
     variable budgets
-    set devices [devices_at $data $design $current]
+    set devices [devices_at $data $design $code]
     set model [::gyrosize::tank::model $design $devices $extra]
-    set result [dict create current $current]
+    lassign [dict get $devices currents] pairCurrent followerCurrent
+    set result [dict create current $pairCurrent follower_current $followerCurrent]
     set op [dict get $devices op]
     dict set result vsd [expr {[dict get $data vdd] - [dict get $op vx]}]
     dict set result vbc [expr {[dict get $op vb1] - [dict get $op vx]}]
-    dict set result vce [expr {[dict get $op vx] - [dict get $design v_tail]}]
+    dict set result vce [expr {[dict get $op vx] - [dict get $op vtail]}]
+    dict set result vt [dict get $op vt]
     dict set result gm1 [expr {[dict get $design q1_units] * [lindex [dict get $devices q1 g] 1 0]}]
-    dict set result gm2 [lindex [dict get $devices q2 g] 1 0]
+    dict set result gm2 [degenerated [lindex [dict get $devices q2 g] 1 0] [dict get $devices re r]]
 
-    # The follower's conductance at T with its base held
-    set follower [lindex [dict get $devices q2 g] 2 2]
+    # The follower's conductance at T with its base held, through its emitter resistor
+    set follower [expr {1.0 / (1.0 / [lindex [dict get $devices q2 g] 2 2] + [dict get $devices re r])}]
     dict set result g_follower $follower
 
     if {[catch {::gyrosize::tank::resonance $model} found]} {
@@ -387,7 +480,8 @@ proc ::gyrosize::design::predict_point {data design current {extra {}}} {
     dict set result x $x
     set pair [::gyrosize::large::pair_vpp [expr {-$gnet / $follower}] $x [dict get $data temp]]
     set ct [::gyrosize::tank::node_capacitance $model $omega T]
-    set sink [expr {4.0 * 1.75 * $current / ($omega * $ct)}]
+    dict set result c_t $ct
+    set sink [expr {4.0 * 1.75 * $followerCurrent / ($omega * $ct)}]
     dict set result swing [expr {min($pair, $sink)}]
     if {$gnet < 0 && [dict get $hand re] >= 0} {
         error "gyrosize: the nodal solve gives a negative real part and the core relation does not"
@@ -402,8 +496,8 @@ proc ::gyrosize::design::predict {characterised design corners {extra {}}} {
     foreach corner $corners {
         set name [dict get $corner name]
         set data [dict get $characterised $name]
-        foreach code $codes current [dict get $design side_currents] {
-            dict set result $name $code [predict_point $data $design $current $extra]
+        foreach code $codes {
+            dict set result $name $code [predict_point $data $design $code $extra]
         }
     }
     return $result
@@ -425,6 +519,7 @@ proc ::gyrosize::design::broken {predictions design corners reference target bud
             lappend problems "start-up margin: corner $name is not in the limits file"
         }
     }
+    set cold [::gyrosize::flow::dc_corner $corners]
 
     foreach corner $corners {
         set name [dict get $corner name]
@@ -435,13 +530,18 @@ proc ::gyrosize::design::broken {predictions design corners reference target bud
                 lappend problems "no start-up $where: [dict get $point problem]"
                 continue
             }
+            set least [expr {$name in [dict get $budgets margin_corners] && $code == [dict get $budgets nominal_code]
+                ? [dict get $budgets margin_min] : [dict get $budgets margin_floor]}]
             if {[dict get $point g_net] >= 0} {
                 lappend problems [format "no start-up %s: net conductance %+.3f mS" $where \
                     [expr {1e3 * [dict get $point g_net]}]]
-            } elseif {$name in [dict get $budgets margin_corners] && $code == [dict get $budgets nominal_code]
-                    && [dict get $point margin] < [dict get $budgets margin_min]} {
+            } elseif {[dict get $point margin] < $least} {
                 lappend problems [format "start-up margin %s: %.3f of the follower conductance, less than %.3f" \
-                    $where [dict get $point margin] [dict get $budgets margin_min]]
+                    $where [dict get $point margin] $least]
+            }
+            if {$name eq $cold && $code == 7 && [dict get $point vt] < [dict get $budgets vt_min]} {
+                lappend problems [format "sink headroom %s: T %.3f V, less than %.2f V" \
+                    $where [dict get $point vt] [dict get $budgets vt_min]]
             }
             if {[dict get $point vce] < [dict get $budgets vce_min]} {
                 lappend problems [format "sensing pair out of range %s: X %.3f V above the tail, less than %.2f V" \
@@ -469,11 +569,11 @@ proc ::gyrosize::design::broken {predictions design corners reference target bud
             }
         }
 
-        # Code-7 supply current with the reference's spread
-        set current [expr {[::gyrosize::bias::supply $design $reference 7] * [dict get $reference spreads $name]}]
+        # Code-7 supply current, each branch with its own spread
+        set current [::gyrosize::bias::supply $design $reference 7 $name]
         set held [expr {[dict get $budgets current_share] * $budget}]
         if {$current > $held * (1 + 1e-9)} {
-            lappend problems [format "code-7 current times the reference spread at %s: %.3f mA, more than %.3f mA" \
+            lappend problems [format "code-7 current with each branch's spread at %s: %.3f mA, more than %.3f mA" \
                 $name [expr {1e3 * $current}] [expr {1e3 * $held}]]
         }
     }

@@ -63,7 +63,40 @@ proc ::gyrosize::spice::collect {channel} {
         messages $messages folder $folder]
 }
 
-# Run decks in parallel, one folder and one thread each, and return name -> {code log}
+# Return the options that a second try of a failed run adds before its
+# control block: no direct Newton iteration, and more gmin and source steps
+proc ::gyrosize::spice::stepping {} {
+    return ".option noopiter gminsteps=100 srcsteps=100 itl1=500 itl2=500"
+}
+
+# Tell whether a run failed: a non-zero exit or an error line
+proc ::gyrosize::spice::failed {run} {
+    if {[dict get $run code] != 0} {
+        return 1
+    }
+    foreach text [list [dict get $run log] [dict get $run messages]] {
+        foreach line [split $text \n] {
+            if {[error_line $line]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Write a deck beside a copy of the kit's start-up file
+proc ::gyrosize::spice::write_deck {init folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy $init [file join $folder .spiceinit]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+}
+
+# Run decks in parallel, one folder and one thread each, and return name ->
+# {code log messages folder retried}; a run that fails is run once more with
+# gmin and source stepping
 proc ::gyrosize::spice::run {kit jobs workers} {
     variable running
     variable done
@@ -73,31 +106,47 @@ proc ::gyrosize::spice::run {kit jobs workers} {
     set ::env(PDK) $kit
     set ::env(PDK_ROOT) [::gyrosize::kit::pdk_root]
     set init [::gyrosize::kit::init_file $kit]
-    set done [dict create]
-    set queue $jobs
     set workers [expr {max(1, $workers)}]
-
-    # Write every deck beside a copy of the kit's start-up file
-    foreach job $queue {
-        lassign $job name folder deck
-        file delete -force $folder
-        file mkdir $folder
-        file copy $init [file join $folder .spiceinit]
-        set channel [open [file join $folder deck.sp] w]
-        puts $channel $deck
-        close $channel
-    }
-
-    # Keep at most workers runs going
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $workers} {
-            lassign [lindex $queue 0] name folder
-            set queue [lrange $queue 1 end]
-            start $name $folder
+    set result [dict create]
+    set queue $jobs
+    for {set try 1} {$try <= 2 && [llength $queue]} {incr try} {
+        set done [dict create]
+        foreach job $queue {
+            lassign $job name folder deck
+            if {$try == 2} {
+                set index [string first "\n.control" $deck]
+                if {$index < 0} {
+                    set deck "$deck\n[stepping]"
+                } else {
+                    set deck "[string range $deck 0 $index][stepping][string range $deck $index end]"
+                }
+            }
+            write_deck $init $folder $deck
         }
-        vwait ::gyrosize::spice::done
+
+        # Keep at most workers runs going
+        set waiting $queue
+        while {[llength $waiting] || [dict size $running]} {
+            while {[llength $waiting] && [dict size $running] < $workers} {
+                lassign [lindex $waiting 0] name folder
+                set waiting [lrange $waiting 1 end]
+                start $name $folder
+            }
+            vwait ::gyrosize::spice::done
+        }
+        set again {}
+        foreach job $queue {
+            set name [lindex $job 0]
+            set run [dict get $done $name]
+            dict set run retried [expr {$try == 2}]
+            dict set result $name $run
+            if {$try == 1 && [failed $run]} {
+                lappend again $job
+            }
+        }
+        set queue $again
     }
-    return $done
+    return $result
 }
 
 # Tell whether a line of ngspice's output reports a failure
@@ -147,7 +196,11 @@ proc ::gyrosize::spice::figures {run names {what run}} {
         lappend problems "missing [llength $missing] figures, among them: $shown"
     }
     if {[llength $problems]} {
-        error "$what failed:\n  [join [lrange $problems 0 9] "\n  "]"
+        set where [expr {[dict exists $run folder] ? " ([file join [dict get $run folder] run.log])" : ""}]
+        if {[dict exists $run retried] && [dict get $run retried]} {
+            error "gyrosize: $what did not converge, also with gmin and source stepping: [lindex $problems 0]$where"
+        }
+        error "gyrosize: $what failed: [lindex $problems 0]$where"
     }
     return $figures
 }

@@ -2,8 +2,9 @@
 
 namespace eval ::gyrosize::tank {
     # Nodes of the differential half circuit; the tail and the supplies are
-    # AC ground
-    variable nodes {T M B X Y G}
+    # AC ground. E is the follower's emitter, which its emitter resistor joins
+    # to T.
+    variable nodes {T M B X Y E G}
     variable pi [expr {acos(-1)}]
 }
 
@@ -131,6 +132,7 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
     set B [index B]
     set X [index X]
     set Y [index Y]
+    set E [index E]
     set G [index G]
 
     # Feedback resistor Rf from T to M
@@ -138,6 +140,16 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
     branch g $T $M [expr {1.0 / [dict get $rf r]}]
     stamp c $T $T [dict get $rf c]
     stamp c $M $M [dict get $rf c]
+
+    # Emitter resistor from E to T; without one, a conductance of 1 S ties them
+    set re [dict get $devices re]
+    if {[dict get $re r] > 0} {
+        branch g $E $T [expr {1.0 / [dict get $re r]}]
+        stamp c $E $E [dict get $re c]
+        stamp c $T $T [dict get $re c]
+    } else {
+        branch g $E $T 1.0
+    }
 
     # Capacitors Cc, C1, Cx, the tank capacitors and an optional C3
     branch c $M $B [dict get $devices cc]
@@ -153,7 +165,7 @@ proc ::gyrosize::tank::model {design devices {extra {}}} {
     set load [dict get $devices load]
     set ports [list \
         [list [dict get $devices q1] [list $B $X -1] $units] \
-        [list [dict get $devices q2] [list $Y -1 $T] 1] \
+        [list [dict get $devices q2] [list $Y -1 $E] 1] \
         [list [dict get $load two_port] [list $X $G] 1]]
     foreach port $ports {
         lassign $port device portNodes scale

@@ -1,8 +1,8 @@
 # Extracted wiring of the tank
 
 namespace eval ::gyrosize::wiring {
-    # Tank nets of each half, in the order of the half circuit's nodes T M B X Y
-    variable halves {a {tp ma ba xa ya} b {tn mb bb xb yb}}
+    # Tank nets of each half, in the order of the half circuit's nodes T M B X Y E
+    variable halves {a {tp ma ba xa ya ea} b {tn mb bb xb yb eb}}
 
     # Largest |Y_ij - Y_ji| of a run, as a share of the larger of Y_ii and Y_jj
     variable reciprocity 1e-6
