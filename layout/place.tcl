@@ -220,3 +220,19 @@ proc place::stack_zones {heights spaces {start 0}} {
     lappend bottoms [place::snap $y]
     return $bottoms
 }
+
+# Length of a sizing key in um, refused when missing, not a number or under the
+# least length the kit draws
+proc place::sized {sizing key least} {
+    if {![dict exists $sizing $key]} {
+        error "the sizing gives no $key"
+    }
+    set value [dict get $sizing $key]
+    if {![string is double -strict $value]} {
+        error "the sizing gives $key as '$value', not a number"
+    }
+    if {!($value >= $least)} {
+        error "the sizing gives $key $value um, under the least $least um"
+    }
+    return $value
+}

@@ -235,4 +235,31 @@ test range-rf {Rf at each end of its width and length ranges} -body {
     }
 } -result {{1.0600 1.2400} {1.5600 4.2400}}
 
+test range-re {Re at each end of its width and length ranges} -body {
+    lmap {w l} {0.5 1 2 12} {
+        set shape [place::res_geometry $w $l 1]
+        list [dict get $shape half_width] [dict get $shape half_height] [dict get $shape head_y]
+    }
+} -result {{0.8100 1.4900 0.7400} {1.5600 6.9900 6.2400}}
+
+test sized-1 {a length at the least is taken} -body {
+    place::sized {re_w 0.5 re_l 2} re_w 0.5
+} -result 0.5
+
+test sized-2 {a length just under the least is refused} -body {
+    place::sized {re_w 0.495} re_w 0.5
+} -returnCodes error -result {the sizing gives re_w 0.495 um, under the least 0.5 um}
+
+test sized-3 {a missing key is refused} -body {
+    place::sized {rf_w 2} re_w 0.5
+} -returnCodes error -result {the sizing gives no re_w}
+
+test sized-4 {a garbled value is refused} -body {
+    place::sized {re_l 2um} re_l 0.5
+} -returnCodes error -result {the sizing gives re_l as '2um', not a number}
+
+test sized-5 {a value that is no number at all is refused} -body {
+    place::sized {re_l NaN} re_l 0.5
+} -returnCodes error -match glob -result {the sizing gives re_l *}
+
 cleanupTests
