@@ -341,8 +341,8 @@ proc draw_capacitors {} {
     }
 }
 
-# Sinks and tail devices between shared ties, sources to a vss bar below, gates
-# strapped once to a vbn bus above
+# Sinks and tail devices between shared ties, sources to a vss bar below, tail gates
+# strapped once to a vbn bus above, sink gates joined across the axis on vbs
 proc draw_nmos_row {} {
     global gyro sink sink_w y_n n_slot u_row u_edge u_tail
     set params [list w $sink_w l $gyro(sink_l) nf $gyro(sink_ng) guard 0 botc 0 viasrc 100 viadrn 0]
@@ -368,11 +368,22 @@ proc draw_nmos_row {} {
         set last [expr {$u + [lindex $strips [expr {[llength $strips] % 2 ? [llength $strips] - 2 : [llength $strips] - 1}]] + 0.1}]
         rect metal2 $first [expr {$y_n - 0.15}] $last [expr {$y_n + 0.15}]
 
-        # Join the gates on Metal1 and take them up to the bus once
+        # Join the gates on Metal1 and take a tail device's up to the bus once, from
+        # its outer gate
         rect metal1 [expr {$u + [lindex $gates 0] - [dict get $sink gate_half]}] [expr {$gate_y - 0.105}] \
             [expr {$u + [lindex $gates end] + [dict get $sink gate_half]}] [expr {$gate_y + 0.105}]
-        vline metal1 [expr {$u + [lindex $gates 0]}] $gate_y $bus_y
+        if {[string match MT* $name]} {
+            set side [expr {$u < 0 ? -1 : 1}]
+            vline metal1 [expr {$u + $side * [lindex $gates end]}] $gate_y $bus_y
+        }
     }
+
+    # Join the sink gates under the bus on Metal2, between the kit's gate vias of
+    # their inner gates. The link stands a little high, because with an odd finger
+    # count the kit brings a drain's Metal2 up to 0.345 um under the gate line.
+    set inner_gate [expr {$n_slot - [lindex $gates end]}]
+    rect metal2 [expr {-$inner_gate}] [expr {$gate_y - 0.13}] $inner_gate [expr {$gate_y + 0.17}]
+    pin vbs metal2 0 [expr {$gate_y + 0.02}]
 
     # Share a tie between the sinks and put one outside each tail device
     foreach u [list [expr {-$u_tail - $n_slot}] 0 [expr {$u_tail + $n_slot}]] {
