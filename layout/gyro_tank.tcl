@@ -38,6 +38,14 @@ foreach cap {cc c1 cx} {
     }
 }
 
+# Refuse a sizing without the emitter resistors or below the kit's least rppd
+foreach key {re_w re_l} {
+    if {[catch {place::sized [array get gyro] $key 0.5} message]} {
+        puts stderr "gyro_tank: $message, so the follower's emitter resistor cannot be drawn"
+        exit 1
+    }
+}
+
 # Below these widths the kit's switch cells leave their strip pads under the
 # least Metal1 or Metal2 area
 foreach {key least} {pre_b_w 1 pre_y_w 1 pre_g_w 0.5 pre_c_w 0.5} {
@@ -156,6 +164,7 @@ set load_w [expr {double($gyro(load_w)) / $gyro(load_ng)}]
 set sink [place::mos_geometry $sink_w $gyro(sink_l) $gyro(sink_ng)]
 set load [place::mos_geometry $load_w $gyro(load_l) $gyro(load_ng)]
 set feedback [place::res_geometry $gyro(rf_w) $gyro(rf_l) 1]
+set emitter [place::res_geometry $gyro(re_w) $gyro(re_l) 1]
 set lower_count [expr {$gyro(rb_segments) + $gyro(rd_segments)}]
 set lower [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $lower_count]
 set follow [place::res_geometry $gyro(rhigh_w) $gyro(rhigh_l) $gyro(ry_segments)]
@@ -188,8 +197,13 @@ set u_row [expr {$u_tail + $n_slot + 0.3}]
 set c1_low [expr {$u_c1 - $plate(c1)}]
 set c1_high [expr {$u_c1 + $plate(c1)}]
 
-# Hang Rf beyond C1, far enough that the TopMetal1 drop to its foot clears the C1 top plate
-set u_rf [expr {max($u_row + $gap + [dict get $feedback half_width], $c1_high + 1.66)}]
+# Hang Rf beyond C1, far enough that the TopMetal1 drop to its foot clears the C1 top
+# plate, and Re above it in the same column, 0.7 um out from the follower's ring so
+# that their pSD stand 0.31 um apart. Where the NMOS row is narrower than the npn
+# row, this takes Rf out from under the npn row. The tank arm must reach past the
+# follower to Re in any case, and sharing the column keeps it to one drop.
+set u_rf [expr {max($u_row + $gap + [dict get $feedback half_width], $c1_high + 1.66, \
+    $u_follower + $q_ring + 0.7 + [dict get $emitter half_width])}]
 
 # Put the Rb and Rd array under Cc against its outer edge
 set u_cc [expr {0.3 + $plate(cc)}]
@@ -205,7 +219,8 @@ set u_sense [expr {max($u_cx, $load_edge + 0.31 + 0.9 + [dict get $sense half_he
 # Find the outer track that carries vss, the servo gate and vbq2
 set outer 0
 foreach edge [list [expr {$u_cc + $plate(cc)}] [expr {$u_lower + [dict get $lower half_height] + 0.65}] \
-        [expr {$u_rf + [dict get $feedback half_width]}] [expr {$u_row}] [expr {$u_follower + $q_ring}] \
+        [expr {$u_rf + [dict get $feedback half_width]}] [expr {$u_rf + [dict get $emitter half_width]}] \
+        [expr {$u_row}] [expr {$u_follower + $q_ring}] \
         [expr {$u_cx + $plate(cx)}] [expr {$u_follow + [dict get $follow half_height] + 0.65}] \
         [expr {$u_sense + [dict get $sense half_height] + 0.65}] [expr {$c1_high}] [expr {$u_ct + $plate(ct)}]] {
     set outer [expr {max($outer, $edge)}]
@@ -254,9 +269,31 @@ set clamp_y [expr {$pad_top + 0.33}]
 # vbq2 bus, and the clamp line below the servo gate bus
 set zone3 [expr {max($load_height + $gyro(pre_g_w) / 2.0 + 0.1, $clamp_y - 0.1, \
     $sense_y + [dict get $sense half_width], $follow_y + [dict get $follow half_width])}]
-set npn_height [expr {5.45 + 5.0}]
-lassign [place::stack_zones [list $zone1 $zone2 $npn_height $zone3] [list 2.7 0 0 0]] z1 z2 zq z3 top
+
+# Raise the npn row where Rf stands taller than the second zone, so that Rf's ring
+# keeps 0.22 um under the row's vss strap
+set npn_lift [expr {max(0, 2 * [dict get $feedback half_height] + 0.08 + 0.22 - $zone2 - (5.45 + $q_ring_bottom))}]
+set rf_top [expr {2 * [dict get $feedback half_height] - $zone2 - $npn_lift}]
+
+# Hang Re from the emitter's height down the column towards Rf's head, so that the
+# tank node meets it on the drop to Rf and gains no wire. Where Rf stands too high,
+# Re sits on Rf and the npn zone grows to hold it.
+set re_half [dict get $emitter half_height]
+set re_low [expr {max(5.45 - [dict get $emitter head_y], $rf_top + $gap + $re_half)}]
+
+# End the row's vss strap on the inner side of Re's ring where the ring reaches
+# down to it, or pass it under the ring. The kit draws the ring's Metal1 0.08 um
+# beyond the outline, and a ring foot just above the strap is raised clear of it.
+set strap_high [expr {5.45 + $q_ring_bottom + 0.5}]
+set ring_foot [expr {$re_low - $re_half - 0.08}]
+if {$ring_foot > $strap_high && $ring_foot < $strap_high + 0.22} {
+    set re_low [expr {$strap_high + 0.22 + 0.08 + $re_half}]
+}
+set strap_on_ring [expr {$re_low - $re_half - 0.08 <= $strap_high}]
+set npn_height [expr {max(5.45 + 5.0, $re_low + $re_half + $gap)}]
+lassign [place::stack_zones [list $zone1 $zone2 $npn_height $zone3] [list 2.7 $npn_lift 0 0]] z1 z2 zq z3 top
 set y_q [expr {$zq + 5.45}]
+set y_re [expr {$zq + $re_low}]
 set y_xb [expr {$y_q + 4.15}]
 set y_xa [expr {$y_q + 4.75}]
 set y_bb [expr {$y_q - 4.7}]
@@ -436,7 +473,8 @@ proc draw_npn_row {} {
     # along the whole ring splits vss into hundreds of extracted pieces
     set left [expr {[lindex $q_slots 0] - $q_ring}]
     set right [expr {[lindex $q_slots end] + $q_ring}]
-    rect metal1 [expr {-$u_edge - 0.15}] [expr {$y_q + $q_ring_bottom}] [expr {$u_edge + 0.15}] [expr {$y_q + $q_ring_bottom + 0.5}]
+    set strap_end [expr {$::strap_on_ring ? $::u_rf - [dict get $::emitter half_width] + 0.08 : $u_edge + 0.15}]
+    rect metal1 [expr {-$strap_end}] [expr {$y_q + $q_ring_bottom}] $strap_end [expr {$y_q + $q_ring_bottom + 0.5}]
     foreach x [list [expr {$left + 0.5}] 0 [expr {$right - 0.5}]] {
         rect psc [expr {$x - 0.5}] [expr {$y_q + $q_ring_bottom + 0.17}] [expr {$x + 0.5}] [expr {$y_q + $q_ring_bottom + 0.33}]
     }
@@ -628,21 +666,30 @@ proc wire_half {suffix side} {
         set arm_bottom $y_n
     }
 
-    # Tank node: arm on Metal5 up past the pair, out over the follower emitter to Rf
+    # Tank node: arm on Metal5 up past the pair, out over the follower to Rf, and down
+    # past the foot of Re to the head of Rf
+    set rf_head [dict get $feedback head_y]
+    set re_head [dict get $::emitter head_y]
+    set x_rf [expr {$side * $u_rf}]
+    set re_foot [expr {$::y_re - $re_head}]
     mrect $side metal5 [expr {$u_arm - 0.4}] $arm_bottom [expr {$u_arm + 0.4}] [expr {$y_tarm + 0.4}]
     mrect $side metal5 [expr {min($u_arm, $u_q2) - 0.4}] [expr {$y_tarm - 0.4}] [expr {max($u_rf, $u_q2) + 0.4}] [expr {$y_tarm + 0.4}]
-    set rf_head [dict get $feedback head_y]
-    set x_rf [expr {$side * $u_rf}]
-    mrect $side metal5 [expr {$u_rf - 0.4}] [expr {$y_rf + $rf_head}] [expr {$u_rf + 0.4}] [expr {$y_tarm + 0.4}]
+    mrect $side metal5 [expr {$u_rf - 0.4}] [expr {$y_rf + $rf_head}] [expr {$u_rf + 0.4}] \
+        [expr {max($y_tarm + 0.4, $re_foot + 0.25)}]
     stack $x_rf [expr {$y_rf + $rf_head}] 2 5
+    stack $x_rf $re_foot 2 5
     pin $tank metal5 [expr {$side * ($u_arm + 0.9)}] $y_tarm
 
-    # Tank node: follower emitter up to the arm
+    # Follower emitter: out on Metal3 under the arm to the head of Re, and up the
+    # column where Re sits on Rf
+    set re_top [expr {$::y_re + $re_head}]
     rect via2 [expr {$q2 - 0.6}] [expr {$y_q - 0.3}] [expr {$q2 + 0.6}] [expr {$y_q + 0.3}]
     rect metal3 [expr {$q2 - 0.7}] [expr {$y_q - 0.4}] [expr {$q2 + 0.7}] [expr {$y_q + 0.4}]
-    rect via3 [expr {$q2 - 0.15}] [expr {$y_q - 0.15}] [expr {$q2 + 0.15}] [expr {$y_q + 0.15}]
-    vline metal4 $q2 [expr {$y_q - 0.2}] $y_tarm 0.2
-    stack $q2 $y_tarm 4 5
+    mrect $side metal3 $u_q2 [expr {$y_q - 0.15}] [expr {$u_rf + 0.15}] [expr {$y_q + 0.15}]
+    if {$re_top > $y_q} {
+        vline metal3 $x_rf $y_q $re_top
+    }
+    stack $x_rf $re_top 2 3
 
     # Rf foot: TopMetal1 from the Cc top plate up to a cut over the foot
     set foot_y [expr {$y_rf - $rf_head}]
@@ -651,6 +698,13 @@ proc wire_half {suffix side} {
     set tm_top [expr {$cc_top - 0.8}]
     mrect $side metal6 [expr {$u_cc + $plate(cc) - 3.5}] [expr {$tm_top - 1.64}] [expr {$u_rf + 0.82}] $tm_top
     mrect $side metal6 [expr {$u_rf - 0.82}] [expr {$tm_top - 1.64}] [expr {$u_rf + 0.82}] [expr {$foot_y + 0.82}]
+
+    # Widen the drop back over the edge of the Cc MIM where Re's column puts it
+    # just outside, closer than the 0.6 um that TopMetal1 must keep from MIM
+    set mim_edge [expr {$u_cc + $gyro(cc_side) / 2.0}]
+    if {$u_rf - 0.82 > $mim_edge - 0.1 && $u_rf - 0.82 < $mim_edge + 0.6} {
+        mrect $side metal6 [expr {$mim_edge - 0.1}] [expr {$tm_top - 1.64}] [expr {$u_rf - 0.82}] $cc_top
+    }
 
     # Pair base: bus out to a cut over C1, then TopMetal1 down onto the C1 top plate
     if {$suffix eq "A"} {
@@ -782,14 +836,16 @@ proc wire_half {suffix side} {
     vline metal2 [expr {$side * $u_edge}] [expr {$ring_top + 0.25}] $y_gate
 }
 
-# Supplies: the vss track on each side with Rf's ring, and the vbq1 and vbq2 buses
+# Supplies: the vss track on each side with the rings of Rf and Re, and the vbq1
+# and vbq2 buses
 proc wire_supplies {} {
     global u_edge lower follow sense feedback u_lower y_lower u_follow y_follow u_sense y_sense
-    global u_rf y_rf y_vbq1 y_vbq2 y_n sink_w top
+    global u_rf y_rf y_re emitter y_vbq1 y_vbq2 y_n sink_w top
     foreach side {-1 1} {
         set bottom [expr {$y_lower - [dict get $lower half_width]}]
         vline metal1 [expr {$side * $u_edge}] [expr {$bottom - 0.15}] [expr {$y_sense + 0.15}]
         mrect $side metal1 [expr {$u_rf + [dict get $feedback half_width] - 0.1}] [expr {$y_rf - 0.15}] $u_edge [expr {$y_rf + 0.15}]
+        mrect $side metal1 [expr {$u_rf + [dict get $emitter half_width] - 0.1}] [expr {$y_re - 0.15}] $u_edge [expr {$y_re + 0.15}]
     }
     hline metal2 [expr {-$::rb_foot(1) - 0.15}] [expr {$::rb_foot(1) + 0.15}] $y_vbq1
     pin vbq1 metal2 0 $y_vbq1
@@ -1010,6 +1066,7 @@ proc draw_cell {} {
     draw_arrays
     foreach {suffix side} {A -1 B 1} {
         device rppd RF$suffix [expr {$side * $::u_rf}] $::y_rf 0 w $::gyro(rf_w) l $::gyro(rf_l) bar 0 guard 1
+        device rppd RE$suffix [expr {$side * $::u_rf}] $::y_re 0 w $::gyro(re_w) l $::gyro(re_l) bar 0 guard 1
         wire_half $suffix $side
     }
     wire_supplies
