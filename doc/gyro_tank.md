@@ -257,14 +257,14 @@ The layout is drawn by layout/gyro_tank.tcl from the same sizing file, with the 
 |---|---|---|
 | bottom | Rb and Rd in one array on each side, turned on its side | Cc |
 | second | the sinks at the axis and the tail devices outside them, in one row | Ct pair over the sinks, C1 over the tail devices |
-| middle | Q2a, dummy, Q1a1, Q1b1, Q1b2, Q1a2, dummy, Q2b in one row, with Rf beside C1 | none |
+| middle | Q2a, dummy, Q1a1, Q1b1, Q1b2, Q1a2, dummy, Q2b in one row, with Rf beside C1 and Re above Rf, beside each follower | none |
 | top | loads at the axis in one n-well with SG and SC above them, Ry, SY and Rs stacked beside them, Rs above Cx | Cx over Ry |
 
-Each plate lies over devices of its own net or of an AC ground, so that no gyrator net runs under a plate of another net. Each bottom plate is reached by a short via stack from the drain, the emitter bar or the chain end below it. The tank node runs on Metal5 from the Ct plate past the follower emitter to Rf, and Rf's other end reaches the Cc top plate on TopMetal1. The pair bases leave the npn row downward, land on the C1 top plate on TopMetal1, and drop from there to a tab of the Cc bottom plate. The collectors rise from the npn row into the load drains, which sit between two source strips, and a TopMetal1 strap joins the drain to the Cx top plate and to the inner end of Rs. Rs lies under no plate, at least 1 um beyond the edge of Cx. The two Cc plates stand against the outer edge, because facing each other 0.6 um apart they coupled the two pair bases by over 2 fF.
+Each plate lies over devices of its own net or of an AC ground, so that no gyrator net runs under a plate of another net. Each bottom plate is reached by a short via stack from the drain, the emitter bar or the chain end below it. The tank node runs on Metal5 from the Ct plate over the npn row to the column beyond the follower, and drops there past the foot of Re to the head of Rf. Re hangs in that column from the height of the follower's emitter, which reaches its head on Metal3 under the tank node's arm, so the tank node gains no wire for Re. Where Rf stands too tall for that, Re sits on Rf and the npn zone grows to hold it. Rf's other end reaches the Cc top plate on TopMetal1. The pair bases leave the npn row downward, land on the C1 top plate on TopMetal1, and drop from there to a tab of the Cc bottom plate. The collectors rise from the npn row into the load drains, which sit between two source strips, and a TopMetal1 strap joins the drain to the Cx top plate and to the inner end of Rs. Rs lies under no plate, at least 1 um beyond the edge of Cx. The two Cc plates stand against the outer edge, because facing each other 0.6 um apart they coupled the two pair bases by over 2 fF.
 
 SG and SC stand just above the load well. G rises on Metal2 from the load's gate contact to the servo gate bus, and SC's drain strip lies under that riser, so the clamp switch adds no wire to G. SC's source is strapped on Metal1 to the inner side of the Rs guard ring, and where Rs stands higher than the load, SC is raised along the riser to meet it. The clamp line joins the two SC gates on Metal1 above the por line and carries the label of the port `clamp`. Ry is packed up under SY and Rs. With Ry at the foot of the zone instead, its vbq2 line ran 13 um further along the servo gate track, which added 0.26 fF on G and 47 extracted resistors. A Metal1 strap along the foot of the zone takes vdd from the load ring to the follower collectors.
 
-The sensing pair sits in the order above, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. The row's substrate ring is tied at its ends and in its middle. The sinks share one substrate tie at the axis, and each tail device has one on its outer side. The lower arrays are tied by a strip at their outer end, and Ry and Rs keep the kit's guard ring. The kit's DRC deck holds no rule for the 20 um from an N+ area outside a well to a substrate tie, and the project's own script for it is not built yet. A one-off KLayout query of the N+ Activ outside pSD and n-well against the contacted pSD ties, not kept in the project, finds every point of every N+ area within 10.3 um of a tie for the committed sizing and within 11.8 um for each of the sizings in the tables below. The farthest areas are the sinks and tail devices. The ties of the npn row, of the sinks and tails and of the lower arrays are short strips, and the gates of each sink and tail device reach their bus once, since a tie along the whole npn ring and guard rings around every transistor split vss into hundreds of extracted pieces.
+The sensing pair sits in the order above, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. The row's substrate ring is tied at its ends and in its middle. The sinks share one substrate tie at the axis, and each tail device has one on its outer side. The lower arrays are tied by a strip at their outer end, and Ry and Rs keep the kit's guard ring. The kit's DRC deck holds no rule for the 20 um from an N+ area outside a well to a substrate tie, and the project's own script for it is not built yet. A one-off KLayout query of the N+ Activ outside pSD and n-well against the contacted pSD ties, not kept in the project, finds every point of every N+ area within 10.3 um of a tie for the committed sizing and within 11.8 um for each of the sizings in the tables below. The farthest areas are the sinks and tail devices. The ties of the npn row, of the sinks and tails and of the lower arrays are short strips, and the gates of each tail device reach the vbn bus once, since a tie along the whole npn ring and guard rings around every transistor split vss into hundreds of extracted pieces. The sinks' gates are joined across the axis by a short Metal2 link between their inner gate vias, which carries the label of the port `vbs`.
 
 With `ct_side` 0 in the sizing, neither CTA nor CTB is drawn, and the schematic leaves both out of its netlist through their `spice_ignore` attribute, which reads the sizing array. The netlist of such a sizing holds 64 devices against 66.
 
