@@ -93,3 +93,12 @@ test-gyrosize:
 
 clean:
 	rm -rf build
+
+# Estimate the wires at the tank's npn13G2 terminals from its layout and run
+# tank_ac and tank_tran on the extracted tank with and without them.
+# HBT_WIRES_FLAGS=--past-hbt traces each wire past the other transistors.
+HBT_WIRES_FLAGS ?=
+.PHONY: hbt-wires
+hbt-wires: netlist layout
+	signoff extract signoff/gyro_osc.toml gyro_tank
+	tclsh layout/hbt_wires_effect.tcl $(HBT_WIRES_FLAGS)
