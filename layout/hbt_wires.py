@@ -231,9 +231,8 @@ class Graph:
         self.links[second].append((first, ohms, step))
 
 
+# Resistive graph of every wire, with the terminals and ends as nodes
 class Board:
-    """Resistive graph of every wire, with the terminals and ends as nodes."""
-
     def __init__(self, layout, top, layers, sheets, skipped, pads):
         self.layout = layout
         self.dbu = layout.dbu

@@ -149,6 +149,21 @@ proc ::hbtwires::pair {estimate schematic extracted} {
     return $pairs
 }
 
+# Keep the devices named, with commas between them, or all for none
+proc ::hbtwires::chosen {pairs names} {
+    if {$names eq ""} {
+        return $pairs
+    }
+    set kept [dict create]
+    foreach name [split $names ,] {
+        if {![dict exists $pairs $name]} {
+            error "hbt_wires: device $name is not among the paired devices: [join [dict keys $pairs] {, }]"
+        }
+        dict set kept $name [dict get $pairs $name]
+    }
+    return $kept
+}
+
 # Write the tank with each wire in series with its terminal
 proc ::hbtwires::wired {tank estimate pairs {terminals {C B E}}} {
     set body [dict get $tank body]
@@ -290,7 +305,7 @@ proc ::hbtwires::main {arguments} {
 
     # Read the options
     set options [dict create --gds build/gds/gyro_tank.gds --schematic build/netlist/gyro_tank.spice \
-        --extracted build/extracted/gyro_tank.spice --out build/hbt_wires --jobs 3 --terminals CBE]
+        --extracted build/extracted/gyro_tank.spice --out build/hbt_wires --jobs 3 --terminals CBE --devices ""]
     set past 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
@@ -302,7 +317,7 @@ proc ::hbtwires::main {arguments} {
         } else {
             error "hbt_wires: unknown option or missing value: $option\nusage: hbt_wires_effect.tcl\
                 ?--gds FILE? ?--schematic FILE? ?--extracted FILE? ?--out DIR? ?--jobs N?\
-                ?--terminals CBE? ?--past-hbt?"
+                ?--terminals CBE? ?--devices Q2A,Q2B? ?--past-hbt?"
         }
     }
     set terminals [split [dict get $options --terminals] ""]
@@ -332,7 +347,8 @@ proc ::hbtwires::main {arguments} {
     # Pair the devices and write the tank with its wires
     set schematic [transistors [dict get [subckt [read_lines [dict get $options --schematic]] gyro_tank] body]]
     set tank [subckt [read_lines [dict get $options --extracted]] gyro_tank]
-    set pairs [pair $estimate $schematic [transistors [dict get $tank body]]]
+    set pairs [chosen [pair $estimate $schematic [transistors [dict get $tank body]]] \
+        [dict get $options --devices]]
     set plain [list ".subckt gyro_tank [join [dict get $tank ports]]" {*}[dict get $tank body] ".ends gyro_tank"]
     set variants [dict create without $plain with [wired $tank $estimate $pairs $terminals]]
 

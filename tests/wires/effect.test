@@ -92,6 +92,14 @@ test wired-emitters "a choice of terminals leaves the others alone" -body {
     lsearch -all -inline [::hbtwires::wired $tank $estimate $pairs E] rhbtw*
 } -result {{rhbtw_q1a1_e tail hbtw_q1a1_e 6.693} {rhbtw_q1a2_e tail hbtw_q1a2_e 6.693}}
 
+test chosen "naming devices keeps only those" -body {
+    dict keys [::hbtwires::chosen {Q1A1 x Q1A2 y Q2A z} Q2A,Q1A1]
+} -result {Q2A Q1A1}
+
+test chosen-unknown "naming a device that is not paired fails" -body {
+    ::hbtwires::chosen {Q1A1 x Q1A2 y} Q2C
+} -returnCodes error -match glob -result {*device Q2C is not among the paired devices: Q1A1, Q1A2*}
+
 test replace "the bench's tank is replaced and the rest kept" -body {
     ::hbtwires::replace_tank {{* cells} {.subckt gyro_tank a b} {X1 a b r} {.ends gyro_tank} {.subckt other c}} \
         {{.subckt gyro_tank a b} {X2 a b r} {.ends gyro_tank}}
