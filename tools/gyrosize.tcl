@@ -22,7 +22,8 @@ set options [list \
     {wiring.arg "" "wiring table of an extracted tank to add to the nodal solve and the lumped model"} \
     {tank.arg "" "sizing file whose tank is kept: size only the bias cell and the buffer for it, and hold every budget"} \
     {close.arg 0 "close the sizing through the layout in at most this many passes of sizing, drawing and extraction"} \
-    {follower.arg 0.0 "share of the pair's code-0 current that each follower carries on top of it at code 0"} \
+    {follower.arg 0.0 "share of its own code-0 current that each follower carries on top of it at code 0"} \
+    {follower-scale.arg 1.0 "each follower's code-7 current over the pair's side current"} \
     {ptat.arg 0.0 "share of each line's code-0 current that the PTAT legs give at tt"} \
     {degeneration.arg 0.0 "resistance of each follower's emitter resistor at tt, in Ohm"} \
     {load-length.arg 1.5 "length of each load in um"} \
@@ -71,8 +72,8 @@ if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $parsed name]]} {
 # Size, then write both files
 set name [dict get $parsed name]
 set command "tclsh tools/gyrosize.tcl --target [dict get $parsed target] --budget [dict get $parsed budget] --name $name"
-foreach key {kit reference follower ptat degeneration load-length buffer-pad} \
-        default {ihp-sg13g2 measured 0.0 0.0 0.0 1.5 3.2} {
+foreach key {kit reference follower follower-scale ptat degeneration load-length buffer-pad} \
+        default {ihp-sg13g2 measured 0.0 1.0 0.0 0.0 1.5 3.2} {
     if {[dict get $parsed $key] ne $default} {
         append command " --$key [dict get $parsed $key]"
     }

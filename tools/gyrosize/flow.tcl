@@ -2,6 +2,9 @@
 
 namespace eval ::gyrosize::flow {
     variable pi [expr {acos(-1)}]
+
+    # Count of the small-signal passes, which tells each pass's data apart
+    variable serial 0
 }
 
 # Run the bias pass at every corner and return its figures by corner
@@ -132,7 +135,8 @@ proc ::gyrosize::flow::dc_candidates {bias loads top corners} {
 }
 
 # Return the least margin of the reference candidate with a load at a
-# code-7 current, or -Inf where it cannot reach the target
+# code-7 current at tt and code 4 and at every corner at codes 0 and 7, or
+# -Inf where it cannot reach the target or does not resonate
 proc ::gyrosize::flow::reference_score {characterised design corners top target} {
     set choices $::gyrosize::design::choices
     set reference [dict merge $design [dict get $choices reference]]
@@ -141,7 +145,13 @@ proc ::gyrosize::flow::reference_score {characterised design corners top target}
     if {$tuned eq {}} {
         return -Inf
     }
-    screen $characterised $tuned $corners
+    set least inf
+    foreach point [concat [list [list tt 4]] [concat {*}[lmap corner $corners {list [list [dict get $corner name] 0] [list [dict get $corner name] 7]}]]] {
+        lassign $point name code
+        set found [::gyrosize::design::predict_point [dict get $characterised $name] $tuned $code]
+        set least [expr {min($least, [dict get $found margin])}]
+    }
+    return $least
 }
 
 # Return the small-signal pass's set of one corner from the bias pass: a point
@@ -206,6 +216,8 @@ proc ::gyrosize::flow::core_set {ops corner design} {
 # within 2%, the base current that a collector copy leaves out
 proc ::gyrosize::flow::signal_pass {kit corners design sets passives fref workdir workers pass} {
     variable pi
+    variable serial
+    incr serial
     set omega [expr {2 * $pi * $fref}]
     set jobs {}
     set expected [dict create]
@@ -227,8 +239,8 @@ proc ::gyrosize::flow::signal_pass {kit corners design sets passives fref workdi
         set set [dict get $sets $name]
         set figures [::gyrosize::spice::figures [dict get $runs $name] [dict get $expected $name] \
             "the small-signal pass at $name"]
-        set data [dict create name $name pass $pass vdd [dict get $corner vdd] temp [dict get $corner temp] \
-            omega $omega currents [dict get $set currents]]
+        set data [dict create name $name pass $pass serial $serial vdd [dict get $corner vdd] \
+            temp [dict get $corner temp] omega $omega currents [dict get $set currents]]
         foreach key {vbe_ref r_ref by_code} {
             if {[dict exists $set $key]} {
                 dict set data $key [dict get $set $key]
@@ -379,17 +391,19 @@ proc ::gyrosize::flow::tune {characterised design target} {
 }
 
 # Return a candidate's screening score: its least swing rank at tt and code 4
-# and at every corner at code 0, or -Inf where one of them does not start
+# and at every corner at codes 0 and 7, or -Inf where one of them falls under
+# the start-up margin's floor
 proc ::gyrosize::flow::screen {characterised design corners} {
+    set floor [dict get $::gyrosize::design::budgets margin_floor]
     set points [list [list tt 4]]
     foreach corner $corners {
-        lappend points [list [dict get $corner name] 0]
+        lappend points [list [dict get $corner name] 0] [list [dict get $corner name] 7]
     }
     set least inf
     foreach point $points {
         lassign $point name code
         set found [::gyrosize::design::predict_point [dict get $characterised $name] $design $code]
-        if {![dict exists $found swing] || [dict get $found margin] <= 0} {
+        if {![dict exists $found swing] || [dict get $found margin] < $floor} {
             return -Inf
         }
         set least [expr {min($least, [dict get $found swing])}]
@@ -533,8 +547,8 @@ proc ::gyrosize::flow::size {options} {
     } else {
         set design [dict merge $design [levers $options]]
     }
-    ::gyrosize::design::progress [format "levers: follower share %.2f, PTAT share %.2f, emitter resistor %.0f Ohm, load length %.2f um, buffer padding %.1f um" \
-        [dict get $design follower_share] [dict get $design ptat_share] [dict get $design degeneration] \
+    ::gyrosize::design::progress [format "levers: follower scale %.2f and share %.2f, PTAT share %.2f, emitter resistor %.0f Ohm, load length %.2f um, buffer padding %.1f um" \
+        [dict get $design follower_scale] [dict get $design follower_share] [dict get $design ptat_share] [dict get $design degeneration] \
         [dict get $design load_l] [dict get $design buf_pad_side]]
 
     # Aim the small-signal search above the target by the usual fall of f0
@@ -615,7 +629,7 @@ proc ::gyrosize::flow::size {options} {
             set name [dict get $corner name]
             set most [expr {max($most, [dict get $design spread_flat $name], [dict get $design spread_ptat $name])}]
         }
-        set ceiling [expr {[lindex $grid end] / $most / (1.0 + [dict get $design follower_share])}]
+        set ceiling [expr {[lindex $grid end] / $most / max(1.0, [dict get $design follower_scale] * (1.0 + [dict get $design follower_share]))}]
         if {$top > $ceiling} {
             set top $ceiling
         }
@@ -704,6 +718,7 @@ proc ::gyrosize::flow::levers {options} {
     set result [dict create]
     foreach {key option low high} {
             follower_share follower 0.0 1.0
+            follower_scale follower-scale 0.3 2.0
             ptat_share ptat 0.0 0.9
             degeneration degeneration 0.0 1000.0
             load_l load-length 0.5 4.0

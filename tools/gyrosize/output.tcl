@@ -10,7 +10,7 @@ namespace eval ::gyrosize::output {
         load_w load_l load_ng
         sink_w sink_l sink_ng
         i_tail i_follower i_follower_code0 i_follower_step i_pair_code0 i_pair_step trim_ratio
-        follower_share ptat_share degeneration
+        follower_share follower_scale ptat_share degeneration
         v_tail v_tank
         pre_b_w pre_b_l pre_y_w pre_y_l pre_g_w pre_g_l pre_c_w
         ref_p_w ref_p_l ref_r_w ref_r1_l ref_r2_l ref_nx
@@ -32,7 +32,7 @@ namespace eval ::gyrosize::output {
         q_nx rf_w rf_l re_w re_l cc_side c1_side cx_side ct_side
         rhigh_w rhigh_l rb_segments ry_segments rs_segments rd_segments
         load_w load_l load_ng sink_w sink_l sink_ng trim_ratio v_tail v_tank
-        follower_share ptat_share degeneration buf_pad_side
+        follower_share follower_scale ptat_share degeneration buf_pad_side
     }
 }
 

@@ -27,12 +27,12 @@ namespace eval ::gyrosize::design {
         wiring_table {}
         ref_w 1.0 ref_l 8.0 ref_current 20e-6
         ptat_p_w 4.0
-        follower_share 0.0 ptat_share 0.0 degeneration 0.0
+        follower_share 0.0 follower_scale 1.0 ptat_share 0.0 degeneration 0.0
     }
 
     # Candidates of the parts that it chooses
     variable choices {
-        load_w {20.0 30.0 40.0 60.0}
+        load_w {30.0 40.0 50.0 60.0}
         chains {{5 12}}
         reference {rf_w 1.0 rf_l 4.0 c1_side 7.0 trim_ratio 2.0}
         tries 4
@@ -43,7 +43,7 @@ namespace eval ::gyrosize::design {
         ct_high 40.0
         ratio {2.0 2.25 2.5 2.75 3.0 3.25 3.5}
         screened 6
-        predicted 6
+        predicted 12
         large_candidates 4
     }
 
@@ -73,7 +73,7 @@ namespace eval ::gyrosize::design {
         target_share 0.02
         large_share 0.02
         large_rounds 4
-        large_ratio 0.8
+        large_ratio 0.74
         amplitude_min 0.20
         output_min 0.17
         startup_max 40e-9
@@ -206,15 +206,15 @@ proc ::gyrosize::design::code_currents {top ratio} {
 }
 
 # Return the follower's current of each trim code from the pair's side
-# currents: equal at code 7 and a share more at code 0, in seven equal steps,
-# as a binary trim gives them
-proc ::gyrosize::design::follower_currents {pair share} {
+# currents: a scale of the pair's at code 7, and a share more than that at
+# code 0, in seven equal steps, as a binary trim gives them
+proc ::gyrosize::design::follower_currents {pair share {scale 1.0}} {
     variable codes
-    if {$share < 0} {
-        error "gyrosize: the follower's share $share is negative"
+    if {$share < 0 || $scale <= 0} {
+        error "gyrosize: the follower's share $share or scale $scale is out of range"
     }
-    set low [expr {[lindex $pair 0] * (1.0 + $share)}]
-    set step [expr {([lindex $pair 7] - $low) / 7.0}]
+    set low [expr {[lindex $pair 0] * $scale * (1.0 + $share)}]
+    set step [expr {([lindex $pair 7] * $scale - $low) / 7.0}]
     set currents {}
     foreach code $codes {
         lappend currents [expr {$low + $code * $step}]
@@ -226,7 +226,8 @@ proc ::gyrosize::design::follower_currents {pair share} {
 # that these give
 proc ::gyrosize::design::with_currents {design pair} {
     dict set design side_currents $pair
-    dict set design follower_currents [follower_currents $pair [dict get $design follower_share]]
+    dict set design follower_currents [follower_currents $pair [dict get $design follower_share] \
+        [dict get $design follower_scale]]
     return $design
 }
 
@@ -352,7 +353,7 @@ proc ::gyrosize::design::devices_at {data design code} {
         set currents [currents_at $design [dict get $data name] $code]
         set points {}
         foreach current $currents {
-            set key [list [dict get $data name] [dict get $data pass] $current]
+            set key [list [dict get $data name] [dict get $data pass] [dict get $data serial] $current]
             if {![info exists cache($key)]} {
                 set cache($key) [interpolate [dict get $data currents] [dict get $data points] $current]
             }
