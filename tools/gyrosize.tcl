@@ -29,6 +29,8 @@ set options [list \
     {load-length.arg 1.5 "length of each load in um"} \
     {buffer-pad.arg 3.2 "side of the buffer's input padding capacitor in um, 0 for none"} \
     {all-codes "run the lumped model at every trim code, not only at the held codes 0, 4 and 7"} \
+    {rf-length.arg 0 "search only this length of Rf in um, 0 for every length"} \
+    {study "carry the closest candidate through to its figures and write it, with the budgets it breaks, instead of refusing"} \
     [list jobs.arg [::gyrosize::spice::cores] "ngspice runs at a time"] \
 ]
 
@@ -72,14 +74,16 @@ if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $parsed name]]} {
 # Size, then write both files
 set name [dict get $parsed name]
 set command "tclsh tools/gyrosize.tcl --target [dict get $parsed target] --budget [dict get $parsed budget] --name $name"
-foreach key {kit reference follower follower-scale ptat degeneration load-length buffer-pad} \
-        default {ihp-sg13g2 measured 0.0 1.0 0.0 0.0 1.5 3.2} {
+foreach key {kit reference follower follower-scale ptat degeneration load-length buffer-pad rf-length} \
+        default {ihp-sg13g2 measured 0.0 1.0 0.0 0.0 1.5 3.2 0} {
     if {[dict get $parsed $key] ne $default} {
         append command " --$key [dict get $parsed $key]"
     }
 }
-if {[dict get $parsed all-codes]} {
-    append command " --all-codes"
+foreach flag {all-codes study} {
+    if {[dict get $parsed $flag]} {
+        append command " --$flag"
+    }
 }
 if {[dict get $parsed tank] ne ""} {
     append command " --tank [dict get $parsed tank]"
@@ -100,7 +104,7 @@ proc close_pass {parsed command number wiring} {
     if {$wiring ne ""} {
         append passCommand " --wiring $wiring"
     }
-    ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $passCommand [dict get $result design]
+    ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $passCommand [dict get $result design] [dict get $result broken]
     ::gyrosize::output::write_param [file join $folder $name.param] $name $passCommand $result
 
     # Draw and extract the pass's tank
@@ -123,6 +127,7 @@ proc close_pass {parsed command number wiring} {
 
 set started [clock milliseconds]
 set folder [dict get $parsed outdir]
+set ::gyrosize::flow::study [dict get $parsed study]
 if {[dict get $parsed close] > 0} {
     set run {
         set found [::gyrosize::flow::settle [dict get $parsed close] 0.02 \
@@ -138,14 +143,14 @@ if {[dict get $parsed close] > 0} {
             }
             set finalCommand "$baseCommand --wiring [file join $folder $name.wiring]"
         }
-        ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $finalCommand [dict get $result design]
+        ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $finalCommand [dict get $result design] [dict get $result broken]
         ::gyrosize::output::write_param [file join $folder $name.param] $name $finalCommand $result
         ::gyrosize::design::progress "settled in [dict get $found passes] passes"
     }
 } else {
     set run {
         set result [::gyrosize::flow::size $parsed]
-        ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $command [dict get $result design]
+        ::gyrosize::output::write_sizing [file join $folder $name.tcl] $name $command [dict get $result design] [dict get $result broken]
         ::gyrosize::output::write_param [file join $folder $name.param] $name $command $result
     }
 }

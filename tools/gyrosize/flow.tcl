@@ -5,6 +5,10 @@ namespace eval ::gyrosize::flow {
 
     # Count of the small-signal passes, which tells each pass's data apart
     variable serial 0
+
+    # A study carries the closest candidate through to its figures where a
+    # sizing would be refused, and lists what it breaks
+    variable study 0
 }
 
 # Run the bias pass at every corner and return its figures by corner
@@ -427,8 +431,9 @@ proc ::gyrosize::flow::search {characterised design corners reference target bud
 
         # Tune each candidate to the target and screen it
         set tuned {}
+        set lengths [expr {[dict get $design rf_fixed] > 0 ? [dict get $design rf_fixed] : [dict get $choices rf_l]}]
         foreach width [dict get $choices rf_w] {
-            foreach length [dict get $choices rf_l] {
+            foreach length $lengths {
                 foreach side [dict get $choices c1_side] {
                     set candidate [dict merge $design [dict create rf_w $width rf_l $length c1_side $side]]
                     set candidate [tune $characterised $candidate $target]
@@ -493,6 +498,14 @@ proc ::gyrosize::flow::search {characterised design corners reference target bud
     set shown [lrange $closestProblems 0 7]
     if {$closest eq {}} {
         error "gyrosize: no candidate reaches [format %.3f [expr {$target / 1e9}]] GHz at tt and code 4"
+    }
+    variable study
+    if {$study} {
+        ::gyrosize::design::progress "study: no candidate keeps every small-signal budget; the closest breaks:"
+        foreach line $shown {
+            ::gyrosize::design::progress "study:   $line"
+        }
+        return [{*}$choose [list $closest]]
     }
     error "gyrosize: refused, no sizing meets every budget; the closest breaks:\n  [join $shown "\n  "]"
 }
@@ -707,8 +720,16 @@ proc ::gyrosize::flow::size {options} {
     dict set chosen buffer_cin $cin
 
     # Size the bias cell, characterise the core and hold every budget
+    # A kept tank is not chosen here, so its broken budgets are reported
+    # like a study's and do not refuse it
+    variable study
+    set asked $study
+    if {$kept} {
+        set study 1
+    }
     set final [finish $kit $corners $chosen $reference $target $budget $tuning $fref $workdir $workers \
         [dict get $options all-codes]]
+    set study $asked
     dict set final buffer $buffer
     return $final
 }
@@ -719,6 +740,7 @@ proc ::gyrosize::flow::levers {options} {
     foreach {key option low high} {
             follower_share follower 0.0 1.0
             follower_scale follower-scale 0.3 2.0
+            rf_fixed rf-length 0.0 20.0
             ptat_share ptat 0.0 0.9
             degeneration degeneration 0.0 1000.0
             load_l load-length 0.5 4.0
@@ -795,11 +817,16 @@ proc ::gyrosize::flow::finish {kit corners chosen reference target budget tuning
         [dict get $chosen wiring_table] $predictions [file join $workdir final large] $workers]
     lappend problems {*}[large_broken $large $corners $tuning $target $budget]
     report $predictions $large $corners
-    if {[llength $problems]} {
+    variable study
+    if {[llength $problems] && $study} {
+        foreach line $problems {
+            ::gyrosize::design::progress "study: breaks $line"
+        }
+    } elseif {[llength $problems]} {
         error "gyrosize: refused, the chosen sizing breaks:\n  [join $problems "\n  "]"
     }
     dict create design $chosen predictions $predictions large $large spreads [dict get $reference spreads] \
-        corners $corners target $target budget $budget characterised $final reference $reference \
+        corners $corners target $target budget $budget characterised $final reference $reference broken $problems \
         buffer_frequency [nominal_f0 $final $chosen] settling $settling ops $ops \
         vbq1 [dict get $ops tt 4 vbq1] large_codes $codes
 }
@@ -1079,17 +1106,21 @@ proc ::gyrosize::flow::large_choose {kit characterised corners tuning reference 
     set closest {}
     set points {}
     set kept {}
+    set smallProblems [dict create]
     set index 0
     foreach candidate $tuned {
         set predictions [::gyrosize::design::predict $characterised $candidate $corners]
         set problems [::gyrosize::design::broken $predictions $candidate $corners $reference $target $budget \
             [::gyrosize::bias::settling $characterised $candidate $corners]]
+        variable study
         if {[llength $problems]} {
             ::gyrosize::design::progress "large signal: a tuned candidate breaks [lindex $problems 0]"
             if {$closest eq {}} {
                 set closest $problems
             }
-            continue
+            if {!$study} {
+                continue
+            }
         }
         foreach corner $corners {
             set name [dict get $corner name]
@@ -1099,6 +1130,7 @@ proc ::gyrosize::flow::large_choose {kit characterised corners tuning reference 
             }
         }
         lappend kept $index $candidate $predictions
+        dict set smallProblems $index $problems
         incr index
     }
     if {![llength $kept]} {
@@ -1117,7 +1149,7 @@ proc ::gyrosize::flow::large_choose {kit characterised corners tuning reference 
                 dict set large $name $code [dict get $measured amplitude/k$index/$name/c$code]
             }
         }
-        set problems [large_broken $large $corners $tuning $target $budget]
+        set problems [concat [dict get $smallProblems $index] [large_broken $large $corners $tuning $target $budget]]
         set least [least_output $large]
         ::gyrosize::design::progress [format "large signal: candidate with Rf %.1f x %.1f um, C1 %.1f um, CT %.2f um: least output %.0f mV, %d budgets broken" \
             [dict get $candidate rf_w] [dict get $candidate rf_l] [dict get $candidate c1_side] \
@@ -1156,6 +1188,10 @@ proc ::gyrosize::flow::large_pick {scored corners} {
     set fewest [::gyrosize::design::least $scored {apply {{item} {expr {[lindex $item 0] - 1e-6 * [lindex $item 1]}}}}]
     lassign $fewest count least candidate problems predictions large
     report $predictions $large $corners
+    variable study
+    if {$study} {
+        return $candidate
+    }
     error "gyrosize: refused, no tuned candidate meets every budget; the closest breaks:\n  [join [lrange $problems 0 7] "\n  "]"
 }
 

@@ -106,7 +106,7 @@ proc ::gyrosize::output::sizing {design} {
 }
 
 # Write sizing/NAME.tcl for xschem and Magic
-proc ::gyrosize::output::write_sizing {path name command design} {
+proc ::gyrosize::output::write_sizing {path name command design {broken {}}} {
     variable sizingKeys
     set values [sizing $design]
     set width 0
@@ -123,7 +123,14 @@ proc ::gyrosize::output::write_sizing {path name command design} {
         "# of which ptat_share of the code-0 current comes from the PTAT legs. The" \
         "# emitter resistor is sized for degeneration Ohm at tt. The bias cell's" \
         "# mirrors draw ceil(w / 8) fingers." \
-        "" "array set gyro \{"]
+        ]
+    if {[llength $broken]} {
+        lappend lines "#" "# This sizing breaks these budgets of the tool, which it reports:"
+        foreach line $broken {
+            lappend lines "#   $line"
+        }
+    }
+    lappend lines "" "array set gyro \{"
     foreach key $sizingKeys {
         if {![dict exists $values $key]} {
             error "gyrosize: the design has no $key"
@@ -163,7 +170,14 @@ proc ::gyrosize::output::write_param {path name command result} {
         "* corner iref, the reference current of a unit in uA, ref_spread, the" \
         "* reference's spread against tt, and ptat_spread, the PTAT current's; per" \
         "* slow corner settle_b, settle_y and settle_q, the time in ns for B, Y and" \
-        "* the buffer's base to settle within 10 mV from the power-on precharge." ""]
+        "* the buffer's base to settle within 10 mV from the power-on precharge."]
+    if {[llength [dict get $result broken]]} {
+        lappend lines "*" "* This sizing breaks these budgets of the tool, which it reports:"
+        foreach line [dict get $result broken] {
+            lappend lines "*   $line"
+        }
+    }
+    lappend lines ""
 
     # Sizes and currents
     lappend lines "* sizes and currents"

@@ -27,7 +27,7 @@ namespace eval ::gyrosize::design {
         wiring_table {}
         ref_w 1.0 ref_l 8.0 ref_current 20e-6
         ptat_p_w 4.0
-        follower_share 0.0 follower_scale 1.0 ptat_share 0.0 degeneration 0.0
+        follower_share 0.0 follower_scale 1.0 ptat_share 0.0 degeneration 0.0 rf_fixed 0.0
     }
 
     # Candidates of the parts that it chooses
@@ -35,16 +35,16 @@ namespace eval ::gyrosize::design {
         load_w {30.0 40.0 50.0 60.0}
         chains {{5 12}}
         reference {rf_w 1.0 rf_l 4.0 c1_side 7.0 trim_ratio 2.0}
-        tries 4
+        tries 2
         rf_w {1.0 2.0}
         rf_l {2.0 3.0 4.0 5.0 6.0 8.0}
         c1_side {5.0 7.0 9.0 11.0 14.0}
         ct_low 2.0
         ct_high 40.0
-        ratio {2.0 2.25 2.5 2.75 3.0 3.25 3.5}
+        ratio {2.25 2.5 2.75 3.0}
         screened 6
         predicted 12
-        large_candidates 4
+        large_candidates 2
     }
 
     # Characterised side currents: 30 uA to about 660 uA in steps of 1.2
