@@ -1,6 +1,6 @@
 # gyro_bias
 
-`gyro_bias` makes every bias of the core from one reference current: the trimmed gate bias `vbn` of the tank's tail and sinks, the base bias `vbq1` of the sensing pair, the untrimmed gate bias `vbnb` of the buffer's sinks, and the power-on pulses `clamp`, `por` and `porb` that precharge the tank and the buffer after the supply comes up. The trim inputs are static logic levels. There is no ideal element in the cell.
+`gyro_bias` makes every bias of the core from one reference current: the trimmed gate bias `vbn` of the tank's tail, the trimmed gate bias `vbs` of the tank's follower sinks, the base bias `vbq1` of the sensing pair, the untrimmed gate bias `vbnb` of the buffer's sinks, and the power-on pulses `clamp`, `por` and `porb` that precharge the tank and the buffer after the supply comes up. The trim inputs are static logic levels. There is no ideal element in the cell.
 
 The sizes below are those of sizing/gyro_osc.tcl. The cell is drawn in xschem and has no layout yet.
 
@@ -11,13 +11,14 @@ The sizes below are those of sizing/gyro_osc.tcl. The cell is drawn in xschem an
 | `vdd` | supply | 1.2 V |
 | `vss` | supply | ground and substrate |
 | `trim0`, `trim1`, `trim2` | input | trim code, binary, `trim2` the most significant bit; code 4 is nominal |
-| `vbn` | output | gate bias of the tank's tail and sinks, follows the trim code |
+| `vbn` | output | gate bias of the tank's tail, follows the trim code |
+| `vbs` | output | gate bias of the tank's follower sinks, follows the trim code with its own share |
 | `vbq1` | output | base bias of the sensing pair |
 | `vbnb` | output | gate bias of the buffer's sinks, untrimmed |
 | `por`, `porb` | output | power-on pulse and its complement |
 | `clamp` | output | shorter pulse that grounds the load gates of the tank |
 
-The architecture's port list had `vbp`, `vbq2` and `vbq3`. The tank's loads are biased by their own servos, so `vbp` has no use. `vbq2` and `vbq3` would sit within 0.1 V of vdd, where a replica's current source has no headroom, so gyro_osc ties both to the supply. `vbnb`, `porb` and `clamp` are added.
+The architecture's port list had `vbp`, `vbq2` and `vbq3`. The tank's loads are biased by their own servos, so `vbp` has no use. `vbq2` and `vbq3` would sit within 0.1 V of vdd, where a replica's current source has no headroom, so gyro_osc ties both to the supply. `vbs`, `vbnb`, `porb` and `clamp` are added. `vbs` was split from `vbn` so that the sizing tool can size the follower current apart from the pair's (the architecture's section Margin and amplitude over corners and trim).
 
 ## Reference
 
@@ -43,7 +44,11 @@ The greatest spread is 1.16 for the bandgap, 1.25 for VBE / R and 1.49 for delta
 
 ## Trim
 
-The mirror gate drives a base leg (MK0) for code 0 and three binary legs (MK1, MK2, MK4 for one, two and four steps) into `vbn`, a diode-connected NMOS of a quarter of one tank sink (10 / 1 um, ng=2). Each step leg has a PMOS switch (2 / 0.13 um) whose gate is the inverted trim bit, so a high bit adds its leg. The tank's tail and sinks mirror `vbn`. The legs are 10.64 um (base) and 2.28, 4.56 and 9.12 um (steps) at 0.5 um, so that a follower carries four times the diode current, 106.3 uA at code 0 and 22.8 uA more for each code, by their width ratios. The drawn legs carry about 4% more than their ratios, because their drains sit at vbn while the reference unit's sits at ra (doc/gyrosize.md).
+The mirror gate drives two trimmed lines. The pair's line has a base leg (MK0) for code 0 and three binary legs (MK1, MK2, MK4 for one, two and four steps) into `vbn`, a diode-connected NMOS of a quarter of one tank sink (10 / 1 um, ng=2), which the tail mirrors. The followers' line has its own base leg (MF0) and binary legs (MF1, MF2, MF4) into `vbs`, a diode-connected NMOS (MNS, `vbs_w` by the sink length, `vbs_ng` fingers) which the two follower sinks mirror. Each step leg has a PMOS switch (MT1, MT2, MT4 and MTF1, MTF2, MTF4, 2 / 0.13 um) whose gate is the inverted trim bit, so a high bit adds its leg. The sizing tool sets both lines' widths (`trim_w0` to `trim_w4` and `fol_w0` to `fol_w4`) from the pair's and the followers' currents at code 0 and their steps, so a follower current with a share of the trim of its own (`follower_share`, `follower_scale`) needs no other circuit.
+
+### Temperature-rising part
+
+A second source gives a current that rises with temperature. QPT (npn13G2, Nx=1) has its base on node ra, the reference's single diode, so it copies that diode's current, which is the delta-VBE part vt ln 8 / R1 of the branch plus the small share that the amplifier's offset adds. The diode-connected PMOS MPT (`ptat_p_w`) carries it, and two untrimmed legs add it to the lines: MKP (`ptat_n_w`) into `vbn` and MSP (`ptat_s_w`) into `vbs`. The sizing tool sizes the two legs so that at tt the PTAT part is `ptat_share` of each line's code-0 current, and a width of zero leaves a leg out of the netlist. In the tool's reference deck the PTAT source carries 8.88 uA at tt and spreads by 0.675 at ss_cold and 1.522 at ff_hot, against 0.864 and 1.183 for the flat unit current (the reference lines of any run of the tool, such as `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --study`). The tests hold it within 1.5% of the reference's own R1 drop at -40, 27 and 125 C (doc/gyrosize.md). The mirror legs copy a current that is partly flat and partly PTAT, so the tail and sinks gain current at the hot corners, where the npn13G2 terminal gm falls.
 
 ## Sensing-pair base bias
 

@@ -10,8 +10,9 @@ The sizes in this datasheet are those of sizing/gyro_osc.tcl, which the sizing t
 |---|---|---|
 | `vdd` | supply | 1.2 V |
 | `vss` | supply | ground and substrate |
-| `tp`, `tn` | inout | tank nodes, emitters of Q2a and Q2b |
-| `vbn` | input | gate bias of the NMOS tail and sinks |
+| `tp`, `tn` | inout | tank nodes, at the far ends of the followers' emitter resistors |
+| `vbn` | input | gate bias of the NMOS tail |
+| `vbs` | input | gate bias of the followers' NMOS sinks |
 | `vbq1` | input | base bias of the sensing pair, through Rb |
 | `vbq2` | input | base bias of the followers, through Ry |
 | `por` | input | high during the power-on pulse, joins each load gate G to its collector node X |
@@ -27,7 +28,8 @@ Each half (a and b) holds the devices below. A follower carries 106.3 uA at trim
 | Device | Kind | Size | Connection |
 |---|---|---|---|
 | Q1a1, Q1a2 | npn13G2 | Nx=1 each, in parallel | X, B, tail |
-| Q2a | npn13G2 | Nx=1 | vdd, Y, T |
+| Q2a | npn13G2 | Nx=1 | vdd, Y, emitter ea |
+| REa | rppd | `re_w` x `re_l` | ea to T, the follower's degeneration |
 | RFa | rppd | 2 x 8 um | T to M |
 | CCa | cap_cmim | 25 x 25 um | M to B |
 | C1a | cap_cmim | 7 x 7 um | B to tail |
@@ -41,7 +43,7 @@ Each half (a and b) holds the devices below. A follower carries 106.3 uA at trim
 | SYa | sg13_lv_pmos | 2 / 0.13 um | precharge, vbq2 to Y, gate porb |
 | SGa | sg13_lv_nmos | 2 / 0.13 um | X to G, gate por |
 | SCa | sg13_lv_nmos | 2 / 0.13 um | G to vss, gate clamp |
-| MNa | sg13_lv_nmos | 40 / 1 um, ng=8 | sink on T |
+| MNa | sg13_lv_nmos | 40 / 1 um, ng=8 | sink on T, gate vbs |
 
 No cap_cmim is added on X. C3 is the load's drain, the collectors of the sensing pair and the wiring, which already exceed what the margin allows.
 
@@ -264,7 +266,7 @@ Each plate lies over devices of its own net or of an AC ground, so that no gyrat
 
 SG and SC stand just above the load well. G rises on Metal2 from the load's gate contact to the servo gate bus, and SC's drain strip lies under that riser, so the clamp switch adds no wire to G. SC's source is strapped on Metal1 to the inner side of the Rs guard ring, and where Rs stands higher than the load, SC is raised along the riser to meet it. The clamp line joins the two SC gates on Metal1 above the por line and carries the label of the port `clamp`. Ry is packed up under SY and Rs. With Ry at the foot of the zone instead, its vbq2 line ran 13 um further along the servo gate track, which added 0.26 fF on G and 47 extracted resistors. A Metal1 strap along the foot of the zone takes vdd from the load ring to the follower collectors.
 
-The sensing pair sits in the order above, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. The row's substrate ring is tied at its ends and in its middle. The sinks share one substrate tie at the axis, and each tail device has one on its outer side. The lower arrays are tied by a strip at their outer end, and Ry and Rs keep the kit's guard ring. The kit's DRC deck holds no rule for the 20 um from an N+ area outside a well to a substrate tie, and the project's own script for it is not built yet. A one-off KLayout query of the N+ Activ outside pSD and n-well against the contacted pSD ties, not kept in the project, finds every point of every N+ area within 10.3 um of a tie for the committed sizing and within 11.8 um for each of the sizings in the tables below. The farthest areas are the sinks and tail devices. The ties of the npn row, of the sinks and tails and of the lower arrays are short strips, and the gates of each tail device reach the vbn bus once, since a tie along the whole npn ring and guard rings around every transistor split vss into hundreds of extracted pieces. The sinks' gates are joined across the axis by a short Metal2 link between their inner gate vias, which carries the label of the port `vbs`.
+The sensing pair sits in the order above, so that Q1a and Q1b share a centroid. The dummies have every terminal on vss, and LVS drops them. The row's substrate ring is tied at its ends and in its middle. The sinks share one substrate tie at the axis, and each tail device has one on its outer side. The lower arrays are tied by a strip at their outer end, and Ry and Rs keep the kit's guard ring. The latch-up tie distance (LU.b, 20 um from an N+ area outside a well to a substrate tie) and the spacing beside wide lines are rules of the kit's deck that the sign-off's DRC runs, so the project keeps no script of its own for them. A one-off KLayout query of the N+ Activ outside pSD and n-well against the contacted pSD ties, not kept in the project, finds every point of every N+ area within 10.3 um of a tie for the committed sizing and within 11.8 um for each of the sizings in the tables below. The farthest areas are the sinks and tail devices. The ties of the npn row, of the sinks and tails and of the lower arrays are short strips, and the gates of each tail device reach the vbn bus once, since a tie along the whole npn ring and guard rings around every transistor split vss into hundreds of extracted pieces. The sinks' gates are joined across the axis by a short Metal2 link between their inner gate vias, which carries the label of the port `vbs`.
 
 With `ct_side` 0 in the sizing, neither CTA nor CTB is drawn, and the schematic leaves both out of its netlist through their `spice_ignore` attribute, which reads the sizing array. The netlist of such a sizing holds 64 devices against 66.
 
