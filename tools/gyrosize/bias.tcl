@@ -499,26 +499,29 @@ proc ::gyrosize::bias::size_cell {kit corner design reference perLength workdir 
     list $design $history
 }
 
-# Return the emitter resistor's width and length for a resistance at tt: an
-# rppd at re_w whose length a straight line through two lengths gives
+# Return the emitter resistor's width and length for a resistance at tt: the
+# narrowest rppd of the widths below at which a straight line through two
+# lengths gives at least the shortest drawn length
 proc ::gyrosize::bias::emitter_size {kit corner design resistance workdir} {
     variable length_grid
     if {$resistance <= 0} {
         return [dict create re_l 0.0]
     }
     set n ::gyrosize::devices::num
-    set width [dict get $design re_w]
+    set widths [lsort -unique -real [list [dict get $design re_w] 4.0 6.0 8.0 10.0]]
     set lengths {1.0 10.0}
     set lines [list "* gyrosize emitter resistor at [dict get $corner name]" [::gyrosize::kit::header $kit $corner]]
     set names {}
     set k 0
-    foreach length $lengths {
-        lappend lines "vr$k r$k 0 0.1" "xr$k r$k 0 0 rppd w=[$n $width]u l=[$n $length]u m=1 b=0"
-        lappend names r$k
-        incr k
+    foreach width $widths {
+        foreach length $lengths {
+            lappend lines "vr$k r$k 0 0.1" "xr$k r$k 0 0 rppd w=[$n $width]u l=[$n $length]u m=1 b=0"
+            lappend names r$k
+            incr k
+        }
     }
     lappend lines ".control" "set num_threads=1" "op"
-    for {set k 0} {$k < [llength $lengths]} {incr k} {
+    for {set k 0} {$k < [llength $names]} {incr k} {
         lappend lines "let r$k = 0.1 / -i(vr$k)" "echo \"r$k = \$&r$k\""
     }
     lappend lines ".endc" ".end"
@@ -526,13 +529,17 @@ proc ::gyrosize::bias::emitter_size {kit corner design resistance workdir} {
     set runs [::gyrosize::spice::run $kit [list [list emitter $folder [join $lines \n]]] 1]
     set figures [::gyrosize::spice::figures [dict get $runs emitter] $names "the emitter resistor at [dict get $corner name]"]
     lassign $lengths l0 l1
-    set r0 [dict get $figures r0]
-    set r1 [dict get $figures r1]
-    set length [on_grid [expr {$l0 + ($resistance - $r0) * ($l1 - $l0) / ($r1 - $r0)}] $length_grid]
-    if {$length < 0.5} {
-        error [format "gyrosize: refused, an emitter resistor of %.0f Ohm is shorter than 0.5 um at %.1f um of rppd" \
-            $resistance $width]
+    set k 0
+    foreach width $widths {
+        set r0 [dict get $figures r$k]
+        set r1 [dict get $figures r[expr {$k + 1}]]
+        incr k 2
+        set length [on_grid [expr {$l0 + ($resistance - $r0) * ($l1 - $l0) / ($r1 - $r0)}] $length_grid]
+        if {$length >= 0.5} {
+            return [dict create re_w $width re_l $length]
+        }
     }
-    dict create re_l $length
+    error [format "gyrosize: refused, an emitter resistor of %.0f Ohm is shorter than 0.5 um even at %.1f um of rppd" \
+        $resistance [lindex $widths end]]
 }
 
