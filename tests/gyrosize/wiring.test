@@ -32,8 +32,8 @@ proc entry {table name other} {
     error "no entry $name $other"
 }
 
-# Return a table over the ten tank nets with the given entries added, g in
-# uS and c in fF
+# Return a table over the twelve tank nets with the given entries added, g
+# in uS and c in fF
 proc tank_table {added} {
     set entries {}
     foreach name [::gyrosize::wiring::tank_nets] {
@@ -103,9 +103,9 @@ test netlist-parse {the small case keeps its 15 wiring elements and its device n
 
 # Failed and garbled runs
 
-test run-failed {a run with a non-zero exit code is refused} -body {
+test run-failed {a run with a non-zero exit code is refused in one line} -body {
     ::gyrosize::wiring::matrix [dict create code 1 log "" messages ""] 1
-} -returnCodes error -match glob -result "gyrosize: wiring run failed:*ngspice exit code 1*"
+} -returnCodes error -result "gyrosize: wiring run failed: ngspice exit code 1"
 
 test run-garbled {a run that prints a garbled figure is refused} -body {
     ::gyrosize::wiring::matrix [dict create code 0 log "y0_0_re = 1.0e-3 S\ny0_0_im = 2.0e-3" messages ""] 1
@@ -188,6 +188,26 @@ test hand-deck {the deck grounds ga and lets net_7_5_42_9 float} -body {
 
 # Fold into the half circuit
 
+test tank-nets {each half's nets follow the half circuit's nodes, with the follower's emitter} -body {
+    list [::gyrosize::wiring::tank_nets] [lrange $::gyrosize::tank::nodes 0 5]
+} -result {{tp ma ba xa ya ea tn mb bb xb yb eb} {T M B X Y E}}
+
+test fold-nodes {the fold reads each of the six nodes to ground and each pair of them} -body {
+    set half [::gyrosize::wiring::half [tank_table {}]]
+    list [dict size $half] [lrange [dict keys $half] 0 5] [lindex [dict keys $half] end]
+} -result {21 {{T 0} {M 0} {B 0} {X 0} {Y 0} {E 0}} {Y E}}
+
+test fold-emitter {a capacitor C from ea to tp is C/2 between E and T, and unequal emitters are averaged} -body {
+    set half [::gyrosize::wiring::half [tank_table {{ea tp 0.0 4.0} {ea 0 1.0 3.0} {eb 0 3.0 5.0}}]]
+    set mirrored [::gyrosize::wiring::half [tank_table {{tn eb 0.0 4.0} {eb 0 1.0 3.0} {ea 0 3.0 5.0}}]]
+    list [folded $half {E 0}] [folded $half {T E}] [folded $half {T 0}] [folded $mirrored {E 0}] [folded $mirrored {T E}]
+} -result {{2.0 4.0} {0.0 2.0} {0.0 0.0} {2.0 4.0} {0.0 2.0}}
+
+test fold-test-case {the test wiring folds its emitter entries onto E} -body {
+    set half [::gyrosize::wiring::half [::gyrosize::wiring::read [file join $cases gyro_test.wiring]]]
+    list [folded $half {E 0}] [folded $half {T E}] [folded $half {Y E}]
+} -result {{0.42 3.1} {0.02 0.85} {0.01 0.21}}
+
 test fold-tank-cap {a capacitor C between tp and tn is 2C from T to ground} -body {
     set half [::gyrosize::wiring::half [tank_table {{tp tn 0.0 100.0}}]]
     list [folded $half {T 0}] [folded $half {T M}] [folded $half {M 0}]
@@ -222,9 +242,15 @@ test fold-other-net {an entry to a net outside the tank is an entry to ground} -
 
 test fold-missing {a table without a ground entry for yb is refused} -body {
     set table [tank_table {}]
-    dict set table entries [lrange [dict get $table entries] 0 end-1]
+    dict set table entries [lsearch -all -inline -not -index 0 [dict get $table entries] yb]
     ::gyrosize::wiring::half $table
 } -returnCodes error -result {gyrosize: the wiring table has no entry to ground for yb}
+
+test fold-missing-emitter {a table without the emitter nets is refused, naming both} -body {
+    set table [tank_table {}]
+    dict set table entries [lsearch -all -inline -not -regexp [dict get $table entries] {^e[ab] }]
+    ::gyrosize::wiring::half $table
+} -returnCodes error -result {gyrosize: the wiring table has no entry to ground for ea, eb}
 
 # Table file
 
