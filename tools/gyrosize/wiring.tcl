@@ -286,7 +286,7 @@ proc ::gyrosize::wiring::matrix {run count} {
             lappend names y${i}_${j}_re y${i}_${j}_im
         }
     }
-    set figures [::gyrosize::spice::figures $run $names "gyrosize: wiring run"]
+    set figures [::gyrosize::spice::figures $run $names "wiring run"]
     set y {}
     for {set i 0} {$i < $count} {incr i} {
         set row {}
