@@ -520,22 +520,28 @@ proc ::gyrosize::flow::size {options} {
     set workers [dict get $options jobs]
 
     # Read the specification and hold the target and the budget to it
-    set limits [::gyrosize::limits::read_file [dict get $options limits]]
-    set corners [::gyrosize::limits::corners $limits]
-    foreach corner $corners {
-        ::gyrosize::kit::check_corner $corner
+    # The limits reader's messages lack the tool's prefix, which the command
+    # line needs to print them as a refusal and not as an internal error.
+    if {[catch {
+        set limits [::gyrosize::limits::read_file [dict get $options limits]]
+        set corners [::gyrosize::limits::corners $limits]
+        foreach corner $corners {
+            ::gyrosize::kit::check_corner $corner
+        }
+        set names {}
+        foreach corner $corners {
+            lappend names [dict get $corner name]
+        }
+        if {"tt" ni $names} {
+            error "gyrosize: the limits file has no corner tt"
+        }
+        set tuning [tuning_corners $limits $names]
+        set target [expr {[dict get $options target] * 1e9}]
+        set budget [expr {[dict get $options budget] * 1e-3}]
+        check_request $limits $target $budget
+    } message]} {
+        error [expr {[string match "gyrosize: *" $message] ? $message : "gyrosize: $message"}]
     }
-    set names {}
-    foreach corner $corners {
-        lappend names [dict get $corner name]
-    }
-    if {"tt" ni $names} {
-        error "gyrosize: the limits file has no corner tt"
-    }
-    set tuning [tuning_corners $limits $names]
-    set target [expr {[dict get $options target] * 1e9}]
-    set budget [expr {[dict get $options budget] * 1e-3}]
-    check_request $limits $target $budget
     if {[dict get $options reference] ni $::gyrosize::design::references} {
         error "gyrosize: reference [dict get $options reference] is not one of [join $::gyrosize::design::references {, }]"
     }
