@@ -496,10 +496,10 @@ test reference-current {the reference carries its 20 uA a unit at tt with R1 and
         [dict get $reference ptat_spreads tt]
 } -result {1 1 1 1.0}
 
-# The amplifier's offset puts rb 7 to 18 mV above ra over the corners, so the
-# reference runs about 10% above the hand current VBE1 / R2 + vt ln(8) / R1
-# and its spread departs from the hand spread by up to 5%; ff_hot sets the
-# supply budget.
+# The amplifier's offset holds rb a few mV above ra, so the reference runs
+# above the hand current VBE1 / R2 + vt ln(8) / R1 (8% at tt in tclsh
+# tests/all.tcl gyrosize) and its spread departs from the hand spread. The
+# test allows 5% at ff_hot, which sets the supply budget.
 test reference-spread-hand {the spread at ff_hot within 5% of the hand spread} -body {
     set ffHot [lsearch -inline -index 1 $corners ff_hot]
     set typical [::gyrosize::bias::hand_current [dict get $reference corners tt] [dict get $ttCorner temp] \
@@ -509,6 +509,9 @@ test reference-spread-hand {the spread at ff_hot within 5% of the hand spread} -
     set hand [expr {$hot / $typical}]
     puts [format "  ff_hot: spread %.4f, by hand %.4f (%.2f and %.2f uA at tt)" [dict get $reference spreads ff_hot] \
         $hand [expr {1e6 * [dict get $reference current]}] [expr {1e6 * $typical}]]
+    dict for {name figures} [dict get $reference corners] {
+        puts [format "  %s: rb %.2f mV above ra" $name [expr {1e3 * ([dict get $figures v_rb] - [dict get $figures vbe1])}]]
+    }
     near [dict get $reference spreads ff_hot] $hand 0.05
 } -result 1
 
@@ -666,6 +669,9 @@ lassign [::gyrosize::flow::prepare $kit $ttCorner $candidate $reference [file jo
 foreach line $history {
     puts "  $line"
 }
+puts [format "  pair legs %.2f and %.2f um, follower legs %.2f and %.2f um, replica %.2f um over %.1f um of rppd" \
+    [dict get $sized trim_w0] [dict get $sized trim_w1] [dict get $sized fol_w0] [dict get $sized fol_w1] \
+    [dict get $sized rep_p_w] [dict get $sized re1_l]]
 set sizedFile [file join $work cell sized.tcl]
 ::gyrosize::output::write_sizing $sizedFile gyro_osc "tool.test" $sized
 
@@ -687,6 +693,7 @@ proc core_deck {code} {
             i_sink_b {abs(@n.xdut.xtank.xmnb.nsg13_lv_nmos[ids])}
             i_vbn {abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids])}
             i_vbs {abs(@n.xdut.xbias.xmns.nsg13_lv_nmos[ids])}
+            i_buffer {abs(@n.xdut.xbuffer.xmp.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbuffer.xmn.nsg13_lv_nmos[ids])}
             i_diode {abs(@n.xdut.xbias.xmb2.nsg13_lv_nmos[ids])}
             i_replica {abs(@n.xdut.xbias.xmq1.nsg13_lv_pmos[ids]) - abs(@n.xdut.xbias.xmq3.nsg13_lv_nmos[ids])}
             iref {abs(@n.xdut.xbias.xmr1.nsg13_lv_pmos[ids])}
@@ -696,7 +703,7 @@ proc core_deck {code} {
     }
     append deck ".endc\n.end"
 }
-set coreFigures {i_tail i_sink i_sink_b i_vbn i_vbs i_diode i_replica iref idd vtail vbq1 vt por porb clamp}
+set coreFigures {i_tail i_sink i_sink_b i_vbn i_vbs i_buffer i_diode i_replica iref idd vtail vbq1 vt por porb clamp}
 set jobs {}
 foreach code {0 4 7} {
     lappend jobs [list c$code [file join $work core c$code] [core_deck $code]]
@@ -734,7 +741,12 @@ test bias-unit {gyro_bias's unit current within 0.5% of the tool's reference} -b
 
 test bias-supply {the drawn core's supply at code 7 within 3% of the tool's branches at tt} -body {
     set tool [::gyrosize::bias::supply $sized $reference 7 tt]
+    set branches [::gyrosize::bias::branches $sized $reference 7 tt]
     puts [format "  core %.3f mA, tool %.3f mA" [expr {1e3 * [dict get $core 7 idd]}] [expr {1e3 * $tool}]]
+    puts [format "  buffer sinks %.1f uA (tool %.1f), vbn diode %.1f uA (tool %.1f), vbs diode %.1f uA (tool %.1f)" \
+        [expr {1e6 * [dict get $core 7 i_buffer]}] [expr {1e6 * [dict get $branches buffer]}] \
+        [expr {1e6 * [dict get $core 7 i_vbn]}] [expr {1e6 * [dict get $branches trim]}] \
+        [expr {1e6 * [dict get $core 7 i_vbs]}] [expr {1e6 * [dict get $branches follower_trim]}]]
     near [dict get $core 7 idd] $tool 0.03
 } -result 1
 
@@ -806,8 +818,35 @@ test lumped-failed {a lumped run that fails also with stepping stops with one li
     puts "  $message"
     list $status [llength [split $message \n]] \
         [string match "gyrosize: the lumped model at tt, code 4 did not converge, also with gmin and source stepping: *" $message] \
+        [string match "* ([file join $work lumped failed run.log])" $message] \
         [string match "*[::gyrosize::spice::stepping]\n.control*" $deck]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
+
+# Run the lumped model at a point with its deck read from a case file
+proc lumped_case {name} {
+    set channel [open [file join $::root tests cases gyrosize $name.sp]]
+    set text [read $channel]
+    close $channel
+    rename ::gyrosize::large::deck ::gyrosize::large::deck__kept
+    proc ::gyrosize::large::deck {kit corner design code wiring f0} [list return $text]
+    try {
+        ::gyrosize::large::run_points $::kit [list [list $name $::ttCorner $::design 4 {} 2.5e9]] \
+            [file join $::work lumped] 1
+    } finally {
+        rename ::gyrosize::large::deck {}
+        rename ::gyrosize::large::deck__kept ::gyrosize::large::deck
+    }
+}
+
+test lumped-singular {a lumped deck that cannot converge stops with one line that names the run and its log} -body {
+    set status [catch {lumped_case lumped_singular} message]
+    puts "  $message"
+    set channel [open [file join $work lumped lumped_singular deck.sp]]
+    set deck [read $channel]
+    close $channel
+    list $status [expr {$message eq "gyrosize: the lumped model at tt, code 4 did not converge, also with gmin and source stepping: ngspice exit code 1 ([file join $work lumped lumped_singular run.log])"}] \
+        [string match "*[::gyrosize::spice::stepping]\n.control*" $deck]
+} -result {1 1 1}
 
 # The lumped transient at tt and codes 0 and 4, with the test wiring and the
 # buffer's input at 2.5 GHz on T in the nodal solve, against its closed-form
@@ -849,13 +888,13 @@ test lumped-hand {the lumped model's settled amplitude against the sink limit an
     return $result
 } -result {1 1 1 1 1 1}
 
-# The relation A M = (I_s / gm2) x, with the nodal solve's x, M and gm2. The
-# lumped model settled 1.38 and 1.41 times the relation's amplitude a side at
-# tt, codes 0 and 4 (52.9 and 76.7 mV against 37.4 and 55.6 mV), because each
-# follower cuts off for part of the cycle and its sink then slews T further
-# than the small-signal relation allows. The band of 1.0 to 2.0 holds that
-# excess and refuses a model or a relation off by a factor of 2 either way,
-# which would read 0.7 or 2.8.
+# The relation A M = (I_s / gm2) x, with the nodal solve's x, M and gm2. In
+# tclsh tests/all.tcl gyrosize the lumped model settled 1.38 and 1.34 times
+# the relation's amplitude a side at tt, codes 0 and 4 (52.9 and 76.7 mV
+# against 38.4 and 57.1 mV), because each follower cuts off for part of the
+# cycle and its sink then slews T further than the small-signal relation
+# allows. The band of 1.0 to 2.0 holds that excess and refuses a model or a
+# relation off by a factor of 2 either way, which would read about 0.7 or 2.7.
 test lumped-relation {the settled amplitude a side within 1.0 to 2.0 times (I_s / gm2) x / M at tt, codes 0 and 4} -body {
     set result {}
     foreach code {0 4} {
