@@ -38,6 +38,13 @@ sized:
 	    --outdir build/sizing --work build/gyrosize/sized --tank sizing/gyro_osc.tcl \
 	    $(if $(wildcard sizing/gyro_osc.wiring),--wiring sizing/gyro_osc.wiring)
 
+# Read the wiring of the drawn tank at the predicted f0 into the sizing's
+# wiring table, after the tank has been drawn and extracted
+.PHONY: wiring
+wiring: netlist layout
+	signoff extract signoff/gyro_osc.toml gyro_tank
+	tclsh tools/gyrowiring.tcl sizing/$(NAME).param build/extracted/gyro_tank.spice sizing/$(NAME).wiring
+
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
