@@ -236,3 +236,31 @@ proc place::sized {sizing key least} {
     }
     return $value
 }
+
+# Side lengths of a Magic via area of Via1 to Via4 that the kit writes as
+# exactly columns by rows cuts: 0.19 um cuts 0.22 um apart, or 0.29 um apart
+# where the area reaches 1.42 um both ways, inside a 0.005 um border. The area
+# is drawn 0.01 um long, since one exactly at the limit can lose a cut.
+proc place::via_span {columns rows} {
+    foreach count [list $columns $rows] {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "a via array needs a whole number of cuts from 1 each way, got '$count'"
+        }
+    }
+    set space [expr {$columns >= 4 && $rows >= 4 ? 0.29 : 0.22}]
+    set spans {}
+    foreach count [list $columns $rows] {
+        lappend spans [place::snap [expr {$count * (0.19 + $space) - $space + 0.02}]]
+    }
+    return $spans
+}
+
+# Most cuts in a row of Via1 to Via4 on a metal of a given width, which keeps
+# the 0.05 um end cap beyond the via area on both ends
+proc place::cuts_across {width} {
+    if {![string is double -strict $width] || !($width >= 0)} {
+        error "a metal width must be a length from 0, got '$width'"
+    }
+    set count [expr {int(floor(($width - 0.12 + 0.22) / 0.41 + 1e-9))}]
+    return [expr {max($count, 0)}]
+}

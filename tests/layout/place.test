@@ -262,4 +262,48 @@ test sized-5 {a value that is no number at all is refused} -body {
     place::sized {re_l NaN} re_l 0.5
 } -returnCodes error -match glob -result {the sizing gives re_l *}
 
+test via-span-1 {two by two cuts take 0.62 um each way} -body {
+    place::via_span 2 2
+} -result {0.6200 0.6200}
+
+test via-span-2 {a row of four stays at the narrow space} -body {
+    place::via_span 4 2
+} -result {1.4400 0.6200}
+
+test via-span-3 {four by four cuts take the wide space} -body {
+    place::via_span 4 4
+} -result {1.6500 1.6500}
+
+test via-span-4 {three by four cuts keep the narrow space} -body {
+    place::via_span 3 4
+} -result {1.0300 1.4400}
+
+test via-span-5 {no cut is refused} -body {
+    place::via_span 0 2
+} -returnCodes error -result {a via array needs a whole number of cuts from 1 each way, got '0'}
+
+test via-span-6 {a garbled count is refused} -body {
+    place::via_span 2 two
+} -returnCodes error -result {a via array needs a whole number of cuts from 1 each way, got 'two'}
+
+test cuts-across-1 {a metal just wide enough for two cuts takes two} -body {
+    list [place::cuts_across 0.72] [place::cuts_across 0.715]
+} -result {2 1}
+
+test cuts-across-2 {a metal just wide enough for three cuts takes three} -body {
+    list [place::cuts_across 1.13] [place::cuts_across 1.125]
+} -result {3 2}
+
+test cuts-across-3 {a metal too narrow for one cut takes none} -body {
+    list [place::cuts_across 0.31] [place::cuts_across 0.305]
+} -result {1 0}
+
+test cuts-across-4 {a garbled width is refused} -body {
+    place::cuts_across wide
+} -returnCodes error -result {a metal width must be a length from 0, got 'wide'}
+
+test cuts-across-5 {a negative width is refused} -body {
+    place::cuts_across -0.5
+} -returnCodes error -result {a metal width must be a length from 0, got '-0.5'}
+
 cleanupTests
