@@ -242,8 +242,15 @@ proc ::hbtwires::largest {rows} {
     return $best
 }
 
+# Tell whether signoff sim failed only because a row missed its limit. It then
+# exits non-zero, but its decks are whole, and the study needs only those.
+proc ::hbtwires::only_missed {message} {
+    expr {[regexp -line {^row \S+, missed } $message]
+        && ![regexp -nocase -line {error|traceback|failed|cannot|no such} $message]}
+}
+
 # Write signoff's bench decks into a folder of the study
-proc ::hbtwires::decks {out} {
+proc ::hbtwires::decks {out jobs} {
     variable root
     variable acCorners
     variable tranCorner
@@ -252,12 +259,18 @@ proc ::hbtwires::decks {out} {
     set ac [file join $out signoff_ac]
     set tran [file join $out signoff_tran]
     puts "hbt_wires: writing the tank_ac decks at [join $acCorners {, }]"
-    if {[catch {exec signoff sim $config tank_ac --corner [join $acCorners ,] --out $ac -j 3 2>@1} message]} {
-        error "hbt_wires: signoff sim tank_ac failed:\n$message"
+    if {[catch {exec signoff sim $config tank_ac --corner [join $acCorners ,] --out $ac -j $jobs 2>@1} message]} {
+        if {![only_missed $message]} {
+            error "hbt_wires: signoff sim tank_ac failed:\n$message"
+        }
+        puts "hbt_wires: signoff sim tank_ac missed a row, its decks are used all the same"
     }
     puts "hbt_wires: writing the tank_tran deck at $tranCorner, code $tranCode"
     if {[catch {exec signoff sim $config tank_tran --corner $tranCorner --at code=$tranCode --out $tran -j 1 2>@1} message]} {
-        error "hbt_wires: signoff sim tank_tran failed:\n$message"
+        if {![only_missed $message]} {
+            error "hbt_wires: signoff sim tank_tran failed:\n$message"
+        }
+        puts "hbt_wires: signoff sim tank_tran missed a row, its deck is used all the same"
     }
     set folders [dict create]
     foreach corner $acCorners {
@@ -305,7 +318,7 @@ proc ::hbtwires::main {arguments} {
 
     # Read the options
     set options [dict create --gds build/gds/gyro_tank.gds --schematic build/netlist/gyro_tank.spice \
-        --extracted build/extracted/gyro_tank.spice --out build/hbt_wires --jobs 3 --terminals CBE --devices ""]
+        --extracted build/extracted/gyro_tank.spice --out build/hbt_wires --jobs 2 --terminals CBE --devices ""]
     set past 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
@@ -325,8 +338,8 @@ proc ::hbtwires::main {arguments} {
         error "hbt_wires: --terminals takes letters of C, B and E, not [dict get $options --terminals]"
     }
     set jobs [dict get $options --jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
-        error "hbt_wires: --jobs must be 1 to 3, not $jobs"
+    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
+        error "hbt_wires: --jobs must be 1 or 2, not $jobs"
     }
     set out [file normalize [dict get $options --out]]
     file mkdir $out
@@ -353,7 +366,7 @@ proc ::hbtwires::main {arguments} {
     set variants [dict create without $plain with [wired $tank $estimate $pairs $terminals]]
 
     # Prepare each run beside its own copy of the cells
-    set folders [decks $out]
+    set folders [decks $out $jobs]
     set runs {}
     dict for {bench corners} $folders {
         dict for {corner folder} $corners {

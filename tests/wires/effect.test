@@ -148,15 +148,33 @@ test largest-empty "no rows fail" -body {
     ::hbtwires::largest {}
 } -returnCodes error -match glob -result {*no figure to compare*}
 
+# Exit of signoff sim
+
+test missed-row "a missed row alone leaves the decks usable" -body {
+    ::hbtwires::only_missed "tank_tran tt code=4.0: vpp_mv=290.37\nrow tank_frequency, missed on the schematic: 1.45 GHz\nchild process exited abnormally"
+} -result 1
+
+test missed-error "a missed row beside an error fails" -body {
+    ::hbtwires::only_missed "row tank_frequency, missed on the schematic: 1.45 GHz\nngspice error: no such model"
+} -result 0
+
+test missed-none "a non-zero exit with every row met fails" -body {
+    ::hbtwires::only_missed "row tank_amplitude, met on the schematic: 290 mV\nchild process exited abnormally"
+} -result 0
+
+test missed-empty "a non-zero exit with no output fails" -body {
+    ::hbtwires::only_missed ""
+} -result 0
+
 # Options
 
 test option-unknown "an unknown option fails" -body {
     ::hbtwires::main {--fast}
 } -returnCodes error -match glob -result {*unknown option or missing value: --fast*}
 
-test option-jobs "more than 3 runs at a time are refused" -body {
-    ::hbtwires::main {--jobs 4}
-} -returnCodes error -match glob -result {*--jobs must be 1 to 3, not 4*}
+test option-jobs "more than 2 runs at a time are refused" -body {
+    ::hbtwires::main {--jobs 3}
+} -returnCodes error -match glob -result {*--jobs must be 1 or 2, not 3*}
 
 test option-terminals "a terminal letter other than C, B and E is refused" -body {
     ::hbtwires::main {--terminals CX}
