@@ -90,11 +90,33 @@ proc stack {x y from to {half 0.15}} {
     }
 }
 
-# Drop from a TopMetal1 pad to a Metal5 island
-proc topvia {x y} {
-    rect metal5 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
-    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+# Paint a via array of columns by rows cuts centred on a point, with both
+# metals 0.05 um beyond it
+proc cuts {level x y columns rows} {
+    lassign [place::via_span $columns $rows] width height
+    set half_x [expr {$width / 2.0}]
+    set half_y [expr {$height / 2.0}]
+    foreach metal [list $level [expr {$level + 1}]] {
+        rect metal$metal [expr {$x - $half_x - 0.05}] [expr {$y - $half_y - 0.05}] \
+            [expr {$x + $half_x + 0.05}] [expr {$y + $half_y + 0.05}]
+    }
+    rect via$level [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Stack via arrays from one metal to another at a point
+proc stack_cuts {x y from to {columns 2} {rows 2}} {
+    for {set level $from} {$level < $to} {incr level} {
+        cuts $level $x $y $columns $rows
+    }
+}
+
+# Drop from a TopMetal1 pad to a Metal5 island, through a column of TopVia1
+# cuts that rises from the point
+proc topvia {x y {rows 1}} {
+    set top [expr {$y + 0.31 + ($rows - 1) * 0.85}]
+    rect metal5 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$top + 0.05}]
+    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$top + 0.51}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] $top
 }
 
 # Run a line of a given half width between two points on one axis
@@ -138,10 +160,24 @@ proc tie {x y1 y2} {
     rect metal1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 
-# Join a guard ring to a via stack just outside it
+# Join a guard ring to a stack of via arrays just outside it
 proc ring_tap {x y ring_y to} {
-    rect metal1 [expr {$x - 0.2}] [expr {min($y, $ring_y) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ring_y) + 0.08}]
-    stack $x $y 1 $to
+    rect metal1 [expr {$x - 0.36}] [expr {min($y, $ring_y) - 0.36}] [expr {$x + 0.36}] [expr {max($y, $ring_y) + 0.08}]
+    stack_cuts $x $y 1 $to
+}
+
+# Draw an npn13G2's collector strip up and its base strip down on Metal1 to
+# 2 x 2 Via1 cuts just beyond the strip. The cell's strips hold one row of two,
+# 4.5 Ohm a terminal. Off the strip, the Metal2 pads stand 0.43 um from the
+# emitter pad, since 4 x 2 cuts on the strip, 0.265 um from it, added about
+# 0.3 fF between the tail and each collector and base net.
+proc strip_cuts {x} {
+    global y_q q_collector q_base q_pad
+    foreach {strip direction} [list $q_collector 1 $q_base -1] {
+        set centre [expr {$y_q + $strip + $direction * $q_pad}]
+        rect metal1 [expr {$x - 0.36}] [expr {$y_q + $strip}] [expr {$x + 0.36}] $centre
+        cuts 1 $x $centre 2 2
+    }
 }
 
 puts "gyro_tank: sizing from $sizing_file"
@@ -181,6 +217,16 @@ set q_ring_top 3.58
 set q_ring_bottom -3.13
 set q_collector 1.13
 set q_base -1.14
+set q_emitter_low -0.785
+set q_emitter_high 0.77
+
+# Offset of the Via1 arrays from the collector and base strips
+set q_pad 0.43
+
+# Offsets of the 2 x 2 Via2 arrays from the outer collector and base lines. The
+# base array sits high, clear of the inner base bus below it.
+set xa_via 0.05
+set ba_via 0.21
 set q_order [list Q2A {*}[place::centroid_order {Q1A Q1B} QD] Q2B]
 set q_slots [place::slots [llength $q_order] $q_pitch]
 set u_follower [lindex $q_slots end]
@@ -446,16 +492,16 @@ proc drain_to_plate {u plate_low plate_high} {
     }
     set x_plate [place::clamp $x [expr {$plate_low + 0.6}] [expr {$plate_high - 0.6}]]
     set y_margin [expr {$z2 + 0.3}]
-    stack $x $y_n 2 4
+    stack_cuts $x $y_n 2 4
     vline metal4 $x $y_margin $y_n 0.2
     hline metal4 $x $x_plate $y_margin 0.2
-    stack $x_plate $y_margin 4 5
+    cuts 4 $x_plate $y_margin 3 1
 }
 
 # Sensing pair and followers
 proc draw_npn_row {} {
     global gyro y_q q_ring q_ring_top q_ring_bottom q_collector q_base q_order q_slots
-    global y_bb y_ba y_xb y_xa u_edge
+    global q_emitter_low q_emitter_high q_pad y_bb y_ba y_xb y_xa u_edge
     set units {}
     foreach name $q_order x $q_slots {
         if {$name eq "QD"} {
@@ -485,22 +531,24 @@ proc draw_npn_row {} {
         rect metal1 [expr {$x - 0.35}] [expr {$y_q + $q_ring_bottom}] [expr {$x + 0.35}] [expr {$y_q + $q_collector + 0.12}]
     }
 
-    # Take the emitters of the pair up to Metal3
+    # Join the pair's emitters on a Metal2 bar under the tail's Metal3 bar, and
+    # take each pad up through 4 x 3 Via2 cuts. The bar is 0.8 um tall, because
+    # at the emitter pad's full height it added 0.1 to 0.2 fF between the tail
+    # and each collector and base net.
     set pair {Q1A1 Q1B1 Q1B2 Q1A2}
+    rect metal2 [dict get $::q_x Q1A1] [expr {$y_q - 0.4}] [dict get $::q_x Q1A2] [expr {$y_q + 0.4}]
     foreach name $pair {
-        set x [dict get $::q_x $name]
-        rect via2 [expr {$x - 0.6}] [expr {$y_q - 0.3}] [expr {$x + 0.6}] [expr {$y_q + 0.3}]
+        cuts 2 [dict get $::q_x $name] [expr {$y_q + ($q_emitter_low + $q_emitter_high) / 2.0}] 4 3
     }
 
     # Bring collectors and bases out on Metal2
     foreach name $pair {
         set x [dict get $::q_x $name]
-        set top [expr {[string match Q1A* $name] ? $y_xa + 0.15 : $y_xb + 0.15}]
-        set bottom [expr {[string match Q1A* $name] ? $y_ba - 0.15 : $y_bb - 0.15}]
-        rect via1 [expr {$x - 0.35}] [expr {$y_q + $q_collector - 0.1}] [expr {$x + 0.35}] [expr {$y_q + $q_collector + 0.1}]
-        rect metal2 [expr {$x - 0.4}] [expr {$y_q + $q_collector - 0.11}] [expr {$x + 0.4}] $top
-        rect via1 [expr {$x - 0.35}] [expr {$y_q + $q_base - 0.1}] [expr {$x + 0.35}] [expr {$y_q + $q_base + 0.1}]
-        rect metal2 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] [expr {$y_q + $q_base + 0.11}]
+        set top [expr {[string match Q1A* $name] ? $y_xa + $::xa_via + 0.36 : $y_xb + 0.15}]
+        set bottom [expr {[string match Q1A* $name] ? $y_ba + $::ba_via - 0.36 : $y_bb - 0.15}]
+        strip_cuts $x
+        rect metal2 [expr {$x - 0.4}] [expr {$y_q + $q_collector + $q_pad}] [expr {$x + 0.4}] $top
+        rect metal2 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] [expr {$y_q + $q_base - $q_pad}]
     }
 
     # Join the inner collectors and bases on Metal2
@@ -509,15 +557,17 @@ proc draw_npn_row {} {
     rect metal2 $inner_left [expr {$y_xb - 0.15}] $inner_right [expr {$y_xb + 0.15}]
     rect metal2 $inner_left [expr {$y_bb - 0.15}] $inner_right [expr {$y_bb + 0.15}]
 
-    # Join the outer collectors and bases on Metal3
+    # Join the outer collectors and bases on Metal3 through 2 x 2 Via2 cuts. The
+    # lines keep their width, because widened they saved 1 to 3 Ohm but added
+    # 0.2 fF between the two base nets.
     set outer_left [expr {[dict get $::q_x Q1A1] - 0.4}]
     set outer_right [expr {[dict get $::q_x Q1A2] + 0.4}]
     rect metal3 $outer_left [expr {$y_xa - 0.15}] $outer_right [expr {$y_xa + 0.15}]
     rect metal3 $outer_left [expr {$y_ba - 0.15}] $outer_right [expr {$y_ba + 0.15}]
     foreach name {Q1A1 Q1A2} {
         set x [dict get $::q_x $name]
-        rect via2 [expr {$x - 0.3}] [expr {$y_xa - 0.1}] [expr {$x + 0.3}] [expr {$y_xa + 0.1}]
-        rect via2 [expr {$x - 0.3}] [expr {$y_ba - 0.1}] [expr {$x + 0.3}] [expr {$y_ba + 0.1}]
+        cuts 2 $x [expr {$y_xa + $::xa_via}] 2 2
+        cuts 2 $x [expr {$y_ba + $::ba_via}] 2 2
     }
 }
 
@@ -622,6 +672,7 @@ proc sense_strap {sx} {
 # Wiring of one half
 proc wire_half {suffix side} {
     global gyro plate has_ct y_q y_ba y_bb y_xa y_xb y_tarm q_x q_base q_collector
+    global xa_via ba_via q_pad
     global u_sink u_tail u_ct u_c1 c1_low c1_high z2 y_n u_rf y_rf feedback u_cc y_cc
     global lower_array follow_array sense_array lower follow sense u_edge y_gate y_vbq2 y_vbq1 u_cut
     global load load_w u_load y_load u_cx y_cx z3 load_edge y_lower u_lower
@@ -648,9 +699,11 @@ proc wire_half {suffix side} {
         mrect $side metal3 [expr {$u_pair - 0.4}] [expr {$y_q - 0.4}] $u_pair [expr {$bar_y + 0.2}]
         mrect $side metal3 [expr {$u_pair - 0.4}] [expr {$bar_y - 0.2}] [expr {$u_drop + 0.2}] [expr {$bar_y + 0.2}]
     }
-    stack [expr {$side * $u_drop}] $bar_y 3 4
+    stack_cuts [expr {$side * $u_drop}] $bar_y 3 4
     vline metal4 [expr {$side * $u_drop}] [expr {$c1_top - 0.3}] $bar_y 0.2
-    stack [expr {$side * $u_drop}] [expr {$c1_top - 0.3}] 4 5
+
+    # Keep the Via4 cuts in the plate's margin, outside the MIM, in one row
+    cuts 4 [expr {$side * $u_drop}] [expr {$c1_top - 0.3}] 3 1
 
     # Tank node: sink drains into the Ct bottom plate, or straight up without Ct
     set x_sink [expr {$side * $u_sink}]
@@ -680,16 +733,25 @@ proc wire_half {suffix side} {
     stack $x_rf $re_foot 2 5
     pin $tank metal5 [expr {$side * ($u_arm + 0.9)}] $y_tarm
 
-    # Follower emitter: out on Metal3 under the arm to the head of Re, and up the
-    # column where Re sits on Rf
+    # Follower emitter: out on Metal2 under the arm to the head of Re, and up the
+    # column where Re sits on Rf. Metal2 meets the kit's Via1 on the head with no
+    # Via2, which at the two ends of a Metal3 run made up 12 of the emitter's
+    # 18 Ohm.
     set re_top [expr {$::y_re + $re_head}]
-    rect via2 [expr {$q2 - 0.6}] [expr {$y_q - 0.3}] [expr {$q2 + 0.6}] [expr {$y_q + 0.3}]
-    rect metal3 [expr {$q2 - 0.7}] [expr {$y_q - 0.4}] [expr {$q2 + 0.7}] [expr {$y_q + 0.4}]
-    mrect $side metal3 $u_q2 [expr {$y_q - 0.15}] [expr {$u_rf + 0.15}] [expr {$y_q + 0.15}]
+    set head_half [expr {$gyro(re_w) / 2.0}]
+    mrect $side metal2 $u_q2 [expr {$y_q - 0.4}] [expr {$u_rf + $head_half}] [expr {$y_q + 0.4}]
     if {$re_top > $y_q} {
-        vline metal3 $x_rf $y_q $re_top
+        set rise_half [expr {max($head_half, 0.4)}]
+        mrect $side metal2 [expr {$u_rf - $rise_half}] $y_q [expr {$u_rf + $rise_half}] [expr {$re_top + 0.2}]
     }
-    stack $x_rf $re_top 2 3
+
+    # Follower emitter: a second row of Via1 cuts under the kit's own on the head
+    # of Re, on Metal1 drawn down over the end of the body. The rows stand 0.24 um
+    # apart, clear of the 0.22 um that cuts must keep.
+    set head_metal [expr {$gyro(re_w) - 0.04}]
+    set row_y [expr {$re_top - 0.44}]
+    cuts 1 $x_rf $row_y [place::cuts_across $head_metal] 1
+    rect metal1 [expr {$x_rf - $head_metal / 2.0}] [expr {$row_y - 0.155}] [expr {$x_rf + $head_metal / 2.0}] $re_top
 
     # Rf foot: TopMetal1 from the Cc top plate up to a cut over the foot
     set foot_y [expr {$y_rf - $rf_head}]
@@ -708,15 +770,15 @@ proc wire_half {suffix side} {
 
     # Pair base: bus out to a cut over C1, then TopMetal1 down onto the C1 top plate
     if {$suffix eq "A"} {
+        set b_y [expr {$y_ba + 0.15}]
         mrect $side metal3 [dict get $q_x Q1A2] [expr {$y_ba - 0.15}] [expr {$u_cut + 0.2}] [expr {$y_ba + 0.15}]
-        stack [expr {$side * $u_cut}] $y_ba 3 5
-        set b_y $y_ba
+        stack_cuts [expr {$side * $u_cut}] $b_y 3 5
     } else {
+        set b_y [expr {$y_bb - 0.15}]
         mrect $side metal2 [dict get $q_x Q1B2] [expr {$y_bb - 0.15}] [expr {$u_cut + 0.2}] [expr {$y_bb + 0.15}]
-        stack [expr {$side * $u_cut}] $y_bb 2 5
-        set b_y $y_bb
+        stack_cuts [expr {$side * $u_cut}] $b_y 2 5
     }
-    topvia [expr {$side * $u_cut}] $b_y
+    topvia [expr {$side * $u_cut}] $b_y 2
     mrect $side metal6 [expr {$u_cut - 0.82}] [expr {$c1_top - 1.6}] [expr {$u_cut + 0.82}] $b_y
 
     # Pair base: C1 top plate down to a tab of the Cc bottom plate
@@ -746,21 +808,21 @@ proc wire_half {suffix side} {
     lassign $rd_out fx fy
     mrect $side metal1 [expr {abs($fx)}] [expr {$fy - 0.145}] [expr {$u_edge + 0.15}] [expr {$fy + 0.145}]
 
-    # Follower base: Q2 base out beside the cell and up into the Cx bottom plate
-    set x_base [expr {$q2 + $side * 1.6}]
-    set x_cut [expr {$q2 + $side * 0.75}]
-    rect via1 [expr {$x_cut - 0.15}] [expr {$y_q + $q_base - 0.1}] [expr {$x_cut + 0.15}] [expr {$y_q + $q_base + 0.1}]
-    rect metal2 [expr {min($x_cut, $x_base) - 0.2}] [expr {$y_q + $q_base - 0.2}] \
-        [expr {max($x_cut, $x_base) + 0.2}] [expr {$y_q + $q_base + 0.1}]
+    # Follower base: Q2 base out beside the cell on the side towards the axis,
+    # clear of the emitter's run to Re, and up into the Cx bottom plate
+    strip_cuts $q2
+    set x_base [expr {$q2 - $side * 1.75}]
+    set base_y [expr {$y_q + $q_base - $q_pad}]
+    rect metal2 [expr {min($q2, $x_base) - 0.15}] [expr {$base_y - 0.15}] [expr {max($q2, $x_base) + 0.15}] [expr {$base_y + 0.15}]
     set land_y [expr {$z3 + 0.1}]
-    vline metal2 $x_base [expr {$y_q + $q_base}] $land_y
+    vline metal2 $x_base $base_y $land_y
     set u_land [place::clamp [expr {abs($x_base)}] [expr {$u_cx - $plate(cx) + 0.6}] [expr {$u_cx + $plate(cx) - 0.6}]]
     if {abs($u_land - abs($x_base)) < 0.01} {
-        stack $x_base $land_y 2 5
+        stack_cuts $x_base $land_y 2 5
     } else {
-        stack $x_base $land_y 2 4
-        mrect $side metal4 $u_land [expr {$land_y - 0.2}] [expr {abs($x_base)}] [expr {$land_y + 0.2}]
-        stack [expr {$side * $u_land}] $land_y 4 5
+        stack_cuts $x_base $land_y 2 4
+        mrect $side metal4 $u_land [expr {$land_y - 0.36}] [expr {abs($x_base)}] [expr {$land_y + 0.36}]
+        stack_cuts [expr {$side * $u_land}] $land_y 4 5
     }
 
     # Follower base: Ry from vbq2 at its outer end to the inner end under Cx
@@ -776,32 +838,37 @@ proc wire_half {suffix side} {
     vline metal3 [expr {$side * $u_edge}] $vy $y_vbq2
 
     # Follower collector up to the vdd strap
-    rect via1 [expr {$q2 - 0.35}] [expr {$y_q + $q_collector - 0.1}] [expr {$q2 + 0.35}] [expr {$y_q + $q_collector + 0.1}]
     set ring_y [expr {$z3 + 0.31}]
-    rect metal2 [expr {$q2 - 0.4}] [expr {$y_q + $q_collector - 0.11}] [expr {$q2 + 0.4}] [expr {$ring_y - 0.35}]
-    ring_tap $q2 [expr {$ring_y - 0.35}] $ring_y 2
+    rect metal2 [expr {$q2 - 0.4}] [expr {$y_q + $q_collector + $q_pad}] [expr {$q2 + 0.4}] [expr {$ring_y - 0.09}]
+    ring_tap $q2 [expr {$ring_y - 0.45}] $ring_y 2
 
     # Collector node: bus up into the load drain strips
     set strips [dict get $load strips]
     set x_load [expr {$side * $u_load}]
     set strip_bottom [expr {$y_load - $load_w / 2.0 + 0.6}]
+    set tap_y [expr {$y_load - $load_w / 2.0 + 0.715}]
     set drains {}
     foreach strip $strips index [lsearch -all $strips *] {
         if {$index % 2} {
             lappend drains [expr {$x_load + $strip}]
         }
     }
+
+    # Widen each drain's Metal2 strip at its foot to 2 x 3 Via2 cuts, keeping
+    # 0.225 um from the kit's gate pads below. The inner collectors rise on
+    # Metal4 from below their bus, so that the Metal3 pad there keeps 0.45 um
+    # from the outer collector line.
     if {$suffix eq "A"} {
         foreach x $drains {
-            stack $x $strip_bottom 2 3
-            vline metal3 $x [expr {$y_xa - 0.15}] $strip_bottom
+            cuts 2 $x $tap_y 2 3
+            vline metal3 $x [expr {$y_xa - 0.15}] $tap_y
         }
         hline metal3 [expr {[lindex $drains 0] - 0.15}] [expr {[lindex $drains end] + 0.15}] $strip_bottom
     } else {
         foreach x $drains {
-            stack $x $y_xb 2 4
-            vline metal4 $x $y_xb $strip_bottom
-            stack $x $strip_bottom 2 4
+            stack_cuts $x [expr {$y_xb - 0.36}] 2 4
+            vline metal4 $x [expr {$y_xb - 0.36}] $tap_y
+            stack_cuts $x $tap_y 2 4 2 3
         }
         hline metal4 [expr {[lindex $drains 0] - 0.15}] [expr {[lindex $drains end] + 0.15}] $strip_bottom
     }
