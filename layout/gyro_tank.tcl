@@ -747,11 +747,16 @@ proc wire_half {suffix side} {
 
     # Follower emitter: a second row of Via1 cuts under the kit's own on the head
     # of Re, on Metal1 drawn down over the end of the body. The rows stand 0.24 um
-    # apart, clear of the 0.22 um that cuts must keep.
+    # apart, clear of the 0.22 um that cuts must keep. An Re too short to keep
+    # the row's Metal2 0.21 um from the pad on its foot keeps the kit's row alone.
     set head_metal [expr {$gyro(re_w) - 0.04}]
     set row_y [expr {$re_top - 0.44}]
-    cuts 1 $x_rf $row_y [place::cuts_across $head_metal] 1
-    rect metal1 [expr {$x_rf - $head_metal / 2.0}] [expr {$row_y - 0.155}] [expr {$x_rf + $head_metal / 2.0}] $re_top
+    if {$row_y - 0.155 >= $re_foot + 0.2 + 0.21} {
+        cuts 1 $x_rf $row_y [place::cuts_across $head_metal] 1
+        rect metal1 [expr {$x_rf - $head_metal / 2.0}] [expr {$row_y - 0.155}] [expr {$x_rf + $head_metal / 2.0}] $re_top
+    } else {
+        puts "gyro_tank: Re of [format %g $gyro(re_l)] um is too short for a second row of Via1 cuts on its head"
+    }
 
     # Rf foot: TopMetal1 from the Cc top plate up to a cut over the foot
     set foot_y [expr {$y_rf - $rf_head}]
