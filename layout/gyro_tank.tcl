@@ -871,9 +871,37 @@ proc wire_half {suffix side} {
         hline metal3 [expr {[lindex $drains 0] - 0.15}] [expr {[lindex $drains end] + 0.15}] $strip_bottom
     } else {
         foreach x $drains {
-            stack_cuts $x [expr {$y_xb - 0.36}] 2 4
-            vline metal4 $x [expr {$y_xb - 0.36}] $tap_y
+            set pad_y [expr {$y_xb - 0.36}]
+            stack_cuts $x $pad_y 2 4
+            vline metal4 $x $pad_y $tap_y
             stack_cuts $x $tap_y 2 4 2 3
+
+            # Fill the notch that a pad leaves within 0.21 um of a collector strip
+            # of its own half, and refuse one as close to a strip of the other
+            foreach name {Q1B1 Q1B2 Q1A1 Q1A2} {
+                set strip [dict get $q_x $name]
+                set space [expr {abs($strip - $x) - 0.76}]
+                if {$space >= 0.21} {
+                    continue
+                }
+                if {[string match Q1A* $name]} {
+                    error "the Metal2 pad of the drain at x [format %.2f $x] um stands [format %.2f $space] um from the collector strip of $name"
+                }
+                if {$space > 0} {
+                    rect metal2 [expr {min($x, $strip)}] [expr {$pad_y - 0.36}] [expr {max($x, $strip)}] [expr {$pad_y + 0.36}]
+                }
+            }
+        }
+
+        # Run the collector bus of the b units out to the nearest drain where the
+        # load stands beyond it, short of the collector strip of Q1A2
+        set nearest [lindex [lsort -real $drains] 0]
+        set inner [dict get $q_x Q1B2]
+        if {$nearest - 0.36 > $inner + 0.4} {
+            if {$nearest > [dict get $q_x Q1A2]} {
+                error "the drain of MPB at x [format %.2f $nearest] um lies beyond the collector strip of Q1A2"
+            }
+            rect metal2 $inner [expr {$y_xb - 0.15}] $nearest [expr {$y_xb + 0.15}]
         }
         hline metal4 [expr {[lindex $drains 0] - 0.15}] [expr {[lindex $drains end] + 0.15}] $strip_bottom
     }
