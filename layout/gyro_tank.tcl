@@ -435,6 +435,7 @@ proc draw_nmos_row {} {
     set bar_low [expr {$y_n - $sink_w / 2.0 - 0.55}]
     set bar_high [expr {$y_n - $sink_w / 2.0 - 0.25}]
     set bus_y [expr {$y_n + $sink_w / 2.0 + 0.75}]
+    set pad_width [expr {$gyro(sink_l) - 0.22}]
     foreach {name u} [list MT1 [expr {-$u_tail}] MNA [expr {-$n_slot}] MNB $n_slot MT2 $u_tail] {
         device sg13_lv_nmos $name $u $y_n 0 {*}$params
 
@@ -458,6 +459,13 @@ proc draw_nmos_row {} {
         if {[string match MT* $name]} {
             set side [expr {$u < 0 ? -1 : 1}]
             vline metal1 [expr {$u + $side * [lindex $gates end]}] $gate_y $bus_y
+        }
+
+        # Join the kit's gate via pads on Metal2, at the height of the vbs link,
+        # where a gate under 0.72 um leaves each pad under the least Metal2 area
+        if {$pad_width * 0.29 < 0.144} {
+            set reach [expr {max(0.24, ([lindex $gates end] - [lindex $gates 0] + $pad_width) / 2.0)}]
+            rect metal2 [expr {$u - $reach}] [expr {$gate_y - 0.13}] [expr {$u + $reach}] [expr {$gate_y + 0.17}]
         }
     }
 
