@@ -260,7 +260,7 @@ The layout is drawn by layout/gyro_tank.tcl from the same sizing file, with the 
 | middle | Q2a, dummy, Q1a1, Q1b1, Q1b2, Q1a2, dummy, Q2b in one row, with Rf beside C1 and Re above Rf, beside each follower | none |
 | top | loads at the axis in one n-well with SG and SC above them, Ry, SY and Rs stacked beside them, Rs above Cx | Cx over Ry |
 
-Each plate lies over devices of its own net or of an AC ground, so that no gyrator net runs under a plate of another net. Each bottom plate is reached by a short via stack from the drain, the emitter bar or the chain end below it. The tank node runs on Metal5 from the Ct plate over the npn row to the column beyond the follower, and drops there past the foot of Re to the head of Rf. Re hangs in that column from the height of the follower's emitter, which reaches its head on Metal3 under the tank node's arm, so the tank node gains no wire for Re. Where Rf stands too tall for that, Re sits on Rf and the npn zone grows to hold it. Rf's other end reaches the Cc top plate on TopMetal1. The pair bases leave the npn row downward, land on the C1 top plate on TopMetal1, and drop from there to a tab of the Cc bottom plate. The collectors rise from the npn row into the load drains, which sit between two source strips, and a TopMetal1 strap joins the drain to the Cx top plate and to the inner end of Rs. Rs lies under no plate, at least 1 um beyond the edge of Cx. The two Cc plates stand against the outer edge, because facing each other 0.6 um apart they coupled the two pair bases by over 2 fF.
+Each plate lies over devices of its own net or of an AC ground, so that no gyrator net runs under a plate of another net. Each bottom plate is reached by a short via stack from the drain, the emitter bar or the chain end below it. The tank node runs on Metal5 from the Ct plate over the npn row to the column beyond the follower, and drops there past the foot of Re to the head of Rf. Re hangs in that column from the height of the follower's emitter, which reaches its head on Metal2 under the tank node's arm, so the tank node gains no wire for Re. Where Rf stands too tall for that, Re sits on Rf and the npn zone grows to hold it. Rf's other end reaches the Cc top plate on TopMetal1. The pair bases leave the npn row downward, land on the C1 top plate on TopMetal1, and drop from there to a tab of the Cc bottom plate. The collectors rise from the npn row into the load drains, which sit between two source strips, and a TopMetal1 strap joins the drain to the Cx top plate and to the inner end of Rs. Rs lies under no plate, at least 1 um beyond the edge of Cx. The two Cc plates stand against the outer edge, because facing each other 0.6 um apart they coupled the two pair bases by over 2 fF.
 
 SG and SC stand just above the load well. G rises on Metal2 from the load's gate contact to the servo gate bus, and SC's drain strip lies under that riser, so the clamp switch adds no wire to G. SC's source is strapped on Metal1 to the inner side of the Rs guard ring, and where Rs stands higher than the load, SC is raised along the riser to meet it. The clamp line joins the two SC gates on Metal1 above the por line and carries the label of the port `clamp`. Ry is packed up under SY and Rs. With Ry at the foot of the zone instead, its vbq2 line ran 13 um further along the servo gate track, which added 0.26 fF on G and 47 extracted resistors. A Metal1 strap along the foot of the zone takes vdd from the load ring to the follower collectors.
 
