@@ -173,13 +173,100 @@ Command: `signoff run signoff/gyro_osc.toml`, which runs every point of the thre
 
 ## Settled amplitude
 
-The architecture asks for 200 mV at T at codes 0 and 4 at every corner, so that the buffer gives 150 mV with room for mismatch. Three attempts did not reach it.
+The architecture asks for 200 mV at T at codes 0 and 4 at every corner, so that the buffer gives 150 mV with room for mismatch. The first three attempts moved the target and the follower current of one topology and one bias.
 
 1. The sizing tool at a settled 2.5 GHz, with the wiring table of a draft of the compact layout, refused every candidate. Each one that its lumped model tuned to 2.5 GHz broke the start-up margin at ff_hot and code 4 (0.24 to 0.33 against a third) or started no more at ff_hot and code 0. At 2.4 GHz it refused the same way.
 2. At 2.3 GHz, with the wiring of a draft of the compact layout, the tool wrote a sizing whose lumped model settled at 179 mV at tt and code 4, at 97 to 186 mV elsewhere at codes 0 and 4, and at 29 mV at ff_hot and code 0. In that model, an ideal source adding 50% to each follower's sink current raised tt and code 4 to 227 mV and 2.54 GHz and tt and code 0 from 116 to 157 mV, but stopped ff_hot and code 0.
-3. The committed sizing at 2.2 GHz gives the table above after extraction: 191 to 218 mV at code 4 and 125 to 149 mV at code 0, with ff_hot and code 0 at 9 mV.
+3. The sizing committed before this one, at 2.2 GHz, gave 191 to 218 mV at code 4 and 125 to 149 mV at code 0 after extraction, with ff_hot and code 0 at 9 mV.
 
-The linearisation study below shows why. The followers cut off once a cycle, so the sink current and the capacitance on T set the amplitude, and the amplitude grows with the follower current and shrinks with the tank capacitance. The sizing tool ties each follower's current to half the tail's, and a lower tank capacitance raises f0 and costs start-up margin at the hot fast corner. That corner at code 0 is the weakest point of every sizing tried, because the benches hold the tank's currents fixed over temperature while the terminal gm falls by about a quarter from 27 to 125 C. The levers left are a follower current above the pair's, which needs wider sinks and the tool to size the two currents apart, and a bias that rises with temperature, which belongs to `gyro_bias`.
+The linearisation study below shows why. The followers cut off once a cycle, so the sink current and the capacitance on T set the amplitude. The attempts that followed worked on the levers of the architecture's section Margin and amplitude over corners and trim, with the tool's search, bias cell and lumped model of the whole core.
+
+### Levers of margin and amplitude
+
+Each lever below was run through the whole search of the sizing tool at the default target (a settled 2.2 GHz at tt and code 4 in the lumped model of the core) and budget, with `--study`, so that the tool carries its closest candidate through to its figures instead of refusing it. Every run used a copy of tests/cases/gyrosize/gyro_test.wiring as its wiring table, which is the wiring of the earlier compact layout with the followers' emitter nets added. The first three runs give the lumped model at every code (`--all-codes`) and the last at codes 0, 4 and 7. The tables come from `tclsh benches/study_levers.tcl NAME=PARAM ...` on the parameter files that the runs wrote. The least amplitude and output are over the codes run, the least margin over all eight codes from the nodal solve, and the start-up time is from the supply ramp until the output holds 150 mV.
+
+| Lever | Least amplitude at T | Least output | Least margin | Least settled ratio | Latest start-up | Code-7 supply at ff_hot |
+|---|---|---|---|---|---|---|
+| base | 119.9 mV (ss_cold, code 0) | 112.9 mV (ss_cold, code 0) | 0.228 (ff_hot, code 0) | 1.396 (ff_cold) | never (tt, code 0) | 2.412 mA |
+| follower_share | 125.9 mV (ss_cold, code 0) | 118.3 mV (ss_cold, code 0) | 0.228 (ff_hot, code 0) | 1.308 (ff_cold) | never (tt, code 0) | 2.417 mA |
+| follower_scale | 130.4 mV (ss_cold, code 0) | 123.7 mV (ss_cold, code 0) | 0.252 (ff_hot, code 0) | 1.386 (ff_cold) | never (tt, code 0) | 2.290 mA |
+| combined | 130.9 mV (ff_cold, code 0) | 122.5 mV (ff_cold, code 0) | 0.222 (ff_hot, code 0) | 1.336 (ff_cold) | never (tt, code 0) | 2.333 mA |
+
+#### base
+
+Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name base --all-codes --study --wiring tests/cases/gyrosize/gyro_test.wiring`
+
+| Corner | Least amplitude at T | Least output | Least margin | Settled ratio f(7)/f(0) | Latest start-up | Code-7 supply, oscillating |
+|---|---|---|---|---|---|---|
+| tt | 134.4 mV (code 0) | 125.3 mV (code 0) | 0.422 (code 0) | 1.560 | never (code 0) | 2.137 mA |
+| ss_cold | 119.9 mV (code 0) | 112.9 mV (code 0) | 0.527 (code 0) | 1.497 | never (code 0) | 1.870 mA |
+| ff_hot | 135.9 mV (code 0) | 126.1 mV (code 0) | 0.228 (code 0) | 1.584 | never (code 0) | 2.412 mA |
+| ss_hot | 123.2 mV (code 0) | 114.7 mV (code 0) | 0.272 (code 0) | 1.582 | never (code 0) | 1.843 mA |
+| ff_cold | 128.7 mV (code 0) | 119.8 mV (code 0) | 0.476 (code 0) | 1.396 | never (code 0) | 2.377 mA |
+| tt_cold | 126.2 mV (code 0) | 118.2 mV (code 0) | 0.509 (code 0) | 1.426 | never (code 0) | 2.103 mA |
+| tt_hot | 132.0 mV (code 0) | 122.9 mV (code 0) | 0.268 (code 0) | 1.587 | never (code 0) | 2.089 mA |
+| ss_room | 128.4 mV (code 0) | 120.1 mV (code 0) | 0.431 (code 0) | 1.603 | never (code 0) | 1.891 mA |
+| ff_room | 137.7 mV (code 0) | 128.0 mV (code 0) | 0.392 (code 0) | 1.494 | never (code 0) | 2.453 mA |
+
+#### follower_share
+
+Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name follower_share --follower 0.3 --all-codes --study --wiring tests/cases/gyrosize/gyro_test.wiring`
+
+| Corner | Least amplitude at T | Least output | Least margin | Settled ratio f(7)/f(0) | Latest start-up | Code-7 supply, oscillating |
+|---|---|---|---|---|---|---|
+| tt | 139.0 mV (code 0) | 129.0 mV (code 0) | 0.463 (code 0) | 1.471 | never (code 0) | 2.145 mA |
+| ss_cold | 125.9 mV (code 0) | 118.3 mV (code 0) | 0.607 (code 0) | 1.462 | never (code 0) | 1.881 mA |
+| ff_hot | 137.1 mV (code 0) | 126.7 mV (code 0) | 0.228 (code 0) | 1.464 | never (code 0) | 2.417 mA |
+| ss_hot | 131.2 mV (code 0) | 121.6 mV (code 0) | 0.297 (code 0) | 1.481 | never (code 0) | 1.843 mA |
+| ff_cold | 132.6 mV (code 0) | 122.7 mV (code 0) | 0.530 (code 0) | 1.308 | never (code 0) | 2.374 mA |
+| tt_cold | 131.9 mV (code 0) | 123.1 mV (code 0) | 0.576 (code 0) | 1.356 | never (code 0) | 2.110 mA |
+| tt_hot | 136.9 mV (code 0) | 126.8 mV (code 0) | 0.281 (code 0) | 1.481 | never (code 0) | 2.093 mA |
+| ss_room | 134.8 mV (code 0) | 125.5 mV (code 0) | 0.484 (code 0) | 1.527 | never (code 0) | 1.895 mA |
+| ff_room | 140.0 mV (code 0) | 129.5 mV (code 0) | 0.420 (code 0) | 1.395 | never (code 0) | 2.458 mA |
+
+#### follower_scale
+
+Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name follower_scale --follower-scale 0.8 --all-codes --study --wiring tests/cases/gyrosize/gyro_test.wiring`
+
+| Corner | Least amplitude at T | Least output | Least margin | Settled ratio f(7)/f(0) | Latest start-up | Code-7 supply, oscillating |
+|---|---|---|---|---|---|---|
+| tt | 145.6 mV (code 0) | 136.5 mV (code 0) | 0.457 (code 0) | 1.592 | never (code 0) | 2.036 mA |
+| ss_cold | 130.4 mV (code 0) | 123.7 mV (code 0) | 0.571 (code 0) | 1.543 | never (code 0) | 1.785 mA |
+| ff_hot | 148.6 mV (code 0) | 138.4 mV (code 0) | 0.252 (code 0) | 1.613 | never (code 0) | 2.290 mA |
+| ss_hot | 140.5 mV (code 0) | 131.2 mV (code 0) | 0.319 (code 0) | 1.629 | never (code 0) | 1.751 mA |
+| ff_cold | 136.4 mV (code 0) | 127.7 mV (code 0) | 0.503 (code 0) | 1.386 | never (code 0) | 2.255 mA |
+| tt_cold | 136.2 mV (code 0) | 128.4 mV (code 0) | 0.544 (code 0) | 1.439 | never (code 0) | 2.003 mA |
+| tt_hot | 147.2 mV (code 0) | 137.5 mV (code 0) | 0.303 (code 0) | 1.626 | never (code 0) | 1.986 mA |
+| ss_room | 140.9 mV (code 0) | 132.4 mV (code 0) | 0.477 (code 0) | 1.647 | never (code 0) | 1.799 mA |
+| ff_room | 146.9 mV (code 0) | 137.3 mV (code 0) | 0.418 (code 0) | 1.512 | never (code 0) | 2.337 mA |
+
+#### combined
+
+Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --follower-scale 0.8 --ptat 0.5 --degeneration 20 --buffer-pad 0 --study --wiring tests/cases/gyrosize/gyro_test.wiring`
+
+| Corner | Least amplitude at T | Least output | Least margin | Settled ratio f(7)/f(0) | Latest start-up | Code-7 supply, oscillating |
+|---|---|---|---|---|---|---|
+| tt | 159.5 mV (code 0) | 148.8 mV (code 0) | 0.380 (code 0) | 1.528 | never (code 0) | 2.008 mA |
+| ss_cold | 135.0 mV (code 0) | 127.9 mV (code 0) | 0.471 (code 0) | 1.518 | never (code 0) | 1.716 mA |
+| ff_hot | 183.0 mV (code 0) | 169.1 mV (code 0) | 0.222 (code 0) | 1.556 | 48.4 ns (code 7) | 2.333 mA |
+| ss_hot | 168.2 mV (code 0) | 155.8 mV (code 0) | 0.275 (code 0) | 1.579 | 58.0 ns (code 7) | 1.777 mA |
+| ff_cold | 130.9 mV (code 0) | 122.5 mV (code 0) | 0.415 (code 0) | 1.336 | never (code 0) | 2.165 mA |
+| tt_cold | 138.0 mV (code 0) | 129.7 mV (code 0) | 0.449 (code 0) | 1.384 | never (code 0) | 1.921 mA |
+| tt_hot | 177.1 mV (code 0) | 164.1 mV (code 0) | 0.263 (code 0) | 1.574 | 52.5 ns (code 7) | 2.020 mA |
+| ss_room | 155.8 mV (code 0) | 145.9 mV (code 0) | 0.397 (code 0) | 1.601 | never (code 0) | 1.773 mA |
+| ff_room | 159.7 mV (code 0) | 148.7 mV (code 0) | 0.347 (code 0) | 1.414 | never (code 0) | 2.307 mA |
+
+
+The other levers were run as far as the time of this change allowed.
+
+- A bias that rises with temperature (`--ptat 0.5` alone) is in the combined run. Its run alone had not finished when this was written.
+- Longer loads (`--load-length 2.5`) were refused by the search: no candidate reached the small-signal target of 2.973 GHz at tt and code 4, because the load's drain capacitance adds to C3.
+- Follower degeneration at 100 Ohm (with `--ptat 0.5 --follower-scale 0.8 --buffer-pad 0`) was refused the same way, at 2.2 GHz and at 2.3 GHz. At 40 Ohm the search kept one candidate, which settled at 137 mV at tt and code 4 after tuning, against 235 mV for the same levers at 20 Ohm, and the run was stopped there. Degeneration lowers the follower's effective gm and so f0 and the margin, and at this target it costs more than the I_s / gm2 it buys.
+- The buffer's own input capacitance in place of the padding (`--buffer-pad 0`) and a fixed Rf length (`--rf-length 4`) ran only inside the combined run, not alone.
+
+The follower current apart from the pair's helps a little. A share of 0.3 on top of the follower's own code-0 current raises the least amplitude at T from 119.9 to 125.9 mV and costs the settled ratio (1.308 at ff_cold against 1.396), as finding 29 of the design review expects. Followers at 0.8 of the pair's current at code 7 raise it to 130.4 mV and the least margin from 0.228 to 0.252, because the pair can then carry more current for the same supply. The PTAT part moves the weakest corner from hot to cold: in the combined run ff_hot and code 0 settles at 183.0 mV and ss_cold at 135.0 mV. Code 0 has the least amplitude at every corner in every run, as A M = (I_s / gm2) x predicts, since x follows omega.
+
+The combined run, `--follower-scale 0.8 --ptat 0.5 --degeneration 20 --buffer-pad 0`, is the committed tank. Its 20 Ohm emitter resistor is the least that the tool draws (0.5 um of rppd at 10 um), because the schematic and the layout need a resistor there. At code 4 it keeps 200 mV at T and 170 mV at the output at every corner in the lumped model, and at code 0 it reaches 130.9 to 183.0 mV at T. No run reaches 200 mV at T at code 0 at any corner, and every run misses the start-up time at code 0 at most corners, because its output never holds 150 mV.
 
 ## Linearisation study
 

@@ -165,29 +165,35 @@ Per corner it also gives these figures under `pred_FIGURE_CORNER`:
 
 ## A worked run
 
-The committed tank was sized and closed through its layout by the earlier tool, with a buffer assumed at 20 fF on each tank node and a hold capacitor on each load gate. The tool was then called on this machine (8 cores) for a full search at the default target with the committed wiring table, `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --outdir /tmp/w/sized --work /tmp/w/sizework --wiring sizing/gyro_osc.wiring`, with the buffer at 250 uA and its input padded to 20 fF (doc/gyro_buffer.md). It was stopped after 14 minutes, when every try had been refused, and printed among its lines:
+The committed tank was found by a study run at the default target, with the levers that the lever study of the tank's datasheet (section Levers of margin and amplitude) left, on this machine with five runs at a time:
 
 ```
-gyrosize: reference: R1 28.2 um, R2 253.4 um, 19.986 uA a unit at tt after 3 runs
-gyrosize: reference measured: spread up to 1.183, code-7 side current at most 298.7 uA
-gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 286.7 uA, reference margin 0.119
-gyrosize: search: start-up margin at ff_hot, code 4: 0.268 of the follower conductance, less than 0.333
-gyrosize: search: load 60 um, chains of 5 and 12, code-7 side current 275.2 uA, reference margin 0.123
-gyrosize: large signal: a tuned candidate breaks start-up margin at ff_hot, code 4: 0.277 of the follower conductance, less than 0.333
+tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --follower-scale 0.8 --ptat 0.5 \
+    --degeneration 20 --buffer-pad 0 --study --wiring WIRING --jobs 5
 ```
 
-An earlier call of the same search with the buffer's own 4.41 fF (the buffer before its padding) ran 24 minutes and refused every try the same way. Candidates keep every small-signal budget at the small-signal target, but once the lumped model has tuned them to a settled 2.2 GHz their small-signal f0 rises to about 3.0 GHz, where they break the start-up margin at ff_hot and code 4 or start no more at ff_hot and code 0. The hot fast corner remains the weakest point of every sizing tried. A new tank is therefore not sized in this release. `make sized` keeps the committed tank (`--tank sizing/gyro_osc.tcl`), sizes the bias cell and the buffer for it, predicts it with the new models and holds every budget, and sign-off holds the result equal to the committed sizing. On 8 cores that run took 51 s and printed among its lines:
+WIRING was a copy of tests/cases/gyrosize/gyro_test.wiring. The run took 1165 s and printed among its lines:
 
 ```
-gyrosize: buffer: input 20.26 fF and -7.46 uS at 2.976 GHz, the predicted f0 at tt and code 4
-gyrosize: bias cell: trim legs 10.64 and 2.28 um, replica 16.01 um over 40.9 um of rppd for vbq1 0.956 V, buffer bias 10.01 um
-gyrosize: bias settling at ss_cold: B 3.82 ns (724 Ohm, 1137 fF, 1.033 V), Y 2.75 ns (1049 Ohm, 548 fF, 1.200 V), the buffer's base 1.63 ns (2046 Ohm, 167 fF, 1.200 V)
-gyrosize: bias settling at ss_hot: B 5.71 ns (1117 Ohm, 1138 fF, 0.899 V), Y 3.29 ns (1256 Ohm, 548 fF, 1.200 V), the buffer's base 1.95 ns (2446 Ohm, 167 fF, 1.200 V)
-gyrosize: code-7 supply at tt: 1.804 mA (tank 1063.2, buffer 500.0, reference 40.0, amplifier 41.1, start-up 8.3, trim 66.5, replica 40.0, follower 20.0, diode 25.0 uA), 2.134 mA with the spread at ff_hot
-gyrosize: reported, not held: settled amplitude at ff_hot, code 0: 23 mV, less than 200 mV
+gyrosize: reference: R1 28.1 um, R2 253.3 um, 20.015 uA a unit and 8.884 uA of PTAT current at tt after 3 runs
+gyrosize: search: load 50 um, chains of 5 and 12, code-7 side current 280.2 uA, reference margin 0.280
+gyrosize: search: kept Rf 2.0 x 8.0 um, C1 7.0 um, CT 6.45 um, least swing rank 0.129
+gyrosize: large signal: candidate 0, round 1: 2.197 GHz against 2.972 GHz small-signal, 235 mV, CT 6.45 um
+gyrosize: large signal: candidate with Rf 2.0 x 8.0 um, C1 7.0 um, CT 6.45 um: least output 122 mV, 35 budgets broken
+gyrosize: bias cell: pair legs 7.31 and 3.06 um, follower legs 4.38 and 1.87 um, PTAT legs 7.01 and 5.61 um, replica 16.60 um over 41.1 um of rppd, buffer bias 9.52 um
+gyrosize: study: breaks settled amplitude at T at ss_cold, code 0: 135.0 mV, less than 200 mV
+gyrosize: study: breaks start-up time at ss_hot, code 7: 58.0 ns, more than 40 ns
+gyrosize: study: breaks settled frequency ratio at ff_cold: 1.336 from code 0 to code 7, less than 1.40
+gyrosize: study: breaks supply of the oscillating core at ff_hot, code 7: 2.333 mA, more than 2.300 mA
 ```
 
-The slowest precharge is B at ss_hot, 5.71 ns by the formula, under the 10 ns budget, and the code-7 supply times the spread is 2.134 mA, under 2.3 mA. The wiring table is the one read from the tank's layout before the switches were added and the hold capacitors removed, so the predictions do not carry the switches' wiring.
+Its tank was then drawn and extracted, `make wiring` read the drawn tank's wiring table at the predicted f0 (2.997 GHz), and `make sized` sized the bias cell and the buffer for the tank with that table. That run gives the committed sizing/gyro_osc.tcl and sizing/gyro_osc.param. Its summary line reads:
+
+```
+gyrosize: summary: least amplitude at T 132.3 mV (ff_cold, code 0), least output 123.9 mV (ff_cold, code 0), least margin 0.224 (ff_hot, code 0), least settled ratio 1.337 (ff_cold), latest start-up never (ss_cold, code 0), greatest code-7 supply 2.334 mA (ff_hot, code 7)
+```
+
+The predicted f0 at tt and code 4 moved from 2.997 to 2.985 GHz with the drawn wiring, 0.4%, inside the 2% at which `make size` counts a sizing as settled. The amplitude budgets are met at code 4 at every corner and missed at code 0 at every corner, and the start-up time is missed at code 0 at most corners and at ss_hot and tt_hot at codes 4 and 7, so `make size` refuses this tank, and it is committed as a study with the budgets it breaks listed in its header.
 
 ## Checks of the tool
 
