@@ -183,13 +183,14 @@ The linearisation study below shows why. The followers cut off once a cycle, so 
 
 ### Levers of margin and amplitude
 
-Each lever below was run through the whole search of the sizing tool at the default target (a settled 2.2 GHz at tt and code 4 in the lumped model of the core) and budget, with `--study`, so that the tool carries its closest candidate through to its figures instead of refusing it. Every run used a copy of tests/cases/gyrosize/gyro_test.wiring as its wiring table, which is the wiring of the earlier compact layout with the followers' emitter nets added. The first three runs give the lumped model at every code (`--all-codes`) and the last at codes 0, 4 and 7. The tables come from `tclsh benches/study_levers.tcl NAME=PARAM ...` on the parameter files that the runs wrote. The least amplitude and output are over the codes run, the least margin over all eight codes from the nodal solve, and the start-up time is from the supply ramp until the output holds 150 mV.
+Each lever below was run through the whole search of the sizing tool at the default target (a settled 2.2 GHz at tt and code 4 in the lumped model of the core) and budget, with `--study`, so that the tool carries its closest candidate through to its figures instead of refusing it. Every run used a copy of tests/cases/gyrosize/gyro_test.wiring as its wiring table, which is the wiring of the earlier compact layout with the followers' emitter nets added. The first four runs give the lumped model at every code (`--all-codes`) and the last at codes 0, 4 and 7. The tables come from `tclsh benches/study_levers.tcl NAME=PARAM ...` on the parameter files that the runs wrote. The least amplitude and output are over the codes run, the least margin over all eight codes from the nodal solve, and the start-up time is from the supply ramp until the output holds 150 mV.
 
 | Lever | Least amplitude at T | Least output | Least margin | Least settled ratio | Latest start-up | Code-7 supply at ff_hot |
 |---|---|---|---|---|---|---|
 | base | 119.9 mV (ss_cold, code 0) | 112.9 mV (ss_cold, code 0) | 0.228 (ff_hot, code 0) | 1.396 (ff_cold) | never (tt, code 0) | 2.412 mA |
 | follower_share | 125.9 mV (ss_cold, code 0) | 118.3 mV (ss_cold, code 0) | 0.228 (ff_hot, code 0) | 1.308 (ff_cold) | never (tt, code 0) | 2.417 mA |
 | follower_scale | 130.4 mV (ss_cold, code 0) | 123.7 mV (ss_cold, code 0) | 0.252 (ff_hot, code 0) | 1.386 (ff_cold) | never (tt, code 0) | 2.290 mA |
+| ptat | 132.7 mV (ff_cold, code 0) | 124.1 mV (ff_cold, code 0) | 0.256 (ff_hot, code 0) | 1.371 (ff_cold) | never (tt, code 0) | 2.401 mA |
 | combined | 130.9 mV (ff_cold, code 0) | 122.5 mV (ff_cold, code 0) | 0.222 (ff_hot, code 0) | 1.336 (ff_cold) | never (tt, code 0) | 2.333 mA |
 
 #### base
@@ -240,6 +241,22 @@ Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name follower_sca
 | ss_room | 140.9 mV (code 0) | 132.4 mV (code 0) | 0.477 (code 0) | 1.647 | never (code 0) | 1.799 mA |
 | ff_room | 146.9 mV (code 0) | 137.3 mV (code 0) | 0.418 (code 0) | 1.512 | never (code 0) | 2.337 mA |
 
+#### ptat
+
+Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name ptat --ptat 0.5 --all-codes --study --wiring tests/cases/gyrosize/gyro_test.wiring`
+
+| Corner | Least amplitude at T | Least output | Least margin | Settled ratio f(7)/f(0) | Latest start-up | Code-7 supply, oscillating |
+|---|---|---|---|---|---|---|
+| tt | 159.1 mV (code 0) | 148.3 mV (code 0) | 0.430 (code 0) | 1.533 | never (code 0) | 2.049 mA |
+| ss_cold | 134.4 mV (code 0) | 127.2 mV (code 0) | 0.525 (code 0) | 1.521 | never (code 0) | 1.747 mA |
+| ff_hot | 184.5 mV (code 0) | 170.3 mV (code 0) | 0.256 (code 0) | 1.573 | 45.3 ns (code 7) | 2.401 mA |
+| ss_hot | 172.0 mV (code 0) | 159.3 mV (code 0) | 0.329 (code 0) | 1.581 | 54.2 ns (code 7) | 1.827 mA |
+| ff_cold | 132.7 mV (code 0) | 124.1 mV (code 0) | 0.454 (code 0) | 1.371 | never (code 0) | 2.211 mA |
+| tt_cold | 136.6 mV (code 0) | 128.3 mV (code 0) | 0.498 (code 0) | 1.410 | never (code 0) | 1.956 mA |
+| tt_hot | 180.5 mV (code 0) | 167.2 mV (code 0) | 0.310 (code 0) | 1.584 | 48.9 ns (code 7) | 2.080 mA |
+| ss_room | 154.9 mV (code 0) | 145.0 mV (code 0) | 0.453 (code 0) | 1.591 | never (code 0) | 1.809 mA |
+| ff_room | 159.9 mV (code 0) | 148.6 mV (code 0) | 0.387 (code 0) | 1.443 | never (code 0) | 2.354 mA |
+
 #### combined
 
 Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --follower-scale 0.8 --ptat 0.5 --degeneration 20 --buffer-pad 0 --study --wiring tests/cases/gyrosize/gyro_test.wiring`
@@ -259,12 +276,11 @@ Command: `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --f
 
 The other levers were run as far as the time of this change allowed.
 
-- A bias that rises with temperature (`--ptat 0.5` alone) is in the combined run. Its run alone had not finished when this was written.
 - Longer loads (`--load-length 2.5`) were refused by the search: no candidate reached the small-signal target of 2.973 GHz at tt and code 4, because the load's drain capacitance adds to C3.
 - Follower degeneration at 100 Ohm (with `--ptat 0.5 --follower-scale 0.8 --buffer-pad 0`) was refused the same way, at 2.2 GHz and at 2.3 GHz. At 40 Ohm the search kept one candidate, which settled at 137 mV at tt and code 4 after tuning, against 235 mV for the same levers at 20 Ohm, and the run was stopped there. Degeneration lowers the follower's effective gm and so f0 and the margin, and at this target it costs more than the I_s / gm2 it buys.
-- The buffer's own input capacitance in place of the padding (`--buffer-pad 0`) and a fixed Rf length (`--rf-length 4`) ran only inside the combined run, not alone.
+- The buffer's own input capacitance in place of the padding (`--buffer-pad 0`) ran only inside the combined run. Its run alone and a run with a fixed Rf length (`--rf-length 4`, for x against the margin) were stopped before their figures to free the machine for the committed sizing, so they have no table.
 
-The follower current apart from the pair's helps a little. A share of 0.3 on top of the follower's own code-0 current raises the least amplitude at T from 119.9 to 125.9 mV and costs the settled ratio (1.308 at ff_cold against 1.396), as finding 29 of the design review expects. Followers at 0.8 of the pair's current at code 7 raise it to 130.4 mV and the least margin from 0.228 to 0.252, because the pair can then carry more current for the same supply. The PTAT part moves the weakest corner from hot to cold: in the combined run ff_hot and code 0 settles at 183.0 mV and ss_cold at 135.0 mV. Code 0 has the least amplitude at every corner in every run, as A M = (I_s / gm2) x predicts, since x follows omega.
+The follower current apart from the pair's helps a little. A share of 0.3 on top of the follower's own code-0 current raises the least amplitude at T from 119.9 to 125.9 mV and costs the settled ratio (1.308 at ff_cold against 1.396), as finding 29 of the design review expects. Followers at 0.8 of the pair's current at code 7 raise it to 130.4 mV and the least margin from 0.228 to 0.252, because the pair can then carry more current for the same supply. A PTAT share of 0.5 raises the least amplitude to 132.7 mV and moves the weakest corner from hot to cold: ff_hot and code 0 settles at 184.5 mV against 135.9 mV in the base run, while ss_cold stays near 134 mV, because the cold corners lose a third of the PTAT part. It costs code-7 supply at the hot corners, 2.401 mA at ff_hot in the oscillating core. Code 0 has the least amplitude at every corner in every run, as A M = (I_s / gm2) x predicts, since x follows omega.
 
 The combined run, `--follower-scale 0.8 --ptat 0.5 --degeneration 20 --buffer-pad 0`, is the committed tank. Its 20 Ohm emitter resistor is the least that the tool draws (0.5 um of rppd at 10 um), because the schematic and the layout need a resistor there. At code 4 it keeps 200 mV at T and 170 mV at the output at every corner in the lumped model, and at code 0 it reaches 130.9 to 183.0 mV at T. No run reaches 200 mV at T at code 0 at any corner, and every run misses the start-up time at code 0 at most corners, because its output never holds 150 mV.
 
