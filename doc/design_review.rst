@@ -454,3 +454,91 @@ The reviewer could not break the sinks' headroom (at least 0.236 V at DC at
 27 points), the supply current at code 7 (1.51 to 1.55 mA with ideal bias
 legs), the start-up time at codes 4 and 7 in its copy (23.9 to 33.9 ns), or
 f0 at code 4 (2.155 GHz without the hold capacitor).
+
+Review of the change for start-up at every code
+-----------------------------------------------
+
+The first tool-sized tank and the schematic of the whole core missed 150 mV
+at code 0 at every corner, and the sizing tool refused new tanks at the
+ff_hot margin. The plan gained the relation A M = (I_s / gm2) x with its
+levers, the rule that the tank has one operating point, and new budgets for
+the tool. One reviewer who had no part in the change read it with the
+requirements and the whole plan. The rows below give each finding and the
+run or test that covers it, followed by the earlier findings that the change
+touched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+   * - 25
+     - A small-signal growth budget at the slow corners misses the slow
+       start-ups: t150 was 42 to 51 ns at the hot corners at code 7, where
+       the tool predicted 3.8 to 6.7 ns of growth.
+     - high
+     - The tool reads the start-up time from its lumped model of the whole
+       core, from the supply ramp with the corner's power-on pulse until the
+       output holds 150 mV, at every corner at codes 0, 4 and 7, within
+       40 ns.
+     - The lumped model runs 70 ns from the ramp and ``large::measure``
+       reads the start-up time as the start-up bench does (doc/gyrosize.md,
+       Lumped model). The tests ``large-startup`` and ``large-startup-never``
+       refuse a start-up of 40.1 ns and one that never holds 150 mV, and
+       ``large-startup-inside`` passes 39.9 ns.
+       The committed sizing breaks the budget at code 0 at most corners and
+       at the hot corners at code 7 (the sizing's header and
+       doc/gyrosize.md, A worked run).
+   * - 26
+     - 200 mV at T does not give 150 mV at the output: the core's output
+       was 0.66 of the model's amplitude at T at ss_hot and code 7.
+     - high
+     - The lumped model includes the buffer with 100 fF on each output and
+       holds 170 mV there beside 200 mV at T.
+     - The lumped model is the whole core from tools/gyrosize/cells.tcl with
+       100 fF on each output. The tests ``large-amplitude`` and
+       ``large-output`` refuse 199.9 mV at T and 169.9 mV at the output, and
+       their ``-inside`` cases pass 200.1 and 170.1 mV. In the committed sizing's model the output is 0.92
+       to 0.94 of the amplitude at T at code 0.
+   * - 27
+     - A temperature-rising bias cannot carry the whole hot-corner gm loss
+       within 2.3 mA, and the oscillating core draws more than its operating
+       point.
+     - medium
+     - Rise only on the tank's legs, count each branch with its own
+       reference's spread, and hold the oscillating core's code-7 current.
+     - The PTAT legs feed only the tank's two trimmed lines
+       (doc/gyro_bias.md). The tool's supply counts each branch with its own
+       spread (test ``budget-current-just``) and holds the lumped model's
+       mean supply at code 7 (test ``large-supply``). In the lever study
+       every run breaks that budget at ff_hot or ff_room by 0.3 to 6.6%
+       (2.307 to 2.453 mA), and the PTAT share alone raises ff_hot from
+       2.290 to 2.401 mA at the same follower scale (doc/gyro_tank.md,
+       Levers of margin and amplitude).
+   * - 28
+     - The plan's node table and the tool's bias pass put T at 0.25 V, where
+       the core puts it at 0.33 to 0.49 V.
+     - high
+     - T is one base-emitter drop below vdd: the bias pass takes it from the
+       supply-biased follower, and the tank's benches bias the tank as
+       ``gyro_osc`` does.
+     - The tank's benches hold ``gyro_bias`` at the bench's trim code with
+       vbq2 on vdd (benches/tank_bias.inc, tests/benches/bias.test), and the
+       tool's bias pass feeds each follower's base from vdd through Ry.
+       ``tank_dc`` and ``core_dc`` on the schematic at tt and code 4 agree
+       (see the rows below the table). The sign-off now judges the tank's
+       rows only once ``gyro_bias`` is laid out, so they are pending with
+       their schematic figures.
+   * - 29
+     - A flatter follower trim share costs the tuning ratio.
+     - medium
+     - The lever names the cost, and the tool holds the settled ratio at 1.4
+       at the five tuning corners.
+     - The test ``large-ratio`` refuses 1.399 at ss_cold and
+       ``large-ratio-inside`` passes 1.401. In the lever
+       study a follower share of 0.3 lowered the least settled ratio from
+       1.396 to 1.308 (doc/gyro_tank.md).

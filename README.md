@@ -17,7 +17,7 @@ make          # size the default chip, netlist every cell, draw every layout, ru
 make test     # run the tests
 ```
 
-`make` keeps the committed tank and sizes the bias cell and the buffer for it. `make size` sizes the default chip (a settled tank frequency of 2.2 GHz at the typical corner and nominal trim, and a 2.5 mA supply budget), draws and extracts the tank, and sizes it again with the wiring of the drawn tank until its frequency settles. It writes sizing/gyro_osc.tcl, sizing/gyro_osc.param and sizing/gyro_osc.wiring, and `make size TARGET_GHZ=2.0 NAME=other` sizes another chip. `make` sizes into build/sizing/ with the committed wiring table, and sign-off holds that sizing equal to the committed one. A test that fails for a known reason is listed in tests/misses and reported without failing the run.
+`make` keeps the committed tank, sizes the bias cell and the buffer for it into build/sizing/ with the committed wiring table, and reports the budgets of the sizing tool that the tank breaks. Sign-off holds that sizing equal to the committed one. `make size` sizes the default chip (a settled core frequency of 2.2 GHz at the typical corner and nominal trim in the tool's lumped model, and a 2.5 mA supply budget), draws and extracts the tank, and sizes it again with the wiring of the drawn tank until its frequency settles. It writes sizing/gyro_osc.tcl, sizing/gyro_osc.param and sizing/gyro_osc.wiring when every budget holds, and otherwise refuses with the budgets that its closest candidate breaks; with this release's models it refuses at the amplitude and start-up budgets of trim code 0 (doc/gyrosize.md). `make size TARGET_GHZ=2.0 NAME=other` sizes another chip the same way. `make wiring` reads the drawn tank's wiring table for the committed sizing. A test that fails for a known reason is listed in tests/misses and reported without failing the run.
 
 `make study-linear` runs the tank's linearisation study (doc/gyro_tank.md), and `make study-reference` runs the three reference cores compared in doc/gyro_bias.md.
 
@@ -30,7 +30,7 @@ make test     # run the tests
 | tools/ | the sizing tool `gyrosize` |
 | sizing/gyro_osc.tcl | device sizes, written by the sizing tool and read by xschem and Magic |
 | sizing/gyro_osc.param | sizes, currents and the tool's predictions, read by the benches |
-| sizing/gyro_osc.wiring | admittance of the drawn tank's wiring that the sizing was made with, written by the sizing tool |
+| sizing/gyro_osc.wiring | admittance of the drawn tank's wiring, written by `make wiring` (tools/gyrowiring.tcl) |
 | xschem/ | schematics, symbols and the project's xschemrc |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches |
