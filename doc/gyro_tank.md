@@ -2,7 +2,7 @@
 
 `gyro_tank` is the quasi-differential active-inductor tank of the oscillator. Each half is a degenerated gyrator (Negative resistance generation in degenerated gyrator, Section II). The sensing transistor Q1 is driven from the tank node T through Rf and Cc, so it sees only the voltage across C1, and its collector X drives the follower Q2 back onto T through Cx. The two Q1 emitters share one NMOS tail, which forces the halves into anti-phase. The tank presents a negative differential conductance at its small-signal resonance and oscillates with no cross-coupled pair.
 
-The sizes in this datasheet are those of sizing/gyro_osc.tcl, which the sizing tool writes for the default target, a settled frequency of 2.2 GHz at tt and trim code 4 and a 2.5 mA supply budget, with the wiring of this layout (doc/gyrosize.md). Every figure below was taken with that sizing unless a section names an earlier one.
+The sizes in this datasheet are those of sizing/gyro_osc.tcl. The sizing tool found the tank in a study run at the default target, a settled frequency of the whole core of 2.2 GHz at tt and trim code 4 and a 2.5 mA supply budget, with the levers of the section Levers of margin and amplitude, and sized the bias cell and the buffer for it with the wiring of this layout (doc/gyrosize.md, A worked run). The sections Figures of the current layout, Settled amplitude and Wires at the npn13G2 terminals were taken with that sizing or name theirs; the other sections name the earlier sizings that they were run on.
 
 ## Ports
 
@@ -23,13 +23,13 @@ The port `vbp` of the architecture's list is not present, because the servo bias
 
 ## Devices
 
-Each half (a and b) holds the devices below. A follower carries 106.3 uA at trim code 0 and 22.8 uA more for each code, so trim code 4 sets 197.5 uA in each follower and 394.9 uA in the tail, and code 7 sets 265.8 uA in each follower. The benches bias the tank at the code-4 currents, and `tank_tran` at the currents of the code that its row sets.
+Each half (a and b) holds the devices below. A side of the tail carries 124.5 uA at trim code 0 and 22.2 uA more for each code, and a follower 99.6 uA and 17.8 uA more for each code, so trim code 4 sets 427.0 uA in the tail and 170.8 uA in each follower. At tt half of each code-0 current comes from the PTAT legs of `gyro_bias`, so the currents rise with temperature. The benches bias the tank from `gyro_bias` at the code that they or their rows set, with vbq2 on vdd as in `gyro_osc`.
 
 | Device | Kind | Size | Connection |
 |---|---|---|---|
 | Q1a1, Q1a2 | npn13G2 | Nx=1 each, in parallel | X, B, tail |
 | Q2a | npn13G2 | Nx=1 | vdd, Y, emitter ea |
-| REa | rppd | `re_w` x `re_l` | ea to T, the follower's degeneration |
+| REa | rppd | 10 x 0.5 um, 20 Ohm at tt | ea to T, the follower's degeneration |
 | RFa | rppd | 2 x 8 um | T to M |
 | CCa | cap_cmim | 25 x 25 um | M to B |
 | C1a | cap_cmim | 7 x 7 um | B to tail |
@@ -55,15 +55,33 @@ Each load is held by its own servo. The load's gate G sits on a divider from X, 
 
 ## Figures of the current layout
 
-The tank's sizes are unchanged from the sizing that the tool closed through the layout, but its layout has since lost the hold capacitors on G and gained the precharge and clamp switches. The sections below that name a run were taken before that change, unless they say otherwise. The tank's own rows on the current extracted tank, from `signoff run signoff/gyro_osc.toml`, are:
+The tank's benches hold `gyro_bias`, so that the tank sits at the operating point that it has in `gyro_osc`. `gyro_bias` has no layout yet, so `signoff run signoff/gyro_osc.toml` judges the tank's rows on the schematic only, and they stay pending until the bias cell is laid out. DRC, LVS and RC extraction of the tank pass (area 6019 um2). In that run the rows gave:
 
-| Row | Figure |
+| Row | Figure on the schematic |
 |---|---|
-| `tank_negative_conductance` | 1.431, 1.887 and 0.694 mS at tt, ss_cold and ff_hot (1.40, 1.89 and 0.62 mS before) |
-| `tank_headroom` | least 0.136 V over 30 samples (ss_cold, sample 1) |
-| `tank_frequency` | 2.236 GHz at tt and code 4 (2.261 GHz before) |
-| `tank_prediction` | 0.27% and 0.55% at tt, codes 0 and 4 |
-| `tank_amplitude` | 198.8 to 223.1 mV at code 4, 126.3 to 150.8 mV at code 0 and 66.6 mV at ff_hot and code 0; missed and out of reach, as before |
+| `tank_negative_conductance` | 0.734 to 1.274 mS, least at ff_hot |
+| `tank_headroom` | least 0.126 V over 30 samples (ss_cold, sample 2) |
+| `tank_frequency` | 2.103 GHz at tt and code 4, under the row's 2.2 GHz |
+| `tank_prediction` | 3.6% and 5.2% at tt, codes 4 and 0 |
+| `tank_amplitude` | 188.3 to 269.3 mV at code 4 and 122.9 to 189.5 mV at code 0, least at ss_cold; missed and out of reach |
+
+`signoff sim signoff/gyro_osc.toml tank_tran --corner tt` on the extracted tank with the same schematic bias gave 1.962 GHz and 237.6 mV at code 4 and 1.627 GHz and 160.2 mV at code 0, 10.1% and 7.1% under the tool's settled frequencies.
+
+The tank settles lower than the tool's lumped model of the whole core, which gives 2.183 GHz at tt and code 4 with the drawn wiring. The tool was targeted at the core, so `tank_frequency` is missed on the tank's own bench while the core's frequency lies inside the specification's f0 row (2.0 to 3.0 GHz). A study run of the same levers at a settled 2.35 GHz (`--target 2.35`, with the drawn wiring of this tank) gave 2.337 GHz in the lumped model, which would keep the tank's bench above 2.2 GHz by the same ratio, but its output at code 4 fell to 125.5 to 152.9 mV and at code 0 to 84.9 mV, so the 2.2 GHz tank was kept and the row is listed as missed.
+
+### One operating point
+
+The tank's bench and the core agree on the operating point. At tt and code 4 on the schematic, `signoff sim signoff/gyro_osc.toml tank_dc --schematic --corner tt --samples 0` and `signoff sim signoff/gyro_osc.toml core_dc --schematic --corner tt --at code=4` gave the same voltages to the last digit printed:
+
+| Node | `tank_dc` | `core_dc` |
+|---|---|---|
+| T | 0.34868 V | 0.34868 V |
+| X | 0.53616 V | 0.53616 V |
+| G | 0.37861 V | 0.37861 V |
+| B | 0.94271 V | 0.94271 V |
+| tail | 0.14901 V | 0.14901 V |
+
+T sits one base-emitter drop and the emitter resistor's drop below the follower's base, which its Ry chain holds near vdd.
 
 ## Hand calculation
 
