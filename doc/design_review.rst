@@ -502,8 +502,12 @@ touched.
      - The lumped model is the whole core from tools/gyrosize/cells.tcl with
        100 fF on each output. The tests ``large-amplitude`` and
        ``large-output`` refuse 199.9 mV at T and 169.9 mV at the output, and
-       their ``-inside`` cases pass 200.1 and 170.1 mV. In the committed sizing's model the output is 0.92
-       to 0.94 of the amplitude at T at code 0.
+       their ``-inside`` cases pass 200.1 and 170.1 mV. The finding still
+       holds in part: the model's output is about 0.91 of its amplitude at T
+       at tt and code 4, while the start-up bench on the schematic of the
+       core settles 18 to 24% under the model's output at code 4
+       (doc/gyro_osc.md, Start-up), so the model's buffer passes more than
+       the drawn one. The cause is not found yet.
    * - 27
      - A temperature-rising bias cannot carry the whole hot-corner gm loss
        within 2.3 mA, and the oscillating core draws more than its operating
@@ -530,7 +534,8 @@ touched.
        vbq2 on vdd (benches/tank_bias.inc, tests/benches/bias.test), and the
        tool's bias pass feeds each follower's base from vdd through Ry.
        ``tank_dc`` and ``core_dc`` on the schematic at tt and code 4 agree
-       (see the rows below the table). The sign-off now judges the tank's
+       on T (0.34868 V), X, G, B and the tail to the last digit printed
+       (doc/gyro_tank.md, One operating point). The sign-off now judges the tank's
        rows only once ``gyro_bias`` is laid out, so they are pending with
        their schematic figures.
    * - 29
@@ -542,3 +547,41 @@ touched.
        ``large-ratio-inside`` passes 1.401. In the lever
        study a follower share of 0.3 lowered the least settled ratio from
        1.396 to 1.308 (doc/gyro_tank.md).
+
+The change touched four findings of the review of the whole core and the
+tank's own finding T1. Their status after it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - #
+     - Status and run
+   * - 19
+     - Holds. The precharge targets and the power-on sequence were not
+       changed (``por`` still falls about 19 ns after the ramp), because the
+       start-up misses at code 0 come from the settled amplitude, not from
+       the delay: no code-0 run reaches 150 mV at any time in 70 ns
+       (doc/gyro_osc.md, Start-up).
+   * - 20
+     - Holds in part. The sizing tool corrects the replica and the legs from
+       the core's operating point at tt, so ``core_dc`` gives a tail of
+       0.149 V at tt and code 4. At code 7 the tail falls to 0.124 to
+       0.161 V at the five corners run, and the pair's base-collector
+       junction is forward-biased by up to 0.512 V at ss_cold, past the
+       0.5 V budget (finding T1, doc/gyro_osc.md, Operating point).
+   * - 21
+     - Fixed at tt by the tool: the tail and the sinks carry the design's
+       currents at codes 0 and 7 within 0.5% in the tool's core operating
+       point (124.62 against 124.53 uA a side at code 0 in the worked run).
+       The vbn diode still carries more than a quarter of a side, and the
+       tool's own convergence can stall at a finger boundary; both are
+       listed misses (``bias-vbn``, ``size-cell-pair`` in tests/misses).
+   * - 22
+     - Holds as before. The clamp was kept, and the lumped model and the
+       start-up bench run the whole power-on sequence with it.
+   * - T1
+     - Open. The tool predicts 0.512 V forward on the sensing pair at
+       ss_cold and code 7 for the committed sizing, past the 0.5 V budget,
+       which it reports and does not hold, and ``core_dc`` on the schematic
+       gives the same 0.512 V there.

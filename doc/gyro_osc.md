@@ -53,7 +53,7 @@ Command: `signoff sim signoff/gyro_osc.toml core_dc --schematic --corner C --at 
 | ff_cold | 4 | 0.403 V | 1.004 V | 1.7 mV | 0.608 V | 0.429 V | 1.000 V | 0.147 V | 0.324 V | 0.312 V | 0.392 V | 1.771 mA |
 | ff_cold | 7 | 0.433 V | 1.004 V | 1.7 mV | 0.518 V | 0.366 V | 0.998 V | 0.138 V | 0.312 V | 0.312 V | 0.480 V | 2.096 mA |
 
-The figures are of the committed sizing, from the commands above on the schematic. T sits one base-emitter drop and the emitter resistor's drop below the follower's base, 0.35 V at tt and code 4, and `tank_dc` puts it at the same voltage (doc/gyro_tank.md, One operating point). The tail sits near 0.15 V at code 4, because the sizing tool corrects the bias cell's legs from this operating point at tt (doc/gyrosize.md, Bias cell), and falls toward 0.12 V at code 7 at the slow corners (finding 20 of the design review). The forward bias on the pair's base-collector junction is greatest at ss_cold and code 7.
+The figures are of the committed sizing, from the commands above on the schematic. T sits one base-emitter drop and the emitter resistor's drop below the follower's base, 0.35 V at tt and code 4, and `tank_dc` puts it at the same voltage (doc/gyro_tank.md, One operating point). The tail sits near 0.15 V at code 4, because the sizing tool corrects the bias cell's legs from this operating point at tt (doc/gyrosize.md, Bias cell), and falls toward 0.12 V at code 7 at the slow corners (finding 20 of the design review). The forward bias on the pair's base-collector junction is greatest at ss_cold and code 7, 0.512 V, past the architecture's 0.5 V (finding T1 of the design review).
 
 ## Start-up
 
