@@ -502,12 +502,12 @@ touched.
      - The lumped model is the whole core from tools/gyrosize/cells.tcl with
        100 fF on each output. The tests ``large-amplitude`` and
        ``large-output`` refuse 199.9 mV at T and 169.9 mV at the output, and
-       their ``-inside`` cases pass 200.1 and 170.1 mV. The finding still
-       holds in part: the model's output is about 0.91 of its amplitude at T
-       at tt and code 4, while the start-up bench on the schematic of the
-       core settles 18 to 24% under the model's output at code 4
-       (doc/gyro_osc.md, Start-up), so the model's buffer passes more than
-       the drawn one. The cause is not found yet.
+       their ``-inside`` cases pass 200.1 and 170.1 mV. In the committed
+       sizing's model the output is 0.91 of the amplitude at T at tt and
+       code 4. The start-up bench on the schematic settles 23% under the
+       model's output there, and the model's deck without its wiring lines
+       gives the bench's figure to 0.1 mV (doc/gyro_osc.md, Start-up), so the
+       gap is the tank's wiring, which the schematic lacks.
    * - 27
      - A temperature-rising bias cannot carry the whole hot-corner gm loss
        within 2.3 mA, and the oscillating core draws more than its operating

@@ -93,7 +93,7 @@ Command for the table below: `signoff run signoff/gyro_osc.toml`, whose rows `st
 | ff_room | 4 | 173.2 | 172.7 | 29.4 |
 | ff_room | 7 | 167.3 | 181.0 | 37.0 |
 
-Code 0 reaches 150 mV by 50 ns at no corner: the output settles at 106.5 to 146.2 mV, because the tank itself settles under 200 mV at code 0 at every corner (its row `tank_amplitude`, out of reach after six recorded attempts, doc/gyro_tank.md). Code 4 reaches it at tt, ff_cold, tt_cold and ff_room and misses by 50 ns at the other five corners, and code 7 misses by 50 ns at tt (149.7 mV), ss_cold, ff_hot, ss_hot, tt_hot and ss_room; at ss_hot and code 7 the output is still at 2.9 mV at 50 ns and reaches 154.6 mV only by the end of the run. The hot and slow corners start last. The rows `startup_vpp` and `startup_time` are missed on the schematic and stay on signoff/pending with these figures. The sizing tool's lumped model of the same core predicted every code-4 output at 185.2 to 221.9 mV when settled (`pred_vout_*_c4` in sizing/gyro_osc.param), and the bench's settled column lies 18 to 24% under it (164.6 against 213.9 mV at tt). At T the model and the tank's own bench agree within 4.5% (236.2 against 225.8 mV at tt and code 4), so the difference lies in the buffer: the model's buffer passes about 0.91 of the swing at T, while the schematic core's output is about 0.73 of the tank bench's swing. The cause was not found in this change, and the tool's output budget is optimistic by that much.
+Code 0 reaches 150 mV by 50 ns at no corner: the output settles at 106.5 to 146.2 mV, because the tank itself settles under 200 mV at code 0 at every corner (its row `tank_amplitude`, out of reach after six recorded attempts, doc/gyro_tank.md). Code 4 reaches it at tt, ff_cold, tt_cold and ff_room and misses by 50 ns at the other five corners, and code 7 misses by 50 ns at tt (149.7 mV), ss_cold, ff_hot, ss_hot, tt_hot and ss_room; at ss_hot and code 7 the output is still at 2.9 mV at 50 ns and reaches 154.6 mV only by the end of the run. The hot and slow corners start last. The rows `startup_vpp` and `startup_time` are missed on the schematic and stay on signoff/pending with these figures. The sizing tool's lumped model of the same core predicted every code-4 output at 185.2 to 221.9 mV when settled (`pred_vout_*_c4` in sizing/gyro_osc.param), and the bench's settled column lies 18 to 24% under it (164.6 against 213.9 mV at tt). The difference is the tank's wiring, which the schematic lacks and the model carries from the drawn tank's wiring table. The model's deck at tt and code 4 (build/gyrosize/sized/final/large/tt/c4/deck.sp after `make sized`) was run again by hand in ngspice with its wiring lines taken out: its output then settled at 164.8 mV and 2.872 GHz, against 164.8 mV and 2.873 GHz from the bench's own waveform at the same point, and with the wiring at 214.3 mV and 2.197 GHz. The wiring's capacitance on B, X and Y lowers the frequency by about a quarter, and the follower's sink limit I_s / (omega C_T) then allows more swing. The schematic rows therefore judge a core that runs about 30% faster and swings less than the drawn one will, and the core's layout is needed before these rows say what the chip does.
 
 `tbase_ns` was read on the sizing before this one, where it lay from 58.8 to 67.1 ns over the 57 runs of `signoff run` (the post logs in its run folders); it was not read again. The bases are precharged before `por` falls, but the growing oscillation then moves their averages by tens of millivolts through the base-emitter junctions, and they settle only with the amplitude. The precharge itself, which the sizing tool holds under 10 ns at the slow corners, is in doc/gyrosize.md.
 
