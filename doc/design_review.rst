@@ -536,8 +536,9 @@ touched.
        ``tank_dc`` and ``core_dc`` on the schematic at tt and code 4 agree
        on T (0.34868 V), X, G, B and the tail to the last digit printed
        (doc/gyro_tank.md, One operating point). The sign-off now judges the tank's
-       rows only once ``gyro_bias`` is laid out, so they are pending with
-       their schematic figures.
+       rows on extracted netlists only once ``gyro_bias`` is laid out, so
+       they are pending with their figures on the extracted tank and the
+       bias cell's schematic.
    * - 29
      - A flatter follower trim share costs the tuning ratio.
      - medium

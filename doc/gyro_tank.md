@@ -55,9 +55,9 @@ Each load is held by its own servo. The load's gate G sits on a divider from X, 
 
 ## Figures of the current layout
 
-The tank's benches hold `gyro_bias`, so that the tank sits at the operating point that it has in `gyro_osc`. `gyro_bias` has no layout yet, so `signoff run signoff/gyro_osc.toml` judges the tank's rows on the schematic only, and they stay pending until the bias cell is laid out. DRC, LVS and RC extraction of the tank pass (area 6019 um2). In that run the rows gave:
+The tank's benches hold `gyro_bias`, so that the tank sits at the operating point that it has in `gyro_osc`. `gyro_bias` has no layout yet, so `signoff run signoff/gyro_osc.toml` cannot judge the tank's rows on extracted netlists alone. It runs each row's item `/schematic` instead, which holds the extracted tank (from its RC extraction) with the bias cell's schematic, and the rows stay pending until the bias cell is laid out. DRC, LVS and RC extraction of the tank pass (area 6019 um2). In that run the rows gave:
 
-| Row | Figure on the schematic |
+| Row | Figure with the extracted tank and the bias cell's schematic |
 |---|---|
 | `tank_negative_conductance` | 0.734 to 1.274 mS, least at ff_hot |
 | `tank_headroom` | least 0.126 V over 30 samples (ss_cold, sample 2) |
@@ -65,9 +65,7 @@ The tank's benches hold `gyro_bias`, so that the tank sits at the operating poin
 | `tank_prediction` | 3.6% and 5.2% at tt, codes 4 and 0 |
 | `tank_amplitude` | 188.3 to 269.3 mV at code 4 and 122.9 to 189.5 mV at code 0, least at ss_cold; missed and out of reach |
 
-`signoff sim signoff/gyro_osc.toml tank_tran --corner tt` on the extracted tank with the same schematic bias gave 1.962 GHz and 237.6 mV at code 4 and 1.627 GHz and 160.2 mV at code 0, 10.1% and 7.1% under the tool's settled frequencies.
-
-The tank settles lower than the tool's lumped model of the whole core, which gives 2.183 GHz at tt and code 4 with the drawn wiring. The tool was targeted at the core, so `tank_frequency` is missed on the tank's own bench while the core's frequency lies inside the specification's f0 row (2.0 to 3.0 GHz). A study run of the same levers at a settled 2.35 GHz (`--target 2.35`, with the drawn wiring of this tank) gave 2.337 GHz in the lumped model, which would keep the tank's bench above 2.2 GHz by the same ratio, but its output at code 4 fell to 125.5 to 152.9 mV and at code 0 to 84.9 mV, so the 2.2 GHz tank was kept and the row is listed as missed.
+The tank settles lower than the tool's lumped model of the whole core, which gives 2.183 GHz at tt and code 4 with the drawn wiring. The tool was targeted at the core, so `tank_frequency` is missed on the tank's own bench by 4.4%, while the tool's core frequency lies inside the specification's f0 row (2.0 to 3.0 GHz). A study run of the same levers at a settled 2.35 GHz (`--target 2.35`, with the drawn wiring of this tank) gave 2.337 GHz in the lumped model, which would keep the tank's bench above 2.2 GHz by the same ratio, but its output at code 4 fell to 125.5 to 152.9 mV and at code 0 to 84.9 mV, so the 2.2 GHz tank was kept and the row is listed as missed.
 
 ### One operating point
 

@@ -1,6 +1,6 @@
 # tank_amplitude, attempt 6: the combined levers, committed
 
-The committed tank combines the levers that helped in attempts 4 and 5: followers at 0.8 of the pair's current at code 7, a PTAT share of 0.5 on both trimmed lines, the least drawable emitter resistor (20 Ohm, 0.5 um of rppd at 10 um) and the buffer's own input capacitance. It was sized with `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --follower-scale 0.8 --ptat 0.5 --degeneration 20 --buffer-pad 0 --study` (doc/gyrosize.md, A worked run), drawn, read back with `make wiring`, and sized again by `make sized`. `signoff run signoff/gyro_osc.toml` judged `tank_tran.vpp_mv` on the schematic, because the tank's benches now hold `gyro_bias`, which has no layout:
+The committed tank combines the levers that helped in attempts 4 and 5: followers at 0.8 of the pair's current at code 7, a PTAT share of 0.5 on both trimmed lines, the least drawable emitter resistor (20 Ohm, 0.5 um of rppd at 10 um) and the buffer's own input capacitance. It was sized with `tclsh tools/gyrosize.tcl --target 2.2 --budget 2.5 --name gyro_osc --follower-scale 0.8 --ptat 0.5 --degeneration 20 --buffer-pad 0 --study` (doc/gyrosize.md, A worked run), drawn, read back with `make wiring`, and sized again by `make sized`. `signoff run signoff/gyro_osc.toml` judged `tank_tran.vpp_mv` on the extracted tank with the bias cell's schematic, because the tank's benches now hold `gyro_bias`, which has no layout:
 
 | Code | Least | Greatest |
 |---|---|---|
