@@ -197,33 +197,25 @@ The predicted f0 at tt and code 4 moved from 2.997 to 2.985 GHz with the drawn w
 
 ## Checks of the tool
 
-`make test-gyrosize` runs the tool's tests. Those that compare it with a second simulation run the committed sizing at tt, ss_cold and ff_hot, and the schematic netlists that xschem writes from it (the benches' tank instance is given the drawn tank's switch ports, por and clamp low and porb high). In the run of the committed sizing they gave:
+`make test-gyrosize` runs the tool's tests. Those that compare it with a second simulation run the test sizing tests/cases/gyrosize/gyro_test.tcl and its wiring table, which tests/cases/gyrosize/make_sizing.tcl generated from the sizing committed before the levers with the new keys added, at tt, ss_cold and ff_hot, against the schematic netlists that xschem writes from it. Each test prints its figures, and the CI log holds them. The tests hold:
 
-| Figure | Tool | Second simulation | Where |
-|---|---|---|---|
-| follower terminal gm against single-device .ac at f0 | 5.777, 6.589, 4.697 mS | 5.777, 6.605, 4.688 mS | tt, ss_cold, ff_hot |
-| sensing unit terminal gm | 3.257 mS | 3.257 mS | tt |
-| f0, half tank without wiring, against the schematic's `tank_ac` | 3.893 GHz | 3.978 GHz | tt, code 4 |
-| Re Zin, differential, without wiring | -494.6 Ohm | -524.5 Ohm | tt, code 4 |
-| rise of f0 without the off switches, against `tank_ac` on the schematic without them | 5.09% | 5.01% | tt, code 4 |
-| conductance on X at 1 kHz against `tank_gx`'s operating-point sum | 18.55 uS | 18.51 uS | tt, code 4 |
-| X and forward bias against `tank_dc` on the schematic | 0.563 V, 0.377 V | 0.569 V, 0.363 V | tt, code 4 |
-| lumped model's swing a side against the follower's sink limit | 53.2 mV | 37.0 mV by hand | tt, code 4 |
-| share of the pair's gm at the lumped model's swing, against the share that settles the pair alone | 0.709 | 0.659 by hand | tt, code 4 |
-| reference spread against VBE1 / R2 + vt ln(8) / R1 with the run's VBE1 and R | 1.183 | 1.125 by hand | ff_hot |
-| buffer input capacitance against a .ac of `gyro_buffer` | 20.215 fF | 20.197 fF | tt, 2.5 GHz |
-| unit current of `gyro_bias` drawn with the tool's sizes | 19.986 uA | 19.986 uA | tt |
-| supply current of that `gyro_bias` | 240.81 uA | 244.55 uA | tt, code 7 |
-| B's precharge at ss_cold against a transient of `pre_b` charging Cc + C1 | 3.75 ns | 5.55 ns | ss_cold |
+- the core relation, the pair's describing function, the follower's sink limit and the relation A M = (I_s / gm2) x to hand calculations. In the run of this release the lumped model at tt settled at 52.9 mV a side at code 0 and 76.7 mV at code 4, against 38.4 and 57.1 mV from the relation with the model's own x (0.898 and 1.108), M (1.624 and 1.878) and I_s / gm2 (69.4 and 96.8 mV), ratios of 1.378 and 1.343 that the test holds between 1 and 2 (`lumped-relation`);
+- the follower's and the sensing unit's terminal gm against a single-device .ac, f0 and Re Zin against the schematic's `tank_ac`, the conductance on X against `tank_gx`, the buffer's input against a .ac of `gyro_buffer`, and the reference, the PTAT source and the bias cell against their schematic, device by device;
+- every budget just past and just inside its limit, among them 199.9 and 200.1 mV at T, 169.9 and 170.1 mV at the output, 40.1 and 39.9 ns of start-up, a settled ratio of 1.399 and 1.401 and an oscillating supply of 2.301 and 2.299 mA;
+- every pick of a worst or best value (corners, candidates, levers' summary) with unequal inputs in both orders;
+- the refusals: the kit name `nokit`, a missing, empty or garbled netlist, wiring table, waveform, limits file or ngspice run, and a lumped deck that cannot converge, which must end in one line naming the run, its corner and its code;
+- `--study` and `--tank`, whose sizing lists its broken budgets in its header.
 
-The reference runs about 10% above its hand current at every corner, because the amplifier's offset puts rb 7 to 18 mV above ra, and its spread departs from the hand spread by 5.1% at ff_hot, just past the test's 5%, so that test is a listed miss. The reference deck and the buffer deck are also held to the schematics device by device.
+Six tests fail and are listed in tests/misses with their reasons: the swapped C1 and C3, the reference's spread and the PTAT current against the hand formulas (the amplifier holds rb 4 to 14 mV above ra), the vbn diode's current and the drawn core's supply against the tool's branches, and `size_cell`'s stall at a finger boundary. The planted fault `sign_flip` flips the sign of the core relation's negative term, and sign-off holds that the tool's tests catch it.
 
-After extraction (doc/gyro_tank.md) the tool's settled frequency lies within 4.3% of `tank_tran` wherever the tank runs, and its small-signal f0 with the wiring table within 1.3% of the extracted `tank_ac` at tt and code 4. Those figures were taken with the tool as it was before the switches and the bias cell.
-
-The other tests hold the core relation, the pair's describing function, the supply's branches, the bias cell's widths, the replica's length and the settling formula (with Rb in place of the switch) to hand calculations, the budgets and the settling of the closed sizing to cases just past and just inside each limit, every pick of a worst or best value to both orders of unequal inputs, the wiring reader to a small netlist worked by hand and the lumped wiring to the admittance it stands for, the lumped model's tank to the schematic netlist device by device, and the kit name `nokit`, a missing, empty or garbled netlist, wiring table, waveform or ngspice run (of the reference, the replica, the buffer and the switches among them) and a garbled limits file to a refusal.
-
-Six tests fail and are listed in tests/misses with their reasons. The reference's spread at ff_hot departs from the hand spread by 5.1%, as above. Swapped C1 and C3 do not give the same tank impedance, because the tank is not symmetric in them as the core relation is, and the default sizing does not keep the operating-point budget above. In `gyro_bias` drawn with the tool's sizes, the trim legs and the buffer's bias leg carry 4.3% and 4.6% more than their width ratios give, because their drains sit lower than the unit's, and vbq1 sits 18 mV under the pair's base voltage (0.9385 against 0.9564 V at tt), because the replica's diode carries the difference of two larger mirrored currents. The planted fault `sign_flip` flips the sign of the core relation's negative term, and sign-off holds that the tool's tests catch it.
+After extraction of the committed tank, `tank_prediction` (the extracted tank with the bias cell's schematic against the tool's settled frequency at tt) gave 3.6% at code 4 and 5.2% at code 0.
 
 ## Limits
 
-The settled amplitude is predicted but not held. The default sizing reaches 200 mV at code 4 at seven of the nine corners and at no corner at code 0 in the lumped model. The linearisation study of the tank (doc/gyro_tank.md) shows that the followers, which pull T down only with their sink current, set the amplitude and most of the fall of the frequency. A run of the lumped model with an ideal source adding 50% to each follower's sink current raised the amplitude at tt and code 4 from 179 to 227 mV and the frequency from 2.30 to 2.54 GHz (an earlier sizing at 2.3 GHz), so a follower current above the pair's is the next lever, but it stopped the tank at ff_hot and code 0. The bias cell's mirror legs are sized by their width ratios alone, and the drawn cell departs from them as the listed misses above give, so the supply and vbq1 of the drawn cell differ from the tool's figures. R2 is held at 9 times R1 as drawn, and at that ratio the unit current at tt rises from 19.09 uA at -40 C to 20.58 uA at 125 C. In a scan of R2 with R1 at 26 um, the current at tt was flattest near a ratio of 6.5 (26.19, 26.73 and 26.58 uA at -40, 27 and 125 C), and the worst spread over the corners fell from 1.175 to 1.159. The precharge delays' capacitors are written as the template holds them and are not sized by the tool.
+The settled amplitude and the start-up time at code 0 are the limits of this release. Every lever of the architecture's table was run through the search (doc/gyro_tank.md, Levers of margin and amplitude), and no candidate reached 200 mV at T at code 0 at any corner in the lumped model; the committed tank reaches 131 to 183 mV there. `make size` therefore refuses at the default target, and the committed sizing is a study.
+
+The lumped model carries the drawn tank's wiring table, and the wiring lowers the core's frequency by about a quarter and raises its swing: at tt and code 4 the model's deck gives 214.3 mV at the output and 2.197 GHz with its wiring lines and 164.8 mV and 2.872 GHz without them, where the schematic start-up bench gives the same 164.8 mV (doc/gyro_osc.md, Start-up). The tool's figures therefore describe the drawn core, and the schematic rows do not.
+
+The bias cell is corrected from the core's operating point at tt only. `size_cell` stops after eight rounds without saying whether it met its own 0.5% check, and with the test sizing it alternates at an 8 um finger boundary (tests/misses, `size-cell-pair`). The vbn and vbs diodes and the buffer's sinks carry more than their width ratios give, so the drawn core draws 3.6% more at tt and code 7 than the tool's supply branches (`bias-supply`); the lumped model's mean supply current, which holds the oscillating core's budget, includes that.
+
+R2 is held at 9 times R1 as drawn, and at that ratio the unit current at tt rises from 19.09 uA at -40 C to 20.58 uA at 125 C. The precharge delays' capacitors are written as the template holds them and are not sized by the tool. The emitter resistor can be no shorter than 0.5 um, so the least degeneration that a drawn sizing can carry is about 20 Ohm, at 10 um of rppd.
