@@ -22,7 +22,7 @@ The architecture's port list had `vbp`, `vbq2` and `vbq3`. The tank's loads are 
 
 ## Reference
 
-The reference is a current-mode bandgap. A PMOS pair (MR1, MR2, each 8 / 0.5 um) feeds two nodes held equal by a five-transistor amplifier: node ra, a diode-connected npn13G2 (Nx=1) with R2 (rppd 1 x 253.4 um) across it, and node rb, R1 (rppd 1 x 28.2 um) in series with a diode of eight emitters (Nx=8) and another R2 across both. Each branch then carries VBE / R2 + vt ln 8 / R1. The sizing tool sets both lengths, R2 at nine times R1, for 20 uA at tt (19.99 uA), and the current is flat to a few percent over temperature. The amplifier's tail is biased through an rhigh resistor from vdd, so it does not depend on the loop that it closes. A start-up NMOS pulls the mirror gate down while rb is low and lets go once the loop carries current.
+The reference is a current-mode bandgap. A PMOS pair (MR1, MR2, each 8 / 0.5 um) feeds two nodes held equal by a five-transistor amplifier: node ra, a diode-connected npn13G2 (Nx=1) with R2 (rppd 1 x 253.3 um) across it, and node rb, R1 (rppd 1 x 28.1 um) in series with a diode of eight emitters (Nx=8) and another R2 across both. Each branch then carries VBE / R2 + vt ln 8 / R1. The sizing tool sets both lengths, R2 at nine times R1, for 20 uA at tt (20.02 uA), and the current is flat to a few percent over temperature. The amplifier's tail is biased through an rhigh resistor from vdd, so it does not depend on the loop that it closes. A start-up NMOS pulls the mirror gate down while rb is low and lets go once the loop carries current.
 
 Three kinds of reference were compared with the same PMOS units and a current of about 20 uA (the bandgap here with R1 26 um and R2 235 um, an earlier draft of the drawn sizes): this bandgap, a VBE / R source (an amplifier holding a resistor at one diode's voltage) and a delta-VBE source (two diodes of one and eight emitters with a PMOS mirror and no amplifier). Their currents against tt at every corner are below.
 
@@ -52,7 +52,7 @@ A second source gives a current that rises with temperature. QPT (npn13G2, Nx=1)
 
 ## Sensing-pair base bias
 
-`vbq1` must put the tail of the sensing pair near 0.15 V at every corner, and it must charge about 2 pF of base and coupling capacitance within a few nanoseconds at power-up. A replica of one sensing unit (QQ1, npn13G2 Nx=1, at the reference current) over an rppd emitter resistor (RE1, 1 x 40.9 um) sets the voltage, which follows the base-emitter voltage with temperature. A PMOS flipped voltage follower copies it to `vbq1`. Its level-shift and output PMOS (MQ2, MQ4, 30 / 0.5 um) are equal, carry the same sink current (20 uA, from the buffer's bias) and each has its bulk at its own source, so the copy holds within a few millivolts (`core_dc` below). Its pull-up (MQ6, 4 / 0.25 um) sources the charging current.
+`vbq1` must put the tail of the sensing pair near 0.15 V at every corner, and it must charge about 2 pF of base and coupling capacitance within a few nanoseconds at power-up. A replica of one sensing unit (QQ1, npn13G2 Nx=1, at the reference current) over an rppd emitter resistor (RE1, 1 x 41.1 um) sets the voltage, which follows the base-emitter voltage with temperature. A PMOS flipped voltage follower copies it to `vbq1`. Its level-shift and output PMOS (MQ2, MQ4, 30 / 0.5 um) are equal, carry the same sink current (20 uA, from the buffer's bias) and each has its bulk at its own source, so the copy holds within a few millivolts (`core_dc` below). Its pull-up (MQ6, 4 / 0.25 um) sources the charging current.
 
 ## Power-on pulses
 
