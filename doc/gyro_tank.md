@@ -36,7 +36,7 @@ Each half (a and b) holds the devices below. A side of the tail carries 124.5 uA
 | CXa | cap_cmim | 18 x 18 um | X to Y |
 | RBa | rhigh | 0.5 x 20 um | vbq1 to B |
 | RYa1 to RYa3 | rhigh | 3 x (0.5 x 20 um) | vbq2 to Y |
-| MPa | sg13_lv_pmos | 40 / 1.5 um, ng=2 | load on X, gate G |
+| MPa | sg13_lv_pmos | 50 / 1.5 um, ng=2 | load on X, gate G |
 | RSa1 to RSa5 | rhigh | 5 x (0.5 x 20 um) | sense, X to G |
 | RDa1 to RDa12 | rhigh | 12 x (0.5 x 20 um) | divider, G to vss |
 | SBa | sg13_lv_pmos | 4 / 0.13 um | precharge, vbq1 to B, gate porb |
@@ -47,7 +47,7 @@ Each half (a and b) holds the devices below. A side of the tail carries 124.5 uA
 
 No cap_cmim is added on X. C3 is the load's drain, the collectors of the sensing pair and the wiring, which already exceed what the margin allows.
 
-Shared by both halves are the tail (MT1 and MT2, each 40 / 1 um, ng=8) and the tank capacitance (CTA and CTB, each 7.2 x 7.2 um, one from tp to tn and one from tn to tp so that the bottom-plate parasitic is split evenly).
+Shared by both halves are the tail (MT1 and MT2, each 40 / 1 um, ng=8) and the tank capacitance (CTA and CTB, each 6.45 x 6.45 um, one from tp to tn and one from tn to tp so that the bottom-plate parasitic is split evenly).
 
 ### DC servo
 
