@@ -298,6 +298,8 @@ The other levers were run as far as the time of this change allowed.
 
 The follower current apart from the pair's helps a little. A share of 0.3 on top of the follower's own code-0 current raises the least amplitude at T from 119.9 to 125.9 mV and costs the settled ratio (1.308 at ff_cold against 1.396), as finding 29 of the design review expects. Followers at 0.8 of the pair's current at code 7 raise it to 130.4 mV and the least margin from 0.228 to 0.252, because the pair can then carry more current for the same supply. A PTAT share of 0.5 raises the least amplitude to 132.7 mV and moves the weakest corner from hot to cold: ff_hot and code 0 settles at 184.5 mV against 135.9 mV in the base run, while ss_cold stays near 134 mV, because the cold corners lose a third of the PTAT part. It costs code-7 supply at the hot corners, 2.401 mA at ff_hot in the oscillating core. Code 0 has the least amplitude at every corner in every run, as A M = (I_s / gm2) x predicts, since x follows omega.
 
+The target itself is the strongest lever, as A M = (I_s / gm2) x with the sink limit I_s / (omega C_T) leads one to expect. `make size TARGET_GHZ=2.0 NAME=other`, run as its recipe's command with `--jobs 2`, searched without any lever. Its closest candidates at trim ratios of 2.25 and 2.5 settled at 172.3 and 190.0 mV at T and 162.0 and 180.0 mV at the output at their weakest point (ss_cold, code 0), with a settled ratio of at least 1.527, and were still refused, with 12 and 17 budgets broken, among them the start-up time at ss_hot and code 7 (52.4 and 52.6 ns). The run was stopped at the third trim ratio to free the machine, so its final answer was not seen. A core at 2.0 GHz sits at the floor of the specification's f0 row and under the 2.2 GHz of `tank_frequency`, so the committed tank keeps the 2.2 GHz target.
+
 The combined run, `--follower-scale 0.8 --ptat 0.5 --degeneration 20 --buffer-pad 0`, is the committed tank. Its 20 Ohm emitter resistor is the least that the tool draws (0.5 um of rppd at 10 um), because the schematic and the layout need a resistor there. At code 4 it keeps 200 mV at T and 170 mV at the output at every corner in the lumped model, and at code 0 it reaches 130.9 to 183.0 mV at T. No run reaches 200 mV at T at code 0 at any corner, and every run misses the start-up time at code 0 at most corners, because its output never holds 150 mV.
 
 ## Linearisation study
