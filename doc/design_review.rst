@@ -367,9 +367,11 @@ reviewer's case and what the project's own runs show.
        three corners in the reviewer's copy, under the tuning row's 1.4.
      - high
      - Size the code-0 current and the step on settled frequencies.
-     - Not judged in this step, because the tuning bench is not built yet.
-       The sizing tool holds the settled ratio at 1.4 in its lumped model
-       (doc/gyrosize.md), and the tuning bench will judge it.
+     - Holds. The committed sizing misses the ratio: 1.337 at ff_cold in
+       the sizing tool's lumped model (the sizing tool's datasheet, A worked
+       run), and the whole core misses it at ff_cold, ff_hot and ss_hot. The
+       tuning bench is still to be built and must read settled frequencies,
+       because the ratio falls as the core settles.
    * - 18
      - Without the hold capacitor on G, the real part of the admittance at X
        alone (base and tail held) was 0.039 to 0.077 mS at 2.25 GHz, over
@@ -441,7 +443,10 @@ reviewer's case and what the project's own runs show.
      - Holds. The delays are mirrored reference currents into cap_cmim
        squares that the sizing tool writes as fixed values, and no bench
        prints the time at which ``por`` falls yet. The hot corners start
-       last in the start-up bench (doc/gyro_osc.md).
+       last in the start-up bench (doc/gyro_osc.md). The pulses are not
+       timed by the supply level: on a 500 ns ramp they end before the
+       supply is up and start-up fails the 50 ns limit, at tt and code 4 as
+       well (the core's datasheet, Power-up).
    * - 24
      - Some of the plan's figures were off: an rhigh segment of 0.5 x 20 um
        is 65.1 kOhm at tt (not 54), the servo's Thevenin resistance is about

@@ -6,7 +6,7 @@
 
 | Port | Direction | Function |
 |---|---|---|
-| `vdd` | supply | 1.2 V |
+| `vdd` | supply | 1.2 V, ramped in about 1 ns; the figures below hold there (Power-up) |
 | `vss` | supply | ground and substrate |
 | `trim0`, `trim1`, `trim2` | input | trim code, static logic levels, `trim2` the most significant bit; code 4 is nominal |
 | `outp`, `outn` | output | differential output, 100 fF a side |
@@ -27,7 +27,11 @@ The follower and buffer bases are biased from the supply, because a replica for 
 
 ## Power-up
 
-The supply ramps from 0 to 1.2 V in 1 ns. The reference comes up within a few nanoseconds, and while `clamp` is high each load gate G of the tank is pulled to ground and every AC-coupled base is joined to its bias. When `clamp` falls, each load is diode-connected through a switch from X to G, so G settles where the load carries its own sensing unit's current. When `por` falls, every switch opens, and the tank grows from the bench's noise current. The servo of each load then holds X. Its pole is near 1.4 MHz by hand (about 230 kOhm seen from G and the load's own gate capacitance of about 0.5 pF), because the tank no longer has a hold capacitor on G. With the hold capacitor the X node stayed hundreds of millivolts from its operating point for longer than the start-up window and several corners stopped oscillating (doc/design_review.rst).
+The sequence below and the start-up figures hold for a supply that ramps from 0 to 1.2 V in about 1 ns. The power-on pulses are timed by the mirrored bias current charging fixed cap_cmim squares, not by the supply level (the bias cell's datasheet, Power-on pulses). On a slower ramp (500 ns) they end before the supply is up, and start-up fails the 50 ns limit, at tt and code 4 as well.
+
+The figures hold at 1.2 V. At 10% low supply (1.08 V) the core fails the start-up rows at ss_cold, and at ff_hot and code 7, where it settles under 150 mV.
+
+The reference comes up within a few nanoseconds, and while `clamp` is high each load gate G of the tank is pulled to ground and every AC-coupled base is joined to its bias. When `clamp` falls, each load is diode-connected through a switch from X to G, so G settles where the load carries its own sensing unit's current. When `por` falls, every switch opens, and the tank grows from the bench's noise current. The servo of each load then holds X. Its pole is near 1.4 MHz by hand (about 230 kOhm seen from G and the load's own gate capacitance of about 0.5 pF), because the tank no longer has a hold capacitor on G. With the hold capacitor the X node stayed hundreds of millivolts from its operating point for longer than the start-up window and several corners stopped oscillating (doc/design_review.rst).
 
 ## Operating point
 
@@ -57,7 +61,7 @@ The figures are of the committed sizing, from the commands above on the schemati
 
 ## Start-up
 
-`startup` ramps the supply at t = 0, drives a repeatable noise current of kT/C size (0.4 uA rms in 10 ps samples, trrandom, the same at every corner) across the tank for the whole run and loads each output with 100 fF. One run is one trim code. It runs for 70 ns with a largest step of the sizing's `tran_step_cN`, 60 points a cycle at the highest predicted frequency of that code, and its post script prints `vpp_mv` twice (the least cycle peak-to-peak of the differential output over the last five cycles that end by 50 ns, and over the last five cycles of the run), `t150_ns` (from the start of the ramp to the first cycle from which every cycle is at least 150 mV, 1000 if none is) and `tbase_ns` (the last time that any AC-coupled base, averaged over one period, is more than 10 mV from its final value).
+`startup` ramps the supply from 0 to 1.2 V in 1 ns at t = 0 (on a 500 ns ramp start-up fails, Power-up), drives a repeatable noise current of kT/C size (0.4 uA rms in 10 ps samples, trrandom, the same at every corner) across the tank for the whole run and loads each output with 100 fF. One run is one trim code. It runs for 70 ns with a largest step of the sizing's `tran_step_cN`, 60 points a cycle at the highest predicted frequency of that code, and its post script prints `vpp_mv` twice (the least cycle peak-to-peak of the differential output over the last five cycles that end by 50 ns, and over the last five cycles of the run), `t150_ns` (from the start of the ramp to the first cycle from which every cycle is at least 150 mV, 1000 if none is) and `tbase_ns` (the last time that any AC-coupled base, averaged over one period, is more than 10 mV from its final value).
 
 Command: `signoff sim signoff/gyro_osc.toml startup --schematic --corner C --at code=0,4,7 --samples 0`.
 

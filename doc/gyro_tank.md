@@ -167,7 +167,7 @@ The tank keeps a negative conductance after extraction at all nine corners, and 
 
 ## Free-running transient
 
-`tank_tran` runs the extracted tank free-running for 60 ns from a 10 uA kick of 0.2 ns, with the buffer's assumed input capacitance (`buffer_cin`, 20 fF) from each tank node to vss and the replica bias at the currents of trim code `code`, which its rows set to 0 and 4. The largest step is `tran_step_cN` of the parameter file, 60 points a cycle at the highest settled frequency that the sizing tool predicts for that code. The deck writes the differential voltage at T over the last 10 ns, and the post script benches/tank_tran.tcl reads it with the measurement that the sizing tool also uses (tools/gyrosize/waveform.tcl). `vpp_mv` is the smallest peak-to-peak of the full cycles between rising crossings about the window's mean. `fosc_ghz` comes from those crossings when the window holds at least five full cycles of 10 mV or more, and is 0 otherwise. `pred_err_pct` is its distance from the tool's `pred_lsf0` for the same corner and code, or 100 for a dead tank.
+`tank_tran` runs the extracted tank free-running for 60 ns from a 10 uA kick of 0.2 ns, with the buffer's input capacitance (`buffer_cin` of the parameter file) from each tank node to vss and the replica bias at the currents of trim code `code`, which its rows set to 0 and 4. The largest step is `tran_step_cN` of the parameter file, 60 points a cycle at the highest settled frequency that the sizing tool predicts for that code. The deck writes the differential voltage at T over the last 10 ns, and the post script benches/tank_tran.tcl reads it with the measurement that the sizing tool also uses (tools/gyrosize/waveform.tcl). `vpp_mv` is the smallest peak-to-peak of the full cycles between rising crossings about the window's mean. `fosc_ghz` comes from those crossings when the window holds at least five full cycles of 10 mV or more, and is 0 otherwise. `pred_err_pct` is its distance from the tool's `pred_lsf0` for the same corner and code, or 100 for a dead tank.
 
 The project's rows on it are `tank_amplitude` (at least 200 mV at all nine corners at codes 0 and 4), `tank_frequency` (2.2 to 2.8 GHz at tt and code 4) and `tank_prediction` (at most 10% at tt, codes 0 and 4).
 
