@@ -443,10 +443,9 @@ reviewer's case and what the project's own runs show.
      - Holds. The delays are mirrored reference currents into cap_cmim
        squares that the sizing tool writes as fixed values, and no bench
        prints the time at which ``por`` falls yet. The hot corners start
-       last in the start-up bench (doc/gyro_osc.md). The pulses are not
-       timed by the supply level: on a 500 ns ramp they end before the
-       supply is up and start-up fails the 50 ns limit, at tt and code 4 as
-       well (the core's datasheet, Power-up).
+       last in the start-up bench (doc/gyro_osc.md). The ramp is not
+       budgeted: on a 500 ns ramp start-up fails (the core's datasheet,
+       Power-up).
    * - 24
      - Some of the plan's figures were off: an rhigh segment of 0.5 x 20 um
        is 65.1 kOhm at tt (not 54), the servo's Thevenin resistance is about

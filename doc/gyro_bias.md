@@ -56,7 +56,7 @@ A second source gives a current that rises with temperature. QPT (npn13G2, Nx=1)
 
 ## Power-on pulses
 
-Two mirror legs charge a cap_cmim each from zero, and three inverters square each ramp. `clamp` falls when the first capacitor (13.7 um square) reaches the inverter threshold, and `por` when the second (18.5 um square) does. The sizing tool writes both sides as fixed values. The pulses are therefore timed from the bias current, not from the supply level, and the sequence below holds for a supply that ramps in about 1 ns. On a slower ramp (500 ns) the pulses end before the supply is up, and the core's start-up fails the 50 ns limit, at tt and code 4 as well (the core's datasheet, Power-up). The tank and the buffer use them as follows.
+Two mirror legs charge a cap_cmim each from zero, and three inverters square each ramp. `clamp` falls when the first capacitor (13.7 um square) reaches the inverter threshold, and `por` when the second (18.5 um square) does. The sizing tool writes both sides as fixed values. The pulses are therefore timed from the bias current, not from the supply level: the sequence below holds for a supply that ramps in about 1 ns, and on a slower ramp the pulses end before the supply is up (the core's datasheet, Power-up). The tank and the buffer use them as follows.
 
 | Phase | Pulses | Tank and buffer |
 |---|---|---|

@@ -27,7 +27,7 @@ The follower and buffer bases are biased from the supply, because a replica for 
 
 ## Power-up
 
-The sequence below and the start-up figures hold for a supply that ramps from 0 to 1.2 V in about 1 ns. The power-on pulses are timed by the mirrored bias current charging fixed cap_cmim squares, not by the supply level (the bias cell's datasheet, Power-on pulses). On a slower ramp (500 ns) they end before the supply is up, and start-up fails the 50 ns limit, at tt and code 4 as well.
+The sequence below and the start-up figures hold for a supply that ramps from 0 to 1.2 V in about 1 ns. The power-on pulses are timed from the bias current, not from the supply level (the bias cell's datasheet, Power-on pulses). On a slower ramp (500 ns) they end before the supply is up, and start-up fails the 50 ns limit, at tt and code 4 as well.
 
 The figures hold at 1.2 V. At 10% low supply (1.08 V) the core fails the start-up rows at ss_cold, and at ff_hot and code 7, where it settles under 150 mV.
 
